@@ -1,0 +1,19 @@
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 50u
+
+* TRIM PINS
+VT0 trim0 0 {vdd*(code-2*floor(code/2))}
+VT1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT3 trim3 0 {vdd*floor(code/8)}
+
+* DEVICE AND SLICER LOAD
+XDUT inp inn outp outn ibias trim0 trim1 trim2 trim3 vdd 0 vari_slope
+CLP outp 0 50f
+CLN outn 0 50f
+
+* 100 OHM DIFFERENTIAL SOURCE
+RSP sp inp 50
+RSN sn inn 50
+VCM cm 0 0.6

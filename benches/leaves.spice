@@ -1,0 +1,21 @@
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 50u
+
+* TRIM PINS
+VT0 trim0 0 {vdd*(code-2*floor(code/2))}
+VT1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VT3 trim3 0 {vdd*floor(code/8)}
+
+* LEAF CELLS AS IN VARI_SLOPE, CORE PORTS LEFT TO THE DECK
+XBIAS ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
+XIN inp inn op on vgin nbias 0 vs_input
+XBUF op on outp outn vdd 0 vs_buffer
+CLP outp 0 50f
+CLN outn 0 50f
+
+* 100 OHM DIFFERENTIAL SOURCE, QUIET
+RSP cm inp 50
+RSN cm inn 50
+VCM cm 0 0.6

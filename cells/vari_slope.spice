@@ -1,0 +1,8 @@
+.subckt vari_slope inp inn outp outn ibias trim0 trim1 trim2 trim3 vdd vss
+* The leaf cells come from their own files (vs_input, vs_core, vs_buffer, vs_bias), included
+* by the testbench or the sign-off netlist, so a drawn core replaces its schematic.
+XBIAS ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd vss vs_bias
+XIN inp inn op on vgin nbias vss vs_input
+XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz vdd vss vs_core  ; loop-break ports joined
+XBUF op on outp outn vdd vss vs_buffer
+.ends vari_slope

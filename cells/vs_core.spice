@@ -1,0 +1,22 @@
+.include vs_vdta.spice
+.include vs_cmfb.spice
+.include vs_ladder.spice
+
+.subckt vs_core outp outn zp zn zgp zgn cmo cmoa cmz cmza nvdta nbias vrefo vrefz vdd vss
+.include wires/vs_core_wires.spice
+
+XVDTA outp outn zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
+XLADDER zp zn vs_ladder
+
+* OUTPUT SENSE AND CMFB
+XRLP outp outmid vss rppd w=2u l=6.66u
+XRLN outn outmid vss rppd w=2u l=6.66u
+XCMFBO outmid outmid vrefo cmoa nbias vdd vss vs_cmfb
+
+* Z SENSE AND CMFB
+XRZP zp zmid vss rppd w=1u l=12.8u
+XRZN zn zmid vss rppd w=1u l=12.8u
+XCMFBZ zmid zmid vrefz cmza nbias vdd vss vs_cmfb
+
+XWIRES outmid zmid cmoa cmza vss vs_core_wires
+.ends vs_core

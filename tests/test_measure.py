@@ -1,0 +1,240 @@
+import math
+
+import numpy as np
+import pytest
+
+from varislope import measure
+from varislope.measure import MeasureError
+
+FREQUENCY = np.logspace(5, 9, 401)
+
+
+# SHAPE
+
+def test_shelf_plus_flat_gain_has_no_shape_error():
+    gain = measure.shelf_db(FREQUENCY) + 7.3
+    assert measure.shape_error_db(FREQUENCY, gain) == pytest.approx(0, abs=1e-9)
+
+
+def test_ripple_gives_its_amplitude():
+    ripple = 0.4 * np.sin(2 * np.pi * np.log10(FREQUENCY) / 0.7)
+    gain = measure.shelf_db(FREQUENCY) + ripple
+    assert measure.shape_error_db(FREQUENCY, gain) == pytest.approx(0.4, abs=0.01)
+
+
+def test_shape_error_catches_a_doubled_zero_and_swapped_corners():
+    doubled = measure.shelf_db(FREQUENCY, fz=5e6)
+    swapped = measure.shelf_db(FREQUENCY, fz=250e6, fp=2.5e6)
+    assert measure.shape_error_db(FREQUENCY, doubled) > 0.8
+    assert measure.shape_error_db(FREQUENCY, swapped) > 10
+
+
+def test_shape_window_outside_data_fails():
+    short = FREQUENCY[FREQUENCY < 50e6]
+    with pytest.raises(MeasureError):
+        measure.shape_error_db(short, measure.shelf_db(short))
+    with pytest.raises(MeasureError):
+        measure.shape_error_db(FREQUENCY, measure.shelf_db(FREQUENCY), f_low=1e8, f_high=1e6)
+
+
+def test_boost_of_the_shelf_and_its_sign():
+    gain = measure.shelf_db(FREQUENCY)
+    s_low, s_high = 2j * np.pi * 1e6, 2j * np.pi * 100e6
+    shelf = lambda s: abs((1 + np.sqrt(s / (2 * np.pi * 2.5e6))) / (1 + np.sqrt(s / (2 * np.pi * 250e6))))
+    expected = 20 * np.log10(shelf(s_high) / shelf(s_low))
+    assert measure.boost_db(FREQUENCY, gain) == pytest.approx(expected, abs=0.01)
+    assert measure.boost_db(FREQUENCY, gain, f_low=100e6, f_high=1e6) == pytest.approx(-expected, abs=0.01)
+
+
+def test_value_at_interpolates_on_log_axis():
+    frequency = np.array([1e6, 1e7, 1e8])
+    assert measure.value_at(frequency, [1.0, 2.0, 3.0], 10 ** 7.5) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        measure.value_at(frequency, [1.0, 2.0, 3.0], 1e9)
+
+
+def test_best_code_takes_the_least_error_in_either_order():
+    assert measure.best_code({3: 0.9, 7: 0.4, 11: 0.6}) == 7
+    assert measure.best_code({11: 0.6, 7: 0.4, 3: 0.9}) == 7
+    assert measure.best_code({4: 0.5, 2: 0.5}) == 2
+    with pytest.raises(MeasureError):
+        measure.best_code({})
+    with pytest.raises(MeasureError):
+        measure.best_code({1: float("nan")})
+
+
+# LOOP GAIN
+
+def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def expected_margin(gain=1000.0, first=1e3, second=1e6):
+    low, high = first, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), gain, first, second)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
+
+
+def probe_runs(forward, output_impedance, input_admittance):
+    """Both Tian probe runs for a loop with a loaded output and input, as derived by nodal analysis."""
+    total = 1 + forward + output_impedance * input_admittance
+    voltage_run = ((forward + output_impedance * input_admittance) / total, -input_admittance / total)
+    current_run = (output_impedance / total, input_admittance * output_impedance / total)
+    return voltage_run, current_run
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(1, 9, 4001)
+    margin = measure.phase_margin_deg(frequency, two_pole(frequency))
+    assert margin == pytest.approx(expected_margin(), abs=0.3)
+    assert 45 < margin < 60
+
+
+def test_reversed_loop_prints_a_negative_margin():
+    frequency = np.logspace(1, 9, 4001)
+    margin = measure.phase_margin_deg(frequency, -two_pole(frequency))
+    assert margin == pytest.approx(-expected_margin(), abs=0.3)
+
+
+def test_a_later_crossing_that_is_worse_is_kept():
+    frequency = np.logspace(1, 9, 8001)
+    s = 2j * np.pi * frequency
+    resonance = 2 * np.pi * 3e6
+    base = 1e3 / (1 + s / (2 * np.pi * 1e3))
+    peaked = base * resonance**2 / (s**2 + s * resonance / 40 + resonance**2)
+    magnitude = np.abs(peaked)
+    assert np.count_nonzero((magnitude[:-1] >= 1) != (magnitude[1:] >= 1)) == 3
+    assert measure.phase_margin_deg(frequency, base) == pytest.approx(90, abs=0.5)
+    assert measure.phase_margin_deg(frequency, peaked) < 0
+
+
+def test_tian_probe_recovers_the_loaded_loop():
+    frequency = np.logspace(1, 9, 2001)
+    forward = two_pole(frequency)
+    output_impedance, input_admittance = 2e3, 1 / (8e3) + 2j * np.pi * frequency * 1e-13
+    voltage_run, current_run = probe_runs(forward, output_impedance, input_admittance)
+    ratio = measure.tian_return_ratio(voltage_run, current_run)
+    expected = forward / (1 + output_impedance * input_admittance)
+    assert np.allclose(ratio, expected, rtol=1e-9)
+    assert ratio[0].real > 0
+
+
+def test_tian_probe_keeps_the_sign_of_a_reversed_loop():
+    frequency = np.logspace(1, 9, 2001)
+    voltage_run, current_run = probe_runs(-two_pole(frequency), 1e3, 1e-4)
+    ratio = measure.tian_return_ratio(voltage_run, current_run)
+    assert ratio[0].real < 0
+    assert measure.phase_margin_deg(frequency, ratio) < 0
+
+
+def test_loop_gain_input_faults():
+    frequency = np.logspace(1, 9, 11)
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency, np.full(11, 10.0 + 0j))
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency[:5], two_pole(frequency))
+    with pytest.raises(MeasureError):
+        measure.phase_margin_deg(frequency[::-1], two_pole(frequency))
+    with pytest.raises(MeasureError):
+        measure.tian_return_ratio(([1, 2], [1]), ([1, 2], [1, 2]))
+
+
+# DISTORTION
+
+def sine_record(third, second=0.0, periods=20, points_per_period=200, phase=0.3):
+    time = np.arange(periods * points_per_period + 1) / (points_per_period * 10e6)
+    angle = 2 * np.pi * 10e6 * time
+    return time, np.sin(angle) + second * np.sin(2 * angle) + third * np.sin(3 * angle + phase)
+
+
+def test_third_harmonic_level():
+    time, value = sine_record(0.01)
+    assert measure.harmonic_dbc(time, value, 10e6) == pytest.approx(-40, abs=0.05)
+    time, value = sine_record(0.02)
+    assert measure.harmonic_dbc(time, value, 10e6) == pytest.approx(-33.98, abs=0.05)
+
+
+def test_second_harmonic_is_not_taken_for_the_third():
+    time, value = sine_record(0.001, second=0.03)
+    assert measure.harmonic_dbc(time, value, 10e6) == pytest.approx(-60, abs=0.1)
+    assert measure.harmonic_dbc(time, value, 10e6, harmonic=2) == pytest.approx(-30.46, abs=0.1)
+
+
+def test_distortion_input_faults():
+    time, value = sine_record(0.01, periods=2)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(time, value, 10e6, periods=5)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(time[:8], value[:8], 10e6)
+    with pytest.raises(MeasureError):
+        measure.harmonic_dbc(time, np.zeros_like(time), 10e6)
+
+
+# OFFSET AND NOISE
+
+def test_referred_divides_by_the_gain_magnitude():
+    assert measure.referred(0.01, 2.5) == pytest.approx(0.004)
+    assert measure.referred(0.01, -2.5 + 0j) == pytest.approx(0.004)
+    assert measure.referred(-0.01, 5.0) == pytest.approx(-0.002)
+    with pytest.raises(MeasureError):
+        measure.referred(0.01, 0)
+    with pytest.raises(MeasureError):
+        measure.referred(0.01, float("nan"))
+
+
+# START-UP
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 50e-6, 5001)
+    value = 0.8 * (1 - np.exp(-time / 4e-6))
+    settled = measure.settle_time(time, [("cm", value, 0.8, 0.01)])
+    assert settled == pytest.approx(4e-6 * math.log(80), rel=0.01)
+
+
+def test_settle_time_takes_the_latest_trace_in_either_order():
+    time = np.linspace(0, 50e-6, 5001)
+    fast = ("fast", 0.8 * (1 - np.exp(-time / 2e-6)), 0.8, 0.01)
+    slow = ("slow", 0.75 * (1 - np.exp(-time / 6e-6)), 0.75, 0.01)
+    expected = 6e-6 * math.log(75)
+    assert measure.settle_time(time, [fast, slow]) == pytest.approx(expected, rel=0.01)
+    assert measure.settle_time(time, [slow, fast]) == pytest.approx(expected, rel=0.01)
+
+
+def test_latched_trace_never_settles():
+    time = np.linspace(0, 50e-6, 501)
+    latched = ("cmz", np.full_like(time, 1.2), 0.75, 0.01)
+    with pytest.raises(MeasureError, match="never settled"):
+        measure.settle_time(time, [latched])
+
+
+# DATA FILES
+
+def test_read_columns_rejects_garbled_and_missing_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("1 2\n3 4\n5 6\n")
+    assert measure.read_columns(good, 2).shape == (3, 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1 2\n3 x\n5 6\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(garbled, 2)
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text("1 2\n3\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(ragged, 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "missing.txt", 2)
+
+
+def test_read_complex_pairs_real_and_imaginary_parts(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text("1e6 1 2 1e6 3 4\n1e7 5 6 1e7 7 8\n")
+    frequency, (first, second) = measure.read_complex(path, 2)
+    assert list(frequency) == [1e6, 1e7]
+    assert first[1] == 5 + 6j
+    assert second[0] == 3 + 4j

@@ -1,0 +1,260 @@
+"""Measurements of the vari-slope benches, computed from ngspice data files."""
+
+import math
+
+import numpy as np
+
+FZ_HZ = 2.5e6
+FP_HZ = 250e6
+
+
+class MeasureError(ValueError):
+    """Raised where the data cannot give the figure."""
+
+
+# DATA FILES
+
+def read_columns(path, columns, minimum=2):
+    """Read an ngspice wrdata file as an array of the given number of columns."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from error
+    if len(rows) < minimum:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {minimum} needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: data is not finite")
+    return data
+
+
+def read_complex(path, traces, minimum=2):
+    """Read frequency and complex traces from wrdata output of complex vectors.
+
+    ngspice writes each complex vector as three columns: frequency, real part, imaginary part.
+    """
+    data = read_columns(path, 3 * traces, minimum)
+    frequency = data[:, 0]
+    for index in range(1, traces):
+        if not np.allclose(data[:, 3 * index], frequency):
+            raise MeasureError(f"{path}: traces do not share one frequency axis")
+    values = [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(traces)]
+    _check_axis(frequency, path)
+    return frequency, values
+
+
+def read_real(path, traces):
+    """Read an axis and real traces from wrdata output of real vectors (two columns each)."""
+    data = read_columns(path, 2 * traces)
+    axis = data[:, 0]
+    for index in range(1, traces):
+        if not np.allclose(data[:, 2 * index], axis):
+            raise MeasureError(f"{path}: traces do not share one axis")
+    _check_axis(axis, path)
+    return axis, [data[:, 2 * index + 1] for index in range(traces)]
+
+
+def _check_axis(axis, name):
+    if np.any(np.diff(axis) <= 0):
+        raise MeasureError(f"{name}: axis is not increasing")
+
+
+# SHAPE
+
+def shelf_db(frequency, fz=FZ_HZ, fp=FP_HZ):
+    """Magnitude in dB of the half-order shelf (1 + (s/wz)^0.5) / (1 + (s/wp)^0.5)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    shelf = (1 + np.sqrt(s / (2 * np.pi * fz))) / (1 + np.sqrt(s / (2 * np.pi * fp)))
+    return 20 * np.log10(np.abs(shelf))
+
+
+def _window(frequency, values, f_low, f_high):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.shape != values.shape or frequency.ndim != 1:
+        raise MeasureError("frequency and values differ in shape")
+    if not f_low < f_high:
+        raise MeasureError("window edges are not in order")
+    if frequency[0] > f_low * (1 + 1e-9) or frequency[-1] < f_high * (1 - 1e-9):
+        raise MeasureError(f"data from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {f_low:g} to {f_high:g} Hz")
+    inside = (frequency >= f_low * (1 - 1e-9)) & (frequency <= f_high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError("fewer than 10 points in the window")
+    return frequency[inside], values[inside]
+
+
+def shape_error_db(frequency, gain_db, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_HZ):
+    """Error against the shelf left after the best flat gain: half the peak-to-peak of the dB difference."""
+    frequency, gain_db = _window(frequency, gain_db, f_low, f_high)
+    difference = gain_db - shelf_db(frequency, fz, fp)
+    return 0.5 * (difference.max() - difference.min())
+
+
+def gain_at_db(frequency, gain_db, target):
+    """Gain in dB at one frequency, interpolated on a log-frequency axis."""
+    return value_at(frequency, gain_db, target)
+
+
+def value_at(frequency, values, target):
+    """A real trace at one frequency, interpolated on a log-frequency axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.shape != values.shape or frequency.size < 2:
+        raise MeasureError("trace and frequency differ in length or are short")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"{target:g} Hz lies outside the data")
+    return float(np.interp(np.log10(target), np.log10(frequency), values))
+
+
+def boost_db(frequency, gain_db, f_low=1e6, f_high=100e6):
+    """Gain at f_high less the gain at f_low."""
+    return gain_at_db(frequency, gain_db, f_high) - gain_at_db(frequency, gain_db, f_low)
+
+
+def best_code(errors):
+    """Code with the least error, from a mapping of code to error."""
+    if not errors:
+        raise MeasureError("no codes to choose from")
+    for code, error in errors.items():
+        if error is None or not math.isfinite(error):
+            raise MeasureError(f"code {code} has no error figure")
+    return min(errors, key=lambda code: (errors[code], code))
+
+
+# LOOP GAIN
+
+def tian_return_ratio(voltage_run, current_run):
+    """Return ratio T of a loop broken by a Tian probe, closed loop 1/(1+T).
+
+    The probe is a series source Vprobe from the driving side x to the loaded side y, and a
+    current source into x. voltage_run holds (v(x), i(Vprobe)) with the voltage source at 1,
+    current_run the same with the current source at 1. A differential probe passes half the
+    difference of its two sides. Negative feedback gives a positive T at low frequency.
+    """
+    vx1, iv1 = (np.asarray(value, dtype=complex) for value in voltage_run)
+    vx2, iv2 = (np.asarray(value, dtype=complex) for value in current_run)
+    if not vx1.shape == iv1.shape == vx2.shape == iv2.shape or vx1.size == 0:
+        raise MeasureError("probe runs differ in length or are empty")
+    closed = 2 * (iv1 * vx2 - vx1 * iv2) + vx1 + iv2
+    if np.any(closed == 1):
+        raise MeasureError("probe data gives an infinite return ratio")
+    return closed / (1 - closed)
+
+
+def phase_margin_deg(frequency, ratio):
+    """Worst phase margin of a return ratio T over its unity-gain crossings.
+
+    With negative feedback the margin is 180 less the phase lag at the crossing. A loop whose
+    T is negative at low frequency feeds back positively, and we print minus the margin that
+    the loop would have with the right sign, so a reversed loop never reads as stable.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequency.shape != ratio.shape or frequency.size < 3:
+        raise MeasureError("loop gain data is missing or short")
+    _check_axis(frequency, "loop gain")
+    if not np.all(np.isfinite(ratio)):
+        raise MeasureError("loop gain is not finite")
+    if ratio[0].real == 0:
+        raise MeasureError("sign of the low-frequency loop gain is undecided")
+
+    negative_feedback = ratio[0].real > 0
+    loop = ratio if negative_feedback else -ratio
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * round(phase[0] / 360)
+
+    above = magnitude >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size == 0:
+        if above[0]:
+            raise MeasureError("loop gain stays above unity over the whole sweep")
+        return 180.0 if negative_feedback else -180.0
+
+    margins = []
+    for index in crossings:
+        lower, upper = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
+        share = -lower / (upper - lower)
+        crossing = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append(180 - abs(crossing))
+    margin = float(min(margins))
+    return margin if negative_feedback else -abs(margin)
+
+
+# DISTORTION
+
+def harmonic_dbc(time, value, fundamental, harmonic=3, periods=None):
+    """Level of one harmonic against the fundamental, from the last whole periods of a waveform."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 16:
+        raise MeasureError("waveform is missing or short")
+    _check_axis(time, "waveform")
+    period = 1 / fundamental
+    available = int(np.floor((time[-1] - time[0]) / period + 1e-9))
+    count = available if periods is None else periods
+    if count < 1 or count > available:
+        raise MeasureError(f"waveform holds {available} whole periods, {count} needed")
+
+    start = time[-1] - count * period
+    samples = 64 * harmonic * count
+    grid = start + np.arange(samples) * (count * period / samples)
+    uniform = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(uniform - uniform.mean()) / samples
+    first = abs(spectrum[count])
+    if first == 0:
+        raise MeasureError("no fundamental in the waveform")
+    return float(20 * np.log10(max(abs(spectrum[harmonic * count]), 1e-30) / first))
+
+
+# OFFSET AND NOISE
+
+def referred(output, gain):
+    """An output quantity referred to the input by the magnitude of a gain."""
+    gain = abs(complex(gain))
+    if not math.isfinite(gain) or gain == 0:
+        raise MeasureError("gain is zero or not finite")
+    return output / gain
+
+
+# START-UP
+
+def settle_time(time, traces):
+    """Time after which every trace stays within its band for the rest of the run.
+
+    traces is a list of (name, values, target, tolerance). A trace outside its band at the end
+    of the run never settled, and the error names it.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not traces:
+        raise MeasureError("no start-up data")
+    _check_axis(time, "start-up")
+    latest = time[0]
+    for name, values, target, tolerance in traces:
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape:
+            raise MeasureError(f"{name}: trace and time differ in length")
+        if tolerance <= 0:
+            raise MeasureError(f"{name}: tolerance must be positive")
+        outside = np.nonzero(np.abs(values - target) > tolerance)[0]
+        if outside.size == 0:
+            continue
+        last = outside[-1]
+        if last == time.size - 1:
+            raise MeasureError(f"{name} never settled: {values[-1]:.4g} against {target:.4g}")
+        latest = max(latest, time[last + 1])
+    return float(latest - time[0])

@@ -1,0 +1,123 @@
+"""Figures of the deck benches, from the files that each run writes in $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from varislope import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def gain_db(path):
+    frequency, (gain,) = measure.read_complex(path, 1)
+    if np.any(gain == 0):
+        raise measure.MeasureError(f"{path}: zero gain")
+    return frequency, 20 * np.log10(np.abs(gain))
+
+
+# BENCHES
+
+def ac(folder):
+    frequency, gain = gain_db(folder / "gain.txt")
+    return {
+        "err_db": measure.shape_error_db(frequency, gain),
+        "boost_db": measure.boost_db(frequency, gain),
+    }
+
+
+def hd3(folder):
+    time, (output, pins) = measure.read_real(folder / "hd3.txt", 2)
+    fundamental = 10e6
+    first = time[-1] - 10 / fundamental
+    inside = time >= first - 1e-12
+    swing = pins[inside].max() - pins[inside].min()
+    return {
+        "hd3_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=3, periods=10),
+        "pins_mvpp": 1e3 * swing,
+    }
+
+
+def cmfb(folder):
+    figures = {}
+    for loop in ("out", "z"):
+        frequency, (vx1, iv1) = measure.read_complex(folder / f"{loop}_voltage.txt", 2)
+        check, (vx2, iv2) = measure.read_complex(folder / f"{loop}_current.txt", 2)
+        if not np.allclose(check, frequency):
+            raise measure.MeasureError(f"{loop} probe runs differ in frequency")
+        ratio = measure.tian_return_ratio((vx1, iv1), (vx2, iv2))
+        figures[f"pm_{loop}_deg"] = measure.phase_margin_deg(frequency, ratio)
+    return figures
+
+
+def dmloop(folder):
+    frequency, (vx1, iv1) = measure.read_complex(folder / "dm_voltage.txt", 2)
+    check, (vx2, iv2) = measure.read_complex(folder / "dm_current.txt", 2)
+    if not np.allclose(check, frequency):
+        raise measure.MeasureError("probe runs differ in frequency")
+    ratio = measure.tian_return_ratio((vx1, iv1), (vx2, iv2))
+    return {"pm_deg": measure.phase_margin_deg(frequency, ratio)}
+
+
+def offset(folder):
+    frequency, (output, gates) = measure.read_complex(folder / "gates.txt", 2, minimum=1)
+    gain = output[0] / gates[0]
+    differential = float(measure.read_columns(folder / "dc.txt", 2, minimum=1)[0, 1])
+    return {"vos_mv": 1e3 * measure.referred(differential, gain), "gain_gates": abs(gain)}
+
+
+def power(folder):
+    time, (supply,) = measure.read_real(folder / "supply.txt", 1)
+    window = time >= time[-1] - 2e-6
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasureError("fewer than 10 points in the last 2 us")
+    average = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    return {"power_mw": 1e3 * average}
+
+
+def startup(folder):
+    operating = measure.read_columns(folder / "op.txt", 10, minimum=1)[0, 1::2]
+    supply, nbias, nvdta, tail_p, tail_n = operating
+    latest = 0.0
+    for run in ("zero", "rail"):
+        time, traces = measure.read_real(folder / f"{run}.txt", 11)
+        outcm, vrefo, zcm, vrefz, gatecm, vgin, current, bias, vdta, source_p, source_n = traces
+        bands = [
+            (f"{run} output CM", outcm - vrefo, 0.0, 0.010),
+            (f"{run} Z CM", zcm - vrefz, 0.0, 0.010),
+            (f"{run} gate CM", gatecm - vgin, 0.0, 0.010),
+            (f"{run} supply current", current, supply, 0.10 * abs(supply)),
+            (f"{run} nbias", bias, nbias, 0.010),
+            (f"{run} nvdta", vdta, nvdta, 0.010),
+            (f"{run} input tail p", source_p, tail_p, 0.010),
+            (f"{run} input tail n", source_n, tail_n, 0.010),
+        ]
+        latest = max(latest, measure.settle_time(time, bands))
+    return {"settle_us": 1e6 * latest}
+
+
+def main(argv):
+    benches = {"ac": ac, "hd3": hd3, "cmfb": cmfb, "dmloop": dmloop, "offset": offset, "power": power,
+               "startup": startup}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = benches[argv[1]](run_folder())
+    except measure.MeasureError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,153 @@
+"""Trim-code search benches: shape and noise at the corner's best code.
+
+Each bench writes its decks in $SIGNOFF_DIR around the netlist that signoff gives, with the
+project's root as the working folder, and runs ngspice on one thread there.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from varislope import measure
+
+CODES = range(16)
+SPOT_HZ = 10e6
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not run to its end."""
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def write_spiceinit(folder, pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise BenchError(f"kit model {osdi / name} is missing")
+        lines.append(f"osdi {osdi / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(env, title, control, code):
+    root = Path.cwd()
+    return f"""{title}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {root / 'cells' / 'vari_slope.spice'}
+.param vdd={env['SIGNOFF_VDD']}
+.param code={code}
+.include {root / 'benches' / 'fixture.spice'}
+VSP sp cm dc 0 ac 0.5
+VSN cm sn dc 0 ac 0.5
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def run(folder, name, text, outputs):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=1800)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "error:" in text:
+        raise BenchError(f"ngspice failed on {path}, see {name}.log")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BenchError(f"{path} wrote no {output}")
+
+
+def sweep_codes(env, folder):
+    """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code."""
+    steps = []
+    for code in CODES:
+        steps += [f"alterparam code={code}", "reset", "ac dec 40 100k 1g",
+                  "let gain = v(outp,outn)/v(inp,inn)", f"wrdata gain_{code}.txt gain"]
+    outputs = [f"gain_{code}.txt" for code in CODES]
+    run(folder, "codes", deck(env, "vari-slope gain at every trim code", "\n".join(steps), 8), outputs)
+
+    traces = {}
+    for code in CODES:
+        frequency, (gain,) = measure.read_complex(folder / f"gain_{code}.txt", 1)
+        traces[code] = (frequency, 20 * np.log10(np.abs(gain)))
+    errors = {code: measure.shape_error_db(*traces[code]) for code in CODES}
+    return traces, errors
+
+
+def shape(env, folder):
+    traces, errors = sweep_codes(env, folder)
+    code = measure.best_code(errors)
+    frequency, gain = traces[code]
+    return {
+        "err_db": errors[code],
+        "err200_db": measure.shape_error_db(frequency, gain, f_high=200e6),
+        "boost_db": measure.boost_db(frequency, gain),
+        "code": code,
+    }
+
+
+def noise(env, folder):
+    _, errors = sweep_codes(env, folder)
+    code = measure.best_code(errors)
+    control = "\n".join([
+        "ac dec 40 1meg 100meg",
+        "let pins = v(outp,outn)/v(inp,inn)",
+        "let emf = v(outp,outn)/v(sp,sn)",
+        "wrdata spot_gain.txt pins emf",
+        "noise v(outp,outn) vsp dec 40 1meg 100meg",
+        "setplot noise1",
+        "wrdata spot_noise.txt onoise_spectrum",
+    ])
+    run(folder, "spot", deck(env, "vari-slope noise at the best trim code", control, code),
+        ["spot_gain.txt", "spot_noise.txt"])
+
+    frequency, (pins, emf) = measure.read_complex(folder / "spot_gain.txt", 2)
+    noise_frequency, (density,) = measure.read_real(folder / "spot_noise.txt", 1)
+    output = measure.value_at(noise_frequency, density, SPOT_HZ)
+    pins_gain = 10 ** (measure.value_at(frequency, 20 * np.log10(np.abs(pins)), SPOT_HZ) / 20)
+    emf_gain = 10 ** (measure.value_at(frequency, 20 * np.log10(np.abs(emf)), SPOT_HZ) / 20)
+    return {
+        "in_nv": 1e9 * measure.referred(output, pins_gain),
+        "in_emf_nv": 1e9 * measure.referred(output, emf_gain),
+        "code": code,
+    }
+
+
+def main(argv):
+    benches = {"shape": shape, "noise": noise}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m varislope.search {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        write_spiceinit(folder, env["PDK_ROOT"])
+        figures = benches[argv[1]](env, folder)
+    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"search {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
