@@ -2,20 +2,20 @@
 .include wires/vs_cmfb_wires.spice
 
 * INPUT QUAD
-XM1 dsen senp s1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM2 dsen senn s1 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM3 ctl vref s2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM4 ctl vref s2 vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRDEG s1 s2 vss rppd w=1u l=11.3u
+XM1 dsen senp s1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 dsen senn s1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM3 ctl vref s2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 ctl vref s2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRDEG s1 s2 vss rppd w=1u l=7.5u
 
 * TAILS
 XMT1 s1 nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMT2 s2 nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* DIODE LOADS
-* ctl is the diode on the reference side, so a rising sense voltage raises ctl and cuts the load current.
+* MIRROR LOAD
+* ctl is the reference-side drain, so a rising sense voltage raises ctl and cuts the load current.
 XMD1 dsen dsen vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMD2 ctl ctl vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMD2 ctl dsen vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 XWIRES senp senn vref ctl s1 s2 dsen vss vs_cmfb_wires
 .ends vs_cmfb

@@ -9,13 +9,13 @@ XVDTA outp outn zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
 XLADDER zp zn vs_ladder
 
 * OUTPUT SENSE AND CMFB
-XRLP outp outmid vss rppd w=2u l=6.66u
-XRLN outn outmid vss rppd w=2u l=6.66u
+XRLP outp outmid vss rppd w=1u l=17u
+XRLN outn outmid vss rppd w=1u l=17u
 XCMFBO outmid outmid vrefo cmoa nbias vdd vss vs_cmfb
 
 * Z SENSE AND CMFB
-XRZP zp zmid vss rppd w=1u l=12.8u
-XRZN zn zmid vss rppd w=1u l=12.8u
+XRZP zp zmid vss rppd w=1u l=17u
+XRZN zn zmid vss rppd w=1u l=17u
 XCMFBZ zmid zmid vrefz cmza nbias vdd vss vs_cmfb
 
 XWIRES outmid zmid cmoa cmza vss vs_core_wires

@@ -2,25 +2,26 @@
 .include wires/vs_input_wires.spice
 
 * TERMINATION
-XRTP inp tap vss rppd w=12u l=2.05u      ; 50 ohm, wide so the contact share stays small
+XRTP inp tap vss rppd w=12u l=2.05u      ; 50 ohm
 XRTN inn tap vss rppd w=12u l=2.05u
-XCTAP tap vss cap_cmim w=30u l=30u       ; 1.35 pF holds the centre tap at high frequency
+XCTAP tap vss cap_cmim w=30u l=30u       ; centre tap
 
 * COUPLING AND GATE BIAS
-XCCP gp inp cap_cmim w=58u l=58u         ; 5 pF, bottom plate on the driven pin side
+* Bottom plates face the pins, so their parasitic loads the driven side.
+XCCP gp inp cap_cmim w=58u l=58u         ; 5 pF
 XCCN gn inn cap_cmim w=58u l=58u
-XRGP vgin gp vss rhigh w=0.5u l=154u     ; about 500 kohm, 64 kHz high-pass with the coupling cap
+XRGP vgin gp vss rhigh w=0.5u l=154u     ; 455 kohm
 XRGN vgin gn vss rhigh w=0.5u l=154u
 
 * INPUT PAIR
-* The gate on inp drives outn so that the stage gain is positive.
-XM1 outn gp sp vss sg13_lv_nmos w=110u l=0.2u ng=11 as=31.4p ad=27.5p ps=42.4u pd=5u  ; gm/Id 12 at 1.1 mA, 22 um2 for matching, 10u fingers
-XM2 outp gn sn vss sg13_lv_nmos w=110u l=0.2u ng=11 as=31.4p ad=27.5p ps=42.4u pd=5u
-XRDEG sp sn vss rppd w=10u l=2.6u        ; 75 ohm, gm*R = 0.5 per side with no DC drop
+* The gate on inp drives outn, so the gain is positive.
+XM1 outn gp sp vss sg13_lv_nmos w=125u l=0.25u ng=10 as=27.5p ad=23.75p ps=154.4u pd=128.8u
+XM2 outp gn sn vss sg13_lv_nmos w=125u l=0.25u ng=10 as=27.5p ad=23.75p ps=154.4u pd=128.8u
+XRDEG sp sn vss rppd w=10u l=2.6u        ; 75 ohm
 
 * SPLIT TAILS
-XMTP sp nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 as=22.7p ad=22p ps=19.4u pd=11u  ; 22 units, 1.1 mA
-XMTN sn nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 as=22.7p ad=22p ps=19.4u pd=11u
+XMTP sp nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 as=17.92p ad=16.72p ps=105u pd=96.36u  ; 22 units
+XMTN sn nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 as=17.92p ad=16.72p ps=105u pd=96.36u
 
 XWIRES inp inn gp gn sp sn outp outn vss vs_input_wires
 .ends vs_input

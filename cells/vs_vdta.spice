@@ -25,20 +25,25 @@ XMROV ploadout nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=
 XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * OUTPUT LOADS
-XMLOP outp ploadout vdd vdd sg13_lv_pmos w=204u l=0.5u ng=34 as=40.56p ad=38.76p ps=229.5u pd=216.9u
-XMLON outn ploadout vdd vdd sg13_lv_pmos w=204u l=0.5u ng=34 as=40.56p ad=38.76p ps=229.5u pd=216.9u
+XMLOP outp ploadout vdd vdd sg13_lv_pmos w=198u l=0.5u ng=33 as=38.52p ad=38.52p ps=216.8u pd=216.8u
+XMLON outn ploadout vdd vdd sg13_lv_pmos w=198u l=0.5u ng=33 as=38.52p ad=38.52p ps=216.8u pd=216.8u
 XMCOP outp cmo vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.9u pd=89.32u
 XMCON outn cmo vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.9u pd=89.32u
 
 * Z LOAD REPLICA
 XMRZV ploadz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Z LOADS
-XMLZP zp ploadz vdd vdd sg13_lv_pmos w=88u l=2u ng=11 as=17.92p ad=17.92p ps=100.5u pd=100.5u
-XMLZN zn ploadz vdd vdd sg13_lv_pmos w=88u l=2u ng=11 as=17.92p ad=17.92p ps=100.5u pd=100.5u
-XMCZP zp cmz vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
-XMCZN zn cmz vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
+XMLZP zp ploadz vdd vdd sg13_lv_pmos w=84u l=2u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u
+XMLZN zn ploadz vdd vdd sg13_lv_pmos w=84u l=2u ng=21 as=16.56p ad=16.56p ps=96.28u pd=96.28u
+XMCZP zp cmz vdd vdd sg13_lv_pmos w=17.4u l=0.5u ng=3 as=4.176p ad=4.176p ps=24.64u pd=24.64u
+XMCZN zn cmz vdd vdd sg13_lv_pmos w=17.4u l=0.5u ng=3 as=4.176p ad=4.176p ps=24.64u pd=24.64u
+
+* COMPENSATION
+XMCCO vdd cmo vdd vdd sg13_lv_pmos w=80u l=8u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMCZD cmz cmz vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMCZT cmz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 XWIRES outp outn zp zn zgp zgn cmz cmo sfp sfn ssp ssn ploadout ploadz vss vs_vdta_wires
 .ends vs_vdta

@@ -188,6 +188,17 @@ def test_referred_divides_by_the_gain_magnitude():
         measure.referred(0.01, float("nan"))
 
 
+def test_worst_deviation_in_either_order():
+    pairs = [("output", 0.805, 0.800), ("Z", 0.738, 0.750)]
+    assert measure.worst_deviation(pairs) == ("Z", pytest.approx(0.012))
+    assert measure.worst_deviation(pairs[::-1]) == ("Z", pytest.approx(0.012))
+    assert measure.worst_deviation([("Z", 0.762, 0.750)]) == ("Z", pytest.approx(0.012))
+    with pytest.raises(MeasureError):
+        measure.worst_deviation([])
+    with pytest.raises(MeasureError):
+        measure.worst_deviation([("output", float("nan"), 0.8)])
+
+
 # START-UP
 
 def test_settle_time_of_an_exponential():

@@ -82,7 +82,7 @@ def shelf_db(frequency, fz=FZ_HZ, fp=FP_HZ):
     return 20 * np.log10(np.abs(shelf))
 
 
-def _window(frequency, values, f_low, f_high):
+def in_window(frequency, values, f_low, f_high):
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=float)
     if frequency.shape != values.shape or frequency.ndim != 1:
@@ -99,7 +99,7 @@ def _window(frequency, values, f_low, f_high):
 
 def shape_error_db(frequency, gain_db, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_HZ):
     """Error against the shelf left after the best flat gain: half the peak-to-peak of the dB difference."""
-    frequency, gain_db = _window(frequency, gain_db, f_low, f_high)
+    frequency, gain_db = in_window(frequency, gain_db, f_low, f_high)
     difference = gain_db - shelf_db(frequency, fz, fp)
     return 0.5 * (difference.max() - difference.min())
 
@@ -229,6 +229,20 @@ def referred(output, gain):
     if not math.isfinite(gain) or gain == 0:
         raise MeasureError("gain is zero or not finite")
     return output / gain
+
+
+def worst_deviation(pairs):
+    """Largest magnitude of value less target over (name, value, target) triples, with its name."""
+    if not pairs:
+        raise MeasureError("nothing to compare")
+    worst = None
+    for name, value, target in pairs:
+        if not (math.isfinite(value) and math.isfinite(target)):
+            raise MeasureError(f"{name} is not finite")
+        deviation = abs(value - target)
+        if worst is None or deviation > worst[1]:
+            worst = (name, deviation)
+    return worst
 
 
 # START-UP

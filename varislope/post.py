@@ -103,9 +103,15 @@ def startup(folder):
     return {"settle_us": 1e6 * latest}
 
 
+def cmhold(folder):
+    outcm, vrefo, zcm, vrefz, cmo, cmz = measure.read_columns(folder / "cm.txt", 12, minimum=1)[0, 1::2]
+    _, deviation = measure.worst_deviation([("output", outcm, vrefo), ("Z", zcm, vrefz)])
+    return {"cm_err_mv": 1e3 * deviation, "cmo_v": cmo, "cmz_v": cmz}
+
+
 def main(argv):
     benches = {"ac": ac, "hd3": hd3, "cmfb": cmfb, "dmloop": dmloop, "offset": offset, "power": power,
-               "startup": startup}
+               "startup": startup, "cmhold": cmhold}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2

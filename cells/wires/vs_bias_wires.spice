@@ -1,6 +1,6 @@
 .subckt vs_bias_wires ibias nbias nvdta vgin vrefo vrefz pbias pdac vss
 C1 ibias vss 20f
-C2 nbias vss 100f     ; long route to the input tails and the core
+C2 nbias vss 100f     ; routes to the tails
 C3 nvdta vss 100f
 C4 vgin vss 60f
 C5 vrefo vss 40f

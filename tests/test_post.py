@@ -1,0 +1,70 @@
+import numpy as np
+import pytest
+
+from varislope import measure, post
+
+
+def write_complex(path, frequency, *traces):
+    columns = []
+    for trace in traces:
+        columns += [frequency, trace.real, trace.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_real(path, axis, *traces):
+    columns = []
+    for trace in traces:
+        columns += [axis, trace]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_ac_reads_a_shelf_trace(tmp_path):
+    frequency = np.logspace(5, 9, 161)
+    s = 2j * np.pi * frequency
+    shelf = 0.7 * (1 + np.sqrt(s / (2 * np.pi * 2.5e6))) / (1 + np.sqrt(s / (2 * np.pi * 250e6)))
+    write_complex(tmp_path / "gain.txt", frequency, shelf)
+    figures = post.ac(tmp_path)
+    assert figures["err_db"] == pytest.approx(0, abs=1e-6)
+    assert figures["boost_db"] == pytest.approx(measure.boost_db(frequency, 20 * np.log10(abs(shelf))))
+    assert 10 < figures["boost_db"] < 14
+
+
+def test_ac_without_its_trace_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.ac(tmp_path)
+
+
+def test_power_averages_the_last_two_microseconds(tmp_path):
+    time = np.linspace(0, 10e-6, 1001)
+    supply = np.where(time < 5e-6, 20e-3, 6e-3)
+    write_real(tmp_path / "supply.txt", time, supply)
+    assert post.power(tmp_path)["power_mw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_cmhold_takes_the_worse_loop(tmp_path):
+    (tmp_path / "cm.txt").write_text(" ".join(f"1.2 {value}" for value in (0.803, 0.800, 0.738, 0.750, 0.5, 0.6)))
+    assert post.cmhold(tmp_path)["cm_err_mv"] == pytest.approx(12, abs=1e-6)
+    (tmp_path / "cm.txt").write_text(" ".join(f"1.2 {value}" for value in (0.812, 0.800, 0.753, 0.750, 0.5, 0.6)))
+    assert post.cmhold(tmp_path)["cm_err_mv"] == pytest.approx(12, abs=1e-6)
+
+
+def startup_files(folder, tau_rail):
+    time = np.linspace(0, 60e-6, 6001)
+    rise = lambda tau: 1 - np.exp(-time / tau)
+    (folder / "op.txt").write_text(" ".join(f"1.2 {value}" for value in (5e-3, 0.45, 0.47, 0.3, 0.3)))
+    for run, tau in (("zero", 2e-6), ("rail", tau_rail)):
+        traces = [0.8 * rise(tau), np.full_like(time, 0.8), 0.75 * rise(tau), np.full_like(time, 0.75),
+                  0.7 * rise(tau), np.full_like(time, 0.7), 5e-3 * rise(tau), 0.45 * rise(tau),
+                  0.47 * rise(tau), 0.3 * rise(tau), 0.3 * rise(tau)]
+        write_real(folder / f"{run}.txt", time, *traces)
+
+
+def test_startup_takes_the_slower_start(tmp_path):
+    startup_files(tmp_path, 5e-6)
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(5 * np.log(80), rel=0.02)
+
+
+def test_startup_with_a_latched_node_fails(tmp_path):
+    startup_files(tmp_path, 1.0)
+    with pytest.raises(measure.MeasureError, match="never settled"):
+        post.startup(tmp_path)
