@@ -9,8 +9,8 @@ XVDTA outp outn zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
 XLADDER zp zn vs_ladder
 
 * OUTPUT SENSE AND CMFB
-XRLP outp outmid vss rppd w=1u l=17u
-XRLN outn outmid vss rppd w=1u l=17u
+XRLP outp outmid vss rppd w=1u l=12.7u
+XRLN outn outmid vss rppd w=1u l=12.7u
 XCMFBO outmid outmid vrefo cmoa nbias vdd vss vs_cmfb
 
 * Z SENSE AND CMFB

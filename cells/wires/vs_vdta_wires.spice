@@ -1,4 +1,4 @@
-.subckt vs_vdta_wires outp outn zp zn zgp zgn cmz cmo sfp sfn ssp ssn ploadout ploadz vss
+.subckt vs_vdta_wires outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz vss
 C1 outp vss 30f
 C2 outn vss 30f
 C3 zp vss 30f
@@ -13,4 +13,5 @@ C11 ssp vss 10f
 C12 ssn vss 10f
 C13 ploadout vss 20f
 C14 ploadz vss 20f
+C15 ccomp vss 10f
 .ends vs_vdta_wires
