@@ -9,14 +9,16 @@ XVDTA outp outn zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
 XLADDER zp zn vs_ladder
 
 * OUTPUT SENSE AND CMFB
-XRLP outp outmid vss rppd w=1u l=12.7u
+XRLP outp outmid vss rppd w=1u l=12.7u   ; R_L, 3.3 kohm a side
 XRLN outn outmid vss rppd w=1u l=12.7u
 XCMFBO outmid outmid vrefo cmoa nbias vdd vss vs_cmfb
 
 * Z SENSE AND CMFB
-XRZP zp zmid vss rppd w=1u l=17u
+XRZP zp zmid vss rppd w=1u l=17u   ; R_z, 4.4 kohm a side
 XRZN zn zmid vss rppd w=1u l=17u
-XCMFBZ zmid zmid vrefz cmza nbias vdd vss vs_cmfb
+* The Z amplifier runs from nvdta, so its bandwidth follows the diode pole at cmz with the
+* trim code and the Z-loop margin holds at both ends of the range.
+XCMFBZ zmid zmid vrefz cmza nvdta vdd vss vs_cmfb
 
 XWIRES outmid zmid cmoa cmza vss vs_core_wires
 .ends vs_core
