@@ -9,6 +9,7 @@ ladder:
 
 # Shape search at typical, then the gain plot of the best code.
 main: ladder
+	mkdir -p build
 	signoff sim signoff/vari_slope.toml shape --corner tt | tee build/main.log
 	$(PYTHON) -m varislope.plot $(MAIN_RUN)/gain_$$(sed -n 's/^code = //p' $(MAIN_RUN)/command.log).txt --out doc/gain_tt.png
 

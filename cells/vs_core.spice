@@ -5,7 +5,7 @@
 .subckt vs_core outp outn zp zn zgp zgn cmo cmoa cmz cmza nvdta nbias vrefo vrefz vdd vss
 .include wires/vs_core_wires.spice
 
-XVDTA outp outn zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
+XVDTA outp outn outmid zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
 XLADDER zp zn vs_ladder
 
 * OUTPUT SENSE AND CMFB

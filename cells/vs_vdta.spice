@@ -1,4 +1,4 @@
-.subckt vs_vdta outp outn zp zn zgp zgn cmz cmo nvdta nbias vdd vss
+.subckt vs_vdta outp outn outcm zp zn zgp zgn cmz cmo nvdta nbias vdd vss
 .include wires/vs_vdta_wires.spice
 
 * GMF PAIR
@@ -31,10 +31,9 @@ XMCOP outp cmo vdd vdd sg13_lv_pmos w=168u l=0.5u ng=28 as=33.72p ad=31.92p ps=1
 XMCON outn cmo vdd vdd sg13_lv_pmos w=168u l=0.5u ng=28 as=33.72p ad=31.92p ps=191.2u pd=178.6u
 
 * Z LOAD REPLICA
-* Four tail units run through cascodes on outp and outn, so the replica tail sits at the gmF
-* tails' own drain voltage at every code; four units, not one, keep its mismatch small.
-XMRZCP ploadz outp srz vss sg13_lv_nmos w=36.8u l=1u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u  ; gmF's current density
-XMRZCN ploadz outn srz vss sg13_lv_nmos w=36.8u l=1u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u
+* Four tail units run through a cascode on the output common mode, so the replica tail sits at
+* the gmF tails' own drain voltage at every code. Four units, not one, keep its mismatch small.
+XMRZC ploadz outcm srz vss sg13_lv_nmos w=73.6u l=1u ng=16 as=15.364p ad=13.984p ps=89.48u pd=79.68u  ; gmF's current density
 XMRZV srz nvdta vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 4 tail units
 XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=132u l=4u ng=32 as=26.3175p ad=25.08p ps=153.01u pd=144.16u  ; loads carry 5.6 of the 7 units
 
@@ -54,8 +53,7 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * A diode on an nvdta sink holds cmz at low impedance, so the Z common-mode node stays the
 * dominant pole of its loop. The sink follows the trim code like the current it trims.
 XMCZD cmz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.45 times this
-XMCZCP cmz outp scz vss sg13_lv_nmos w=9.2u l=1u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u  ; holds the sink at the tails' drain voltage
-XMCZCN cmz outn scz vss sg13_lv_nmos w=9.2u l=1u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u
+XMCZC cmz outcm scz vss sg13_lv_nmos w=18.4u l=1u ng=4 as=4.876p ad=3.496p ps=29.72u pd=19.92u  ; holds the sink at the tails' drain voltage
 XMCZT scz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 tail unit
 
 XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz vss vs_vdta_wires

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, by reading and hand calculation, and
-again in a second pass over the plan and the specification. Each finding below names the
-case that fails, how serious it is, what we changed, and the run or test that now covers it.
-No limit of the specification was eased for any of them.
+The findings R1 to R11 come from the design review of the plan, which worked concrete cases
+through it by reading and hand calculation before any circuit was built. S1 comes from a
+second reading of the plan against the specification, and was then simulated. Each row names
+the case that fails, how serious it is, what we changed, and the run or test that now covers
+it. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +101,16 @@ No limit of the specification was eased for any of them.
    * - S1
      - Output CMFB range at code 15. The fixed PMOS load on the output pair cannot follow
        the input pair and gmS currents together, so its CMFB runs out of range when the
-       trim raises the gmS current.
+       trim raises the gmS current. A fixed load held constant instead overdrives Z at
+       code 0.
      - serious
-     - vs_vdta takes nbias. The fixed output load is biased from a replica of the input
-       pair and gmS currents together, and the fixed Z load from nvdta, so the CMFB only
-       trims its own share.
-     - ``cm_hold`` rows of the project configuration at codes 0 and 15, with mismatch
+     - vs_vdta takes nbias. The fixed output load is biased from a replica of two input-pair
+       units and one gmS unit, in the ratio of the currents it carries. The fixed Z load and
+       the cmz sink come from nvdta units held at the gmF tails' drain voltage by a cascode
+       on the output common mode. Each CMFB trims only its own share of about 20%. At tt
+       the common modes are within 5.0 mV of vrefo and vrefz at codes 0 and 15, and within
+       9.3 mV at every corner. With mismatch the output common mode holds within 3.5 mV,
+       but the Z common mode strays by up to 19.6 mV, so ``cm_hold_mismatch`` is unmet and
+       listed.
+     - ``cm_hold`` and ``cm_hold_mismatch`` rows of the project configuration, codes 0 and
+       15, 10 fixed-seed samples

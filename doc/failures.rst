@@ -58,3 +58,67 @@ HD3 stimulus twice too large
 The first HD3 bench set each side of the source from the pin gain as if it were the
 differential amplitude, so the pins saw 400 mVppd. The bench now prints the measured
 swing at the pins (``pins_mvpp``), which showed the error, and sets 200 mVppd.
+
+Z common mode 20 mV off its reference
+-------------------------------------
+
+With the diode at cmz, the Z common mode sat 21 mV above vrefz at code 0 and 12 mV below
+it at code 15. The sink at cmz and the fixed-load replica ran at drain voltages of 0.56 to
+0.74 V, while the gmF tails sit near 0.4 V, and at l = 0.5 um that gave them about 15% more
+current than a tail unit. The CMFB amplifier also held its output 0.1 V away from its own
+mirror diode. Both replicas now run through a cascode on the output common mode, which puts
+their tail units at the gmF tails' drain voltage, and the mirror PMOS were widened to 30 um so that
+their VSG matches the loads they control. The fixed Z load was then re-centred and made
+long (l = 4 um) to raise the Z common-mode resistance. The error is now 5.0 mV at code 0
+and 2.8 mV at code 15 (``signoff sim`` of ``cmhold`` at tt).
+
+Z-loop margin lost at code 0
+----------------------------
+
+After the cascodes went in, the Z common-mode loop kept 54.8 degrees at code 0. The diode
+pole at cmz moves with the trim current, but the amplifier's transconductance came from
+nbias and did not, so at code 0 the crossing sat closest to that pole. The Z amplifier's
+tails now come from nvdta, and the margin is 61.0 degrees at code 0 and 68.8 at code 15.
+
+Best trim code at the end of the range
+--------------------------------------
+
+With a 5.7 um gmS degeneration resistor the shape error grew with the code at every corner,
+so the best code was 0 at tt, ss_cold and ff_hot and the trim had no range left on one side.
+gmS was too strong. The resistor is now 11 um long, and the best codes are 7, 6 and 8 at
+tt, ss_cold and ff_hot, with 0.13 to 0.19 dB of shape error. The 1 to 200 MHz error at
+the best code rose from 0.88 to 1.06 dB at tt, so the stretch row ``shape_200m`` now
+misses at every corner. It is printed and listed.
+
+Common modes under mismatch
+---------------------------
+
+With mismatch, 10 fixed-seed samples at tt, the Z common mode still strays by up to 20 mV
+from vrefz at codes 0 and 15, against 10 mV in the project's ``cm_hold_mismatch`` row. The
+error is the spread of the load and tail currents over the Z loop's transconductance
+(gm of the amplifier times the mirror ratio at cmz). That transconductance over the Z
+node's capacitance is the loop's crossing, 60 to 80 MHz, which the diode pole at cmz
+limits, so it cannot simply be raised. Four attempts are recorded.
+
+1. Cascoded sink and replica, wider mirror PMOS and a long fixed load: nominal error down
+   from 21 to 5 mV, mismatch maximum 31 to 36 mV.
+2. Z amplifier on nvdta: margin restored, mismatch maximum unchanged.
+3. Four tail units in the fixed-load replica instead of one: mismatch maximum 18 mV at
+   code 0 and 22 mV at code 15, sigma of the Z common mode 8.5 and 8.1 mV, at 0.25 mW more
+   at code 15. The replica cascodes on outp and outn added 0.4 pF to each output node and
+   raised the 1 to 200 MHz shape error at ss_cold from 1.03 to 1.57 dB.
+4. One cascode for each replica, on the output common mode from the R_L midpoint, which
+   takes that load off the output pair: mismatch maximum 19.6 mV at code 0 and 14.9 mV at
+   code 15, sigma of the Z common mode 6.0 and 5.6 mV. The output common mode stays within
+   3.5 mV in every sample. The rest comes mostly from the single tail unit that sinks cmz
+   and from the gmF tails.
+
+The loads and tails keep at least 150 mV of VDS above VDsat at these errors, so the
+circuit still works, but the row stays unmet and is listed.
+
+Junction areas written by hand
+------------------------------
+
+Three edits gave devices source and drain areas that did not follow their finger count,
+and one edit dropped a length. The cell test now computes as, ad, ps and pd from w and ng
+for every MOS and requires w, l and ng on each.
