@@ -78,7 +78,8 @@ Z-loop margin lost at code 0
 After the cascodes went in, the Z common-mode loop kept 54.8 degrees at code 0. The diode
 pole at cmz moves with the trim current, but the amplifier's transconductance came from
 nbias and did not, so at code 0 the crossing sat closest to that pole. The Z amplifier's
-tails now come from nvdta, and the margin is 61.0 degrees at code 0 and 68.8 at code 15.
+tails now come from nvdta, and the margin is 60.9 degrees at code 0 and 68.5 at code 15 at tt,
+and at least 60.9 degrees at every corner (CI run at commit 97b70d7).
 
 Best trim code at the end of the range
 --------------------------------------
@@ -86,9 +87,10 @@ Best trim code at the end of the range
 With a 5.7 um gmS degeneration resistor the shape error grew with the code at every corner,
 so the best code was 0 at tt, ss_cold and ff_hot and the trim had no range left on one side.
 gmS was too strong. The resistor is now 11 um long, and the best codes are 7, 6 and 8 at
-tt, ss_cold and ff_hot, with 0.13 to 0.19 dB of shape error. The 1 to 200 MHz error at
-the best code rose from 0.88 to 1.06 dB at tt, so the stretch row ``shape_200m`` now
-misses at every corner. It is printed and listed.
+tt, ss_cold and ff_hot (``signoff sim`` of ``shape`` at each corner). In the CI run at
+commit 97b70d7 the shape error at the best code is 0.11 to 0.19 dB, and the 1 to 200 MHz
+error is 0.85 to 1.03 dB, so the stretch row ``shape_200m`` misses at ss_cold. It was
+0.88 to 1.00 dB before. The miss is printed and listed.
 
 Common modes under mismatch
 ---------------------------

@@ -49,8 +49,8 @@ amplifier outputs, for the two common-mode loops).
 ## Results
 
 The figures are the worst over the corners and codes that each row runs, from the whole
-circuit as transistors, in the CI run at commit 9f8079f with the cells of this tree
-(`signoff run signoff/vari_slope.toml`, verdict SIGNOFF OPEN). The corners are tt (1.2 V,
+circuit as transistors, in the CI run at commit 97b70d7, whose cells are those of this tree
+(`signoff run signoff/vari_slope.toml` within `.ci/run`, verdict SIGNOFF OPEN). The corners are tt (1.2 V,
 27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
 passives). Source is the schematic for every row.
 
@@ -107,8 +107,9 @@ The test command builds the ladder from its generator, runs the unit tests, then
 
     make check
 
-`.ci/run` installs what it needs and runs `make check`. One CI run in a clean clone took
-WALLTIME on this machine.
+`.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME, at commit
+97b70d7, `make check` took 38 s of wall time after the installs, of which `signoff run` took
+about 31 s.
 
 ## Layout of the tree
 
