@@ -54,27 +54,29 @@ circuit as transistors, in the CI run at commit 97b70d7, whose cells are those o
 27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
 passives). Source is the schematic for every row.
 
-| Row | Limit | Figure | Corner | Source | Status |
-|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.127 dB | tt | schematic | met |
-| shape, at the best code | at most 1.5 dB | 0.189 dB | ff_hot | schematic | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 1.027 dB | ss_cold | schematic | missed, listed |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 6.78 nV/rtHz | ff_hot | schematic | met |
-| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.7 dBc | ff_hot | schematic | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 68.8 deg | ss_cold | schematic | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 60.9 deg | ss_cold | schematic | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 118.6 deg | tt | schematic | met |
-| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | schematic | met |
-| offset, sigma of 30 samples | at most 4 mV | 2.69 mV | tt | schematic | met |
-| power, code 15 | at most 8 mW | 7.66 mW | tt | schematic | met |
-| model_boost | at most 0.5 dB | none | | model | not built, listed |
-| eye, stretch | at least 50% | none | | model | not built, listed |
-| cm_hold (project row) | at most 10 mV | 9.29 mV | ff_hot | schematic | met |
-| cm_hold_mismatch (project row) | at most 10 mV | 19.6 mV | tt | schematic | missed, listed |
+| Row | Limit | Figure | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.127 dB | tt | schematic | CI 97b70d7 | met |
+| shape, at the best code | at most 1.5 dB | 0.189 dB | ff_hot | schematic | CI 97b70d7 | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 1.027 dB | ss_cold | schematic | CI 97b70d7 | missed, listed |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 6.78 nV/rtHz | ff_hot | schematic | CI 97b70d7 | met |
+| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.7 dBc | ff_hot | schematic | CI 97b70d7 | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 68.8 deg | ss_cold | schematic | CI 97b70d7 | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 60.9 deg | ss_cold | schematic | CI 97b70d7 | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 118.6 deg | tt | schematic | CI 97b70d7 | met |
+| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | schematic | CI 97b70d7 | met |
+| offset, sigma of 30 samples | at most 4 mV | 2.69 mV | tt | schematic | CI 97b70d7 | met |
+| power, code 15 | at most 8 mW | 7.66 mW | tt | schematic | CI 97b70d7 | met |
+| model_boost | at most 0.5 dB | none | | model | none | not built, listed |
+| eye, stretch | at least 50% | none | | model | none | not built, listed |
+| cm_hold (project row) | at most 10 mV | 9.29 mV | ff_hot | schematic | CI 97b70d7 | met |
+| cm_hold_mismatch (project row) | at most 10 mV | 19.6 mV | tt | schematic | CI 97b70d7 | missed, listed |
 
-The best trim codes are 7 at tt, 6 at ss_cold and 8 at ff_hot. The noise row is referred to
+In that run the best trim codes are 7 at tt, 6 at ss_cold and 8 at ff_hot. The noise row is referred to
 the pins V(inp,inn), and the same noise referred to the source EMF is printed beside it
-(`in_emf_nv`, 14.0 nV/rtHz at ff_hot). The gain at typical against the ideal shelf:
+(`in_emf_nv`, 14.2 nV/rtHz at ff_hot). The kit's rppd and rhigh do make thermal noise in
+.noise (`tests/test_resistor_noise.py` compares each with 4kTR), so no noise source is added
+for them. The gain at typical against the ideal shelf:
 
 ![Gain at tt against the ideal shelf](doc/gain_tt.png)
 
