@@ -31,15 +31,16 @@ XMCOP outp cmo vdd vdd sg13_lv_pmos w=168u l=0.5u ng=28 as=33.72p ad=31.92p ps=1
 XMCON outn cmo vdd vdd sg13_lv_pmos w=168u l=0.5u ng=28 as=33.72p ad=31.92p ps=191.2u pd=178.6u
 
 * Z LOAD REPLICA
-* Four tail units run through a cascode on the output common mode, so the replica tail sits at
-* the gmF tails' own drain voltage at every code. Four units, not one, keep its mismatch small.
-XMRZC ploadz outcm srz vss sg13_lv_nmos w=73.6u l=1u ng=16 as=15.364p ad=13.984p ps=89.48u pd=79.68u  ; gmF's current density
+* Four tail units run through a cascode on the output common mode, so the replica tail sits
+* within 25 mV of the gmF tails' drain voltage at every code. Four units, not one, keep its
+* mismatch small.
+XMRZC ploadz outcm srz vss sg13_lv_nmos w=73.6u l=1u ng=16 as=15.364p ad=13.984p ps=89.48u pd=79.68u  ; half gmF's current density per unit
 XMRZV srz nvdta vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 4 tail units
 XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=132u l=4u ng=32 as=26.3175p ad=25.08p ps=153.01u pd=144.16u  ; loads carry 5.6 of the 7 units
 
 * Z LOADS
 XMLZP zp ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u  ; long, for a high Z common-mode resistance
-XMLZN zn ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u  ; long, for a high Z common-mode resistance
+XMLZN zn ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u
 XMCZP zp cmz vdd vdd sg13_lv_pmos w=34.8u l=0.5u ng=6 as=8.352p ad=6.612p ps=49.28u pd=37.08u  ; CMFB share about 20%
 XMCZN zn cmz vdd vdd sg13_lv_pmos w=34.8u l=0.5u ng=6 as=8.352p ad=6.612p ps=49.28u pd=37.08u
 
@@ -53,7 +54,7 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * A diode on an nvdta sink holds cmz at low impedance, so the Z common-mode node stays the
 * dominant pole of its loop. The sink follows the trim code like the current it trims.
 XMCZD cmz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.45 times this
-XMCZC cmz outcm scz vss sg13_lv_nmos w=18.4u l=1u ng=4 as=4.876p ad=3.496p ps=29.72u pd=19.92u  ; holds the sink at the tails' drain voltage
+XMCZC cmz outcm scz vss sg13_lv_nmos w=18.4u l=1u ng=4 as=4.876p ad=3.496p ps=29.72u pd=19.92u  ; holds the sink within 45 mV of the tails' drain voltage
 XMCZT scz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 tail unit
 
 XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz vss vs_vdta_wires

@@ -106,8 +106,8 @@ it. No limit of the specification was eased for any of them.
      - serious
      - vs_vdta takes nbias. The fixed output load is biased from a replica of two input-pair
        units and one gmS unit, in the ratio of the currents it carries. The fixed Z load and
-       the cmz sink come from nvdta units held at the gmF tails' drain voltage by a cascode
-       on the output common mode. Each CMFB trims only its own share of about 20%. At tt
+       the cmz sink come from nvdta units held within 45 mV of the gmF tails' drain voltage
+       by a cascode on the output common mode. Each CMFB trims only its own share of about 20%. At tt
        the common modes are within 5.0 mV of vrefo and vrefz at codes 0 and 15, and within
        9.3 mV at every corner. With mismatch the output common mode holds within 3.5 mV,
        but the Z common mode strays by up to 19.6 mV, so ``cm_hold_mismatch`` is unmet and

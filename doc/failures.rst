@@ -66,8 +66,8 @@ With the diode at cmz, the Z common mode sat 21 mV above vrefz at code 0 and 12 
 it at code 15. The sink at cmz and the fixed-load replica ran at drain voltages of 0.56 to
 0.74 V, while the gmF tails sit near 0.4 V, and at l = 0.5 um that gave them about 15% more
 current than a tail unit. The CMFB amplifier also held its output 0.1 V away from its own
-mirror diode. Both replicas now run through a cascode on the output common mode, which puts
-their tail units at the gmF tails' drain voltage, and the mirror PMOS were widened to 30 um so that
+mirror diode. Both replicas now run through a cascode on the output common mode, which holds
+their tail units within 45 mV of the gmF tails' drain voltage at codes 0 to 15, and the mirror PMOS were widened to 30 um so that
 their VSG matches the loads they control. The fixed Z load was then re-centred and made
 long (l = 4 um) to raise the Z common-mode resistance. The error is now 5.0 mV at code 0
 and 2.8 mV at code 15 (``signoff sim`` of ``cmhold`` at tt).
