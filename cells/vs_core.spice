@@ -6,7 +6,7 @@
 .include wires/vs_core_wires.spice
 
 XVDTA outp outn outmid zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
-XLADDER zp zn vs_ladder
+XLADDER zp zn vss vs_ladder
 
 * OUTPUT SENSE AND CMFB
 XRLP outp outmid vss rppd w=1u l=12.7u   ; R_L, 3.3 kohm a side
