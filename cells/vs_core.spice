@@ -9,8 +9,8 @@ XVDTA outp outn outmid zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
 XLADDER zp zn vss vs_ladder
 
 * OUTPUT SENSE AND CMFB
-XRLP outp outmid vss rppd w=1u l=12.7u   ; R_L, 3.3 kohm a side
-XRLN outn outmid vss rppd w=1u l=12.7u
+XRLP outp outmid vss rppd w=1u l=8.4u   ; 2.2 kohm a side, lowers R_L to lift the output pole
+XRLN outn outmid vss rppd w=1u l=8.4u
 XCMFBO outmid outmid vrefo cmoa nbias vdd vss vs_cmfb
 
 * Z SENSE AND CMFB

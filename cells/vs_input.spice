@@ -17,7 +17,11 @@ XRGN vgin gn vss rhigh w=0.5u l=154u
 * The gate on inp drives outn, so the gain is positive.
 XM1 outn gp sp vss sg13_lv_nmos w=125u l=0.25u ng=10 as=27.5p ad=23.75p ps=154.4u pd=128.8u
 XM2 outp gn sn vss sg13_lv_nmos w=125u l=0.25u ng=10 as=27.5p ad=23.75p ps=154.4u pd=128.8u
-XRDEG sp sn vss rppd w=10u l=2.6u        ; 75 ohm
+XRDEG sp sn vss rppd w=10u l=5.2u        ; 150 ohm, room for the zero below
+
+* PEAKING
+* The zero of XCDEG with XRDEG cancels the output pole, and the pole it brings sits twice as high.
+XCDEG sp sn cap_cmim w=65u l=65u         ; 6.3 pF
 
 * SPLIT TAILS
 XMTP sp nbias vss vss sg13_lv_nmos w=88u l=0.5u ng=22 as=17.92p ad=16.72p ps=105u pd=96.36u  ; 22 units

@@ -3,16 +3,16 @@
 
 * GMF PAIR
 * The gate on outp drives zp.
-XMF1 zp outp sfp vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; gm about 1/RF at 7 units
-XMF2 zn outn sfn vss sg13_lv_nmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XMF1 zp outp sfp vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; short, a small gate load on the output
+XMF2 zn outn sfn vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRF sfp sfn vss rppd w=2u l=7.1u              ; 1 kohm, gm.R about 1
 XMFTP sfp nvdta vss vss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u  ; 7 units
 XMFTN sfn nvdta vss vss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
 
 * GMS PAIR
 * The gate on zp drives outn, so the gyrator loop has one crossing.
-XMS1 outn zgp ssp vss sg13_lv_nmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u  ; wide, gm.R about 0.5 at 11 units
-XMS2 outp zgn ssn vss sg13_lv_nmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+XMS1 outn zgp ssp vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; 5.7 mS at 11 units, narrow enough for a small drain
+XMS2 outp zgn ssn vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 XRS ssp ssn vss rppd w=4u l=11u               ; about 750 ohm, puts the best code mid-range
 XMSTP ssp nvdta vss vss sg13_lv_nmos w=44u l=0.5u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u  ; 11 units
 XMSTN ssn nvdta vss vss sg13_lv_nmos w=44u l=0.5u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
@@ -22,27 +22,27 @@ XMSTN ssn nvdta vss vss sg13_lv_nmos w=44u l=0.5u ng=11 as=8.96p ad=8.96p ps=52.
 * replica diode carries both in the same 2:1 ratio and the fixed load follows the trim code.
 XMRON ploadout nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 2 input-pair units
 XMROV ploadout nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 gmS unit
-XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; loads are 8.25 times this, 75% of the output current
+XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=16.8u l=0.35u ng=3 as=4.032p ad=4.032p ps=23.84u pd=23.84u  ; loads are 8.25 times this, 75% of the output current
 
 * OUTPUT LOADS
-XMLOP outp ploadout vdd vdd sg13_lv_pmos w=198u l=0.5u ng=33 as=38.52p ad=38.52p ps=216.8u pd=216.8u  ; short, to keep the output pole high
-XMLON outn ploadout vdd vdd sg13_lv_pmos w=198u l=0.5u ng=33 as=38.52p ad=38.52p ps=216.8u pd=216.8u
-XMCOP outp cmo vdd vdd sg13_lv_pmos w=168u l=0.5u ng=28 as=33.72p ad=31.92p ps=191.2u pd=178.6u  ; CMFB share about 20%
-XMCON outn cmo vdd vdd sg13_lv_pmos w=168u l=0.5u ng=28 as=33.72p ad=31.92p ps=191.2u pd=178.6u
+XMLOP outp ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u  ; short, to keep the output pole high
+XMLON outn ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u
+XMCOP outp cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=10 as=12.936p ad=11.172p ps=74.96u pd=62.6u  ; CMFB share about 20%
+XMCON outn cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=10 as=12.936p ad=11.172p ps=74.96u pd=62.6u
 
 * Z LOAD REPLICA
 * Four tail units run through a cascode on the output common mode, so the replica tail sits
 * within 25 mV of the gmF tails' drain voltage at every code. Four units, not one, keep its
 * mismatch small.
-XMRZC ploadz outcm srz vss sg13_lv_nmos w=73.6u l=1u ng=16 as=15.364p ad=13.984p ps=89.48u pd=79.68u  ; half gmF's current density per unit
+XMRZC ploadz outcm srz vss sg13_lv_nmos w=36.8u l=0.5u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u  ; half gmF's current density per unit
 XMRZV srz nvdta vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 4 tail units
-XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=132u l=4u ng=32 as=26.3175p ad=25.08p ps=153.01u pd=144.16u  ; loads carry 5.6 of the 7 units
+XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=128u l=4u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u  ; loads carry 5.75 of the 7 units
 
 * Z LOADS
 XMLZP zp ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u  ; long, for a high Z common-mode resistance
 XMLZN zn ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u
-XMCZP zp cmz vdd vdd sg13_lv_pmos w=34.8u l=0.5u ng=6 as=8.352p ad=6.612p ps=49.28u pd=37.08u  ; CMFB share about 20%
-XMCZN zn cmz vdd vdd sg13_lv_pmos w=34.8u l=0.5u ng=6 as=8.352p ad=6.612p ps=49.28u pd=37.08u
+XMCZP zp cmz vdd vdd sg13_lv_pmos w=29u l=0.5u ng=5 as=6.38p ad=6.38p ps=37u pd=37u  ; CMFB share about 17%, for Z-loop margin
+XMCZN zn cmz vdd vdd sg13_lv_pmos w=29u l=0.5u ng=5 as=6.38p ad=6.38p ps=37u pd=37u
 
 * CMO COMPENSATION
 * cmo is the dominant pole of the output common-mode loop. The series resistor puts a zero
@@ -53,8 +53,8 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * CMZ TERMINATION
 * A diode on an nvdta sink holds cmz at low impedance, so the Z common-mode node stays the
 * dominant pole of its loop. The sink follows the trim code like the current it trims.
-XMCZD cmz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.45 times this
-XMCZC cmz outcm scz vss sg13_lv_nmos w=18.4u l=1u ng=4 as=4.876p ad=3.496p ps=29.72u pd=19.92u  ; holds the sink within 45 mV of the tails' drain voltage
+XMCZD cmz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.2 times this
+XMCZC cmz outcm scz vss sg13_lv_nmos w=9.2u l=0.5u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u  ; holds the sink within 45 mV of the tails' drain voltage
 XMCZT scz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 tail unit
 
 XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz vss vs_vdta_wires

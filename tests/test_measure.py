@@ -63,6 +63,94 @@ def test_best_code_takes_the_least_error_in_either_order():
         measure.best_code({1: float("nan")})
 
 
+# LINK
+
+WIDE = np.logspace(5, 11, 241)
+
+
+def two_pole_eye(first, second, bit=1e-9):
+    """Worst-case eye of two real poles from their step response, found by brute force in time."""
+    tau1, tau2 = 1 / (2 * np.pi * first), 1 / (2 * np.pi * second)
+
+    def step(t):
+        t = np.maximum(t, 0)
+        return 1 - (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2)
+
+    best = -np.inf
+    for phase in np.linspace(0, 2 * bit, 801):
+        cursors = [step(phase + k * bit) - step(phase + (k - 1) * bit) for k in range(-1, 30)]
+        main = step(phase) - step(phase - bit)
+        best = max(best, main - (sum(abs(c) for c in cursors) - abs(main)))
+    return 100 * best
+
+
+def test_ideal_shelf_has_no_gap_and_an_open_eye():
+    gain = measure.shelf(WIDE)
+    gain_db = 20 * np.log10(np.abs(gain))
+    assert measure.nyquist_gap_db(WIDE, gain_db) == pytest.approx(0, abs=1e-3)
+    # Only the package pole is left, which costs 2 exp(-2 pi) of the eye.
+    assert measure.eye_ac_pct(WIDE, gain, 0.0) == pytest.approx(100 * (1 - 2 * math.exp(-2 * math.pi)), abs=0.05)
+
+
+def test_single_pole_gap_and_eye():
+    pole = 500e6
+    gain = 3.0 * measure.shelf(WIDE) / (1 + 1j * WIDE / pole)
+    gain_db = 20 * np.log10(np.abs(gain))
+    droop = 10 * np.log10(1 + (100e6 / pole) ** 2)
+    expected = 10 * np.log10(2) - droop / 2
+    assert measure.nyquist_gap_db(WIDE, gain_db) == pytest.approx(expected, abs=0.01)
+    flat = measure.flat_gain_db(WIDE, gain_db)
+    assert flat == pytest.approx(20 * np.log10(3.0) - droop / 2, abs=0.01)
+    # The flat gain is the midpoint of the droop, so the pattern arrives 1 + droop/2 dB high.
+    expected_eye = two_pole_eye(1e9, pole) * 10 ** (droop / 40)
+    assert measure.eye_ac_pct(WIDE, gain, flat) == pytest.approx(expected_eye, abs=0.3)
+
+
+def test_eye_removes_the_flat_gain_and_keeps_the_sign():
+    gain = measure.shelf(WIDE) / (1 + 1j * WIDE / 400e6)
+    reference = measure.eye_ac_pct(WIDE, gain, 0.0)
+    assert measure.eye_ac_pct(WIDE, 2 * gain, 20 * np.log10(2)) == pytest.approx(reference, abs=1e-6)
+    assert measure.eye_ac_pct(WIDE, 2 * gain, 0.0) == pytest.approx(2 * reference, abs=1e-6)
+    assert measure.eye_ac_pct(WIDE, -gain, 0.0) < 0
+
+
+def test_eye_needs_the_phase_of_the_gain():
+    delayed = measure.shelf(WIDE) * np.exp(-2j * np.pi * WIDE * 0.3e-9)
+    assert measure.eye_ac_pct(WIDE, delayed, 0.0) > 99
+    conjugate = np.conj(measure.shelf(WIDE))
+    assert measure.eye_ac_pct(WIDE, conjugate, 0.0) < 90
+
+
+def test_prbs7_period():
+    bits = measure.prbs()
+    assert bits.size == 127
+    assert np.count_nonzero(bits > 0) == 64
+    runs = np.diff(np.flatnonzero(np.diff(np.concatenate([bits, bits])) != 0))
+    assert runs.max() == 7
+
+
+def test_link_input_faults():
+    gain = measure.shelf(WIDE)
+    gain_db = 20 * np.log10(np.abs(gain))
+    with pytest.raises(MeasureError):
+        measure.nyquist_gap_db(WIDE[::-1], gain_db[::-1])
+    with pytest.raises(MeasureError):
+        measure.eye_ac_pct(WIDE[::-1], gain[::-1], 0.0)
+    with pytest.raises(MeasureError):
+        measure.eye_ac_pct(WIDE, gain[:-1], 0.0)
+    with pytest.raises(MeasureError):
+        measure.eye_ac_pct(WIDE[WIDE < 5e9], gain[WIDE < 5e9], 0.0)
+    with pytest.raises(MeasureError):
+        measure.nyquist_gap_db(WIDE[WIDE < 400e6], gain_db[WIDE < 400e6])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "gain.txt"
+    path.write_text("1e6 0.5\n2e6 0.4\n3e6 0.3\n")
+    with pytest.raises(MeasureError):
+        measure.read_complex(path, 1)
+
+
 # LOOP GAIN
 
 def two_pole(frequency, gain=1000.0, first=1e3, second=1e6):

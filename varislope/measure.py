@@ -75,11 +75,15 @@ def _check_axis(axis, name):
 
 # SHAPE
 
-def shelf_db(frequency, fz=FZ_HZ, fp=FP_HZ):
-    """Magnitude in dB of the half-order shelf (1 + (s/wz)^0.5) / (1 + (s/wp)^0.5)."""
+def shelf(frequency, fz=FZ_HZ, fp=FP_HZ):
+    """The half-order shelf (1 + (s/wz)^0.5) / (1 + (s/wp)^0.5) at s = j 2 pi f."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    shelf = (1 + np.sqrt(s / (2 * np.pi * fz))) / (1 + np.sqrt(s / (2 * np.pi * fp)))
-    return 20 * np.log10(np.abs(shelf))
+    return (1 + np.sqrt(s / (2 * np.pi * fz))) / (1 + np.sqrt(s / (2 * np.pi * fp)))
+
+
+def shelf_db(frequency, fz=FZ_HZ, fp=FP_HZ):
+    """Magnitude in dB of the half-order shelf."""
+    return 20 * np.log10(np.abs(shelf(frequency, fz, fp)))
 
 
 def in_window(frequency, values, f_low, f_high):
@@ -89,6 +93,7 @@ def in_window(frequency, values, f_low, f_high):
         raise MeasureError("frequency and values differ in shape")
     if not f_low < f_high:
         raise MeasureError("window edges are not in order")
+    _check_axis(frequency, "frequency")
     if frequency[0] > f_low * (1 + 1e-9) or frequency[-1] < f_high * (1 - 1e-9):
         raise MeasureError(f"data from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {f_low:g} to {f_high:g} Hz")
     inside = (frequency >= f_low * (1 - 1e-9)) & (frequency <= f_high * (1 + 1e-9))
@@ -102,6 +107,13 @@ def shape_error_db(frequency, gain_db, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_
     frequency, gain_db = in_window(frequency, gain_db, f_low, f_high)
     difference = gain_db - shelf_db(frequency, fz, fp)
     return 0.5 * (difference.max() - difference.min())
+
+
+def flat_gain_db(frequency, gain_db, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_HZ):
+    """The flat gain that the shape error removes: the midpoint of the dB difference from the shelf."""
+    frequency, gain_db = in_window(frequency, gain_db, f_low, f_high)
+    difference = gain_db - shelf_db(frequency, fz, fp)
+    return 0.5 * (difference.max() + difference.min())
 
 
 def gain_at_db(frequency, gain_db, target):
@@ -133,6 +145,83 @@ def best_code(errors):
         if error is None or not math.isfinite(error):
             raise MeasureError(f"code {code} has no error figure")
     return min(errors, key=lambda code: (errors[code], code))
+
+
+# LINK
+
+BIT_RATE = 1e9
+PACKAGE_POLE_HZ = 1e9
+PRBS_ORDER = 7
+
+
+def nyquist_gap_db(frequency, gain_db, f_nyquist=BIT_RATE / 2, f_low=1e6, f_high=100e6):
+    """How far the gain lies below the shelf at the Nyquist frequency, the flat gain taken out."""
+    flat = flat_gain_db(frequency, gain_db, f_low, f_high)
+    return float(shelf_db(f_nyquist) + flat - gain_at_db(frequency, gain_db, f_nyquist))
+
+
+def trace(frequency, fz=FZ_HZ, fp=FP_HZ, package=PACKAGE_POLE_HZ):
+    """The half-order trace: the shelf with its corners exchanged, then the package pole."""
+    pole = 1 + 1j * np.asarray(frequency, dtype=float) / package
+    return shelf(frequency, fz=fp, fp=fz) / pole
+
+
+def prbs(order=PRBS_ORDER):
+    """One period of the PRBS from x^7 + x^6 + 1, seeded with ones, as +1 and -1."""
+    if order != 7:
+        raise MeasureError("only PRBS7 is defined")
+    state = [1] * order
+    bits = []
+    for _ in range(2 ** order - 1):
+        bit = state[6] ^ state[5]
+        bits.append(state[6])
+        state = [bit] + state[:-1]
+    return 2 * np.array(bits, dtype=float) - 1
+
+
+def complex_at(frequency, gain, targets):
+    """A complex gain at other frequencies: magnitude in dB and unwrapped phase, both on log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.shape != gain.shape or frequency.ndim != 1 or frequency.size < 10:
+        raise MeasureError("gain and frequency differ in length or are short")
+    _check_axis(frequency, "frequency")
+    if frequency[0] <= 0 or np.any(gain == 0) or not np.all(np.isfinite(gain)):
+        raise MeasureError("gain is zero or not finite, or the axis starts at zero")
+    targets = np.asarray(targets, dtype=float)
+    if targets.min() < frequency[0] * (1 - 1e-9) or targets.max() > frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"data from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                           f"{targets.min():g} to {targets.max():g} Hz")
+    axis = np.log10(frequency)
+    where = np.log10(np.clip(targets, frequency[0], frequency[-1]))
+    magnitude = np.interp(where, axis, 20 * np.log10(np.abs(gain)))
+    phase = np.interp(where, axis, np.unwrap(np.angle(gain)))
+    return 10 ** (magnitude / 20) * np.exp(1j * phase)
+
+
+def eye_ac_pct(frequency, gain, flat_db, samples_per_bit=32, bit_rate=BIT_RATE):
+    """Linear PRBS7 eye through the trace and a measured gain, against the channel-free eye.
+
+    The pattern repeats, so its response is exact from the harmonics of one period. The gain
+    is divided by the flat gain, every sampling phase and delay is tried, and the eye height
+    at the best one is given in percent of the channel-free eye. A closed eye is negative.
+    """
+    bits = prbs()
+    points = bits.size * samples_per_bit
+    wave = np.repeat(bits, samples_per_bit)
+    harmonics = np.arange(points // 2 + 1) * bit_rate / bits.size
+
+    spectrum = np.fft.rfft(wave)
+    spectrum[0] = 0
+    response = trace(harmonics[1:]) * complex_at(frequency, gain, harmonics[1:]) / 10 ** (flat_db / 20)
+    spectrum[1:] *= response
+    received = np.fft.irfft(spectrum, n=points)
+
+    ones, zeros = bits > 0, bits < 0
+    starts = np.arange(bits.size) * samples_per_bit
+    samples = received[(starts[None, :] + np.arange(points)[:, None]) % points]
+    height = samples[:, ones].min(axis=1) - samples[:, zeros].max(axis=1)
+    return float(100 * height.max() / 2)
 
 
 # LOOP GAIN

@@ -79,28 +79,31 @@ def sweep_codes(env, folder):
     """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code."""
     steps = []
     for code in CODES:
-        steps += [f"alterparam code={code}", "reset", "ac dec 40 100k 1g",
+        steps += [f"alterparam code={code}", "reset", "ac dec 40 100k 100g",
                   "let gain = v(outp,outn)/v(inp,inn)", f"wrdata gain_{code}.txt gain"]
     outputs = [f"gain_{code}.txt" for code in CODES]
     run(folder, "codes", deck(env, "vari-slope gain at every trim code", "\n".join(steps), 8), outputs)
 
     traces = {}
     for code in CODES:
-        frequency, (gain,) = measure.read_complex(folder / f"gain_{code}.txt", 1)
-        traces[code] = (frequency, 20 * np.log10(np.abs(gain)))
-    errors = {code: measure.shape_error_db(*traces[code]) for code in CODES}
+        traces[code] = measure.read_complex(folder / f"gain_{code}.txt", 1)
+    errors = {code: measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)))
+              for code, (frequency, (gain,)) in traces.items()}
     return traces, errors
 
 
 def shape(env, folder):
     traces, errors = sweep_codes(env, folder)
     code = measure.best_code(errors)
-    frequency, gain = traces[code]
+    frequency, (gain,) = traces[code]
+    gain_db = 20 * np.log10(np.abs(gain))
     return {
         "err_db": errors[code],
-        "err200_db": measure.shape_error_db(frequency, gain, f_high=200e6),
-        "boost_db": measure.boost_db(frequency, gain),
+        "err200_db": measure.shape_error_db(frequency, gain_db, f_high=200e6),
+        "boost_db": measure.boost_db(frequency, gain_db),
         "code": code,
+        "gap500_db": measure.nyquist_gap_db(frequency, gain_db),
+        "eye_ac_pct": measure.eye_ac_pct(frequency, gain, measure.flat_gain_db(frequency, gain_db)),
     }
 
 
