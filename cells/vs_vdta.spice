@@ -57,5 +57,5 @@ XMCZD cmz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u
 XMCZC cmz outcm scz vss sg13_lv_nmos w=9.2u l=0.5u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u  ; holds the sink within 45 mV of the tails' drain voltage
 XMCZT scz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 tail unit
 
-XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz vss vs_vdta_wires
+XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz vss vs_vdta_wires
 .ends vs_vdta

@@ -68,3 +68,31 @@ def test_startup_with_a_latched_node_fails(tmp_path):
     startup_files(tmp_path, 1.0)
     with pytest.raises(measure.MeasureError, match="never settled"):
         post.startup(tmp_path)
+
+
+def write_probe(folder, loop, forward):
+    frequency = np.logspace(1, 9, 2001)
+    total = 1 + forward(frequency)
+    write_complex(folder / f"{loop}_voltage.txt", frequency, forward(frequency) / total, np.zeros(frequency.size) + 0j)
+    write_complex(folder / f"{loop}_current.txt", frequency, 1 / total, np.zeros(frequency.size) + 0j)
+
+
+def two_pole(frequency, sign=1.0):
+    s = 2j * np.pi * frequency
+    return sign * 1e3 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+
+
+def test_corecmfb_margin_of_a_known_loop_and_of_its_reverse(tmp_path):
+    expected = measure.phase_margin_deg(np.logspace(1, 9, 2001), two_pole(np.logspace(1, 9, 2001)))
+    assert 45 < expected < 60
+    write_probe(tmp_path, "z", two_pole)
+    assert post.corecmfb(tmp_path)["pm_z_deg"] == pytest.approx(expected, abs=0.1)
+    write_probe(tmp_path, "z", lambda frequency: two_pole(frequency, -1.0))
+    assert post.corecmfb(tmp_path)["pm_z_deg"] == pytest.approx(-expected, abs=0.1)
+
+
+def test_corecmfb_without_its_current_run_fails(tmp_path):
+    write_probe(tmp_path, "z", two_pole)
+    (tmp_path / "z_current.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.corecmfb(tmp_path)

@@ -45,25 +45,26 @@ def hd3(folder):
     }
 
 
+def probed_margin(folder, loop):
+    """Phase margin of a loop from the two runs of its Tian probe."""
+    frequency, (vx1, iv1) = measure.read_complex(folder / f"{loop}_voltage.txt", 2)
+    check, (vx2, iv2) = measure.read_complex(folder / f"{loop}_current.txt", 2)
+    if not np.allclose(check, frequency):
+        raise measure.MeasureError(f"{loop} probe runs differ in frequency")
+    ratio = measure.tian_return_ratio((vx1, iv1), (vx2, iv2))
+    return measure.phase_margin_deg(frequency, ratio)
+
+
 def cmfb(folder):
-    figures = {}
-    for loop in ("out", "z"):
-        frequency, (vx1, iv1) = measure.read_complex(folder / f"{loop}_voltage.txt", 2)
-        check, (vx2, iv2) = measure.read_complex(folder / f"{loop}_current.txt", 2)
-        if not np.allclose(check, frequency):
-            raise measure.MeasureError(f"{loop} probe runs differ in frequency")
-        ratio = measure.tian_return_ratio((vx1, iv1), (vx2, iv2))
-        figures[f"pm_{loop}_deg"] = measure.phase_margin_deg(frequency, ratio)
-    return figures
+    return {f"pm_{loop}_deg": probed_margin(folder, loop) for loop in ("out", "z")}
+
+
+def corecmfb(folder):
+    return {"pm_z_deg": probed_margin(folder, "z")}
 
 
 def dmloop(folder):
-    frequency, (vx1, iv1) = measure.read_complex(folder / "dm_voltage.txt", 2)
-    check, (vx2, iv2) = measure.read_complex(folder / "dm_current.txt", 2)
-    if not np.allclose(check, frequency):
-        raise measure.MeasureError("probe runs differ in frequency")
-    ratio = measure.tian_return_ratio((vx1, iv1), (vx2, iv2))
-    return {"pm_deg": measure.phase_margin_deg(frequency, ratio)}
+    return {"pm_deg": probed_margin(folder, "dm")}
 
 
 def offset(folder):
@@ -110,7 +111,7 @@ def cmhold(folder):
 
 
 def main(argv):
-    benches = {"ac": ac, "hd3": hd3, "cmfb": cmfb, "dmloop": dmloop, "offset": offset, "power": power,
+    benches = {"ac": ac, "hd3": hd3, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
                "startup": startup, "cmhold": cmhold}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
