@@ -22,7 +22,7 @@ XMSTN ssn nvdta vss vss sg13_lv_nmos w=44u l=0.5u ng=11 as=8.96p ad=8.96p ps=52.
 * replica diode carries both in the same 2:1 ratio and the fixed load follows the trim code.
 XMRON ploadout nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 2 input-pair units
 XMROV ploadout nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 gmS unit
-XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=16.8u l=0.35u ng=3 as=4.032p ad=4.032p ps=23.84u pd=23.84u  ; loads are 8.25 times this, 75% of the output current
+XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=15.6u l=0.35u ng=3 as=3.744p ad=3.744p ps=22.24u pd=22.24u  ; loads are 8.9 times this, 81% of the output current
 
 * OUTPUT LOADS
 XMLOP outp ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u  ; short, to keep the output pole high
@@ -36,13 +36,13 @@ XMCON outn cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=10 as=12.936p ad=11.172p 
 * mismatch small.
 XMRZC ploadz outcm srz vss sg13_lv_nmos w=36.8u l=0.5u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u  ; half gmF's current density per unit
 XMRZV srz nvdta vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 4 tail units
-XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=128u l=4u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u  ; loads carry 5.75 of the 7 units
+XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=130.5u l=4u ng=30 as=26.1p ad=24.795p ps=151.2u pd=141.9u  ; loads carry 5.7 of the 7 units
 
 * Z LOADS
 XMLZP zp ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u  ; long, for a high Z common-mode resistance
 XMLZN zn ploadz vdd vdd sg13_lv_pmos w=184u l=4u ng=46 as=36.16p ad=34.96p ps=210.08u pd=201.48u
-XMCZP zp cmz vdd vdd sg13_lv_pmos w=29u l=0.5u ng=5 as=6.38p ad=6.38p ps=37u pd=37u  ; CMFB share about 17%, for Z-loop margin
-XMCZN zn cmz vdd vdd sg13_lv_pmos w=29u l=0.5u ng=5 as=6.38p ad=6.38p ps=37u pd=37u
+XMCZP zp cmz vdd vdd sg13_lv_pmos w=31.2u l=0.5u ng=6 as=7.488p ad=5.928p ps=44.48u pd=33.48u  ; CMFB share about 19%, trimmed for Z-loop margin
+XMCZN zn cmz vdd vdd sg13_lv_pmos w=31.2u l=0.5u ng=6 as=7.488p ad=5.928p ps=44.48u pd=33.48u
 
 * CMO COMPENSATION
 * cmo is the dominant pole of the output common-mode loop. The series resistor puts a zero
@@ -53,9 +53,12 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * CMZ TERMINATION
 * A diode on an nvdta sink holds cmz at low impedance, so the Z common-mode node stays the
 * dominant pole of its loop. The sink follows the trim code like the current it trims.
-XMCZD cmz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.2 times this
+* XRCZ drops the diode's drain as its current grows, so its VSD stays near that of XMCZP
+* on Z and the mirror ratio holds from code 0 to 15.
+XMCZD dz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.3 times this
+XRCZ dz cmz vss rppd w=1u l=13u        ; 3.4 kohm, the slope of the diode VSG with current
 XMCZC cmz outcm scz vss sg13_lv_nmos w=9.2u l=0.5u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u  ; holds the sink within 45 mV of the tails' drain voltage
 XMCZT scz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 tail unit
 
-XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz vss vs_vdta_wires
+XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz dz vss vs_vdta_wires
 .ends vs_vdta

@@ -1,4 +1,4 @@
-.subckt vs_vdta_wires outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz vss
+.subckt vs_vdta_wires outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz dz vss
 C1 outp vss 30f
 C2 outn vss 30f
 C3 zp vss 30f
@@ -17,4 +17,5 @@ C15 ccomp vss 10f
 C16 srz vss 10f
 C17 scz vss 5f
 C18 outp outn 5f     ; parallel runs to the sense resistors
+C19 dz vss 5f
 .ends vs_vdta_wires
