@@ -2,10 +2,10 @@
 .include wires/vs_buffer_wires.spice
 
 * FOLLOWERS
-* Small and short, because the follower gates load the output node. At 12 um2 their offset share
-* is still small next to the input pair, since the output is referred through the DC gain.
-XMP vdd inp outp vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-XMN vdd inn outn vss sg13_lv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+* Short, because the follower gates load the output node. At 24 um2 their offset, referred
+* through the low DC gain, is about 1.4 mV of the 3 mV sigma.
+XMP vdd inp outp vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMN vdd inn outn vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * SINKS
 XRP outp vss vss rppd w=8u l=32u   ; 1.05 kohm

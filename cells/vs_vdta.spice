@@ -6,22 +6,22 @@
 XMF1 zp outp sfp vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; short, a small gate load on the output
 XMF2 zn outn sfn vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 XRF sfp sfn vss rppd w=2u l=7.1u              ; 1 kohm, gm.R about 1
-XMFTP sfp nvdta vss vss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u  ; 7 units
-XMFTN sfn nvdta vss vss sg13_lv_nmos w=28u l=0.5u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
+XMFTP sfp nvdta vss vss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u  ; 7 units
+XMFTN sfn nvdta vss vss sg13_lv_nmos w=56u l=1u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u
 
 * GMS PAIR
 * The gate on zp drives outn, so the gyrator loop has one crossing.
 XMS1 outn zgp ssp vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; 5.7 mS at 11 units, narrow enough for a small drain
 XMS2 outp zgn ssn vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 XRS ssp ssn vss rppd w=4u l=11u               ; about 750 ohm, puts the best code mid-range
-XMSTP ssp nvdta vss vss sg13_lv_nmos w=44u l=0.5u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u  ; 11 units
-XMSTN ssn nvdta vss vss sg13_lv_nmos w=44u l=0.5u ng=11 as=8.96p ad=8.96p ps=52.48u pd=52.48u
+XMSTP ssp nvdta vss vss sg13_lv_nmos w=88u l=1u ng=22 as=17.92p ad=16.72p ps=104.96u pd=96.36u  ; 11 units
+XMSTN ssn nvdta vss vss sg13_lv_nmos w=88u l=1u ng=22 as=17.92p ad=16.72p ps=104.96u pd=96.36u
 
 * OUTPUT LOAD REPLICA
 * The output node sinks 22 nbias units of the input pair and 11 nvdta units of gmS, so the
 * replica diode carries both in the same 2:1 ratio and the fixed load follows the trim code.
 XMRON ploadout nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 2 input-pair units
-XMROV ploadout nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 gmS unit
+XMROV ploadout nvdta vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 1 gmS unit
 XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=15.6u l=0.35u ng=3 as=3.744p ad=3.744p ps=22.24u pd=22.24u  ; loads are 8.9 times this, 81% of the output current
 
 * OUTPUT LOADS
@@ -35,7 +35,7 @@ XMCON outn cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=10 as=12.936p ad=11.172p 
 * within 25 mV of the gmF tails' drain voltage at every code. Four units, not one, keep its
 * mismatch small.
 XMRZC ploadz outcm srz vss sg13_lv_nmos w=36.8u l=0.5u ng=8 as=8.372p ad=6.992p ps=49.64u pd=39.84u  ; half gmF's current density per unit
-XMRZV srz nvdta vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 4 tail units
+XMRZV srz nvdta vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 4 tail units
 XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=130.5u l=4u ng=30 as=26.1p ad=24.795p ps=151.2u pd=141.9u  ; loads carry 5.7 of the 7 units
 
 * Z LOADS
@@ -56,9 +56,9 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * XRCZ drops the diode's drain as its current grows, so its VSD stays near that of XMCZP
 * on Z and the mirror ratio holds from code 0 to 15.
 XMCZD dz cmz vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  ; XMCZP is 1.3 times this
-XRCZ dz cmz vss rppd w=1u l=13u        ; 3.4 kohm, the slope of the diode VSG with current
+XRCZ dz cmz vss rppd w=1u l=14u        ; 3.6 kohm, the slope of the diode VSG with current
 XMCZC cmz outcm scz vss sg13_lv_nmos w=9.2u l=0.5u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u  ; holds the sink within 45 mV of the tails' drain voltage
-XMCZT scz nvdta vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 tail unit
+XMCZT scz nvdta vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 1 tail unit
 
 XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz dz vss vs_vdta_wires
 .ends vs_vdta
