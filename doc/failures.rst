@@ -124,3 +124,93 @@ Junction areas written by hand
 Three edits gave devices source and drain areas that did not follow their finger count,
 and one edit dropped a length. The cell test now computes as, ad, ps and pd from w and ng
 for every MOS and requires w, l and ng on each.
+
+Output pole at 270 MHz
+----------------------
+
+The first cut met every row in band, but its gain fell 8.1 dB under the shelf at 500 MHz at
+tt (``gap500_db``), and the linear PRBS7 eye through the trace opened to 39% (``signoff sim``
+of ``shape`` at tt). A probe that splits the output node's admittance by device, at 500 MHz
+with the gyrator opened, gave 1.14 pF and about 620 ohm on each side: followers 409 fF,
+gmF gates 249 fF, output loads 219 fF, input and gmS drains 88 and 87 fF, and 85 fF of
+estimated wires. The earlier figure of 2.1 pF against 290 ohm came from the same kind of
+probe read with a differential current of half the size, so both numbers were off by two
+and their product was right. We recorded each step (``signoff sim`` of ``shape``, gap and
+eye at tt unless a corner is named):
+
+1. A 9.6 pF cap_cmim across the 75 ohm input degeneration alone: 6.6 dB and 50%.
+2. Followers from 68u x 2.2u to 24u x 0.5u: their load fell to 42 fF, 4.3 dB and 72%.
+   The long followers ran near their own transit frequency, so their gate looked almost
+   unbootstrapped at 500 MHz.
+3. gmF from 64u x 1u to 32u x 0.5u: 73 fF, 2.4 dB and 89%.
+4. gmS from 128 to 64 um and the output CMFB loads halved: 1.87 dB and 93%, but the best
+   code at ff_hot reached 11 with 0.40 dB of shape error.
+5. Degeneration of 150 ohm with the capacitor swept from 4 to 15 pF: the gap stayed at 1.6
+   to 1.7 dB, because every larger capacitor moved the best code down with it.
+6. Sense resistors R_L from 3.3 to 2.2 kohm a side, which lifts the pole at a cost of
+   1.5 dB of flat gain: 0.66, 1.27 and 1.15 dB at tt, ss_cold and ff_hot, eye at least 94%.
+7. Output loads at l = 0.35 um with the same W/L: -0.03, 0.48 and 0.84 dB.
+
+Each step cost something that then had to be mended, as the next notes say. Noise rose from
+6.8 to 8.3 nV/rtHz at ff_hot and HD3 improved to -42 dBc, both in the CI-style run of
+``signoff run signoff/vari_slope.toml`` on the schematic.
+
+Z-loop margin after the cut
+---------------------------
+
+Smaller gmF drains and gmS gates took capacitance off the Z common-mode node, so its loop
+crossed higher and kept only 56.5 degrees at ss_cold code 15. A wider cmz diode (1.2 times
+ratio) broke the loop's operating point at ss_cold code 15 (a negative margin, the CMFB at
+its rail). We cut the CMFB share of the Z loads instead (XMCZP from 34.8 to 31.2 um) and
+widened the fixed Z load to match, which gave 60 degrees and more.
+
+Z common mode across the trim range
+-----------------------------------
+
+With the smaller CMFB share, the Z common mode moved from +7 mV at code 0 to -10 to -18 mV
+at code 15 at ff_hot and at ff transistors on 1.14 V and 85 C, which failed the 10 mV band of
+the start-up row there. The cmz diode sees its VSG as VSD, which grows with the trim
+current, while XMCZP on Z keeps a fixed VSD, so the mirror ratio fell with the code. A
+3.6 kohm rppd in the diode's drain now drops its VSD with the current it carries, and the
+error stays within 9 mV at every corner and crossing (``signoff sim`` of ``cmhold`` at
+seven corners).
+
+Offset after the cut
+--------------------
+
+The smaller followers and the larger degeneration, which lowers the DC gain from the gates
+from 0.73 to 0.59, raised the offset sigma to 3.93 mV over 200 samples, where the 30-sample
+row still read 3.3 to 3.6 mV. Disabling the mismatch of all but one group at a time (100
+samples each) showed the split tails of gmF as the largest share (2.4 mV), then the
+followers (2.0 mV). Moving only the gmF tails to l = 1 um, fed from the 0.5 um nvdta diode,
+made the mirror ratio depend on the code: power at code 15 rose to 8.08 mW and the Z loop
+latched at ss_cold code 15. Every nvdta mirror, the diode in vs_bias included, now uses an
+8u x 1u unit, and the followers are 48u x 0.5u. The sigma is 3.04 mV over 100 samples and
+2.92 mV in the 30-sample row.
+
+Mismatch samples that move with the netlist
+-------------------------------------------
+
+Adding one resistor moved the 30-sample offset sigma from 3.33 to 3.60 mV with no change to
+the circuit's matching, because the seeded draws are taken in netlist order. We size for
+matching on 100 or 200 samples (``signoff sim ... --samples 100``) and treat the 30-sample
+row as one draw of that spread.
+
+Tail headroom at ss_cold and code 15
+------------------------------------
+
+The 8u x 1u unit has a VDsat of 0.20 V at ss_cold and code 15, where the gmF and gmS tails
+sit at 0.20 to 0.21 V, so they reach the edge of saturation. The first cut kept 41 to 48 mV
+there. Three attempts, each run with ``signoff sim`` at ss_cold:
+
+1. A 16u x 1u unit (VDsat 0.16 V) restored 47 mV, but the start-up bench then latched at
+   ss_cold code 15 from a zero start. The output common mode rose to 1.0 V while Z fell to
+   0.2 V, and the pair of states swapped every 10 to 20 us. In common mode gmF and gmS
+   invert twice, so they form a positive loop that only the tails' saturation limits.
+2. gmS at l = 0.35 um gave no lower VGS (its threshold rises at short length).
+3. gmS at 96 um gave 23 mV, and the Nyquist gap at ff_hot grew from 1.20 to 1.40 dB once
+   the gmS degeneration was re-centred.
+
+We kept the 8u x 1u unit and the 64 um gmS. Every row holds at ss_cold code 15 (HD3
+-40.4 dBc there is the worst corner of that row), and the margin is recorded in the
+design review.
