@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: ladder main test signoff check
+.PHONY: ladder main test signoff check layout picture crossings
 
 ladder:
 	$(PYTHON) -m varislope.ladder --out cells/vs_ladder.spice
@@ -19,6 +20,23 @@ test:
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: ladder test signoff
+check: ladder layout test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/vs_core.py -rd out=build/layout/vs_core.gds
+
+picture: layout
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/layout/vs_core.gds -rd png=doc/vs_core_layout.png
+
+# Once, outside CI: the short benches at the corners that cross the locked ones.
+CROSSINGS := ss_low_cold_typical_passives,ff_low_hot,ss_cold_best_passives,ff_hot_worst_passives
+CROSSING_RUN := signoff sim benches/crossings.toml shape cmfb dmloop startup hd3 --corner $(CROSSINGS) --out build/crossings
+
+# signoff sim exits with 1 when a row is missed, which the table records, and with 2 when it
+# cannot run, which stops here.
+crossings: ladder layout
+	$(CROSSING_RUN) > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; [ $$status -le 1 ]
+	$(PYTHON) -m varislope.crossings build/crossings --command "$(CROSSING_RUN)" --out doc/crossings_table.rst

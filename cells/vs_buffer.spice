@@ -2,10 +2,10 @@
 .include wires/vs_buffer_wires.spice
 
 * FOLLOWERS
-* Short, because the follower gates load the output node. At 24 um2 their offset, referred
-* through the low DC gain, is about 1.4 mV of the 3 mV sigma.
-XMP vdd inp outp vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-XMN vdd inn outn vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* Short, because the follower gates load the output node. At 20 um2 their offset, referred
+* through the low DC gain, is about 1.5 mV of the 3 mV sigma.
+XMP vdd inp outp vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMN vdd inn outn vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * SINKS
 XRP outp vss vss rppd w=8u l=32u   ; 1.05 kohm

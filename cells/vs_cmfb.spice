@@ -1,5 +1,4 @@
 .subckt vs_cmfb senp senn vref ctl nbias vdd vss
-.include wires/vs_cmfb_wires.spice
 
 * INPUT QUAD
 XM1 dsen senp s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 8 um2 for about 1 mV offset
@@ -17,5 +16,4 @@ XMT2 s2 nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMD1 dsen dsen vdd vdd sg13_lv_pmos w=30u l=0.5u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u  ; VSG near the controlled loads' own
 XMD2 ctl dsen vdd vdd sg13_lv_pmos w=30u l=0.5u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u
 
-XWIRES senp senn vref ctl s1 s2 dsen vss vs_cmfb_wires
 .ends vs_cmfb

@@ -3,8 +3,6 @@
 .include vs_ladder.spice
 
 .subckt vs_core outp outn zp zn zgp zgn cmo cmoa cmz cmza nvdta nbias vrefo vrefz vdd vss
-.include wires/vs_core_wires.spice
-
 XVDTA outp outn outmid zp zn zgp zgn cmz cmo nvdta nbias vdd vss vs_vdta
 XLADDER zp zn vss vs_ladder
 
@@ -20,5 +18,4 @@ XRZN zn zmid vss rppd w=1u l=17u
 * trim code and the Z-loop margin holds at both ends of the range.
 XCMFBZ zmid zmid vrefz cmza nvdta vdd vss vs_cmfb
 
-XWIRES outmid zmid cmoa cmza vss vs_core_wires
 .ends vs_core

@@ -1,5 +1,4 @@
 .subckt vs_vdta outp outn outcm zp zn zgp zgn cmz cmo nvdta nbias vdd vss
-.include wires/vs_vdta_wires.spice
 
 * GMF PAIR
 * The gate on outp drives zp.
@@ -60,5 +59,4 @@ XRCZ dz cmz vss rppd w=1u l=14u        ; 3.6 kohm, the slope of the diode VSG wi
 XMCZC cmz outcm scz vss sg13_lv_nmos w=9.2u l=0.5u ng=2 as=3.128p ad=1.748p ps=19.76u pd=9.96u  ; holds the sink within 45 mV of the tails' drain voltage
 XMCZT scz nvdta vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 1 tail unit
 
-XWIRES outp outn zp zn zgp zgn cmz cmo ccomp sfp sfn ssp ssn ploadout ploadz srz scz dz vss vs_vdta_wires
 .ends vs_vdta

@@ -197,13 +197,49 @@ def measure(path, top=None):
     return figures, found
 
 
+# PORTS
+
+def subckt_ports(path, name):
+    """Ports of one .subckt in a SPICE netlist, continuation lines included."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise RuleError(f"{path}: {error.strerror}")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise RuleError(f"{path}: no .subckt {name}")
+
+
+def check_ports(path, top, netlist):
+    """The GDS must carry a label in its top cell for every port of the netlist's cell."""
+    layout, cell = load(path, top)
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text_string)
+    missing = [port for port in subckt_ports(netlist, cell.name) if port not in labels]
+    if missing:
+        raise RuleError(f"{path}: top cell {cell.name} has no label for {', '.join(missing)} of {netlist}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?", help="top cell, if the file has more than one")
+    parser.add_argument("--netlist", help="extracted netlist whose cell the GDS must be, by its port labels")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.netlist:
+            check_ports(arguments.gds, arguments.top, arguments.netlist)
         figures, found = measure(arguments.gds, arguments.top)
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)

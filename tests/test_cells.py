@@ -74,3 +74,18 @@ def test_junction_rule_known_answer():
     (source_area, source_perimeter), (drain_area, drain_perimeter) = junctions(8.0, 2)
     assert (source_area, drain_area) == pytest.approx((2.72, 1.52))
     assert (source_perimeter, drain_perimeter) == pytest.approx((17.36, 8.76))
+
+
+def bench_devices(bench):
+    for line in (CELLS.parent / "benches" / bench).read_text().splitlines():
+        body = line.split(";")[0].split()
+        if body and body[0].upper().startswith("X"):
+            yield body
+
+
+def test_core_bench_diodes_match_vs_bias():
+    bias = {body[0]: body[1:] for body in devices("vs_bias")}
+    bench = {body[0]: body[1:] for body in bench_devices("corecmfb.sp")}
+    for name in ("XMNB", "XMNV"):
+        sizes = lambda words: [word for word in words if "=" in word]
+        assert sizes(bench[name]) == sizes(bias[name]), name

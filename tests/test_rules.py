@@ -147,3 +147,31 @@ def test_unknown_top_cell(broken):
 def test_folder_is_no_layout(tmp_path, capsys):
     assert rules.main([str(tmp_path)]) != 0
     assert capsys.readouterr().out == ""
+
+
+# PORT LABELS AGAINST THE NETLIST
+
+def test_labels_cover_the_netlist_ports(tmp_path):
+    gds = rule_cases.labelled(tmp_path)
+    netlist = tmp_path / "case.spice"
+    netlist.write_text("* extracted\n.subckt case a\n+ b\nX1 a b c rppd w=1u l=2u\n.ends case\n")
+    result = run_script(gds, "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["violations"] == 0
+
+
+def test_a_port_without_a_label_fails(tmp_path):
+    gds = rule_cases.labelled(tmp_path)
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(".subckt case a b c\n.ends case\n")
+    result = run_script(gds, "--netlist", netlist)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "no label for c" in result.stderr
+
+
+def test_a_netlist_without_the_cell_or_missing_fails(tmp_path):
+    gds = rule_cases.labelled(tmp_path)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\n.ends other\n")
+    assert run_script(gds, "--netlist", netlist).returncode != 0
+    assert run_script(gds, "--netlist", tmp_path / "none.spice").returncode != 0

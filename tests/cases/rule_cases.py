@@ -247,6 +247,21 @@ def broken(folder):
     return paths
 
 
+# PORT LABELS
+
+def labelled(folder):
+    """A top cell named case with the port labels a and b on Metal1."""
+    drawing = Drawing()
+    drawing.box(METAL1, 0, 0, 2, 0.5)
+    drawing.box(METAL1, 0, 2, 2, 2.5)
+    layer = drawing.layout.layer(METAL1[0], 25)
+    drawing.top.shapes(layer).insert(db.DText("a", db.DTrans(1, 0.25)))
+    drawing.top.shapes(layer).insert(db.DText("b", db.DTrans(1, 2.25)))
+    path = Path(folder) / "labelled.gds"
+    drawing.write(path)
+    return path
+
+
 def write_cases(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

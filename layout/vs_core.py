@@ -1,0 +1,1405 @@
+import pya
+
+# DEVICE SIZES
+# MOS entries give the kind, total width (um), length (um) and fingers as drawn. LVS compares
+# the total width, so the finger count is a layout choice, but mirrors keep the finger width
+# of the schematic, and interdigitated pairs need an even count.
+MOS = {
+    # vs_vdta
+    'XMF1': ('nmos', 32, 0.5, 4),
+    'XMF2': ('nmos', 32, 0.5, 4),
+    'XMFTP': ('nmos', 56, 1.0, 14),
+    'XMFTN': ('nmos', 56, 1.0, 14),
+    'XMS1': ('nmos', 64, 0.5, 8),
+    'XMS2': ('nmos', 64, 0.5, 8),
+    'XMSTP': ('nmos', 88, 1.0, 22),
+    'XMSTN': ('nmos', 88, 1.0, 22),
+    'XMRON': ('nmos', 8, 0.5, 2),
+    'XMROV': ('nmos', 8, 1.0, 2),
+    'XMROD': ('pmos', 15.6, 0.35, 3),
+    'XMLOP': ('pmos', 138.6, 0.35, 21),
+    'XMLON': ('pmos', 138.6, 0.35, 21),
+    'XMCOP': ('pmos', 58.8, 0.35, 10),
+    'XMCON': ('pmos', 58.8, 0.35, 10),
+    'XMRZC': ('nmos', 36.8, 0.5, 8),
+    'XMRZV': ('nmos', 32, 1.0, 8),
+    'XMRZD': ('pmos', 130.5, 4.0, 30),
+    'XMLZP': ('pmos', 184, 4.0, 46),
+    'XMLZN': ('pmos', 184, 4.0, 46),
+    'XMCZP': ('pmos', 31.2, 0.5, 6),
+    'XMCZN': ('pmos', 31.2, 0.5, 6),
+    'XMCCO': ('pmos', 160, 10.0, 8),
+    'XMCZD': ('pmos', 24, 0.5, 4),
+    'XMCZC': ('nmos', 9.2, 0.5, 2),
+    'XMCZT': ('nmos', 8, 1.0, 2),
+    # vs_cmfb, both instances
+    'XM1': ('nmos', 8, 1.0, 2),
+    'XM2': ('nmos', 8, 1.0, 2),
+    'XM3': ('nmos', 8, 1.0, 2),
+    'XM4': ('nmos', 8, 1.0, 2),
+    'XMT1': ('nmos', 4, 0.5, 1),
+    'XMT2': ('nmos', 4, 0.5, 1),
+    'XMD1': ('pmos', 30, 0.5, 5),
+    'XMD2': ('pmos', 30, 0.5, 5),
+}
+
+# rppd width and length (um)
+RES = {
+    # vs_vdta
+    'XRF': (2, 7.1),
+    'XRS': (4, 11),
+    'XRCO': (2, 2.8),
+    'XRCZ': (1, 14),
+    # vs_cmfb, both instances
+    'XRDEG': (1, 5.5),
+    # vs_core
+    'XRLP': (1, 8.4),
+    'XRLN': (1, 8.4),
+    'XRZP': (1, 17),
+    'XRZN': (1, 17),
+    # vs_ladder
+    'XRA': (4, 2.9),
+    'XR1a': (1, 71.11),
+    'XR1b': (1, 71.11),
+    'XR2': (1, 16.905),
+    'XR3': (1, 6.13),
+    'XR4': (1, 3.455),
+    'XR5': (1, 2.465),
+    'XR6': (2, 3.305),
+    'XR7': (2, 2.985),
+}
+
+# cap_cmim units in each ladder section, and the side of a unit (um)
+SECTIONS = [23, 20, 17, 12, 7, 4, 1]
+CAP_SIDE = 34.59
+
+DUMMY_FINGERS = 2
+TIE_WIDTH = 1.0
+TIE_SPACE = 1.2    # device or wire to a tie ring
+GRID = 0.005
+
+LAYOUT = pya.Layout()
+LAYOUT.technology_name = 'sg13g2'
+LAYERS = {name: LAYOUT.layer(*spec) for name, spec in {
+    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0), 'psd': (14, 0),
+    'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0),
+    'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0), 'tm1': (126, 0),
+    'tv2': (133, 0), 'tm2': (134, 0),
+    'm1.pin': (8, 2), 'm2.pin': (10, 2), 'm3.pin': (30, 2), 'm4.pin': (50, 2), 'm5.pin': (67, 2),
+    'm1.text': (8, 25), 'm2.text': (10, 25), 'm3.text': (30, 25), 'm4.text': (50, 25),
+    'm5.text': (67, 25),
+}.items()}
+
+METALS = ['m1', 'm2', 'm3', 'm4', 'm5', 'tm1', 'tm2']
+CUTS = {'m1': 'v1', 'm2': 'v2', 'm3': 'v3', 'm4': 'v4', 'm5': 'tv1', 'tm1': 'tv2'}
+CUT_SIZE = {'v1': 0.19, 'v2': 0.19, 'v3': 0.19, 'v4': 0.19, 'tv1': 0.42, 'tv2': 0.9}
+CUT_SPACE = {'v1': 0.22, 'v2': 0.22, 'v3': 0.22, 'v4': 0.22, 'tv1': 0.42, 'tv2': 1.06}
+# metal around a cut, below and above
+CUT_ENCLOSURE = {'v1': (0.05, 0.05), 'v2': (0.05, 0.05), 'v3': (0.05, 0.05), 'v4': (0.05, 0.05),
+                 'tv1': (0.1, 0.42), 'tv2': (0.5, 0.5)}
+MIN_PAD = {'m1': 0.3, 'm2': 0.4, 'm3': 0.4, 'm4': 0.4, 'm5': 0.4, 'tm1': 1.64, 'tm2': 2.0}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def size(value):
+    return ('%.4f' % value).rstrip('0').rstrip('.') + 'u'
+
+
+def pcell(name, **params):
+    cell = LAYOUT.create_cell(name, 'SG13_dev', params)
+    if cell is None:
+        raise RuntimeError('no PCell %s' % name)
+    return cell
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.x2 = snap(min(x1, x2)), snap(max(x1, x2))
+        self.y1, self.y2 = snap(min(y1, y2)), snap(max(y1, y2))
+
+    @property
+    def cx(self):
+        return snap((self.x1 + self.x2) / 2)
+
+    @property
+    def cy(self):
+        return snap((self.y1 + self.y2) / 2)
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def moved(self, dx, dy):
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1),
+                   max(self.x2, other.x2), max(self.y2, other.y2))
+
+
+def union(boxes):
+    result = boxes[0]
+    for item in boxes[1:]:
+        result = result.union(item)
+    return result
+
+
+class Block:
+    """A cell with its own coordinates and the pins that the level above wires to."""
+
+    def __init__(self, name):
+        self.cell = LAYOUT.create_cell(name)
+        self.pins = {}
+        self.outline = None
+
+    def box(self, layer, x1, y1, x2, y2):
+        item = Box(x1, y1, x2, y2)
+        if item.width <= 0 or item.height <= 0:
+            raise ValueError('empty %s box at %g %g' % (layer, x1, y1))
+        self.cell.shapes(LAYERS[layer]).insert(pya.DBox(item.x1, item.y1, item.x2, item.y2))
+        return item
+
+    def hline(self, layer, x1, x2, y, width):
+        return self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(self, layer, x, y1, y2, width):
+        return self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def pin(self, net, layer, item):
+        self.pins.setdefault(net, []).append((layer, item))
+
+    def insert(self, cell, x, y, rotation=0):
+        trans = pya.DTrans(rotation, False, snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return trans
+
+    def cuts(self, cut, area):
+        """An array of cuts filling area."""
+        edge, space = CUT_SIZE[cut], CUT_SPACE[cut]
+        count_x = max(1, int((area.width + space + 1e-6) // (edge + space)))
+        count_y = max(1, int((area.height + space + 1e-6) // (edge + space)))
+        span_x = count_x * edge + (count_x - 1) * space
+        span_y = count_y * edge + (count_y - 1) * space
+        x0 = snap(area.cx - span_x / 2)
+        y0 = snap(area.cy - span_y / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = x0 + i * (edge + space)
+                y = y0 + j * (edge + space)
+                self.box(cut, x, y, x + edge, y + edge)
+
+    def via(self, x, y, lower, upper, width=0.0, height=0.0):
+        """Cuts and pads from metal lower up to metal upper, centred on x, y."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        pads = {}
+        for index in range(first, last):
+            cut = CUTS[METALS[index]]
+            edge = CUT_SIZE[cut]
+            area = Box(x - max(width, edge) / 2, y - max(height, edge) / 2,
+                       x + max(width, edge) / 2, y + max(height, edge) / 2)
+            self.cuts(cut, area)
+            below, above = CUT_ENCLOSURE[cut]
+            for metal, margin in ((METALS[index], below), (METALS[index + 1], above)):
+                pad = area.grown(margin)
+                side = MIN_PAD[metal]
+                pad = pad.union(Box(x - side / 2, y - side / 2, x + side / 2, y + side / 2))
+                pads[metal] = pads[metal].union(pad) if metal in pads else pad
+        for metal, pad in pads.items():
+            self.box(metal, pad.x1, pad.y1, pad.x2, pad.y2)
+        return pads
+
+    def label(self, net, layer, x, y):
+        self.box(layer + '.pin', x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
+        self.cell.shapes(LAYERS[layer + '.text']).insert(text)
+
+
+class Mos:
+    """One placed MOS PCell, with its active area, gates and source/drain strips."""
+
+    def __init__(self, block, name, x, y, width=None, fingers=None):
+        self.kind, width_, self.length, fingers_ = MOS[name]
+        self.name = name
+        self.fingers = fingers or fingers_
+        self.width = width or width_
+        finger = self.width / self.fingers
+        if abs(finger / GRID - round(finger / GRID)) > 1e-6:
+            raise ValueError('%s: finger width %g is off the grid' % (name, finger))
+        cell = pcell(self.kind, w=size(self.width), l=size(self.length), ng=self.fingers)
+        block.insert(cell, x, y)
+        self.block = block
+        active = [Box(*self._shape(s, x, y)) for s in cell.shapes(LAYERS['activ']).each()]
+        self.active = union(active)
+        poly = [Box(*self._shape(s, x, y)) for s in cell.shapes(LAYERS['poly']).each()]
+        self.gates = sorted({g.x1: g for g in poly}.values(), key=lambda g: g.x1)
+        strips = [Box(*self._shape(s, x, y)) for s in cell.shapes(LAYERS['m1']).each()]
+        strips = [s for s in strips if s.height > finger / 2]
+        self.strips = sorted({s.cx: s for s in strips}.values(), key=lambda s: s.cx)
+        if len(self.gates) != self.fingers or len(self.strips) != self.fingers + 1:
+            raise RuntimeError('%s: unexpected PCell shapes' % name)
+
+    @staticmethod
+    def _shape(shape, x, y):
+        b = shape.dbbox()
+        return b.left + x, b.bottom + y, b.right + x, b.top + y
+
+    def sources(self):
+        return self.strips[0::2]
+
+    def drains(self):
+        return self.strips[1::2]
+
+
+def gate_bar(block, gates, side, strips=()):
+    """Poly bar with contacts across the ends of gates, covered by a Metal1 bar.
+
+    strips are source/drain strips of a dummy, joined to the bar in Metal1."""
+    x1 = min(g.x1 for g in gates)
+    x2 = max(g.x2 for g in gates)
+    if side == 'top':
+        edge = max(g.y2 for g in gates) - 0.18
+        sign = 1
+    else:
+        edge = min(g.y1 for g in gates) + 0.18
+        sign = -1
+    block.box('poly', x1, edge + sign * 0.1, x2, edge + sign * 0.76)
+    centre = edge + sign * 0.46
+    count = int((x2 - x1 - 0.14 + 0.18) // 0.34)
+    span = count * 0.16 + (count - 1) * 0.18
+    start = snap((x1 + x2) / 2 - span / 2)
+    for i in range(count):
+        block.box('cont', start + i * 0.34, centre - 0.08, start + i * 0.34 + 0.16, centre + 0.08)
+    m1_x1, m1_x2 = x1, x2
+    for strip in strips:
+        m1_x1 = min(m1_x1, strip.x1)
+        m1_x2 = max(m1_x2, strip.x2)
+        if side == 'top':
+            block.box('m1', strip.x1, strip.y2 - 0.1, strip.x2, centre)
+        else:
+            block.box('m1', strip.x1, centre, strip.x2, strip.y1 + 0.1)
+    return block.box('m1', m1_x1, centre - 0.2, m1_x2, centre + 0.2)
+
+
+def strap(block, strips, y, x1=None, x2=None, width=0.5):
+    """Via1 on each strip at height y, joined by a Metal2 bus from x1 to x2."""
+    for strip in strips:
+        block.box('m1', strip.cx - 0.13, y - 0.25, strip.cx + 0.13, y + 0.25)
+        block.box('v1', strip.cx - 0.095, y - 0.095, strip.cx + 0.095, y + 0.095)
+    xs = [s.cx for s in strips]
+    x1 = min(xs) - 0.25 if x1 is None else min(x1, min(xs) - 0.25)
+    x2 = max(xs) + 0.25 if x2 is None else max(x2, max(xs) + 0.25)
+    return block.hline('m2', x1, x2, y, width)
+
+
+def bar_vias(block, bar, x1, x2, step=1.0):
+    """Via1 along a Metal1 gate bar between x1 and x2."""
+    count = max(1, int((x2 - x1) // step) + 1)
+    for i in range(count):
+        x = snap(x1 + (x2 - x1) * (i + 0.5) / count)
+        block.box('v1', x - 0.095, bar.cy - 0.095, x + 0.095, bar.cy + 0.095)
+
+
+class Res:
+    """One rppd bar, vertical (rotation 0) or horizontal (rotation 1, heads left and right)."""
+
+    def __init__(self, block, name, x, y, rotation=0):
+        """x, y is the lower left corner of the bar's outline."""
+        width, length = RES[name]
+        self.name = name
+        cell = pcell('rppd', w=size(width), l=size(length), b=0)
+        turned = pya.DTrans(rotation, False, 0, 0) * cell.dbbox()
+        trans = block.insert(cell, x - turned.left, y - turned.bottom, rotation)
+        heads = []
+        for shape in cell.shapes(LAYERS['m1']).each():
+            b = trans * shape.dbbox()
+            heads.append(Box(b.left, b.bottom, b.right, b.top))
+        heads = sorted({(h.cx, h.cy): h for h in heads}.values(), key=lambda h: (h.cx, h.cy))
+        if len(heads) != 2:
+            raise RuntimeError('%s: unexpected rppd shapes' % name)
+        self.heads = heads   # left or bottom first
+        outline = trans * cell.dbbox()
+        self.outline = Box(outline.left, outline.bottom, outline.right, outline.top)
+
+
+def res_length(name):
+    """Outline width of a horizontal bar."""
+    return res_geometry(name, 1)[0]
+
+
+def res_geometry(name, rotation=0):
+    """Outline width and height of a bar and the centres of its heads from the outline's
+    lower left corner."""
+    width, length = RES[name]
+    cell = pcell('rppd', w=size(width), l=size(length), b=0)
+    turn = pya.DTrans(rotation, False, 0, 0)
+    outline = turn * cell.dbbox()
+    heads = sorted(((turn * s.dbbox()).center() for s in cell.shapes(LAYERS['m1']).each()),
+                   key=lambda p: (p.x, p.y))
+    heads = sorted({(round(p.x, 3), round(p.y, 3)) for p in heads})
+    return outline.width(), outline.height(), [(x - outline.left, y - outline.bottom)
+                                               for x, y in heads]
+
+
+def tie_ring(block, area, kind, rows=()):
+    """Substrate (ptap1) or well (ntap1) ring just outside area, with extra tie rows at the
+    heights in rows. Returns the ring's outer box."""
+    # The strips stop short of each other, because abutted PCells put their end contacts
+    # closer than Cnt.b. Metal1 and the implant are drawn across the gaps.
+    w = TIE_WIDTH
+    gap = 0.3
+    outer = area.grown(w)
+    horizontal = pcell(kind, w=size(outer.width), l=size(w))
+    vertical = pcell(kind, w=size(w), l=size(area.height - 2 * gap))
+    bands = []
+    for y in (outer.y1, area.y2):
+        block.insert(horizontal, outer.x1, y)
+        bands.append(Box(outer.x1, y, outer.x2, y + w))
+    if rows:
+        inner = pcell(kind, w=size(area.width - 2 * gap), l=size(w))
+    for y in rows:
+        block.insert(inner, area.x1 + gap, y)
+        bands.append(Box(outer.x1, y, outer.x2, y + w))
+    for x in (outer.x1, area.x2):
+        block.insert(vertical, x, area.y1 + gap)
+        bands.append(Box(x, outer.y1, x + w, outer.y2))
+    for band in bands:
+        block.box('m1', band.x1 + 0.08, band.y1 + 0.08, band.x2 - 0.08, band.y2 - 0.08)
+        if kind == 'ptap1':
+            block.box('psd', band.x1 - 0.03, band.y1 - 0.03, band.x2 + 0.03, band.y2 + 0.03)
+    if kind == 'ntap1':
+        block.box('nwell', outer.x1 - 0.24, outer.y1 - 0.24, outer.x2 + 0.24, outer.y2 + 0.24)
+    return outer
+
+
+# ROWS OF DEVICES
+UNIT_GAP = 0.8     # between separate units in a row
+ROW_GAP = 2.2      # between the active areas of two rows
+TRACK = 1.0        # pitch of the Metal3 lines in a routing column
+LINE = 0.5         # signal wire width
+BAR_ZONE = 0.9     # gate bar beyond the active area
+
+
+def unit(role, name, width=None, fingers=None):
+    kind, width_, length, fingers_ = MOS[name]
+    return role, name, width or width_, fingers or fingers_
+
+
+def split(role, name, parts):
+    kind, width, length, fingers = MOS[name]
+    if fingers % parts:
+        raise ValueError('%s: %d fingers do not split in %d' % (name, fingers, parts))
+    return [(role, name, width / parts, fingers // parts)] * parts
+
+
+def dummy(name, fingers=DUMMY_FINGERS):
+    kind, width, length, count = MOS[name]
+    return 'dummy', name, width / count * fingers, fingers
+
+
+def interdigitated(name_a, name_b, rows=1):
+    """Two-finger units of a and b alternating, in rows that start alternately with a and b,
+    and a one-finger dummy at each end of a row. An odd finger count leaves one single finger
+    of each device, at the end of the first and of the last row."""
+    if MOS[name_a] != MOS[name_b] or (MOS[name_a][3] % 2 and rows < 2):
+        raise ValueError('%s, %s: interdigitated units need equal devices, and two rows for an '
+                         'odd finger count' % (name_a, name_b))
+    finger = MOS[name_a][1] / MOS[name_a][3]
+    total = MOS[name_a][3] // 2 * 2
+    per_row = -(-total // rows)
+    result = []
+    counts = {'A': 0, 'B': 0}
+    for r in range(rows):
+        count = min(per_row, total - r * per_row)
+        order = ('A', 'B') if r % 2 == 0 else ('B', 'A')
+        units = []
+        for i in range(count):
+            role = order[i % 2]
+            counts[role] += 2
+            units.append((role, name_a if role == 'A' else name_b, finger * 2, 2))
+        end = [dummy(name_a, 1)]
+        if MOS[name_a][3] % 2 and r in (0, rows - 1):
+            # a single finger ends in its drain, so the dummy after it stands apart
+            role = 'A' if r == 0 else 'B'
+            counts[role] += 1
+            units.append((role, name_a if role == 'A' else name_b, finger, 1))
+            end = [('dummy apart',) + dummy(name_a, 1)[1:]]
+        result.append([dummy(name_a, 1)] + units + end)
+    if counts['A'] != MOS[name_a][3] or counts['B'] != MOS[name_b][3]:
+        raise ValueError('%s, %s: %d rows leave the pair unequal' % (name_a, name_b, rows))
+    return result
+
+
+def place_row(block, units, x, y, gap=UNIT_GAP):
+    """Units left to right from x; with gap None each unit shares its first strip with the
+    previous unit's last."""
+    placed = []
+    for role, name, width, fingers in units:
+        if role == 'dummy apart':
+            x = placed[-1].active.x2 + UNIT_GAP
+        mos = Mos(block, name, x, y, width, fingers)
+        mos.role = role
+        placed.append(mos)
+        if gap is None:
+            x = x + mos.strips[-1].cx - mos.strips[0].cx
+        else:
+            x = mos.active.x2 + gap
+    return placed
+
+
+def active(row):
+    return [m for m in row if not m.role.startswith('dummy')]
+
+
+def fewest_rows(units_for, choices, limit):
+    """The first row count in choices whose units, from units_for(count), fit in limit um."""
+    for count in choices:
+        try:
+            units = units_for(count)
+        except ValueError:
+            continue
+        if row_width(units) <= limit:
+            return count, units
+    raise ValueError('no row count in %s fits %g um' % (choices, limit))
+
+
+def row_width(units, gap=UNIT_GAP):
+    scratch = Block('scratch')
+    row = place_row(scratch, units, 0, 0, gap)
+    width = row[-1].active.x2 - row[0].active.x1
+    LAYOUT.prune_cell(scratch.cell.cell_index(), -1)
+    return width
+
+
+def bus_levels(row, count):
+    """count bus heights spread over the active height of a row."""
+    active = row[0].active
+    step = active.height / (count + 1)
+    return [snap(active.y1 + step * (i + 1)) for i in range(count)]
+
+
+def column_x(block_x, count, side):
+    """x of each Metal3 line of a routing column, innermost first."""
+    if side == 'left':
+        return [snap(block_x - LINE / 2 - i * TRACK) for i in range(count)]
+    return [snap(block_x + LINE / 2 + i * TRACK) for i in range(count)]
+
+
+def to_column(block, bus, x_line, y=None):
+    """Stretch a Metal2 bus to the column line at x_line and drop a via there."""
+    y = bus.cy if y is None else y
+    if x_line < bus.x1:
+        block.box('m2', x_line - 0.2, bus.y1, bus.x2, bus.y2)
+    elif x_line > bus.x2:
+        block.box('m2', bus.x1, bus.y1, x_line + 0.2, bus.y2)
+    block.via(x_line, y, 'm2', 'm3')
+
+
+def tie_dummies_to_ring(block, row, side, ring_area):
+    """Each dummy joined in Metal1 to the nearer side of the ring around ring_area."""
+    middle = (row[0].active.x1 + row[-1].active.x2) / 2
+    for mos in row:
+        if not mos.role.startswith('dummy'):
+            continue
+        strips = mos.strips
+        if mos.kind == 'pmos' and mos.role == 'dummy':
+            # an abutted dummy shares its inner strip with the source bus
+            strips = strips[:-1] if mos.active.cx < middle else strips[1:]
+        bar = gate_bar(block, mos.gates, side, strips)
+        if mos.active.cx < middle:
+            block.box('m1', ring_area.x1 - 0.5, bar.y1, bar.x2, bar.y2)
+        else:
+            block.box('m1', bar.x1, bar.y1, ring_area.x2 + 0.5, bar.y2)
+
+
+def to_ring(block, bus, ring_area, sides=('left', 'right')):
+    """Stretch a Metal2 bus onto the ring's vertical strips with Via1 there."""
+    x1, x2 = bus.x1, bus.x2
+    if 'left' in sides:
+        x1 = ring_area.x1 - TIE_WIDTH + 0.1
+        block.box('v1', ring_area.x1 - 0.595, bus.cy - 0.095, ring_area.x1 - 0.405, bus.cy + 0.095)
+    if 'right' in sides:
+        x2 = ring_area.x2 + TIE_WIDTH - 0.1
+        block.box('v1', ring_area.x2 + 0.405, bus.cy - 0.095, ring_area.x2 + 0.595, bus.cy + 0.095)
+    return block.box('m2', x1, bus.y1, x2, bus.y2)
+
+
+def gate_track(block, bars, x1=None, x2=None, width=0.4):
+    """Via1 along each gate bar and a Metal2 track over them."""
+    for bar in bars:
+        bar_vias(block, bar, bar.x1 + 0.2, bar.x2 - 0.2)
+    left = min(b.x1 for b in bars) if x1 is None else min(x1, min(b.x1 for b in bars))
+    right = max(b.x2 for b in bars) if x2 is None else max(x2, max(b.x2 for b in bars))
+    return block.hline('m2', left, right, bars[0].cy, width)
+
+
+def load_pair(block, pair, well_area, lines, drain_a, drain_b, exit_x=None):
+    """Two interdigitated rows whose gate bars face each other under one Metal2 track, with
+    the drains of A and B on column lines and the sources on the ring."""
+    lower, upper = pair
+    tie_dummies_to_ring(block, lower, 'bottom', well_area)
+    tie_dummies_to_ring(block, upper, 'top', well_area)
+    bar_lower = gate_bar(block, sum((m.gates for m in active(lower)), []), 'top')
+    bar_upper = gate_bar(block, sum((m.gates for m in active(upper)), []), 'bottom')
+    for bar in (bar_lower, bar_upper):
+        bar_vias(block, bar, bar.x1 + 0.2, bar.x2 - 0.2)
+    x1, x2 = min(bar_lower.x1, bar_upper.x1), max(bar_lower.x2, bar_upper.x2)
+    if exit_x is not None:
+        x1, x2 = min(x1, exit_x), max(x2, exit_x)
+    track = block.box('m2', x1, bar_lower.y1, x2, bar_upper.y2)
+    for row in pair:
+        levels = bus_levels(row, 3)
+        units_a = [m for m in row if m.role == 'A']
+        units_b = [m for m in row if m.role == 'B']
+        lines.connect(drain_a, strap(block, sum((m.drains() for m in units_a), []), levels[0]))
+        to_ring(block, strap(block, sum((m.sources() for m in row), []), levels[1]), well_area)
+        lines.connect(drain_b, strap(block, sum((m.drains() for m in units_b), []), levels[2]))
+    return track
+
+
+class Lines:
+    """Vertical Metal3 lines of the routing columns, stretched over every point they reach."""
+
+    def __init__(self, block, xs):
+        self.block = block
+        self.xs = xs
+        self.spans = {}
+
+    def reach(self, net, y):
+        low, high = self.spans.get(net, (y, y))
+        self.spans[net] = (min(low, y), max(high, y))
+
+    def connect(self, net, bus, y=None):
+        to_column(self.block, bus, self.xs[net], y)
+        self.reach(net, bus.cy if y is None else y)
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            self.block.vline('m3', self.xs[net], low - 0.2, high + 0.2, LINE)
+
+
+# OUTPUT STAGE
+def build_out():
+    """gmS and gmF quads with their tails and degeneration in a substrate ring, the output
+    loads above them in a well ring, and the rppd array on top. Left column lines carry the
+    p side, right the n side."""
+    block = Block('vs_core_out')
+    s_units = [dummy('XMS1')] + split('A', 'XMS1', 2)[:1] + split('B', 'XMS2', 2) + \
+        split('A', 'XMS1', 2)[:1] + [dummy('XMS1')]
+    f_units = [dummy('XMF1')] + split('A', 'XMF1', 2)[:1] + split('B', 'XMF2', 2) + \
+        split('A', 'XMF1', 2)[:1] + [dummy('XMF1')]
+    # tails split over facing pairs of rows
+    tail_count, t_units = fewest_rows(
+        lambda count: [split('P', 'XMSTP', count)[0], split('P', 'XMFTP', count)[0],
+                       split('N', 'XMFTN', count)[0], split('N', 'XMSTN', count)[0]],
+        (2, 4, 6, 8), 60.0)
+    load_units = interdigitated('XMCOP', 'XMCON', 2) + interdigitated('XMLOP', 'XMLON', 2)
+
+    inner = max([row_width(r) for r in (s_units, f_units, t_units)] +
+                [row_width(r, None) for r in load_units] +
+                [res_length(name) for name in ('XRS', 'XRF')])
+    left_nets = ['outp', 'sfp', 'ssp', 'zp', 'zgp']
+    right_nets = ['outn', 'sfn', 'ssn', 'zn', 'zgn', 'ploadout']
+    area_x1 = TIE_WIDTH
+    rows_x1 = area_x1 + TIE_SPACE + len(left_nets) * TRACK + 0.8
+    rows_x2 = rows_x1 + inner
+    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + TIE_SPACE
+    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
+    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
+    lines = Lines(block, xs)
+    centre = (rows_x1 + rows_x2) / 2
+
+    # SUBSTRATE PART, BOTTOM UP
+    y = TIE_WIDTH + TIE_SPACE
+    for name, left, right in (('XRS', 'ssp', 'ssn'), ('XRF', 'sfp', 'sfn')):
+        bar = Res(block, name, centre - res_length(name) / 2, y, 1)
+        for head, net in zip(bar.heads, (left, right)):
+            block.via(head.cx, head.cy, 'm1', 'm2', 0.19, head.height - 0.2)
+            lines.connect(net, block.hline('m2', head.cx - 0.2, head.cx + 0.2, head.cy, 0.4))
+        y = bar.outline.y2 + 1.2
+    y += BAR_ZONE
+    tail_rows = []
+    tie_rows = []
+    for index in range(tail_count):
+        tail_rows.append(place_row(block, t_units, centre - row_width(t_units) / 2, y))
+        y = tail_rows[-1][0].active.y2 + ROW_GAP
+        if index % 2:
+            # a tie row after each facing pair
+            tie_rows.append(tail_rows[-1][0].active.y2 + 0.8)
+            y = tie_rows[-1] + TIE_WIDTH + 0.8 + BAR_ZONE
+    gmf = place_row(block, f_units, centre - row_width(f_units) / 2, y)
+    y = gmf[0].active.y2 + ROW_GAP + 0.2
+    gms = place_row(block, s_units, centre - row_width(s_units) / 2, y)
+    sub_area = Box(area_x1, TIE_WIDTH, area_x2, gms[0].active.y2 + BAR_ZONE + TIE_SPACE)
+    sub_ring = tie_ring(block, sub_area, 'ptap1', rows=tie_rows)
+
+    # QUADS
+    # A gates on top, B gates below, dummies tied on top to the ring
+    for row, nets in ((gms, dict(gate_a='zgp', gate_b='zgn', drain_a='outn', source_a='ssp',
+                                 source_b='ssn', drain_b='outp')),
+                      (gmf, dict(gate_a='outp', gate_b='outn', drain_a='zp', source_a='sfp',
+                                 source_b='sfn', drain_b='zn'))):
+        tie_dummies_to_ring(block, row, 'top', sub_area)
+        bars_a = [gate_bar(block, m.gates, 'top') for m in row if m.role == 'A']
+        bars_b = [gate_bar(block, m.gates, 'bottom') for m in row if m.role == 'B']
+        lines.connect(nets['gate_a'], gate_track(block, bars_a))
+        lines.connect(nets['gate_b'], gate_track(block, bars_b))
+        levels = bus_levels(row, 4)
+        for level, role, pick in zip(levels, 'AABB', ('drain', 'source', 'source', 'drain')):
+            strips = []
+            for m in row:
+                if m.role == role:
+                    strips += m.drains() if pick == 'drain' else m.sources()
+            lines.connect(nets[pick + '_' + role.lower()], strap(block, strips, level))
+
+    # TAILS
+    # rows in pairs with their gate bars facing under one nvdta track, the tracks joined
+    # just outside the ring
+    x_join = sub_ring.x2 + 0.5
+    tracks = []
+    for lower, upper in zip(tail_rows[0::2], tail_rows[1::2]):
+        bars = [gate_bar(block, m.gates, 'top') for m in lower]
+        bars_upper = [gate_bar(block, m.gates, 'bottom') for m in upper]
+        for bar in bars + bars_upper:
+            bar_vias(block, bar, bar.x1 + 0.2, bar.x2 - 0.2)
+        tracks.append(block.box('m2', bars[0].x1, bars[0].y1, x_join + LINE / 2,
+                                bars_upper[0].y2))
+    if len(tracks) > 1:
+        block.vline('m2', x_join, tracks[0].cy, tracks[-1].cy, LINE)
+    block.pin('nvdta', 'm2', tracks[0])
+    for row in tail_rows:
+        levels = bus_levels(row, 3)
+        for mos, net, level in zip(row, ('ssp', 'sfp', 'sfn', 'ssn'), (0, 1, 1, 0)):
+            lines.connect(net, strap(block, mos.drains(), levels[level]))
+        to_ring(block, strap(block, sum((m.sources() for m in row), []), levels[2]), sub_area)
+
+    # WELL PART, BOTTOM UP
+    # rows 1 and 2 share the cmo track between them, rows 3 and 4 the ploadout track
+    well_y1 = sub_ring.y2 + 2.5 + TIE_WIDTH
+    y = well_y1 + TIE_SPACE + 0.8
+    loads = []
+    for index, units in enumerate(load_units):
+        row = place_row(block, units, centre - row_width(units, None) / 2, y, None)
+        loads.append(row)
+        y = row[0].active.y2 + ROW_GAP
+        if index == 1:
+            well_tie_y = y
+            y += TIE_WIDTH + ROW_GAP
+    rod_width = row_width([unit('R', 'XMROD')])
+    rod = Mos(block, 'XMROD', centre - rod_width / 2, loads[3][0].active.y2 + 2.0)
+    well_area = Box(area_x1, well_y1, area_x2, rod.active.y2 + TIE_SPACE + 0.8)
+    well_ring = tie_ring(block, well_area, 'ntap1', rows=[well_tie_y])
+
+    for pair, net, exit_x in ((loads[0:2], 'cmo', well_ring.x1 - 0.5),
+                              (loads[2:4], 'ploadout', well_ring.x2 + 0.5)):
+        track = load_pair(block, pair, well_area, lines, 'outp', 'outn', exit_x)
+        block.pin(net, 'm2', track)
+    lines.connect('ploadout', track, track.cy)
+
+    # XMROD DIODE
+    levels = bus_levels([rod], 2)
+    lines.connect('ploadout', gate_track(block, [gate_bar(block, rod.gates, 'bottom')]))
+    lines.connect('ploadout', strap(block, rod.drains(), levels[0]))
+    to_ring(block, strap(block, rod.sources(), levels[1]), well_area)
+
+    # RESISTOR ARRAY
+    # The sense pairs sit side by side with their midpoints between them, under the ladder's
+    # bars, which are turned so that consecutive bars meet on one side.
+    chain = [('XRA', 'zp', 'n1'), ('XR1a', 'r1_1', 'n1'), ('XR1b', 'r1_1', 'n2'),
+             ('XR2', 'n3', 'n2'), ('XR3', 'n3', 'n4'), ('XR4', 'n5', 'n4'), ('XR5', 'n5', 'n6'),
+             ('XR6', 'n7', 'n6'), ('XR7', 'n7', 'zn')]
+    half = max(res_length(name) for name, _, _ in chain) / 2
+    side_left = ['zp', 'r1_1', 'n3', 'n5', 'n7']
+    side_right = ['zn', 'n1', 'n2', 'n4', 'n6']
+    side_xs = dict(zip(side_left, column_x(centre - half - 0.8, len(side_left), 'left')))
+    side_xs.update(zip(side_right, column_x(centre + half + 0.8, len(side_right), 'right')))
+    side = Lines(block, side_xs)
+
+    def head_via(head):
+        block.via(head.cx, head.cy, 'm1', 'm2', 0.19, head.height - 0.2)
+
+    y = well_ring.y2 + 2.0
+    exits = {}
+    for left_name, right_name, left_net, middle, right_net in (
+            ('XRLP', 'XRLN', 'outp', 'outmid', 'outn'), ('XRZP', 'XRZN', 'zp', 'zmid', 'zn')):
+        # outer heads right on the column lines
+        head_left = res_geometry(left_name, 1)[2][0][0]
+        head_right = res_geometry(right_name, 1)[2][1][0]
+        bar_left = Res(block, left_name, xs[left_net] - head_left, y, 1)
+        bar_right = Res(block, right_name, xs[right_net] - head_right, y, 1)
+        for head in bar_left.heads + bar_right.heads:
+            head_via(head)
+        outer_left, inner_left = bar_left.heads
+        inner_right, outer_right = bar_right.heads
+        block.via(outer_left.cx, outer_left.cy, 'm2', 'm3')
+        block.via(outer_right.cx, outer_right.cy, 'm2', 'm3')
+        lines.reach(left_net, outer_left.cy)
+        lines.reach(right_net, outer_right.cy)
+        if left_net == 'outp':
+            block.pin('outp', 'm3', Box(xs['outp'] - 0.2, outer_left.cy - 1.0,
+                                        xs['outp'] + 0.2, outer_left.cy))
+            block.pin('outn', 'm3', Box(xs['outn'] - 0.2, outer_right.cy - 1.0,
+                                        xs['outn'] + 0.2, outer_right.cy))
+        bridge = block.hline('m2', inner_left.cx - 0.2, inner_right.cx + 0.2, inner_left.cy, 0.4)
+        block.via(bridge.cx, bridge.cy, 'm2', 'm4')
+        exits[middle] = bridge
+        if left_net == 'zp':
+            side.connect('zp', block.hline('m2', side_xs['zp'], outer_left.cx, outer_left.cy, 0.4))
+            side.connect('zn', block.hline('m2', outer_right.cx, side_xs['zn'], outer_right.cy, 0.4))
+        y = max(bar_left.outline.y2, bar_right.outline.y2) + 0.8
+    for name, left_net, right_net in chain:
+        bar = Res(block, name, centre - res_length(name) / 2, y, 1)
+        for head, net in zip(bar.heads, (left_net, right_net)):
+            head_via(head)
+            x_line = side_xs[net]
+            side.connect(net, block.hline('m2', min(x_line, head.cx), max(x_line, head.cx),
+                                          head.cy, 0.4))
+        y = bar.outline.y2 + 0.8
+    array_top = y + 1.0
+
+    # EXITS
+    edge_left = min(well_ring.x1, min(side_xs.values()) - 2.0)
+    edge_right = max(well_ring.x2, max(side_xs.values()) + 2.0)
+    for net in ('zp', 'n3', 'n5', 'n7', 'zn', 'n1', 'n2', 'n4', 'n6'):
+        side.reach(net, array_top - 0.2)
+        block.pin(net, 'm3', Box(side_xs[net] - LINE / 2, array_top - 1.0,
+                                 side_xs[net] + LINE / 2, array_top))
+    for net, x_edge in (('zgp', edge_left), ('zgn', edge_right)):
+        y_exit = well_ring.y2 + 1.0
+        lines.reach(net, y_exit)
+        block.via(xs[net], y_exit, 'm3', 'm4')
+        block.pin(net, 'm4', block.hline('m4', min(x_edge, xs[net]), max(x_edge, xs[net]),
+                                         y_exit, LINE))
+    block.pin('outmid', 'm4', block.hline('m4', edge_left, edge_right, exits['outmid'].cy, LINE))
+    block.pin('zmid', 'm4', block.hline('m4', exits['zmid'].cx, edge_right, exits['zmid'].cy, LINE))
+    lines.draw()
+    side.draw()
+    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
+    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    block.outline = Box(edge_left, 0, edge_right, array_top)
+    return block
+
+
+# Z LOADS AND REPLICAS
+def build_z():
+    """Replica and cmz sinks with XRCZ in a substrate ring under the Z loads in a well ring.
+    Left column lines carry the p side and ploadz, right column lines the n side and cmz."""
+    block = Block('vs_core_z')
+    tail_units = [unit('T', 'XMRON'), unit('T', 'XMROV'), unit('T', 'XMRZV'), unit('T', 'XMCZT')]
+    cascode_units = [unit('C', 'XMRZC'), unit('C', 'XMCZC')]
+    rzd_count, rzd_units = fewest_rows(lambda count: split('D', 'XMRZD', count)[:1],
+                                       (1, 2, 3, 4, 5, 6), 70.0)
+    diode_units = rzd_units + [unit('D', 'XMCZD')]
+    cz_units = interdigitated('XMCZP', 'XMCZN', 1)
+    lz_units = interdigitated('XMLZP', 'XMLZN', 8)
+
+    inner = max([row_width(r) for r in (tail_units, cascode_units, diode_units)] +
+                [row_width(r, None) for r in cz_units + lz_units])
+    left_nets = ['zp', 'ploadz', 'srz']
+    right_nets = ['zn', 'cmz', 'dz', 'scz']
+    area_x1 = TIE_WIDTH
+    rows_x1 = area_x1 + TIE_SPACE + len(left_nets) * TRACK + 0.8
+    rows_x2 = rows_x1 + inner
+    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + TIE_SPACE
+    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
+    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
+    lines = Lines(block, xs)
+    centre = (rows_x1 + rows_x2) / 2
+    edge_left = area_x1 - TIE_WIDTH - 0.5
+    edge_right = area_x2 + TIE_WIDTH + 0.5
+
+    # SUBSTRATE PART
+    # XRCZ stands upright at the right end of the rows, so its two heads reach the column at
+    # different heights. It goes as low as its heads clear every Metal2 run to the column.
+    y = TIE_WIDTH + TIE_SPACE + BAR_ZONE
+    tails = place_row(block, tail_units, centre - row_width(tail_units) / 2, y)
+    y = tails[0].active.y2 + ROW_GAP
+    cascodes = place_row(block, cascode_units, centre - row_width(cascode_units) / 2, y)
+    runs = bus_levels(tails, 3) + bus_levels(cascodes, 2) + [tails[0].active.y1 - 0.46]
+    heads = [head_y for _, head_y in res_geometry('XRCZ')[2]]
+    y = TIE_WIDTH + TIE_SPACE
+    while any(abs(y + head_y - run) < 0.9 for head_y in heads for run in runs):
+        y += GRID * 10
+    bar = Res(block, 'XRCZ', rows_x2 - res_geometry('XRCZ')[0], y)
+    if bar.outline.x1 < max(m.active.x2 for m in tails + cascodes) + 1.0:
+        raise ValueError('XRCZ meets the replica rows')
+    for head, net in zip(bar.heads, ('cmz', 'dz')):
+        block.via(head.cx, head.cy, 'm1', 'm2', head.width - 0.2, 0.19)
+        lines.connect(net, block.hline('m2', head.cx - 0.2, head.cx + 0.2, head.cy, 0.4))
+    sub_area = Box(area_x1, TIE_WIDTH, area_x2,
+                   max(cascodes[0].active.y2 + BAR_ZONE, bar.outline.y2) + TIE_SPACE)
+    sub_ring = tie_ring(block, sub_area, 'ptap1')
+
+    ron, rov, rzv, czt = tails
+    nbias = gate_track(block, [gate_bar(block, ron.gates, 'bottom')], edge_left)
+    nvdta = gate_track(block, [gate_bar(block, m.gates, 'bottom') for m in (rov, rzv, czt)],
+                       None, edge_right)
+    block.pin('nbias', 'm2', nbias)
+    block.pin('nvdta', 'm2', nvdta)
+    levels = bus_levels(tails, 3)
+    ploadout = strap(block, ron.drains() + rov.drains(), levels[0], edge_left)
+    block.pin('ploadout', 'm2', ploadout)
+    lines.connect('srz', strap(block, rzv.drains(), levels[1]))
+    lines.connect('scz', strap(block, czt.drains(), levels[1]))
+    to_ring(block, strap(block, sum((m.sources() for m in tails), []), levels[2]), sub_area)
+
+    rzc, czc = cascodes
+    outmid = gate_track(block, [gate_bar(block, m.gates, 'top') for m in cascodes], edge_left)
+    block.pin('outmid', 'm2', outmid)
+    levels = bus_levels(cascodes, 2)
+    lines.connect('ploadz', strap(block, rzc.drains(), levels[0]))
+    lines.connect('cmz', strap(block, czc.drains(), levels[0]))
+    lines.connect('srz', strap(block, rzc.sources(), levels[1]))
+    lines.connect('scz', strap(block, czc.sources(), levels[1]))
+
+    # WELL PART
+    # diodes, then the cmz pair, then the ploadz pairs with a tie row before each
+    well_y1 = sub_ring.y2 + 2.5 + TIE_WIDTH
+    y = well_y1 + TIE_SPACE + BAR_ZONE
+    diodes = place_row(block, diode_units, centre - inner / 2, y,
+                       inner - row_width(diode_units) + UNIT_GAP)
+    rzd_rows = [diodes[0]]
+    y = max(m.active.y2 for m in diodes) + ROW_GAP
+    for _ in range(rzd_count - 1):
+        rzd_rows.append(place_row(block, diode_units[:1], centre - inner / 2, y)[0])
+        y = rzd_rows[-1].active.y2 + ROW_GAP
+    y += 0.6
+    cz = place_row(block, cz_units[0], centre - row_width(cz_units[0], None) / 2, y, None)
+    y = cz[0].active.y2 + BAR_ZONE + 0.8
+    tie_rows = []
+    pairs = []
+    for index in range(0, len(lz_units), 2):
+        tie_rows.append(y)
+        y += TIE_WIDTH + 0.8 + BAR_ZONE
+        pair = []
+        for units in lz_units[index:index + 2]:
+            row = place_row(block, units, centre - row_width(units, None) / 2, y, None)
+            pair.append(row)
+            y = row[0].active.y2 + ROW_GAP
+        pairs.append(pair)
+        y += BAR_ZONE + 0.8 - ROW_GAP
+    well_area = Box(area_x1, well_y1, area_x2, y - 0.8 + TIE_SPACE)
+    well_ring = tie_ring(block, well_area, 'ntap1', rows=tie_rows)
+
+    rzd, czd = diodes
+    shorter = min(diodes, key=lambda m: m.active.height)
+    for half in rzd_rows:
+        # buses of the lower row inside the shorter device, so within both
+        levels = bus_levels([shorter if half is rzd else half], 2)
+        lines.connect('ploadz', gate_track(block, [gate_bar(block, half.gates, 'bottom')]))
+        lines.connect('ploadz', strap(block, half.drains(), levels[0]))
+        to_ring(block, strap(block, half.sources(), levels[1]), well_area, ('left',))
+    levels = bus_levels([shorter], 2)
+    lines.connect('cmz', gate_track(block, [gate_bar(block, czd.gates, 'bottom')]))
+    lines.connect('dz', strap(block, czd.drains(), levels[0]))
+    to_ring(block, strap(block, czd.sources(), levels[1]), well_area, ('right',))
+
+    tie_dummies_to_ring(block, cz, 'bottom', well_area)
+    bar = gate_bar(block, sum((m.gates for m in active(cz)), []), 'top')
+    lines.connect('cmz', gate_track(block, [bar]))
+    levels = bus_levels(cz, 3)
+    lines.connect('zp', strap(block, sum((m.drains() for m in cz if m.role == 'A'), []), levels[0]))
+    to_ring(block, strap(block, sum((m.sources() for m in cz), []), levels[1]), well_area)
+    lines.connect('zn', strap(block, sum((m.drains() for m in cz if m.role == 'B'), []), levels[2]))
+
+    for pair in pairs:
+        track = load_pair(block, pair, well_area, lines, 'zp', 'zn')
+        lines.connect('ploadz', track, track.cy)
+
+    # EXITS
+    top = well_ring.y2 + 1.0
+    for net in ('zp', 'zn'):
+        lines.reach(net, top - 0.2)
+        block.pin(net, 'm3', Box(xs[net] - LINE / 2, top - 1.0, xs[net] + LINE / 2, top))
+    block.pin('cmz', 'm3', Box(xs['cmz'] - LINE / 2, well_y1, xs['cmz'] + LINE / 2, well_y1 + 1))
+    lines.draw()
+    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
+    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    block.outline = Box(edge_left, 0, edge_right, top)
+    return block
+
+
+# CMFB AMPLIFIER
+def build_cmfb():
+    """One vs_cmfb with both sense gates on one net: the input quad with its tails and
+    degeneration in a substrate ring, the mirror load above in a well ring."""
+    block = Block('vs_core_cmfb')
+    clearance = TIE_SPACE    # quad, tails and degeneration to the substrate ring
+    quad_units = [dummy('XM1'), unit('A', 'XM1'), unit('B', 'XM3'), unit('B', 'XM4'),
+                  unit('A', 'XM2'), dummy('XM1')]
+    tail_units = [unit('T', 'XMT1'), unit('T', 'XMT2')]
+    load_units = [unit('L', 'XMD1'), unit('L', 'XMD2')]
+    inner = max(row_width(quad_units), row_width(tail_units), row_width(load_units),
+                res_length('XRDEG'))
+    left_nets = ['dsen', 's1']
+    right_nets = ['ctl', 's2']
+    area_x1 = TIE_WIDTH
+    rows_x1 = area_x1 + clearance + len(left_nets) * TRACK + 0.8
+    rows_x2 = rows_x1 + inner
+    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + clearance
+    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
+    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
+    lines = Lines(block, xs)
+    centre = (rows_x1 + rows_x2) / 2
+    edge_left = area_x1 - TIE_WIDTH - 0.5
+    edge_right = area_x2 + TIE_WIDTH + 0.5
+
+    # SUBSTRATE PART
+    y = TIE_WIDTH + clearance
+    deg = Res(block, 'XRDEG', centre - res_length('XRDEG') / 2, y, 1)
+    for head, net in zip(deg.heads, ('s1', 's2')):
+        block.via(head.cx, head.cy, 'm1', 'm2', 0.19, head.height - 0.2)
+        lines.connect(net, block.hline('m2', head.cx - 0.2, head.cx + 0.2, head.cy, 0.4))
+    y = deg.outline.y2 + 1.2 + BAR_ZONE
+    tails = place_row(block, tail_units, centre - row_width(tail_units) / 2, y)
+    y = tails[0].active.y2 + ROW_GAP
+    quad = place_row(block, quad_units, centre - row_width(quad_units) / 2, y)
+    sub_area = Box(area_x1, TIE_WIDTH, area_x2, quad[0].active.y2 + BAR_ZONE + clearance)
+    sub_ring = tie_ring(block, sub_area, 'ptap1')
+
+    nbias = gate_track(block, [gate_bar(block, m.gates, 'bottom') for m in tails], edge_left)
+    block.pin('nbias', 'm2', nbias)
+    levels = bus_levels(tails, 2)
+    lines.connect('s1', strap(block, tails[0].drains(), levels[0]))
+    lines.connect('s2', strap(block, tails[1].drains(), levels[0]))
+    to_ring(block, strap(block, tails[0].sources() + tails[1].sources(), levels[1]), sub_area)
+
+    tie_dummies_to_ring(block, quad, 'top', sub_area)
+    sen = gate_track(block, [gate_bar(block, m.gates, 'top') for m in quad if m.role == 'A'],
+                     edge_left)
+    vref = gate_track(block, [gate_bar(block, m.gates, 'bottom') for m in quad if m.role == 'B'],
+                      None, edge_right)
+    block.pin('sen', 'm2', sen)
+    block.pin('vref', 'm2', vref)
+    levels = bus_levels(quad, 4)
+    for level, role, pick, net in zip(levels, 'AABB', ('drain', 'source', 'source', 'drain'),
+                                      ('dsen', 's1', 's2', 'ctl')):
+        strips = []
+        for m in quad:
+            if m.role == role:
+                strips += m.drains() if pick == 'drain' else m.sources()
+        lines.connect(net, strap(block, strips, level))
+
+    # WELL PART
+    well_y1 = sub_ring.y2 + 2.5 + TIE_WIDTH
+    y = well_y1 + TIE_SPACE + BAR_ZONE
+    loads = place_row(block, load_units, centre - row_width(load_units) / 2, y)
+    well_area = Box(area_x1, well_y1, area_x2, loads[0].active.y2 + TIE_SPACE + 0.8)
+    well_ring = tie_ring(block, well_area, 'ntap1')
+    lines.connect('dsen', gate_track(block, [gate_bar(block, m.gates, 'bottom') for m in loads]))
+    levels = bus_levels(loads, 2)
+    lines.connect('dsen', strap(block, loads[0].drains(), levels[0]))
+    lines.connect('ctl', strap(block, loads[1].drains(), levels[0]))
+    to_ring(block, strap(block, loads[0].sources() + loads[1].sources(), levels[1]), well_area)
+
+    # EXITS
+    top = well_ring.y2 + 1.0
+    lines.reach('ctl', top - 0.2)
+    block.pin('ctl', 'm3', Box(xs['ctl'] - LINE / 2, top - 1.0, xs['ctl'] + LINE / 2, top))
+    lines.draw()
+    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
+    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    block.outline = Box(edge_left, 0, edge_right, top)
+    return block
+
+
+# CMO COMPENSATION
+def build_cco():
+    """XMCCO in two rows in a well ring, and XRCO below it."""
+    block = Block('vs_core_cco')
+    rows_units = [split('C', 'XMCCO', 2)[:1], split('C', 'XMCCO', 2)[1:]]
+    inner = max(max(row_width(r) for r in rows_units), res_length('XRCO'))
+    area_x1 = TIE_WIDTH + 2.0
+    centre = area_x1 + TIE_SPACE + 0.8 + inner / 2
+    area_x2 = centre + inner / 2 + 0.8 + TIE_SPACE
+    x_ccomp = area_x1 - TIE_WIDTH - 1.0
+
+    y = 1.2
+    bar = Res(block, 'XRCO', centre - res_length('XRCO') / 2, y, 1)
+    for head in bar.heads:
+        block.via(head.cx, head.cy, 'm1', 'm2', 0.19, head.height - 0.2)
+    ccomp_head, cmo_head = bar.heads
+    edge_right = area_x2 + TIE_WIDTH + 0.5
+    block.pin('cmo', 'm2', block.hline('m2', cmo_head.cx - 0.2, edge_right, cmo_head.cy, 0.4))
+    block.hline('m2', x_ccomp - 0.2, ccomp_head.cx + 0.2, ccomp_head.cy, 0.4)
+    block.via(x_ccomp, ccomp_head.cy, 'm2', 'm3')
+
+    well_y1 = bar.outline.y2 + 2.5 + TIE_WIDTH
+    y = well_y1 + TIE_SPACE + BAR_ZONE
+    lower = place_row(block, rows_units[0], centre - row_width(rows_units[0]) / 2, y)
+    tie_y = lower[0].active.y2 + 1.2
+    y = tie_y + TIE_WIDTH + 1.2
+    upper = place_row(block, rows_units[1], centre - row_width(rows_units[1]) / 2, y)
+    well_area = Box(area_x1, well_y1, area_x2, upper[0].active.y2 + BAR_ZONE + TIE_SPACE)
+    well_ring = tie_ring(block, well_area, 'ntap1', rows=[tie_y])
+    for row, side in ((lower, 'bottom'), (upper, 'top')):
+        track = gate_track(block, [gate_bar(block, row[0].gates, side)], x_ccomp - 0.2)
+        block.via(x_ccomp, track.cy, 'm2', 'm3')
+    block.vline('m3', x_ccomp, ccomp_head.cy - 0.2, track.cy + 0.2, LINE)
+    for row in (lower, upper):
+        levels = bus_levels(row, 2)
+        to_ring(block, strap(block, row[0].sources(), levels[0]), well_area)
+        to_ring(block, strap(block, row[0].drains(), levels[1]), well_area)
+
+    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    block.outline = Box(0, 0, edge_right, well_ring.y2 + 0.5)
+    return block
+
+
+# LADDER
+PLATE = 0.6    # Metal5 around a MIM
+CAP_PITCH = snap(CAP_SIDE + 2 * PLATE + 0.61)   # plates 0.61 apart, the wide Metal5 space
+ACTIVE_COLUMNS = 7
+
+
+def ladder_span():
+    """x extent of the ladder block, from the bottom plate of its first column."""
+    return -PLATE - 4.0, (ACTIVE_COLUMNS + 1) * CAP_PITCH + CAP_SIDE + PLATE + 4.0
+
+
+def build_ladder(keep_out=()):
+    """cap_cmim units in a ring of dummies. Sections run down and up the columns in the order
+    of the chain, so consecutive sections meet and the smallest sit at the bottom. Units of
+    one section are joined by Metal5 and TopMetal1 bridges. Each section brings its top plate
+    down a TopMetal2 line and its bottom plate down a Metal4 line under the array, to pins
+    below the ring, at least 2 um from every x in keep_out."""
+    block = Block('vs_core_ladder')
+    total = sum(SECTIONS)
+    rows = -(-total // ACTIVE_COLUMNS)
+    owner = {}
+    index = 0
+    for section, count in enumerate(SECTIONS):
+        for _ in range(count):
+            column, step = divmod(index, rows)
+            row = rows - 1 - step if column % 2 == 0 else step
+            owner[(column + 1, row + 1)] = section
+            index += 1
+    columns_all, rows_all = ACTIVE_COLUMNS + 2, rows + 2
+    cap = pcell('cmim', w=size(CAP_SIDE), l=size(CAP_SIDE))
+    for column in range(columns_all):
+        for row in range(rows_all):
+            block.insert(cap, column * CAP_PITCH, row * CAP_PITCH)
+            owner.setdefault((column, row), 'dummy')
+
+    # BRIDGES
+    plate = PLATE
+    for (column, row), group in owner.items():
+        x, y = column * CAP_PITCH, row * CAP_PITCH
+        if owner.get((column + 1, row)) == group:
+            block.box('m5', x + CAP_SIDE + plate - 0.1, y - plate, x + CAP_PITCH - plate + 0.1,
+                      y + CAP_SIDE + plate)
+            block.box('tm1', x + CAP_SIDE - 1.0, y + CAP_SIDE / 2 - 5, x + CAP_PITCH + 1.0,
+                      y + CAP_SIDE / 2 + 5)
+        if owner.get((column, row + 1)) == group:
+            block.box('m5', x - plate, y + CAP_SIDE + plate - 0.1, x + CAP_SIDE + plate,
+                      y + CAP_PITCH - plate + 0.1)
+            block.box('tm1', x + CAP_SIDE / 2 - 5, y + CAP_SIDE - 1.0, x + CAP_SIDE / 2 + 5,
+                      y + CAP_PITCH + 1.0)
+        corner = [owner.get((column + i, row + j)) for i in (0, 1) for j in (0, 1)]
+        if corner.count(group) == 4:
+            block.box('m5', x + CAP_SIDE, y + CAP_SIDE, x + CAP_PITCH, y + CAP_PITCH)
+
+    # DUMMY TIES
+    # Each corner dummy joins its top plate to its bottom plate on a pad outside the ring.
+    far_x = (columns_all - 1) * CAP_PITCH + CAP_SIDE
+    far_y = (rows_all - 1) * CAP_PITCH
+    for x_plate, y in ((0, 0), (0, far_y), (far_x, 0), (far_x, far_y)):
+        outward = -1 if x_plate == 0 else 1
+        x_edge = x_plate + outward * plate
+        x_pad = x_edge + outward * 4.0
+        block.box('m5', x_edge, y + 10, x_pad, y + 25)
+        block.box('tm1', x_plate - outward * 1.0, y + 10, x_pad, y + 25)
+        block.cuts('tv1', Box(x_edge + outward * 0.8, y + 11, x_pad - outward * 0.8, y + 24))
+    block.pin('vss', 'm5', Box(-plate - 4.0, 10, -plate, 25))
+
+    # EXITS
+    # a section leaves from its lowest unit nearest the middle, over the resistor array
+    middle = (columns_all - 1) / 2
+    exits = {}
+    for (column, row), group in owner.items():
+        if group == 'dummy':
+            continue
+        key = (row, abs(column - middle))
+        if group not in exits or key < (exits[group][1], abs(exits[group][0] - middle)):
+            exits[group] = (column, row)
+    y_pin = -plate - 2.5
+    by_column = {}
+    for section in sorted(exits):
+        by_column.setdefault(exits[section][0], []).append(section)
+    for column, sections in by_column.items():
+        tops, runs = [], []
+        candidates = [column * CAP_PITCH + 3.0 + 0.5 * k for k in range(58)]
+        for section in sections:
+            _, row = exits[section]
+            free = [x for x in candidates if all(abs(x - k) >= 2.0 for k in keep_out)]
+            x_top = next((x for x in free if all(abs(x - t) >= 5.5 for t in tops)
+                          and all(abs(x - r) >= 1.5 for r in runs)), None)
+            if x_top is None:
+                raise ValueError('no room for the exits of section %d' % (section + 1))
+            tops.append(x_top)
+            runs.append(x_top)
+            x_bottom = next((x for x in reversed(free) if all(abs(x - r) >= 1.5 for r in runs)),
+                            None)
+            if x_bottom is None:
+                raise ValueError('no room for the exits of section %d' % (section + 1))
+            runs.append(x_bottom)
+            y_unit = row * CAP_PITCH
+            top_net = 'n%d' % (section + 2) if section + 1 < len(SECTIONS) else 'zn'
+            bottom_net = 'n%d' % (section + 1)
+            block.via(x_top, y_unit + CAP_SIDE / 2, 'tm1', 'tm2', 2.0, 2.0)
+            block.vline('tm2', x_top, y_pin - 1.0, y_unit + CAP_SIDE / 2 + 1.0, 3.0)
+            pads = block.via(x_top, y_pin, 'm4', 'tm2')
+            block.pin(top_net, 'm4', pads['m4'])
+            block.via(x_bottom, y_unit - plate / 2, 'm4', 'm5')
+            line = block.vline('m4', x_bottom, y_pin - 0.3, y_unit - 0.1, 0.6)
+            block.pin(bottom_net, 'm4', Box(line.x1, y_pin - 0.3, line.x2, y_pin + 0.3))
+    span = ladder_span()
+    block.outline = Box(span[0], y_pin - 1.0, span[1], far_y + CAP_SIDE + plate)
+    return block
+
+
+# TOP
+class Placed:
+    """A block placed in the top cell, mirrored left to right if flip."""
+
+    def __init__(self, block, x, y, flip=False):
+        self.block = block
+        self.flip = flip
+        outline = block.outline
+        if flip:
+            self.dx = x + outline.x2
+            TOP.cell.insert(pya.DCellInstArray(block.cell.cell_index(),
+                                               pya.DTrans(pya.DTrans.M90, snap(self.dx), snap(y))))
+        else:
+            self.dx = x - outline.x1
+            TOP.insert(block.cell, self.dx, y)
+        self.dy = y
+        self.outline = self.place(outline)
+
+    def place(self, item):
+        if self.flip:
+            return Box(self.dx - item.x2, item.y1 + self.dy, self.dx - item.x1, item.y2 + self.dy)
+        return item.moved(self.dx, self.dy)
+
+    def pins(self, net):
+        return [(layer, self.place(item)) for layer, item in self.block.pins[net]]
+
+    def pin(self, net):
+        return self.pins(net)[0][1]
+
+
+TOP = Block('vs_core')
+GAP = 4.0
+cco_block = build_cco()
+cmfb_block = build_cmfb()
+out_block = build_out()
+z_block = build_z()
+
+# PLACEMENT
+# The O amplifier is mirrored so that its sense and bias inputs face the output stage.
+placed = {}
+x = 0.0
+for name, block, flip in (('cco', cco_block, False), ('cmfbo', cmfb_block, True),
+                          ('out', out_block, False), ('z', z_block, False),
+                          ('cmfbz', cmfb_block, False)):
+    placed[name] = Placed(block, x, 0.0, flip)
+    x = placed[name].outline.x2 + GAP
+cco, cmfbo, out_p, z_p, cmfbz = (placed[n] for n in ('cco', 'cmfbo', 'out', 'z', 'cmfbz'))
+circuits_top = max(item.outline.y2 for item in placed.values())
+circuits_x1 = cco.outline.x1
+circuits_x2 = cmfbz.outline.x2
+
+# CHANNEL
+# Each ladder node has a Metal3 bus under the ladder. Metal4 lines come down from the
+# ladder's pins and up from the resistor array and the Z loads, and the ladder places its
+# exits clear of the lines from below.
+channel_nets = ['zp', 'n1', 'n2', 'n3', 'n4', 'n5', 'n6', 'n7', 'zn']
+bus_y = {net: snap(circuits_top + 2.0 + 1.2 * i) for i, net in enumerate(channel_nets)}
+starts = [(net, item) for net in channel_nets for source in (out_p, z_p)
+          if net in source.block.pins for layer, item in source.pins(net)]
+span = ladder_span()
+ladder_dx = snap((circuits_x1 + circuits_x2) / 2 - (span[0] + span[1]) / 2)
+ladder = build_ladder([item.cx - ladder_dx for net, item in starts])
+ladder_y = bus_y[channel_nets[-1]] + 2.0 - min(
+    item.y1 for items in ladder.pins.values() for layer, item in items if layer == 'm4')
+ladder_p = Placed(ladder, ladder_dx + ladder.outline.x1, ladder_y)
+drops = {net: [] for net in channel_nets}
+for net in channel_nets:
+    for layer, item in ladder_p.pins(net) if net in ladder.pins else []:
+        TOP.vline('m4', item.cx, bus_y[net] - 0.3, item.y2, 0.6)
+        drops[net].append(item.cx)
+for net, item in starts:
+    TOP.via(item.cx, item.y2 - 0.3, 'm3', 'm4')
+    TOP.vline('m4', item.cx, item.y2 - 0.5, bus_y[net] + 0.3, 0.6)
+    drops[net].append(item.cx)
+for net, xs_drop in drops.items():
+    for x_drop in xs_drop:
+        TOP.via(x_drop, bus_y[net], 'm3', 'm4')
+    TOP.hline('m3', min(xs_drop) - 0.3, max(xs_drop) + 0.3, bus_y[net], 0.6)
+
+
+def lane(left, right, index):
+    """x of the index-th Metal3 lane in the gap between two placed blocks."""
+    x = snap(left.outline.x2 + 1.0 + index * TRACK)
+    if x + LINE / 2 > right.outline.x1 - 0.3:
+        raise ValueError('no room for lane %d between blocks' % index)
+    return x
+
+
+def wire(layer, x1, y1, x2, y2, width=LINE):
+    """A straight wire between two points on one axis."""
+    if x1 == x2:
+        TOP.vline(layer, x1, min(y1, y2) - width / 2, max(y1, y2) + width / 2, width)
+    else:
+        TOP.hline(layer, min(x1, x2) - width / 2, max(x1, x2) + width / 2, y1, width)
+
+
+def stub(pin, x, layer='m2'):
+    """A horizontal wire from a pin at a block edge to x, with a via up to Metal3 at x."""
+    if x < pin.x1:
+        TOP.hline(layer, x - 0.25, pin.x1 + 0.5, pin.cy, 0.4)
+    else:
+        TOP.hline(layer, pin.x2 - 0.5, x + 0.25, pin.cy, 0.4)
+    TOP.via(x, pin.cy, layer, 'm3')
+
+
+# Lanes in the gaps between blocks and under the resistor array's overhang carry the
+# vertical runs in Metal3. nvdta, nbias and zmid cross the blocks in Metal4 low down, where
+# no block uses Metal4.
+Y_NVDTA = 8.0
+Y_NBIAS = 6.5
+Y_ZMID = 9.5
+overhang_left = snap((out_p.outline.x1 + out_p.pin('vss').x1) / 2)
+overhang_right = snap(out_p.pin('ploadout').x2 + 2.0)
+
+# OUTMID
+# resistor array to the O amplifier and the replica cascodes
+outmid = out_p.pin('outmid')
+sen_o = cmfbo.pin('sen')
+TOP.via(overhang_left, outmid.cy, 'm3', 'm4')
+wire('m3', overhang_left, outmid.cy, overhang_left, sen_o.cy)
+stub(sen_o, overhang_left)
+z_outmid = z_p.pin('outmid')
+x_outmid = lane(out_p, z_p, 0)
+wire('m4', outmid.x2 - 0.5, outmid.cy, x_outmid, outmid.cy)
+TOP.via(x_outmid, outmid.cy, 'm3', 'm4')
+wire('m3', x_outmid, outmid.cy, x_outmid, z_outmid.cy)
+stub(z_outmid, x_outmid)
+
+# ZMID
+# resistor array to the Z amplifier, down beside the output stage and across the Z loads
+zmid = out_p.pin('zmid')
+sen_z = cmfbz.pin('sen')
+x_down = lane(out_p, z_p, 2)
+x_zmid = lane(z_p, cmfbz, 0)
+wire('m4', zmid.x2 - 0.5, zmid.cy, x_down, zmid.cy)
+TOP.via(x_down, zmid.cy, 'm3', 'm4')
+wire('m3', x_down, zmid.cy, x_down, Y_ZMID)
+TOP.via(x_down, Y_ZMID, 'm3', 'm4')
+wire('m4', x_down, Y_ZMID, x_zmid, Y_ZMID)
+TOP.via(x_zmid, Y_ZMID, 'm3', 'm4')
+wire('m3', x_zmid, Y_ZMID, x_zmid, sen_z.cy)
+stub(sen_z, x_zmid)
+
+# PLOADOUT
+# replica sinks to the output loads' gates
+track = out_p.pin('ploadout')
+sink = z_p.pin('ploadout')
+stub(track, overhang_right)
+wire('m3', overhang_right, track.cy, overhang_right, sink.cy)
+stub(sink, overhang_right)
+
+# NVDTA
+# gm tails, replica tails and the Z amplifier's tails
+tails_out = out_p.pin('nvdta')
+tails_z = z_p.pin('nvdta')
+tails_amp = cmfbz.pin('nbias')
+x_nvdta = snap(overhang_right + TRACK)
+x_nvdta_z = lane(z_p, cmfbz, 1)
+stub(tails_out, x_nvdta)
+wire('m3', x_nvdta, tails_out.cy, x_nvdta, Y_NVDTA)
+TOP.via(x_nvdta, Y_NVDTA, 'm3', 'm4')
+wire('m4', x_nvdta, Y_NVDTA, x_nvdta_z, Y_NVDTA)
+TOP.via(x_nvdta_z, Y_NVDTA, 'm3', 'm4')
+wire('m3', x_nvdta_z, min(Y_NVDTA, tails_z.cy, tails_amp.cy), x_nvdta_z,
+     max(Y_NVDTA, tails_z.cy, tails_amp.cy))
+stub(tails_z, x_nvdta_z)
+stub(tails_amp, x_nvdta_z)
+
+# NBIAS
+# replica sink and the output amplifier's tails
+bias_z = z_p.pin('nbias')
+bias_o = cmfbo.pin('nbias')
+x_nbias = lane(out_p, z_p, 1)
+x_nbias_o = lane(cmfbo, out_p, 0)
+stub(bias_z, x_nbias)
+wire('m3', x_nbias, bias_z.cy, x_nbias, Y_NBIAS)
+TOP.via(x_nbias, Y_NBIAS, 'm3', 'm4')
+wire('m4', x_nbias_o, Y_NBIAS, x_nbias, Y_NBIAS)
+TOP.via(x_nbias_o, Y_NBIAS, 'm3', 'm4')
+wire('m3', x_nbias_o, Y_NBIAS, x_nbias_o, bias_o.cy)
+stub(bias_o, x_nbias_o)
+
+# CMO
+# CMFB gates of the output loads to the compensation, in Metal4 over the O amplifier
+gates = out_p.pin('cmo')
+comp = cco.pin('cmo')
+x_cmo = lane(cco, cmfbo, 0)
+x_gates = snap(gates.x1 + 0.3)
+TOP.via(x_gates, gates.cy, 'm2', 'm4')
+wire('m4', x_gates, gates.cy, x_cmo, gates.cy)
+TOP.via(x_cmo, gates.cy, 'm3', 'm4')
+wire('m3', x_cmo, gates.cy, x_cmo, comp.cy)
+stub(comp, x_cmo)
+
+# SUPPLIES
+# Metal1 along the bottom joins the substrate rings, and a Metal5 strap at the left reaches
+# the ladder's dummies. A Metal5 rail over the circuits joins the top corners of every well
+# ring.
+TOP.box('m1', circuits_x1, 0.08, circuits_x2, 0.92)
+ladder_vss = ladder_p.pin('vss')
+x_vss = ladder_vss.cx
+TOP.via(x_vss, 0.5, 'm1', 'm5', 1.0, 0.5)
+TOP.box('m1', x_vss - 0.7, 0.08, circuits_x1 + 0.5, 0.92)
+TOP.vline('m5', x_vss, 0.0, ladder_vss.y2, 2.0)
+y_rail = snap(circuits_top + 1.5)
+TOP.hline('m5', x_vss + 3.0, circuits_x2, y_rail, 2.0)
+for item in placed.values():
+    ring = item.pin('vdd')
+    for x_tap in (ring.x1 + 0.5, ring.x2 - 0.5):
+        TOP.via(x_tap, ring.cy, 'm1', 'm5')
+        TOP.vline('m5', x_tap, ring.cy, y_rail, 1.0)
+
+# PORTS
+labels = [
+    ('outp', out_p.pin('outp'), 'm3'), ('outn', out_p.pin('outn'), 'm3'),
+    ('zgp', out_p.pin('zgp'), 'm4'), ('zgn', out_p.pin('zgn'), 'm4'),
+    ('cmo', Box(x_cmo - 0.2, gates.cy - 0.2, x_cmo + 0.2, gates.cy + 0.2), 'm4'),
+    ('cmoa', cmfbo.pin('ctl'), 'm3'), ('cmz', z_p.pin('cmz'), 'm3'),
+    ('cmza', cmfbz.pin('ctl'), 'm3'),
+    ('vrefo', cmfbo.pin('vref'), 'm2'), ('vrefz', cmfbz.pin('vref'), 'm2'),
+]
+for net, item, layer in labels:
+    TOP.label(net, layer, item.cx, item.cy)
+for net in ('zp', 'zn'):
+    TOP.label(net, 'm3', min(drops[net]), bus_y[net])
+TOP.label('nvdta', 'm4', snap((x_nvdta + x_nvdta_z) / 2), Y_NVDTA)
+TOP.label('nbias', 'm4', snap((x_nbias_o + x_nbias) / 2), Y_NBIAS)
+TOP.label('vdd', 'm5', circuits_x2 - 2.0, y_rail)
+TOP.label('vss', 'm1', circuits_x2 - 2.0, 0.5)
+
+# PCell variants left over from measuring
+for cell in LAYOUT.top_cells():
+    if cell.name != 'vs_core':
+        LAYOUT.prune_cell(cell.cell_index(), -1)
+LAYOUT.write(out)
