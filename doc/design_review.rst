@@ -114,3 +114,105 @@ it. No limit of the specification was eased for any of them.
        listed.
      - ``cm_hold`` and ``cm_hold_mismatch`` rows of the project configuration, codes 0 and
        15, 10 fixed-seed samples
+
+Second round: bandwidth of the first cut
+----------------------------------------
+
+The first cut was read as netlists and waveforms, and its high-frequency response was then
+reviewed by one reviewer who had no part in it. B findings come from the reading and H
+findings from the review. The figures after a fix are from the schematic unless the row says
+extracted, and the README names the run behind each final figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - 500 MHz, every corner, best code. The output pole sat near 270 MHz, the gain was
+       8 dB under the shelf at the link's Nyquist frequency, and the linear PRBS7 eye
+       through the trace opened to 39% at tt.
+     - serious
+     - Followers, gmF, gmS and the output loads shrunk, the sense resistors R_L lowered to
+       2.2 kohm a side, and a 6.3 pF cap_cmim across a 150 ohm input degeneration, with no
+       extra current. The steps are in the design failure notes.
+     - project rows ``nyquist_gap`` (at most 1.5 dB) and ``eye_ac`` (at least 70%) at every
+       corner; stretch rows ``shape_200m`` and ``eye``
+   * - B2
+     - Start-up with the CMFB controls at the rail. An ``.ic`` of 1.14 V on cmo and cmz
+       while vdd starts at 0 drew a 200 mA spike, which no chip sees.
+     - moderate
+     - Bench PMOS switches hold cmo and cmz at vdd through the supply ramp and release them
+       at 2 us. The supply current now peaks at its operating value.
+     - ``startup`` row
+   * - B3
+     - Output resistance at high frequency. The top of the shelf followed the devices' gds
+       and left HD3 2.7 dB of margin at ff_hot.
+     - moderate
+     - The sense resistors now carry 449 uS of the output node's 1.71 mS, and the larger
+       input degeneration linearizes the input pair. HD3 is -40.9 dBc at worst (ss_cold),
+       4.9 dB from the limit on the extracted core.
+     - ``hd3`` row at every corner
+   * - B4
+     - Wire loads. srz and scz had none, and the outp to outn coupling was missing.
+     - minor
+     - Estimates were added for srz, scz, dz and a 5 fF outp to outn coupling and used until
+       the core was drawn. The extraction has replaced them and gives 52 fF of wiring on each
+       output and 1.4 fF between them.
+     - rows on the extracted core
+   * - B5
+     - ``cm_hold_mismatch`` missed 10 mV after four recorded attempts.
+     - minor
+     - No limit moved. The repair changed the Z loop (see H2 and the failure notes), and the
+       row is still printed and listed with its best figure.
+     - ``cm_hold_mismatch`` row
+   * - H1
+     - The repair at tt. A capacitor across 75 ohm of degeneration lifts the output pole by
+       at most 1.5 times, too little on its own.
+     - serious
+     - The degeneration is 150 ohm, so the peaking pole sits about twice the zero, and the
+       output node was cut from 1.14 to 0.57 pF a side by a probe that splits its
+       admittance by device at 500 MHz.
+     - ``nyquist_gap``, ``eye_ac``
+   * - H2
+     - Trim range after the cut. Less C_out lowers the 100 MHz gain and pushed the best code
+       to the end of the range.
+     - moderate
+     - R_L, gmS and the peaking capacitor were re-centred together so that the best codes
+       are 9, 5 and 10 at tt, ss_cold and ff_hot on the extracted core.
+     - ``shape`` prints the best code
+   * - H3
+     - Model eye. A model without the input stage's zero and pole passes the 100 MHz boost
+       row and misses the eye.
+     - moderate
+     - Carried to the model, which is not built yet.
+     - pending: model bench and ``model_fit``
+   * - H4
+     - Offset after the cut. Smaller followers and gmF raise their shares.
+     - moderate
+     - Every nvdta mirror moved to an 8u x 1u unit, which took the largest share (the gmF
+       tails) from 2.4 to about 1.2 mV. The sigma is 3.04 mV over 100 samples and 2.92 mV
+       in the 30-sample row on the schematic, and 2.76 mV in that row on the extracted core with
+       20 um2 followers.
+     - ``offset`` row
+   * - H5
+     - Extraction. The cancelling zero sits in vs_input, which stays schematic, while most
+       of the pole's capacitance is in the drawn core.
+     - moderate
+     - The peaking capacitor was swept from 60 to 70 um on the extracted core and kept at 65 um,
+       the only size that holds the best code between 4 and 11 at every corner. The crossing of
+       fast transistors with 1.14 V is held by its own row.
+     - ``nyquist_gap``, ``nyquist_gap_low_supply`` and ``eye_ac`` on the extracted core
+   * - H6
+     - Rerun items. The output CM loop's compensation and the output loads' headroom at
+       ss_cold after the cut.
+     - minor
+     - The output CM loop keeps at least 98 degrees on the extracted core. At ss_cold and code 15 the output
+       loads keep 130 mV above VDsat, but the gmF and gmS tails sit at their VDsat,
+       against 41 to 48 mV in the first cut. A lower-VDsat unit restored the margin and let
+       the two common-mode loops latch at start-up, so the margin stays as it is.
+     - ``startup`` and ``hd3`` at ss_cold code 15; design failure notes

@@ -115,8 +115,12 @@ limits, so it cannot simply be raised. Four attempts are recorded.
    3.5 mV in every sample. The rest comes mostly from the single tail unit that sinks cmz
    and from the gmF tails.
 
-The loads and tails keep at least 150 mV of VDS above VDsat at these errors, so the
-circuit still works, but the row stays unmet and is listed.
+5. The bandwidth repair reworked the Z loop (a smaller CMFB share for margin, the cmz diode's
+   drain resistor, a wider fixed Z load and the 8u x 1u nvdta unit). On the extracted core the
+   worst sample is 12.8 mV at tt code 15, and 3 of 20 samples exceed 10 mV (CI-style run of
+   ``signoff run signoff/vari_slope.toml`` at commit a9135fd).
+
+The circuit still works in every sample, but the row stays unmet and is listed.
 
 Junction areas written by hand
 ------------------------------
@@ -214,3 +218,29 @@ there. Three attempts, each run with ``signoff sim`` at ss_cold:
 We kept the 8u x 1u unit and the 64 um gmS. Every row holds at ss_cold code 15 (HD3
 -40.4 dBc there is the worst corner of that row), and the margin is recorded in the
 design review.
+
+Core bench behind the bias cell
+-------------------------------
+
+The bench of the core alone, ``corecmfb``, feeds nvdta through its own copy of the bias
+diode. When vs_bias moved to the 8u x 1u unit the copy stayed at 4u x 0.5u, so every tail in
+the core ran at the wrong current and the Z loop showed -24.9 degrees at ss_cold code 15. A
+cell test now requires the bench's XMNB and XMNV to carry the sizes of vs_bias. On the
+extraction the row reads 79 to 86 degrees.
+
+Peaking capacitor on the extracted core
+---------------------------------------
+
+With the core extracted (52 fF of wiring on each output against the 40 fF estimated), we
+swept the peaking capacitor (``signoff sim`` of ``shape`` at the three corners). At 60 um the
+gap at ff_hot was 1.40 dB and the best code there reached 11. At 70 um the best code at
+ss_cold fell to 2, outside the range of 4 to 11 that the trim must keep. We kept 65 um
+(6.3 pF), where the gap is 0.50, 0.85 and 1.17 dB at tt, ss_cold and ff_hot.
+
+Nyquist gap at the fast, low-supply crossing
+--------------------------------------------
+
+``make crossings`` on the extracted core gave a Nyquist gap of 1.53 dB at ff transistors,
+1.14 V and 85 C, over the project's 1.5 dB. Followers of 40u x 0.5u instead of 48u x 0.5u
+took 10 fF off each output and brought it to 1.47 dB, at an offset sigma of 2.75 mV over 100
+samples. The case runs in CI as the project row ``nyquist_gap_low_supply``.

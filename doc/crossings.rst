@@ -1,0 +1,55 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with the low supply, cold and worst-case passives,
+and fast transistors with the high supply, heat and best-case passives. The specification's
+ranges also allow the mixed cases, so we ran each block's shortest benches (``shape``,
+``cmfb``, ``dmloop``, ``startup`` and ``hd3``) once at four crossings, on the extracted core
+with the other blocks as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_low_cold_typical_passives
+     - ss
+     - 1.14 V
+     - 0 C
+     - typical
+   * - ff_low_hot
+     - ff
+     - 1.14 V
+     - 85 C
+     - best case
+   * - ss_cold_best_passives
+     - ss
+     - 1.14 V
+     - 0 C
+     - best case
+   * - ff_hot_worst_passives
+     - ff
+     - 1.26 V
+     - 85 C
+     - worst case
+
+The corners are in ``benches/crossings.toml``, which includes the project's configuration, and
+``make crossings`` runs them. It takes about 3 minutes on 8 cores and is not part of CI.
+
+What the crossings found
+------------------------
+
+- The first run, on the schematic, showed the Z common mode 10 to 18 mV low at ff_low_hot
+  and code 15, which failed the start-up row's 10 mV band. The cmz diode's drain resistor and
+  a wider fixed Z load mended it (design failure notes, "Z common mode across the trim
+  range"). The common modes now stay within 8 mV at every corner and crossing.
+- On the extracted core the Nyquist gap at ff_low_hot was 1.53 dB, over the project's 1.5 dB.
+  Followers of 20 um2 instead of 24 um2 brought it to 1.47 dB. This case is now the project
+  row ``nyquist_gap_low_supply`` (ff_hot at 1.14 V), so CI runs it on every landing.
+
+The table below is the last run. Every row is met there.
+
+.. include:: crossings_table.rst
