@@ -21,13 +21,13 @@ XMSTN ssn nvdta vss vss sg13_lv_nmos w=88u l=1u ng=22 as=17.92p ad=16.72p ps=104
 * replica diode carries both in the same 2:1 ratio and the fixed load follows the trim code.
 XMRON ploadout nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 2 input-pair units
 XMROV ploadout nvdta vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 1 gmS unit
-XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=15.6u l=0.35u ng=3 as=3.744p ad=3.744p ps=22.24u pd=22.24u  ; loads are 8.9 times this, 81% of the output current
+XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=13.5u l=0.35u ng=3 as=3.24p ad=3.24p ps=19.44u pd=19.44u  ; loads are 10.3 times this, 93% of the output current
 
 * OUTPUT LOADS
 XMLOP outp ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u  ; short, to keep the output pole high
 XMLON outn ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u
-XMCOP outp cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=10 as=12.936p ad=11.172p ps=74.96u pd=62.6u  ; CMFB share about 20%
-XMCON outn cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=10 as=12.936p ad=11.172p ps=74.96u pd=62.6u
+XMCOP outp cmo vdd vdd sg13_lv_pmos w=33.6u l=0.35u ng=8 as=7.644p ad=6.384p ps=45.64u pd=36.64u  ; CMFB share about 7%, small to keep the output node light
+XMCON outn cmo vdd vdd sg13_lv_pmos w=33.6u l=0.35u ng=8 as=7.644p ad=6.384p ps=45.64u pd=36.64u
 
 * Z LOAD REPLICA
 * Four tail units run through a cascode on the output common mode, so the replica tail sits

@@ -244,3 +244,11 @@ Nyquist gap at the fast, low-supply crossing
 1.14 V and 85 C, over the project's 1.5 dB. Followers of 40u x 0.5u instead of 48u x 0.5u
 took 10 fF off each output and brought it to 1.47 dB, at an offset sigma of 2.75 mV over 100
 samples. The case runs in CI as the project row ``nyquist_gap_low_supply``.
+
+The second crossing run then ran that row at every crossing and found 1.57 dB at ff
+transistors with worst-case passives, 1.14 V and 85 C. The output CMFB loads went from
+58.8 to 33.6 um (17 fF less on each output) with the fixed load re-centred, which gave
+1.48 dB there and 1.41 dB at ff_hot on 1.14 V. It cost 3 dB of HD3 at ss_cold code 15
+(-38.0 dBc, 2 dB from the limit), and the Z common mode under mismatch read 17.9 mV in the
+next run against 12.8 mV before, a draw that moved with the netlist as well as with the
+design.
