@@ -37,7 +37,7 @@ with the other blocks as schematics:
      - worst case
 
 The corners are in ``benches/crossings.toml``, which includes the project's configuration, and
-``make crossings`` runs them. It takes about 3 minutes on 8 cores and is not part of CI.
+``make crossings`` runs them. It takes about 5 minutes on 8 cores and is not part of CI.
 
 What the crossings found
 ------------------------
@@ -49,6 +49,10 @@ What the crossings found
 - On the extracted core the Nyquist gap at ff_low_hot was 1.53 dB, over the project's 1.5 dB.
   Followers of 20 um2 instead of 24 um2 brought it to 1.47 dB. This case is now the project
   row ``nyquist_gap_low_supply`` (ff_hot at 1.14 V), so CI runs it on every landing.
+- The next run took that row to every crossing and found 1.57 dB with ff transistors,
+  worst-case passives, 1.14 V and 85 C. Smaller output CMFB loads brought it to 1.48 dB, at
+  the cost of 3 dB of HD3 margin (design failure notes, "Nyquist gap at the fast, low-supply
+  crossing").
 
 The table below is the last run. Every row is met there.
 
