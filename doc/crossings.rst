@@ -45,7 +45,7 @@ What the crossings found
 - The first run, on the schematic, showed the Z common mode 10 to 18 mV low at ff_low_hot
   and code 15, which failed the start-up row's 10 mV band. The cmz diode's drain resistor and
   a wider fixed Z load mended it (design failure notes, "Z common mode across the trim
-  range"). The common modes now stay within 8 mV at every corner and crossing.
+  range"). The common modes now stay within 9.5 mV at every corner and crossing.
 - On the extracted core the Nyquist gap at ff_low_hot was 1.53 dB, over the project's 1.5 dB.
   Followers of 20 um2 instead of 24 um2 brought it to 1.47 dB. This case is now the project
   row ``nyquist_gap_low_supply`` (ff_hot at 1.14 V), so CI runs it on every landing.

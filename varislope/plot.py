@@ -12,18 +12,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m varislope.plot")
     parser.add_argument("trace", help="complex gain trace written by ngspice wrdata")
     parser.add_argument("--out", required=True, help="PNG to write")
-    parser.add_argument("--label", default="schematic, tt")
+    parser.add_argument("--label", default="extracted core, tt")
     args = parser.parse_args(argv)
 
     try:
         frequency, (gain,) = measure.read_complex(args.trace, 1)
         gain_db = 20 * np.log10(np.abs(gain))
         error = measure.shape_error_db(frequency, gain_db)
-        window, difference = measure.in_window(frequency, gain_db - measure.shelf_db(frequency), 1e6, 100e6)
+        flat = measure.flat_gain_db(frequency, gain_db)
     except measure.MeasureError as problem:
         print(f"plot: {problem}", file=sys.stderr)
         return 1
-    flat = 0.5 * (difference.max() + difference.min())
 
     import matplotlib
     matplotlib.use("Agg")
@@ -33,6 +32,8 @@ def main(argv=None):
     axis.semilogx(frequency, gain_db, label=f"vari-slope ({args.label})")
     axis.semilogx(frequency, measure.shelf_db(frequency) + flat, "--", label="ideal shelf plus flat gain")
     axis.axvspan(1e6, 100e6, color="0.92", zorder=0)
+    axis.axvline(500e6, color="0.6", linewidth=0.8)
+    axis.set_xlim(1e5, 2e9)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain V(outp,outn)/V(inp,inn) (dB)")
     axis.set_title(f"shape error {error:.2f} dB from 1 to 100 MHz")
