@@ -154,8 +154,9 @@ extracted, and the README names the run behind each final figure.
        and left HD3 2.7 dB of margin at ff_hot.
      - moderate
      - The sense resistors now carry 449 uS of the output node's 1.71 mS, and the larger
-       input degeneration linearizes the input pair. HD3 is -40.9 dBc at worst (ss_cold),
-       4.9 dB from the limit on the extracted core.
+       input degeneration linearizes the input pair. HD3 is -38.0 dBc at worst (ss_cold),
+       2.0 dB from the limit on the extracted core, after the output CMFB loads were cut
+       for the fast low-supply crossing, which is less than the first cut's 2.7 dB.
      - ``hd3`` row at every corner
    * - B4
      - Wire loads. srz and scz had none, and the outp to outn coupling was missing.
@@ -196,8 +197,8 @@ extracted, and the README names the run behind each final figure.
      - moderate
      - Every nvdta mirror moved to an 8u x 1u unit, which took the largest share (the gmF
        tails) from 2.4 to about 1.2 mV. The sigma is 3.04 mV over 100 samples and 2.92 mV
-       in the 30-sample row on the schematic, and 2.76 mV in that row on the extracted core with
-       20 um2 followers.
+       in the 30-sample row on the schematic, and 2.39 mV in that row on the extracted core with
+       20 um2 followers (CI run at 2dcb067).
      - ``offset`` row
    * - H5
      - Extraction. The cancelling zero sits in vs_input, which stays schematic, while most
@@ -211,7 +212,7 @@ extracted, and the README names the run behind each final figure.
      - Rerun items. The output CM loop's compensation and the output loads' headroom at
        ss_cold after the cut.
      - minor
-     - The output CM loop keeps at least 98 degrees on the extracted core. At ss_cold and code 15 the output
+     - The output CM loop keeps at least 96.7 degrees on the extracted core. At ss_cold and code 15 the output
        loads keep 130 mV above VDsat, but the gmF and gmS tails sit at their VDsat,
        against 41 to 48 mV in the first cut. A lower-VDsat unit restored the margin and let
        the two common-mode loops latch at start-up, so the margin stays as it is.

@@ -1273,6 +1273,15 @@ def stub(pin, x, layer='m2'):
     TOP.via(x, pin.cy, layer, 'm3')
 
 
+def crossing(x1, y1, x2, y2, y_low):
+    """Metal3 at x1 from y1 to y_low, Metal4 across to x2, and Metal3 at x2 up to y2."""
+    wire('m3', x1, y1, x1, y_low)
+    TOP.via(x1, y_low, 'm3', 'm4')
+    wire('m4', x1, y_low, x2, y_low)
+    TOP.via(x2, y_low, 'm3', 'm4')
+    wire('m3', x2, y_low, x2, y2)
+
+
 # Lanes in the gaps between blocks and under the resistor array's overhang carry the
 # vertical runs in Metal3. nvdta, nbias and zmid cross the blocks in Metal4 low down, where
 # no block uses Metal4.
@@ -1304,11 +1313,7 @@ x_down = lane(out_p, z_p, 2)
 x_zmid = lane(z_p, cmfbz, 0)
 wire('m4', zmid.x2 - 0.5, zmid.cy, x_down, zmid.cy)
 TOP.via(x_down, zmid.cy, 'm3', 'm4')
-wire('m3', x_down, zmid.cy, x_down, Y_ZMID)
-TOP.via(x_down, Y_ZMID, 'm3', 'm4')
-wire('m4', x_down, Y_ZMID, x_zmid, Y_ZMID)
-TOP.via(x_zmid, Y_ZMID, 'm3', 'm4')
-wire('m3', x_zmid, Y_ZMID, x_zmid, sen_z.cy)
+crossing(x_down, zmid.cy, x_zmid, sen_z.cy, Y_ZMID)
 stub(sen_z, x_zmid)
 
 # PLOADOUT
@@ -1343,11 +1348,7 @@ bias_o = cmfbo.pin('nbias')
 x_nbias = lane(out_p, z_p, 1)
 x_nbias_o = lane(cmfbo, out_p, 0)
 stub(bias_z, x_nbias)
-wire('m3', x_nbias, bias_z.cy, x_nbias, Y_NBIAS)
-TOP.via(x_nbias, Y_NBIAS, 'm3', 'm4')
-wire('m4', x_nbias_o, Y_NBIAS, x_nbias, Y_NBIAS)
-TOP.via(x_nbias_o, Y_NBIAS, 'm3', 'm4')
-wire('m3', x_nbias_o, Y_NBIAS, x_nbias_o, bias_o.cy)
+crossing(x_nbias, bias_z.cy, x_nbias_o, bias_o.cy, Y_NBIAS)
 stub(bias_o, x_nbias_o)
 
 # CMO

@@ -9,26 +9,28 @@ which rises 10 dB per decade, so it can undo a trace whose loss climbs at the sa
 shelf comes from a fractional-order inductor at the output node. A fully differential VDTA
 in a gyrator loop is loaded at its Z node by a 7th-order CFE ladder of rppd and cap_cmim
 whose admittance follows s^0.5, and the gyrator turns that into an impedance rising as s^0.5
-in parallel with R_L. A 4-bit trim sets the VDTA current. At tt it moves the boost from 1 to
-100 MHz from 9.3 dB at code 0 to 10.3 dB at code 15, against 10.2 dB for the ideal shelf
-(`make main`).
+in parallel with R_L. A capacitor across the input pair's degeneration cancels the output
+node's pole, so the gain follows the shelf up to the link's Nyquist frequency of 500 MHz. A
+4-bit trim sets the VDTA current. At tt it moves the boost from 1 to 100 MHz from 9.1 dB at
+code 0 to 9.9 dB at code 15, against 10.2 dB for the ideal shelf (`make main`).
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv_nmos, sg13_lv_pmos,
 rppd, rhigh and cap_cmim. The ladder is written by a generator in the Python package
-`varislope`. No block is drawn yet, so every figure below comes from the schematic with
-junction areas and estimated wire loads, which include the ladder's cmim bottom plates.
+`varislope`. The core, `vs_core` (the VDTA, its two CMFB amplifiers, the ladder and the sense
+resistors), is drawn by a KLayout script and simulated from its extraction. The input stage,
+buffer and bias stay schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
 ```
               +-----------+   op,on   +-----------------------------+   +-----------+
- inp  ------->| vs_input  |---------->| vs_core                     |-->| vs_buffer |--> outp
+ inp  ------->| vs_input  |---------->| vs_core (drawn)             |-->| vs_buffer |--> outp
  inn  ------->| 50 ohm,   |           |  vs_vdta: gmF -> Z -> gmS   |   | followers |--> outn
               | AC couple,|           |  vs_ladder across zp, zn    |   +-----------+
-              | input pair|           |  two vs_cmfb, R_L and R_z   |
-              +-----------+           +-----------------------------+
-                    ^  vgin, nbias          ^  nbias, nvdta, vrefo, vrefz
-                    |                       |
+              | peaking   |           |  two vs_cmfb, R_L and R_z   |
+              | input pair|           +-----------------------------+
+              +-----------+                 ^  nbias, nvdta, vrefo, vrefz
+                    ^  vgin, nbias          |
  ibias, trim0..3 -->+------- vs_bias -------+
 ```
 
@@ -37,7 +39,7 @@ junction areas and estimated wire loads, which include the ladder's cmim bottom 
 | Port | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | line input, 100 ohm differential termination, AC coupled |
-| `outp`, `outn` | out | equalized output for the slicer, common mode about 0.33 V, 50 fF load each |
+| `outp`, `outn` | out | equalized output for the slicer, common mode about 0.35 V, 50 fF load each |
 | `ibias` | in | 50 uA sourced from vdd |
 | `trim0` to `trim3` | in | static trim code, 0 or vdd, `trim3` the most significant; code 8 is nominal |
 | `vdd`, `vss` | supply | 1.2 V, 1.14 to 1.26 V |
@@ -48,81 +50,120 @@ amplifier outputs, for the two common-mode loops).
 
 ## Results
 
-The figures are the worst over the corners and codes that each row runs, from the whole
-circuit as transistors, in the CI run at commit 97b70d7, whose cells are those of this tree
-(`signoff run signoff/vari_slope.toml` within `.ci/run`, verdict SIGNOFF OPEN). The corners are tt (1.2 V,
-27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case
-passives). Source is the schematic for every row.
+The figures are the worst over the corners and codes that each row runs, from the CI run at
+commit 2dcb067 in a clean clone (`.ci/run`, which calls `make check`). The corners are tt
+(1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C,
+best-case passives). In every row `vs_core` is its extraction (Magic, capacitance only) and
+the other blocks are schematics, which signoff prints as "met on the schematic" because not
+every block is drawn.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.127 dB | tt | schematic | CI 97b70d7 | met |
-| shape, at the best code | at most 1.5 dB | 0.189 dB | ff_hot | schematic | CI 97b70d7 | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 1.027 dB | ss_cold | schematic | CI 97b70d7 | missed, listed |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 6.78 nV/rtHz | ff_hot | schematic | CI 97b70d7 | met |
-| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.7 dBc | ff_hot | schematic | CI 97b70d7 | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 68.8 deg | ss_cold | schematic | CI 97b70d7 | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 60.9 deg | ss_cold | schematic | CI 97b70d7 | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 118.6 deg | tt | schematic | CI 97b70d7 | met |
-| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | schematic | CI 97b70d7 | met |
-| offset, sigma of 30 samples | at most 4 mV | 2.69 mV | tt | schematic | CI 97b70d7 | met |
-| power, code 15 | at most 8 mW | 7.66 mW | tt | schematic | CI 97b70d7 | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.214 dB | tt | extracted core | CI 2dcb067 | met |
+| shape, at the best code | at most 1.5 dB | 0.527 dB | ff_hot | extracted core | CI 2dcb067 | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.527 dB | ff_hot | extracted core | CI 2dcb067 | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 8.39 nV/rtHz | ff_hot | extracted core | CI 2dcb067 | met |
+| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.0 dBc | ss_cold | extracted core | CI 2dcb067 | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 96.7 deg | ff_hot | extracted core | CI 2dcb067 | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 75.9 deg | ss_cold | extracted core | CI 2dcb067 | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.4 deg | ss_cold | extracted core | CI 2dcb067 | met |
+| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | extracted core | CI 2dcb067 | met |
+| offset, sigma of 30 samples | at most 4 mV | 2.39 mV | tt | extracted core | CI 2dcb067 | met |
+| power, code 15 | at most 8 mW | 7.69 mW | tt | extracted core | CI 2dcb067 | met |
 | model_boost | at most 0.5 dB | none | | model | none | not built, listed |
 | eye, stretch | at least 50% | none | | model | none | not built, listed |
-| cm_hold (project row) | at most 10 mV | 9.29 mV | ff_hot | schematic | CI 97b70d7 | met |
-| cm_hold_mismatch (project row) | at most 10 mV | 19.6 mV | tt | schematic | CI 97b70d7 | missed, listed |
+| nyquist_gap (project row) | at most 1.5 dB | 1.11 dB | ff_hot | extracted core | CI 2dcb067 | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 1.41 dB | ff_hot | extracted core | CI 2dcb067 | met |
+| eye_ac (project row) | at least 70% | 91.7% | ff_hot | extracted core | CI 2dcb067 | met |
+| cm_hold (project row) | at most 10 mV | 7.07 mV | ff_hot | extracted core | CI 2dcb067 | met |
+| cm_hold_mismatch (project row) | at most 10 mV | 17.9 mV | tt | extracted core | CI 2dcb067 | missed, listed |
+| core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 2dcb067 | met |
+| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 2dcb067 | met |
 
-In that run the best trim codes are 7 at tt, 6 at ss_cold and 8 at ff_hot. The noise row is referred to
-the pins V(inp,inn), and the same noise referred to the source EMF is printed beside it
-(`in_emf_nv`, 14.2 nV/rtHz at ff_hot). The kit's rppd and rhigh do make thermal noise in
-.noise (`tests/test_resistor_noise.py` compares each with 4kTR), so no noise source is added
-for them. The gain at typical against the ideal shelf:
+The best trim codes are 9 at tt, 5 at ss_cold and 10 at ff_hot. `nyquist_gap` is the distance
+under the shelf at 500 MHz once the flat gain that the shape error removes is taken out, and
+`eye_ac` is the PRBS7 eye at 1 Gb/s through the half-order trace and the transistors' own
+.ac gain, taken as a periodic linear response, against the channel-free eye. Both are linear
+figures from the transistors. The Verilog-A model's eye is the specification's figure and is
+not built yet. The noise row is referred to the pins V(inp,inn), and the same noise referred
+to the source EMF is printed beside it (`in_emf_nv`, 17.5 nV/rtHz at ff_hot). The kit's rppd
+and rhigh make thermal noise in .noise (`tests/test_resistor_noise.py` compares each with
+4kTR), so no noise source is added for them.
+
+The gain at typical against the ideal shelf, written by `make main` from the typical shape
+search on the extracted core:
 
 ![Gain at tt against the ideal shelf](doc/gain_tt.png)
 
-The plot is written by `make main` from the typical shape search.
+## The drawn core
+
+`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 218 250 um2 (the LVS
+figure of the CI run). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
+dummies, over one rppd array of the ladder and sense resistors. gmF, gmS and both CMFB input
+quads are common-centroid rows with dummies, the PMOS load pairs are interdigitated, and the
+NMOS groups sit in substrate-tie rings. `signoff run signoff/vs_core.toml` passes the kit's DRC
+and LVS, simulates the core's Z-loop margin on the extraction, and counts LU.b and the
+wide-metal spacing rules with `layout/rules.py`. Its verdict in the CI run was SIGNOFF PASS.
+The extraction puts 52 fF of wiring on each output node and 1.4 fF between them.
+
+![vs_core layout](doc/vs_core_layout.png)
 
 ## Open items
 
 `signoff/pending` lists, a row each, what is not met or not built yet, and CI prints it:
-the Verilog-A model with its model and eye benches, the drawn core with its configuration
-of kind analog and its own rule scripts, the three planted faults, the project row on common
-modes under mismatch, and the stretch row `shape_200m`. The design failures met so far are
-in `doc/failures.rst`, and the design review findings with their fixes in
-`doc/design_review.rst`.
+the Verilog-A model with its model and eye benches, the ladder-scale planted fault that comes
+with the model, the model's boost row, and the project row on the Z common mode under
+mismatch, which five recorded attempts have not brought under 10 mV. The design failures met
+so far are in `doc/failures.rst`, the design review findings with their fixes in
+`doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
+
+Two planted faults are built and caught in CI. The Z CMFB's sense and reference inputs
+exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
+`cmfb_pm_z`, and a substrate ring pulled 18 um outwards (`tests/faults/substrate_ties.patch`)
+fails `layout_rules`.
 
 ## Using it
 
-The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with numpy
-(and matplotlib for the plot), and `signoff`, the sign-off command installed on the build
-machine. `signoff` judges every row of `signoff/vari_slope.toml` at every corner, and only
-its verdict SIGNOFF PASS is a sign-off. Today it ends in SIGNOFF OPEN, because the items
-above are still open.
+The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`,
+Python 3.11 with numpy and klayout (and matplotlib for the plot), and `signoff`, the
+sign-off command installed on the build machine. `signoff` judges every row of each
+configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
+sign-off. Today `signoff/vs_core.toml` ends in SIGNOFF PASS and `signoff/vari_slope.toml` in
+SIGNOFF OPEN, because the items above are still open.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
 
     make main
 
-The test command builds the ladder from its generator, runs the unit tests, then
-`signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`:
+The layout script writes `build/layout/vs_core.gds`, which is never committed, and the
+picture above:
+
+    make layout
+    make picture
+
+The test command builds the ladder and the layout, runs the unit tests, then `signoff run`
+whole on each configuration in `signoff/`, and prints `signoff/pending`:
 
     make check
 
-`.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME, at commit
-97b70d7, `make check` took 38 s of wall time after the installs, of which `signoff run` took
-about 31 s.
+`.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
+at commit 2dcb067 on 8 cores, `make check` took 219 s of wall time after the installs.
+
+`make crossings` runs the short benches at four corners that cross the locked ones and
+writes the table in `doc/crossings_table.rst`. It is not part of CI.
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file; `cells/wires/` holds the estimated wire loads that a drawn block drops |
-| `benches/` | the ngspice testbenches, one a row group, with the shared fixture |
-| `varislope/` | ladder generator, measurements, trim search and plot |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds inputs written for them |
-| `doc/` | design review table, design failure notes and the plot |
+| `cells/` | one subcircuit a file; `cells/wires/` holds the estimated wire loads of the blocks that stay schematic |
+| `layout/` | the layout script of `vs_core`, its picture script and the own rule script |
+| `benches/` | the ngspice testbenches, one a row group, with the shared fixtures and the crossing corners |
+| `varislope/` | ladder generator, measurements, trim search, crossing table and plot |
+| `signoff/` | the configurations, the copies of the locked limits and the pending list |
+| `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
+| `doc/` | design review table, design failure notes, crossings, the plot and the layout picture |
 
 The ladder generator is `varislope/ladder.py`, run as
 `python3 -m varislope.ladder --out cells/vs_ladder.spice`. It synthesizes the CFE of s^-0.5
