@@ -543,6 +543,18 @@ def gate_track(block, bars, x1=None, x2=None, width=0.4):
     return block.hline('m2', left, right, bars[0].cy, width)
 
 
+def columns(block, inner, left_nets, right_nets, clearance=TIE_SPACE):
+    """Routing columns on both sides of the device rows: the area inside the tie ring, the
+    rows' span, the column lines and the rows' centre."""
+    area_x1 = TIE_WIDTH
+    rows_x1 = area_x1 + clearance + len(left_nets) * TRACK + 0.8
+    rows_x2 = rows_x1 + inner
+    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + clearance
+    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
+    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
+    return area_x1, rows_x1, rows_x2, area_x2, Lines(block, xs), (rows_x1 + rows_x2) / 2
+
+
 def load_pair(block, pair, well_area, lines, drain_a, drain_b, exit_x=None):
     """Two interdigitated rows whose gate bars face each other under one Metal2 track, with
     the drains of A and B on column lines and the sources on the ring."""
@@ -610,14 +622,7 @@ def build_out():
                 [res_length(name) for name in ('XRS', 'XRF')])
     left_nets = ['outp', 'sfp', 'ssp', 'zp', 'zgp']
     right_nets = ['outn', 'sfn', 'ssn', 'zn', 'zgn', 'ploadout']
-    area_x1 = TIE_WIDTH
-    rows_x1 = area_x1 + TIE_SPACE + len(left_nets) * TRACK + 0.8
-    rows_x2 = rows_x1 + inner
-    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + TIE_SPACE
-    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
-    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
-    lines = Lines(block, xs)
-    centre = (rows_x1 + rows_x2) / 2
+    area_x1, rows_x1, rows_x2, area_x2, lines, centre = columns(block, inner, left_nets, right_nets)
 
     # SUBSTRATE PART, BOTTOM UP
     y = TIE_WIDTH + TIE_SPACE
@@ -735,8 +740,8 @@ def build_out():
         # outer heads right on the column lines
         head_left = res_geometry(left_name, 1)[2][0][0]
         head_right = res_geometry(right_name, 1)[2][1][0]
-        bar_left = Res(block, left_name, xs[left_net] - head_left, y, 1)
-        bar_right = Res(block, right_name, xs[right_net] - head_right, y, 1)
+        bar_left = Res(block, left_name, lines.xs[left_net] - head_left, y, 1)
+        bar_right = Res(block, right_name, lines.xs[right_net] - head_right, y, 1)
         for head in bar_left.heads + bar_right.heads:
             head_via(head)
         outer_left, inner_left = bar_left.heads
@@ -746,10 +751,10 @@ def build_out():
         lines.reach(left_net, outer_left.cy)
         lines.reach(right_net, outer_right.cy)
         if left_net == 'outp':
-            block.pin('outp', 'm3', Box(xs['outp'] - 0.2, outer_left.cy - 1.0,
-                                        xs['outp'] + 0.2, outer_left.cy))
-            block.pin('outn', 'm3', Box(xs['outn'] - 0.2, outer_right.cy - 1.0,
-                                        xs['outn'] + 0.2, outer_right.cy))
+            block.pin('outp', 'm3', Box(lines.xs['outp'] - 0.2, outer_left.cy - 1.0,
+                                        lines.xs['outp'] + 0.2, outer_left.cy))
+            block.pin('outn', 'm3', Box(lines.xs['outn'] - 0.2, outer_right.cy - 1.0,
+                                        lines.xs['outn'] + 0.2, outer_right.cy))
         bridge = block.hline('m2', inner_left.cx - 0.2, inner_right.cx + 0.2, inner_left.cy, 0.4)
         block.via(bridge.cx, bridge.cy, 'm2', 'm4')
         exits[middle] = bridge
@@ -777,8 +782,8 @@ def build_out():
     for net, x_edge in (('zgp', edge_left), ('zgn', edge_right)):
         y_exit = well_ring.y2 + 1.0
         lines.reach(net, y_exit)
-        block.via(xs[net], y_exit, 'm3', 'm4')
-        block.pin(net, 'm4', block.hline('m4', min(x_edge, xs[net]), max(x_edge, xs[net]),
+        block.via(lines.xs[net], y_exit, 'm3', 'm4')
+        block.pin(net, 'm4', block.hline('m4', min(x_edge, lines.xs[net]), max(x_edge, lines.xs[net]),
                                          y_exit, LINE))
     block.pin('outmid', 'm4', block.hline('m4', edge_left, edge_right, exits['outmid'].cy, LINE))
     block.pin('zmid', 'm4', block.hline('m4', exits['zmid'].cx, edge_right, exits['zmid'].cy, LINE))
@@ -807,14 +812,7 @@ def build_z():
                 [row_width(r, None) for r in cz_units + lz_units])
     left_nets = ['zp', 'ploadz', 'srz']
     right_nets = ['zn', 'cmz', 'dz', 'scz']
-    area_x1 = TIE_WIDTH
-    rows_x1 = area_x1 + TIE_SPACE + len(left_nets) * TRACK + 0.8
-    rows_x2 = rows_x1 + inner
-    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + TIE_SPACE
-    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
-    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
-    lines = Lines(block, xs)
-    centre = (rows_x1 + rows_x2) / 2
+    area_x1, rows_x1, rows_x2, area_x2, lines, centre = columns(block, inner, left_nets, right_nets)
     edge_left = area_x1 - TIE_WIDTH - 0.5
     edge_right = area_x2 + TIE_WIDTH + 0.5
 
@@ -920,8 +918,8 @@ def build_z():
     top = well_ring.y2 + 1.0
     for net in ('zp', 'zn'):
         lines.reach(net, top - 0.2)
-        block.pin(net, 'm3', Box(xs[net] - LINE / 2, top - 1.0, xs[net] + LINE / 2, top))
-    block.pin('cmz', 'm3', Box(xs['cmz'] - LINE / 2, well_y1, xs['cmz'] + LINE / 2, well_y1 + 1))
+        block.pin(net, 'm3', Box(lines.xs[net] - LINE / 2, top - 1.0, lines.xs[net] + LINE / 2, top))
+    block.pin('cmz', 'm3', Box(lines.xs['cmz'] - LINE / 2, well_y1, lines.xs['cmz'] + LINE / 2, well_y1 + 1))
     lines.draw()
     block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
     block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
@@ -943,14 +941,7 @@ def build_cmfb():
                 res_length('XRDEG'))
     left_nets = ['dsen', 's1']
     right_nets = ['ctl', 's2']
-    area_x1 = TIE_WIDTH
-    rows_x1 = area_x1 + clearance + len(left_nets) * TRACK + 0.8
-    rows_x2 = rows_x1 + inner
-    area_x2 = rows_x2 + 0.8 + len(right_nets) * TRACK + clearance
-    xs = dict(zip(left_nets, column_x(rows_x1 - 0.8, len(left_nets), 'left')))
-    xs.update(zip(right_nets, column_x(rows_x2 + 0.8, len(right_nets), 'right')))
-    lines = Lines(block, xs)
-    centre = (rows_x1 + rows_x2) / 2
+    area_x1, rows_x1, rows_x2, area_x2, lines, centre = columns(block, inner, left_nets, right_nets, clearance)
     edge_left = area_x1 - TIE_WIDTH - 0.5
     edge_right = area_x2 + TIE_WIDTH + 0.5
 
@@ -1005,7 +996,7 @@ def build_cmfb():
     # EXITS
     top = well_ring.y2 + 1.0
     lines.reach('ctl', top - 0.2)
-    block.pin('ctl', 'm3', Box(xs['ctl'] - LINE / 2, top - 1.0, xs['ctl'] + LINE / 2, top))
+    block.pin('ctl', 'm3', Box(lines.xs['ctl'] - LINE / 2, top - 1.0, lines.xs['ctl'] + LINE / 2, top))
     lines.draw()
     block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
     block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
