@@ -83,9 +83,9 @@ def bench_devices(bench):
             yield body
 
 
-def test_core_bench_diodes_match_vs_bias():
+def test_core_bench_bias_matches_vs_bias():
     bias = {body[0]: body[1:] for body in devices("vs_bias")}
     bench = {body[0]: body[1:] for body in bench_devices("corecmfb.sp")}
-    for name in ("XMNB", "XMNV"):
+    for name in ("XMNB", "XMNV", "XRD1", "XRD2", "XRD3", "XCRO", "XCRZ"):
         sizes = lambda words: [word for word in words if "=" in word]
         assert sizes(bench[name]) == sizes(bias[name]), name

@@ -102,17 +102,21 @@ def in_window(frequency, values, f_low, f_high):
     return frequency[inside], values[inside]
 
 
+def shelf_difference_db(frequency, gain_db, f_low, f_high, fz=FZ_HZ, fp=FP_HZ):
+    """The dB difference of a gain from the shelf inside a window."""
+    frequency, gain_db = in_window(frequency, gain_db, f_low, f_high)
+    return gain_db - shelf_db(frequency, fz, fp)
+
+
 def shape_error_db(frequency, gain_db, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_HZ):
     """Error against the shelf left after the best flat gain: half the peak-to-peak of the dB difference."""
-    frequency, gain_db = in_window(frequency, gain_db, f_low, f_high)
-    difference = gain_db - shelf_db(frequency, fz, fp)
+    difference = shelf_difference_db(frequency, gain_db, f_low, f_high, fz, fp)
     return 0.5 * (difference.max() - difference.min())
 
 
 def flat_gain_db(frequency, gain_db, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_HZ):
     """The flat gain that the shape error removes: the midpoint of the dB difference from the shelf."""
-    frequency, gain_db = in_window(frequency, gain_db, f_low, f_high)
-    difference = gain_db - shelf_db(frequency, fz, fp)
+    difference = shelf_difference_db(frequency, gain_db, f_low, f_high, fz, fp)
     return 0.5 * (difference.max() + difference.min())
 
 
@@ -151,7 +155,6 @@ def best_code(errors):
 
 BIT_RATE = 1e9
 PACKAGE_POLE_HZ = 1e9
-PRBS_ORDER = 7
 
 
 def nyquist_gap_db(frequency, gain_db, f_nyquist=BIT_RATE / 2, f_low=1e6, f_high=100e6):
@@ -166,13 +169,11 @@ def trace(frequency, fz=FZ_HZ, fp=FP_HZ, package=PACKAGE_POLE_HZ):
     return shelf(frequency, fz=fp, fp=fz) / pole
 
 
-def prbs(order=PRBS_ORDER):
-    """One period of the PRBS from x^7 + x^6 + 1, seeded with ones, as +1 and -1."""
-    if order != 7:
-        raise MeasureError("only PRBS7 is defined")
-    state = [1] * order
+def prbs():
+    """One period of the PRBS7 from x^7 + x^6 + 1, seeded with ones, as +1 and -1."""
+    state = [1] * 7
     bits = []
-    for _ in range(2 ** order - 1):
+    for _ in range(2 ** 7 - 1):
         bit = state[6] ^ state[5]
         bits.append(state[6])
         state = [bit] + state[:-1]
