@@ -198,7 +198,7 @@ extracted, and the README names the run behind each final figure.
      - Every nvdta mirror moved to an 8u x 1u unit, which took the largest share (the gmF
        tails) from 2.4 to about 1.2 mV. The sigma is 3.04 mV over 100 samples and 2.92 mV
        in the 30-sample row on the schematic, and 2.39 mV in that row on the extracted core with
-       20 um2 followers (CI run at 9d77e69).
+       20 um2 followers (CI run at 9f40875).
      - ``offset`` row
    * - H5
      - Extraction. The cancelling zero sits in vs_input, which stays schematic, while most

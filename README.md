@@ -51,7 +51,7 @@ amplifier outputs, for the two common-mode loops).
 ## Results
 
 The figures are the worst over the corners and codes that each row runs, from the CI run at
-commit 9d77e69 in a clean clone (`.ci/run`, which calls `make check`). The corners are tt
+commit 9f40875 in a clean clone (`.ci/run`, which calls `make check`). The corners are tt
 (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C,
 best-case passives). In every row `vs_core` is its extraction (Magic, capacitance only) and
 the other blocks are schematics, which signoff prints as "met on the schematic" because not
@@ -59,26 +59,26 @@ every block is drawn.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.214 dB | tt | extracted core | CI 9d77e69 | met |
-| shape, at the best code | at most 1.5 dB | 0.527 dB | ff_hot | extracted core | CI 9d77e69 | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.527 dB | ff_hot | extracted core | CI 9d77e69 | met |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 8.39 nV/rtHz | ff_hot | extracted core | CI 9d77e69 | met |
-| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.0 dBc | ss_cold | extracted core | CI 9d77e69 | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 96.7 deg | ff_hot | extracted core | CI 9d77e69 | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 75.9 deg | ss_cold | extracted core | CI 9d77e69 | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.4 deg | ss_cold | extracted core | CI 9d77e69 | met |
-| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | extracted core | CI 9d77e69 | met |
-| offset, sigma of 30 samples | at most 4 mV | 2.39 mV | tt | extracted core | CI 9d77e69 | met |
-| power, code 15 | at most 8 mW | 7.69 mW | tt | extracted core | CI 9d77e69 | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.214 dB | tt | extracted core | CI 9f40875 | met |
+| shape, at the best code | at most 1.5 dB | 0.527 dB | ff_hot | extracted core | CI 9f40875 | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.527 dB | ff_hot | extracted core | CI 9f40875 | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 8.39 nV/rtHz | ff_hot | extracted core | CI 9f40875 | met |
+| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.0 dBc | ss_cold | extracted core | CI 9f40875 | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 96.7 deg | ff_hot | extracted core | CI 9f40875 | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 75.9 deg | ss_cold | extracted core | CI 9f40875 | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.4 deg | ss_cold | extracted core | CI 9f40875 | met |
+| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | extracted core | CI 9f40875 | met |
+| offset, sigma of 30 samples | at most 4 mV | 2.39 mV | tt | extracted core | CI 9f40875 | met |
+| power, code 15 | at most 8 mW | 7.69 mW | tt | extracted core | CI 9f40875 | met |
 | model_boost | at most 0.5 dB | none | | model | none | not built, listed |
 | eye, stretch | at least 50% | none | | model | none | not built, listed |
-| nyquist_gap (project row) | at most 1.5 dB | 1.11 dB | ff_hot | extracted core | CI 9d77e69 | met |
-| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 1.41 dB | ff_hot | extracted core | CI 9d77e69 | met |
-| eye_ac (project row) | at least 70% | 91.7% | ff_hot | extracted core | CI 9d77e69 | met |
-| cm_hold (project row) | at most 10 mV | 7.07 mV | ff_hot | extracted core | CI 9d77e69 | met |
-| cm_hold_mismatch (project row) | at most 10 mV | 17.9 mV | tt | extracted core | CI 9d77e69 | missed, listed |
-| core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 9d77e69 | met |
-| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 9d77e69 | met |
+| nyquist_gap (project row) | at most 1.5 dB | 1.11 dB | ff_hot | extracted core | CI 9f40875 | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 1.41 dB | ff_hot | extracted core | CI 9f40875 | met |
+| eye_ac (project row) | at least 70% | 91.7% | ff_hot | extracted core | CI 9f40875 | met |
+| cm_hold (project row) | at most 10 mV | 7.07 mV | ff_hot | extracted core | CI 9f40875 | met |
+| cm_hold_mismatch (project row) | at most 10 mV | 17.9 mV | tt | extracted core | CI 9f40875 | missed, listed |
+| core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 9f40875 | met |
+| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 9f40875 | met |
 
 The best trim codes are 9 at tt, 5 at ss_cold and 10 at ff_hot. `nyquist_gap` is the distance
 under the shelf at 500 MHz once the flat gain that the shape error removes is taken out, and
@@ -148,7 +148,7 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 9d77e69 on 8 cores, `make check` took 188 s of wall time after the installs.
+at commit 9f40875 on 8 cores, `make check` took 162 s of wall time after the installs.
 
 `make crossings` runs the short benches at four corners that cross the locked ones and
 writes the table in `doc/crossings_table.rst`. It is not part of CI.
