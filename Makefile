@@ -3,10 +3,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: ladder main test signoff check layout picture crossings
+.PHONY: ladder model main test signoff check layout picture crossings datasheet
 
 ladder:
 	$(PYTHON) -m varislope.ladder --out cells/vs_ladder.spice
+
+model:
+	mkdir -p build/model
+	for source in model/*.va; do openvaf $$source -o build/model/$$(basename $$source .va).osdi || exit 1; done
 
 # Shape search at typical, then the gain plot of the best code.
 main: ladder
@@ -20,13 +24,18 @@ test:
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: ladder layout test signoff
+check: ladder layout model test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/vs_core.py -rd out=build/layout/vs_core.gds
+
+# The datasheet's table and plots from the last signoff run; RUN names that run in them.
+RUN ?= the last local signoff run
+datasheet:
+	$(PYTHON) -m varislope.datasheet --run build/signoff/vari_slope --core build/signoff/vs_core --label "$(RUN)" --out doc
 
 picture: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/layout/vs_core.gds -rd png=doc/vs_core_layout.png

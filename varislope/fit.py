@@ -1,0 +1,557 @@
+"""Fit of the Verilog-A model to block simulations of the transistors, and the model bench.
+
+Every block figure is measured with the rest of the circuit in place at the corner's best trim
+code, with the differential ports opened, shorted or driven by large coupling capacitors, so the
+operating point is the one of the whole circuit. The whole circuit's own gain is used only up to
+30 MHz, as a check of the low band, and the 100 MHz boost and the response above it are
+predictions of the fitted blocks.
+"""
+
+import math
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from varislope import ladder, measure, search
+
+MODULE = "vari_slope_model"
+MODEL_OSDI = Path("build") / "model" / "vari_slope.osdi"
+SWEEP = "ac dec 20 100k 10g"
+FIT_LOW_HZ = 1e6
+FIT_HIGH_HZ = 3e9
+Z_HIGH_HZ = 1e9
+GYRATOR_HIGH_HZ = 100e6
+WHOLE_LIMIT_HZ = 30e6
+COMPARE_LOW_HZ = 1e6
+COMPARE_HIGH_HZ = 1e9
+BOOST_LOW_HZ = 1e6
+BOOST_HIGH_HZ = 100e6
+
+# The order of the instance line, with the number format of each value
+PARAMETERS = ("r_term", "c_in", "f_hp", "gm1", "f_zi", "f_pi", "r_l", "c_out", "r_x", "c_x", "gmf",
+              "gms", "g_z", "c_z", "k_y", "k_t", "a_f", "f_f")
+LADDER = ("ra", "r1", "r2", "r3", "r4", "r5", "r6", "r7", "c1", "c2", "c3", "c4", "c5", "c6", "c7")
+
+
+class FitError(ValueError):
+    """A block result that is missing, garbled or cannot be fitted."""
+
+
+# LADDER VALUES
+
+def ladder_values(design=None):
+    """The generator's floating ladder in kit values: R_a, then R_i and C_i of each section."""
+    design = design or ladder.design()
+    values = {}
+    branches = design.branches()
+    values["ra"] = branches[0][3]
+    resistors = [value for _, _, kind, value in branches[1:] if kind == "r"]
+    units = [value for _, _, kind, value in branches[1:] if kind == "c"]
+    if len(resistors) != 7 or len(units) != 7:
+        raise FitError(f"the ladder has {len(resistors)} sections, the model has 7")
+    for index, (resistance, count) in enumerate(zip(resistors, units), 1):
+        values[f"r{index}"] = resistance
+        values[f"c{index}"] = count * design.unit_cap
+    return values
+
+
+def c_f_of(values, k_y=1.0, k_t=1.0, frequency=10e6):
+    """C_F of a ladder in S s^0.5, from its admittance per side at one frequency in the band."""
+    s = 2j * np.pi * frequency
+    return abs(ladder_admittance(values, k_y, k_t, s)) / abs(s) ** 0.5
+
+
+def ladder_admittance(values, k_y, k_t, s):
+    """Admittance per side of the floating ladder, scaled in admittance by k_y and in time by k_t."""
+    impedance = values["ra"] / 2 + sum(
+        (values[f"r{i}"] / 2) / (1 + s * k_t * values[f"r{i}"] * values[f"c{i}"]) for i in range(1, 8))
+    return k_y / impedance
+
+
+# MODEL EQUATIONS
+# The same half circuit as model/vari_slope.va, for the fit and its tests.
+
+def high_pass(s, f_corner):
+    tau = 1 / (2 * math.pi * f_corner)
+    return s * tau / (1 + s * tau)
+
+
+def zero_pole(s, f_zero, f_pole):
+    return (1 + s / (2 * math.pi * f_zero)) / (1 + s / (2 * math.pi * f_pole))
+
+
+def pole(s, f_pole):
+    return 1 / (1 + s / (2 * math.pi * f_pole))
+
+
+def transconductance_in(p, s):
+    return p["gm1"] * high_pass(s, p["f_hp"]) * zero_pole(s, p["f_zi"], p["f_pi"])
+
+
+def output_admittance(p, s):
+    return 1 / p["r_l"] + s * p["c_out"] + s * p["c_x"] / (1 + s * p["r_x"] * p["c_x"])
+
+
+def z_admittance(p, values, s):
+    return p["g_z"] + s * p["c_z"] + ladder_admittance(values, p["k_y"], p["k_t"], s)
+
+
+def model_gain(p, values, frequency):
+    """V(outp, outn) / V(inp, inn) of the model."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gyrator = p["gmf"] * p["gms"] / z_admittance(p, values, s)
+    out = transconductance_in(p, s) / (output_admittance(p, s) + gyrator)
+    return p["a_f"] * pole(s, p["f_f"]) * out
+
+
+# FITTING
+
+def levenberg_marquardt(residual, start, iterations=300):
+    """Least squares over the logarithms of positive parameters."""
+    x = np.log(np.asarray(start, dtype=float))
+    r = residual(np.exp(x))
+    cost = float(r @ r)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, x.size))
+        for k in range(x.size):
+            step = np.zeros_like(x)
+            step[k] = 1e-6
+            jacobian[:, k] = (residual(np.exp(x + step)) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        improved = False
+        while damping < 1e12:
+            delta = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            delta = np.clip(delta, -2, 2)
+            trial = residual(np.exp(x + delta))
+            trial_cost = float(trial @ trial)
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                x, r, cost = x + delta, trial, trial_cost
+                damping = max(damping / 3, 1e-12)
+                improved = True
+                break
+            damping *= 4
+        if not improved or np.max(np.abs(delta)) < 1e-10:
+            break
+    return np.exp(x), cost
+
+
+def relative_residual(data, model):
+    error = (model - data) / np.abs(data)
+    return np.concatenate([error.real, error.imag])
+
+
+def window(frequency, values, f_low=FIT_LOW_HZ, f_high=FIT_HIGH_HZ):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.shape != values.shape or frequency.ndim != 1:
+        raise FitError("block data and frequency differ in shape")
+    if not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise FitError("block data is zero or not finite")
+    if frequency[0] > f_low * (1 + 1e-9) or frequency[-1] < f_high * (1 - 1e-9):
+        raise FitError(f"block data from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                       f"{f_low:g} to {f_high:g} Hz")
+    inside = (frequency >= f_low * (1 - 1e-9)) & (frequency <= f_high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 10:
+        raise FitError("fewer than 10 block points in the fit window")
+    return frequency[inside], values[inside]
+
+
+def fit_termination(frequency, admittance):
+    """r_term and c_in from the differential input admittance (real and imaginary parts)."""
+    frequency, admittance = window(frequency, admittance, FIT_LOW_HZ, 1e9)
+    omega = 2 * np.pi * frequency
+    conductance = float(np.mean(admittance.real))
+    capacitance = float(np.sum(admittance.imag * omega) / np.sum(omega ** 2))
+    if conductance <= 0 or capacitance < 0:
+        raise FitError(f"input admittance {conductance:g} S, {capacitance:g} F is not passive")
+    return {"r_term": 1 / conductance, "c_in": capacitance}
+
+
+def fit_input_stage(frequency, transconductance):
+    """gm1, the coupling high-pass and the degeneration zero and pole."""
+    frequency, data = window(frequency, transconductance, 100e3, FIT_HIGH_HZ)
+    s = 2j * np.pi * frequency
+    names = ("gm1", "f_hp", "f_zi", "f_pi")
+    middle = np.abs(data[np.argmin(np.abs(frequency - 10e6))])
+    start = (middle, 60e3, 150e6, 500e6)
+
+    def residual(x):
+        return relative_residual(data, transconductance_in(dict(zip(names, x)), s))
+
+    result, _ = levenberg_marquardt(residual, start)
+    return dict(zip(names, result))
+
+
+def fit_output_node(frequency, admittance):
+    """R_L and C_out, with the share of C_out that acts through a series resistance."""
+    frequency, data = window(frequency, admittance, FIT_LOW_HZ, FIT_HIGH_HZ)
+    s = 2j * np.pi * frequency
+    names = ("r_l", "c_out", "r_x", "c_x")
+    capacitance = max(data[-1].imag / abs(s[-1]), 1e-15)
+    start = (1 / data[0].real, 0.7 * capacitance, 4 / data[0].real, 0.3 * capacitance)
+
+    def residual(x):
+        return relative_residual(data, output_admittance(dict(zip(names, x)), s))
+
+    result, _ = levenberg_marquardt(residual, start)
+    return dict(zip(names, result))
+
+
+def fit_z_node(frequency, admittance, values):
+    """G_z, C_z and the ladder's admittance and time scales."""
+    frequency, data = window(frequency, admittance, 100e3, Z_HIGH_HZ)
+    s = 2j * np.pi * frequency
+    names = ("g_z", "c_z", "k_y", "k_t")
+    start = (0.3e-3, 1e-12, 1.0, 1.0)
+
+    def residual(x):
+        return relative_residual(data, z_admittance(dict(zip(names, x)), values, s))
+
+    result, _ = levenberg_marquardt(residual, start)
+    return dict(zip(names, result))
+
+
+def fit_constant(frequency, data, name):
+    """A transconductance that is flat where the gyrator acts."""
+    frequency, data = window(frequency, data, FIT_LOW_HZ, GYRATOR_HIGH_HZ)
+    return {name: float(np.mean(data.real))}
+
+
+def fit_single_pole(frequency, data, gain_name, pole_name):
+    """A gain with one pole, for each transconductor and the followers."""
+    frequency, data = window(frequency, data)
+    s = 2j * np.pi * frequency
+    start = (abs(data[0]), 3e9)
+
+    def residual(x):
+        return relative_residual(data, x[0] * pole(s, x[1]))
+
+    result, _ = levenberg_marquardt(residual, start)
+    return {gain_name: result[0], pole_name: result[1]}
+
+
+@dataclass
+class Blocks:
+    """Half-circuit block results, each a complex trace over one frequency axis."""
+    frequency: np.ndarray
+    input_admittance: np.ndarray
+    transconductance_in: np.ndarray
+    output_admittance: np.ndarray
+    z_admittance: np.ndarray
+    gmf: np.ndarray
+    gms: np.ndarray
+    followers: np.ndarray
+    whole: np.ndarray
+
+
+def fit_blocks(blocks, values):
+    parameters = {}
+    parameters.update(fit_termination(blocks.frequency, blocks.input_admittance))
+    parameters.update(fit_input_stage(blocks.frequency, blocks.transconductance_in))
+    parameters.update(fit_output_node(blocks.frequency, blocks.output_admittance))
+    parameters.update(fit_z_node(blocks.frequency, blocks.z_admittance, values))
+    parameters.update(fit_constant(blocks.frequency, blocks.gmf, "gmf"))
+    parameters.update(fit_constant(blocks.frequency, blocks.gms, "gms"))
+    parameters.update(fit_single_pole(blocks.frequency, blocks.followers, "a_f", "f_f"))
+    for name in PARAMETERS:
+        value = parameters.get(name)
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise FitError(f"fitted {name} = {value!r} is not a positive number")
+    return parameters
+
+
+# BLOCK SIMULATIONS
+
+BLOCK_FILES = {
+    "input.txt": 3,
+    "output.txt": 1,
+    "znode.txt": 1,
+    "gmf.txt": 3,
+    "gms.txt": 2,
+    "whole.txt": 2,
+}
+
+
+def read_blocks(folder):
+    """Half-circuit block results from the block deck's files.
+
+    Each port pair is differential and floating, so a half circuit sees twice its admittance and
+    transconductance. gmF inverts from outp to zp and gmS does not from zp to outp, and both are
+    given here as positive numbers, as the model's equations take them.
+    """
+    folder = Path(folder)
+    traces = {}
+    axis = None
+    for name, count in BLOCK_FILES.items():
+        try:
+            frequency, values = measure.read_complex(folder / name, count, minimum=20)
+        except measure.MeasureError as error:
+            raise FitError(str(error)) from error
+        if axis is None:
+            axis = frequency
+        elif frequency.shape != axis.shape or not np.allclose(frequency, axis):
+            raise FitError(f"{name} does not share the frequency axis of the other block files")
+        traces[name] = values
+    pins, source_current, short_current = traces["input.txt"]
+    (output_voltage,) = traces["output.txt"]
+    (z_voltage,) = traces["znode.txt"]
+    driven_out, z_current, followers_out = traces["gmf.txt"]
+    driven_z, out_current = traces["gms.txt"]
+    whole_pins, whole_out = traces["whole.txt"]
+    return Blocks(
+        frequency=axis,
+        input_admittance=-source_current / pins,
+        transconductance_in=2 * short_current / pins,
+        output_admittance=2 / output_voltage,
+        z_admittance=2 / z_voltage,
+        gmf=-2 * z_current / driven_out,
+        gms=2 * out_current / driven_z,
+        followers=followers_out / driven_out,
+        whole=whole_out / whole_pins,
+    )
+
+
+def block_deck(env, code):
+    """The whole circuit with its differential ports brought out through large coupling capacitors.
+
+    A port pair is shorted by its capacitor in series with a 1 mohm resistor, opened by 1 Tohm,
+    or driven by the ac voltage of its meter source. Current sources inject a differential test
+    current. Each run switches these by parameter and keeps the circuit's operating point.
+    """
+    return f"""vari-slope block simulations for the model fit
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.param vdd={env['SIGNOFF_VDD']}
+.param code={code}
+.param a_in=0 a_o=0 a_z=0 b_o=0 b_z=0 r_o=1e12 r_z=1e12
+
+* SUPPLY, BIAS AND TRIM
+VDD vdd 0 {{vdd}}
+IBIAS vdd ibias 50u
+VT0 trim0 0 {{vdd*(code-2*floor(code/2))}}
+VT1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
+VT2 trim2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
+VT3 trim3 0 {{vdd*floor(code/8)}}
+
+* BLOCKS, JOINED AS IN VARI_SLOPE
+XBIAS ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
+XIN inp inn op on vgin nbias 0 vs_input
+XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz vdd 0 vs_core
+XBUF op on outp outn vdd 0 vs_buffer
+CLP outp 0 50f
+CLN outn 0 50f
+
+* 100 OHM DIFFERENTIAL SOURCE
+RSP sp inp 50
+RSN sn inn 50
+VCM cm 0 0.6
+VSP sp cm dc 0 ac {{a_in/2}}
+VSN cm sn dc 0 ac {{a_in/2}}
+
+* OUTPUT AND Z PORTS
+VMO op xo dc 0 ac {{a_o}}
+RMO xo yo {{r_o}}
+CMO yo on 1u
+IO on op dc 0 ac {{b_o}}
+VMZ zp xz dc 0 ac {{a_z}}
+RMZ xz yz {{r_z}}
+CMZ yz zn 1u
+IZ zn zp dc 0 ac {{b_z}}
+
+.control
+* input stage into the shorted output
+alterparam a_in=1
+alterparam r_o=1e-3
+reset
+{SWEEP}
+wrdata input.txt v(inp,inn) i(vsp) i(vmo)
+
+* output node, Z shorted
+alterparam a_in=0
+alterparam r_o=1e12
+alterparam r_z=1e-3
+alterparam b_o=1
+reset
+{SWEEP}
+wrdata output.txt v(op,on)
+
+* Z node, output shorted
+alterparam b_o=0
+alterparam r_z=1e12
+alterparam r_o=1e-3
+alterparam b_z=1
+reset
+{SWEEP}
+wrdata znode.txt v(zp,zn)
+
+* gmF and the followers, output driven and Z shorted
+alterparam b_z=0
+alterparam r_z=1e-3
+alterparam a_o=1
+reset
+{SWEEP}
+wrdata gmf.txt v(op,on) i(vmz) v(outp,outn)
+
+* gmS, Z driven and output shorted
+alterparam a_o=0
+alterparam a_z=1
+reset
+{SWEEP}
+wrdata gms.txt v(zp,zn) i(vmo)
+
+* whole circuit, every port open
+alterparam a_z=0
+alterparam r_z=1e12
+alterparam r_o=1e12
+alterparam a_in=1
+reset
+{SWEEP}
+wrdata whole.txt v(inp,inn) v(outp,outn)
+.endc
+.end
+"""
+
+
+def instance(parameters, values):
+    """The model's instance parameters, as written on its N line."""
+    merged = {**{name: parameters[name] for name in PARAMETERS}, **values}
+    return " ".join(f"{name}={merged[name]:.6g}" for name in (*PARAMETERS, *LADDER))
+
+
+def model_deck(text):
+    return f"""vari-slope model at the fitted parameters
+.model equalizer {MODULE}
+NEQ inp inn outp outn equalizer {text}
+CLP outp 0 50f
+CLN outn 0 50f
+RSP sp inp 50
+RSN sn inn 50
+VCM cm 0 0.6
+VSP sp cm dc 0 ac 0.5
+VSN cm sn dc 0 ac 0.5
+
+.control
+ac dec 40 100k 100g
+let gain = v(outp,outn)/v(inp,inn)
+wrdata model_gain.txt gain
+.endc
+.end
+"""
+
+
+def load_model(folder):
+    """Adds the compiled model to the run folder's .spiceinit."""
+    osdi = (Path.cwd() / MODEL_OSDI).resolve()
+    if not osdi.is_file():
+        raise FitError(f"{osdi} is missing, run make model")
+    with open(Path(folder) / ".spiceinit", "a") as handle:
+        handle.write(f"osdi {osdi}\n")
+
+
+@dataclass
+class CornerModel:
+    code: int
+    parameters: dict
+    values: dict
+    instance: str
+    frequency: np.ndarray
+    gain: np.ndarray              # transistors, best code
+    model: np.ndarray             # compiled model, same axis
+    blocks: Blocks
+
+    @property
+    def flat_db(self):
+        return measure.flat_gain_db(self.frequency, 20 * np.log10(np.abs(self.model)))
+
+
+def corner_model(env, folder):
+    """Best code, block simulations, fit and the compiled model's gain at one corner."""
+    folder = Path(folder)
+    traces, errors = search.sweep_codes(env, folder)
+    code = measure.best_code(errors)
+    frequency, (gain,) = traces[code]
+
+    search.run(folder, "blocks", block_deck(env, code), list(BLOCK_FILES))
+    blocks = read_blocks(folder)
+    values = ladder_values()
+    parameters = fit_blocks(blocks, values)
+    text = instance(parameters, values)
+
+    load_model(folder)
+    search.run(folder, "model", model_deck(text), ["model_gain.txt"])
+    model_frequency, (model,) = measure.read_complex(folder / "model_gain.txt", 1)
+    if model_frequency.shape != frequency.shape or not np.allclose(model_frequency, frequency):
+        raise FitError("the model's sweep differs from the transistors'")
+    return CornerModel(code, parameters, values, text, frequency, gain, model, blocks)
+
+
+# FIGURES
+
+def largest_difference_db(frequency, first, second, f_low, f_high):
+    difference = 20 * np.log10(np.abs(np.asarray(first) / np.asarray(second)))
+    _, inside = measure.in_window(frequency, difference, f_low, f_high)
+    return float(np.max(np.abs(inside)))
+
+
+def zero_hz(parameters, values):
+    """The shelf zero that the fit implies, from sqrt(wz) = G_z / C_F."""
+    c_f = c_f_of(values, parameters["k_y"], parameters["k_t"])
+    return (parameters["g_z"] / c_f) ** 2 / (2 * math.pi)
+
+
+def figures(corner):
+    frequency = corner.frequency
+    model_db = 20 * np.log10(np.abs(corner.model))
+    transistor_db = 20 * np.log10(np.abs(corner.gain))
+    boost_model = measure.boost_db(frequency, model_db, BOOST_LOW_HZ, BOOST_HIGH_HZ)
+    boost_transistors = measure.boost_db(frequency, transistor_db, BOOST_LOW_HZ, BOOST_HIGH_HZ)
+    return {
+        "boost_err_db": abs(boost_model - boost_transistors),
+        "fit_err_db": largest_difference_db(frequency, corner.model, corner.gain, COMPARE_LOW_HZ, COMPARE_HIGH_HZ),
+        "low_err_db": largest_difference_db(corner.blocks.frequency, model_gain(corner.parameters, corner.values,
+                                            corner.blocks.frequency), corner.blocks.whole, 1e6, WHOLE_LIMIT_HZ),
+        "code": corner.code,
+        "boost_db": boost_model,
+        "c_f_n": 1e9 * c_f_of(corner.values, corner.parameters["k_y"], corner.parameters["k_t"]),
+        "fz_mhz": zero_hz(corner.parameters, corner.values) / 1e6,
+    }
+
+
+def write_records(folder, corner):
+    folder = Path(folder)
+    lines = [f"* fitted by python3 -m varislope.fit at code {corner.code}"]
+    lines += [f"{name} = {value:.6g}" for name, value in corner.parameters.items()]
+    (folder / "fitted.txt").write_text("\n".join(lines) + "\n")
+    inside = (corner.frequency >= COMPARE_LOW_HZ * (1 - 1e-9)) & (corner.frequency <= COMPARE_HIGH_HZ * (1 + 1e-9))
+    table = np.column_stack([corner.frequency[inside], 20 * np.log10(np.abs(corner.model[inside])),
+                             20 * np.log10(np.abs(corner.gain[inside]))])
+    np.savetxt(folder / "compare.txt", table, fmt="%.6e",
+               header="frequency_hz model_db transistor_db (written by python3 -m varislope.fit)")
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m varislope.fit", file=sys.stderr)
+        return 2
+    try:
+        env = search.environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        search.write_spiceinit(folder, env["PDK_ROOT"])
+        corner = corner_model(env, folder)
+        results = figures(corner)
+        write_records(folder, corner)
+    except (search.BenchError, measure.MeasureError, FitError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
