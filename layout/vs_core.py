@@ -57,21 +57,47 @@ RES = {
     'XRLN': (1, 8.4),
     'XRZP': (1, 17),
     'XRZN': (1, 17),
-    # vs_ladder
-    'XRA': (4, 2.9),
-    'XR1a': (1, 71.11),
-    'XR1b': (1, 71.11),
-    'XR2': (1, 16.905),
-    'XR3': (1, 6.13),
-    'XR4': (1, 3.455),
-    'XR5': (1, 2.465),
-    'XR6': (2, 3.305),
-    'XR7': (2, 2.985),
 }
 
-# cap_cmim units in each ladder section, and the side of a unit (um)
-SECTIONS = [23, 20, 17, 12, 7, 4, 1]
-CAP_SIDE = 34.59
+# LADDER SIZES
+# The ladder is drawn from the generator's cell, so a regenerated ladder is drawn as written.
+# Its bars must keep the names of the resistor chain below.
+LADDER_CELL = 'cells/vs_ladder.spice'
+LADDER_BARS = ['XRA', 'XR1a', 'XR1b', 'XR2', 'XR3', 'XR4', 'XR5', 'XR6', 'XR7']
+
+
+def um(text):
+    if not text.endswith('u'):
+        raise ValueError('%s: size %s is not in um' % (LADDER_CELL, text))
+    return float(text[:-1])
+
+
+def read_ladder(path=LADDER_CELL):
+    """rppd bars, cmim units in each section and the unit side (um) of the ladder cell."""
+    bars, units, sides = {}, {}, set()
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split(';')[0].split()
+            if not fields or not fields[0].startswith('X'):
+                continue
+            sizes = dict(field.split('=', 1) for field in fields if '=' in field)
+            if 'rppd' in fields:
+                bars[fields[0]] = (um(sizes['w']), um(sizes['l']))
+            elif 'cap_cmim' in fields:
+                section = int(fields[0][2:].split('_')[0])
+                units[section] = units.get(section, 0) + 1
+                if sizes['w'] != sizes['l']:
+                    raise ValueError('%s: %s is not square' % (path, fields[0]))
+                sides.add(um(sizes['w']))
+    if sorted(bars) != sorted(LADDER_BARS):
+        raise ValueError('%s has bars %s, the layout draws %s' % (path, sorted(bars), LADDER_BARS))
+    if len(sides) != 1 or sorted(units) != list(range(1, len(units) + 1)):
+        raise ValueError('%s: expected equal square units in numbered sections' % path)
+    return bars, [units[k] for k in sorted(units)], sides.pop()
+
+
+LADDER_RES, SECTIONS, CAP_SIDE = read_ladder()
+RES.update(LADDER_RES)
 
 DUMMY_FINGERS = 2
 TIE_WIDTH = 1.0
