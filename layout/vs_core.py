@@ -1155,7 +1155,8 @@ def build_ladder(keep_out=()):
         by_column.setdefault(exits[section][0], []).append(section)
     for column, sections in by_column.items():
         tops, runs = [], []
-        candidates = [column * CAP_PITCH + 3.0 + 0.5 * k for k in range(58)]
+        # exits keep 3 um inside the unit, so that their vias land on its own plates
+        candidates = [column * CAP_PITCH + 3.0 + 0.5 * k for k in range(int((CAP_SIDE - 6.0) / 0.5) + 1)]
         for section in sections:
             _, row = exits[section]
             free = [x for x in candidates if all(abs(x - k) >= 2.0 for k in keep_out)]
