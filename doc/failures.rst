@@ -252,3 +252,40 @@ transistors with worst-case passives, 1.14 V and 85 C. The output CMFB loads wen
 (-38.0 dBc, 2 dB from the limit), and the Z common mode under mismatch read 17.9 mV in the
 next run against 12.8 mV before, a draw that moved with the netlist as well as with the
 design.
+
+Model output node with one capacitor
+------------------------------------
+
+The first fit put R_L and one C_out at the output node and fitted the Z node up to 3 GHz.
+In a ``signoff sim`` run of the model bench it missed the transistors by up to 0.885 dB
+between 1 MHz and 1 GHz, within the project's 1 dB but with little margin. The output node's
+admittance is not a plain R and C up to 3 GHz, because part of its capacitance acts through a
+series resistance. The model now puts that share (c_x) behind its own resistance (r_x), which fits
+the node's admittance within 0.035 dB, and the Z node is fitted up to 1 GHz, where the ladder
+is still its own. The bench then read 0.34, 0.36 and 0.34 dB at tt, ss_cold and ff_hot.
+
+Ladder exits drawn for one unit size
+------------------------------------
+
+The layout script chose the x of each ladder section's exit vias from a fixed list of 58
+places, made for units of 34.59 um. With the planted fault's units of 24.47 um the last places
+fell on the next column's unit, and the extraction joined the bottom plates of sections 4 to
+6 to the dummy ring on vss. The model bench on that copy read a best code of 15, a boost of
+1.0 dB and a model fit of 6.19 dB, and ``shape_tt`` read 4.66 dB, which looked like a catch
+but came from the short. The places now span the unit's own side less 3 um at each end, which
+gives the same 58 places and an identical GDS for the nominal ladder. The copy's extraction
+then held every section between its own nodes.
+
+Ladder scale that the shape rows do not see
+-------------------------------------------
+
+With every ladder capacitor at half its value and the layout drawn correctly, ``shape_tt``
+read 0.51 dB at code 8 on the extracted core at tt (0.21 dB in the last CI run), and the best
+code moved from 9 to 6 with 0.51 dB there. Halving C moves G_z/C_F and so the whole shelf up
+by about an octave, and an ideal shelf an octave off reads only 0.44 dB of shape error from
+1 to 100 MHz, because the error takes out the best flat gain and the rise keeps its 10 dB per
+decade. Four times off still reads 0.98 dB. The model bench on the copy saw it. The fitted
+C_F fell from 85.7 to 61.4 nS s^0.5 (0.72 times, against 1/sqrt(2) for a pure capacitance
+scale) and the shelf zero rose from 2.12 to 3.87 MHz. We added the project row ``zero_tt``,
+which holds the fitted zero at typical within 25% of 2.5 MHz, and the planted fault
+``ladder_scale`` now fails it.
