@@ -49,20 +49,22 @@ it. No limit of the specification was eased for any of them.
      - Settling is judged against vrefo, vrefz and vgin and against the operating point of
        the supply current, the bias lines and the input tails, from a zero start and from
        the CMFB controls at vdd.
-     - ``startup`` row; planted CMFB polarity fault (not built yet, listed as pending)
+     - ``startup`` row, and the planted fault ``z_cmfb_polarity``, which fails ``cmfb_pm_z``
    * - R5
      - Sign-off of a drawn core. A configuration of kind models runs no DRC, LVS or
        extraction, so a broken layout would pass.
      - serious
      - Once drawn, vs_core gets its layout key in the models configuration and a second
        configuration of kind analog checks DRC, LVS and extraction.
-     - not built yet, listed as pending
+     - ``signoff/vs_core.toml`` (DRC, LVS, extraction and ``core_pm_z``), and every row of
+       ``signoff/vari_slope.toml`` on the core's extraction
    * - R6
      - Model boost at 100 MHz with 0.5 to 0.8 pF on each output node. A pole placed after
        the shelf has the wrong sign and misses the transistors by 0.55 to 1.04 dB.
      - serious
-     - The Verilog-A model places C_out and C_z at their own nodes.
-     - ``model_boost`` row (model not built yet, listed as pending)
+     - The Verilog-A model places C_out and C_z at their own nodes, with the share of
+       C_out that acts through a series resistance on a branch of its own.
+     - ``model_boost`` row at every corner against the extracted core
    * - R7
      - shape_tt at code 8. Counting the ladder's DC path in G_z moves the best code to
        about 5 and costs 0.28 dB at code 8.
@@ -190,8 +192,10 @@ extracted, and the README names the run behind each final figure.
      - Model eye. A model without the input stage's zero and pole passes the 100 MHz boost
        row and misses the eye.
      - moderate
-     - Carried to the model, which is not built yet.
-     - pending: model bench and ``model_fit``
+     - The model carries the input stage's zero and pole, fitted from the input stage
+       alone, and the followers' pole. The project row ``model_fit`` holds the model within
+       1 dB of the transistors from 1 MHz to 1 GHz.
+     - ``model_fit`` at every corner, and the ``eye`` bench on the fitted model
    * - H4
      - Offset after the cut. Smaller followers and gmF raise their shares.
      - moderate

@@ -108,23 +108,54 @@ The extraction puts 52 fF of wiring on each output node and 1.4 fF between them.
 
 ![vs_core layout](doc/vs_core_layout.png)
 
+## Model and eye
+
+`model/vari_slope.va` is a Verilog-A model of the whole equalizer, compiled by OpenVAF
+(`make model`). It holds the input high-pass and termination, Gm1 with the input stage's
+peaking zero and pole, the output node with R_L, C_out and a share of C_out behind its own
+resistance, the two transconductors gmF and gmS, the Z node with G_z and C_z, the CFE ladder
+from ddt() on internal nodes with the generator's element values, and the followers' gain and
+pole. `varislope/fit.py` fits its parameters at each corner from simulations of the blocks
+alone on the extracted core, at the corner's best trim code. The whole circuit's gain is
+compared only up to 30 MHz, as a check, so the boost at 100 MHz and the response above are
+predictions. The `model` bench prints `boost_err_db` (the row `model_boost`), `fit_err_db`
+(the project row `model_fit`, from 1 MHz to 1 GHz) and the fitted shelf zero `fz_mhz` (the
+project row `zero_tt`).
+
+`model/trace.va` is the trace: the half-order shelf with its corners exchanged and a package
+pole at 1 GHz, 17.4 dB of loss at 500 MHz. The `eye` bench (`varislope/eye.py`) drives a
+PRBS7 PWL pattern at 1 Gb/s with 60 ps edges from 2 x 50 ohm through the trace into the
+fitted model with 50 fF on each output, runs 24 pattern periods to settle and measures the
+next 8. It prints the eye height at the best sampling phase with the model's flat gain
+divided out, against the channel-free eye (`ratio_pct`, the row `eye`), the eye width, and
+the transistors' linear `eye_ac_pct` at the same corner. The settling length was checked once
+by hand at tt on the extracted core, outside CI: the eye deck rerun with 8, 16, 24 and 48
+settling periods gave heights within 0.01 points of each other (95.41%).
+
+The datasheet is `doc/datasheet.rst`. `make datasheet RUN="<label>"` writes its results table
+and plots from one `signoff run` of both configurations.
+
 ## Open items
 
-`signoff/pending` lists, a row each, what is not met or not built yet, and CI prints it:
-the Verilog-A model with its model and eye benches, the ladder-scale planted fault that comes
-with the model, the model's boost row, and the project row on the Z common mode under
-mismatch, which five recorded attempts have not brought under 10 mV. The design failures met
-so far are in `doc/failures.rst`, the design review findings with their fixes in
-`doc/design_review.rst`, and the crossing runs in `doc/crossings.rst`.
+`signoff/pending` lists, a row each, what is not met, and CI prints it. One row is open: the
+project row on the Z common mode under mismatch, which five recorded attempts have not
+brought under 10 mV. The design failures met so far are in `doc/failures.rst`, the design
+review findings with their fixes in `doc/design_review.rst`, and the crossing runs in
+`doc/crossings.rst`.
 
-Two planted faults are built and caught in CI. The Z CMFB's sense and reference inputs
+Three planted faults are built and caught in CI. The Z CMFB's sense and reference inputs
 exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
-`cmfb_pm_z`, and a substrate ring pulled 18 um outwards (`tests/faults/substrate_ties.patch`)
-fails `layout_rules`.
+`cmfb_pm_z`. Every ladder capacitor drawn at half its value by a wrong cmim density in the
+generator (`tests/faults/ladder_scale.patch`, rebuilt with `make ladder layout model`) moves
+the fitted C_F from 85.7 to 61.4 nS s^0.5 and the shelf zero from 2.12 to 3.87 MHz at tt,
+and fails `zero_tt`. A substrate ring pulled 18 um outwards
+(`tests/faults/substrate_ties.patch`) fails `layout_rules`. The shape rows cannot see the
+ladder fault, since a shelf moved along the frequency axis keeps its slope (see the design
+failure notes).
 
 ## Using it
 
-The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`,
+The project needs ngspice, OpenVAF, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`,
 Python 3.11 with numpy and klayout (and matplotlib for the plot), and `signoff`, the
 sign-off command installed on the build machine. `signoff` judges every row of each
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
@@ -142,7 +173,7 @@ picture above:
     make layout
     make picture
 
-The test command builds the ladder and the layout, runs the unit tests, then `signoff run`
+The test command builds the ladder, the layout and the models, runs the unit tests, then `signoff run`
 whole on each configuration in `signoff/`, and prints `signoff/pending`:
 
     make check
@@ -160,10 +191,11 @@ writes the table in `doc/crossings_table.rst`. It is not part of CI.
 | `cells/` | one subcircuit a file; `cells/wires/` holds the estimated wire loads of the blocks that stay schematic |
 | `layout/` | the layout script of `vs_core`, its picture script and the own rule script |
 | `benches/` | the ngspice testbenches, one a row group, with the shared fixtures and the crossing corners |
-| `varislope/` | ladder generator, measurements, trim search, crossing table and plot |
+| `model/` | the Verilog-A model of the equalizer and the trace model |
+| `varislope/` | ladder generator, measurements, trim search, model fit, eye bench, crossing table, datasheet generator and plots |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
-| `doc/` | design review table, design failure notes, crossings, the plot and the layout picture |
+| `doc/` | datasheet with its generated table and plots, design review table, design failure notes, crossings, the gain plot and the layout picture |
 
 The ladder generator is `varislope/ladder.py`, run as
 `python3 -m varislope.ladder --out cells/vs_ladder.spice`. It synthesizes the CFE of s^-0.5
