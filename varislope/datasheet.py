@@ -163,23 +163,10 @@ def read_table(path, names, minimum=2):
     if not lines or lines[0].lstrip("#").replace(",", " ").split()[:len(names)] != names:
         raise DatasheetError(f"{path}: the header is not {' '.join(names)}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.replace(",", " ").split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise DatasheetError(f"{path}:{number}: expected {len(names)} columns, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise DatasheetError(f"{path}:{number}: not a number: {line.strip()}") from error
-    if len(rows) < minimum:
-        raise DatasheetError(f"{path}: {len(rows)} rows, at least {minimum} needed")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: data is not finite")
-    return data
+    try:
+        return measure.parse_rows(path, [line.replace(",", " ") for line in lines[1:]], len(names), minimum, 2)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from error
 
 
 def corner_folder(run, bench, corner):

@@ -1,6 +1,5 @@
 """PRBS7 eye of the Verilog-A model behind the half-order trace, from a transient."""
 
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -323,17 +322,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m varislope.eye", file=sys.stderr)
         return 2
-    try:
-        env = search.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        search.write_spiceinit(folder, env["PDK_ROOT"])
-        figures = bench(env, folder, corner_model)
-    except (search.BenchError, MeasureError, FitError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"eye: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return search.command("eye", lambda env, folder: bench(env, folder, corner_model), (FitError,))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,6 @@ predictions of the fitted blocks.
 """
 
 import math
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -534,23 +533,17 @@ def write_records(folder, corner):
                header="frequency_hz model_db transistor_db (written by python3 -m varislope.fit)")
 
 
+def bench(env, folder):
+    corner = corner_model(env, folder)
+    write_records(folder, corner)
+    return figures(corner)
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m varislope.fit", file=sys.stderr)
         return 2
-    try:
-        env = search.environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        search.write_spiceinit(folder, env["PDK_ROOT"])
-        corner = corner_model(env, folder)
-        results = figures(corner)
-        write_records(folder, corner)
-    except (search.BenchError, measure.MeasureError, FitError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return search.command("fit", bench, (FitError,))
 
 
 if __name__ == "__main__":

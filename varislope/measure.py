@@ -21,9 +21,13 @@ def read_columns(path, columns, minimum=2):
             lines = handle.read().split("\n")
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+    return parse_rows(path, lines, columns, minimum)
 
+
+def parse_rows(path, lines, columns, minimum=2, first=1):
+    """Rows of numbers from text lines, blank lines skipped; first is the number of lines[0]."""
     rows = []
-    for number, line in enumerate(lines, 1):
+    for number, line in enumerate(lines, first):
         fields = line.split()
         if not fields:
             continue
@@ -40,6 +44,12 @@ def read_columns(path, columns, minimum=2):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: data is not finite")
     return data
+
+
+def print_figures(figures):
+    """Each figure as "name = value", the form in which a bench reports."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def read_complex(path, traces, minimum=2):

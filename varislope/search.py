@@ -134,22 +134,30 @@ def noise(env, folder):
     }
 
 
+def command(name, work, errors=()):
+    """Run a command bench's work(env, folder) in $SIGNOFF_DIR and print its figures.
+
+    Returns the exit status: 0, or 1 with the reason on stderr where the bench cannot give
+    its figures.
+    """
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        write_spiceinit(folder, env["PDK_ROOT"])
+        figures = work(env, folder)
+    except (BenchError, measure.MeasureError, OSError, subprocess.TimeoutExpired) + tuple(errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
 def main(argv):
     benches = {"shape": shape, "noise": noise}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.search {{{','.join(benches)}}}", file=sys.stderr)
         return 2
-    try:
-        env = environment()
-        folder = Path(env["SIGNOFF_DIR"])
-        write_spiceinit(folder, env["PDK_ROOT"])
-        figures = benches[argv[1]](env, folder)
-    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
-        print(f"search {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(f"search {argv[1]}", benches[argv[1]])
 
 
 if __name__ == "__main__":
