@@ -1,0 +1,190 @@
+vari-slope datasheet
+====================
+
+vari-slope is a half-order continuous-time linear equalizer for the receive front end of a
+1 Gb/s serial link, in IHP SG13G2 at 1.2 V. Its gain follows the shelf
+
+.. math::
+
+   H(s) = \frac{1 + (s/\omega_z)^{0.5}}{1 + (s/\omega_p)^{0.5}}, \qquad
+   f_z = 2.5\ \mathrm{MHz}, \quad f_p = 250\ \mathrm{MHz}
+
+which rises 10 dB per decade between the two corners, so it undoes a trace whose loss climbs
+at the same rate. The shelf comes from a fractional-order inductor at the output node. A fully
+differential VDTA in a gyrator loop is loaded at its Z node by a 7th-order CFE ladder of rppd
+and cap_cmim, whose admittance follows s^0.5, and the gyrator turns it into an impedance that
+rises as s^0.5 in parallel with the load resistor. A 4-bit trim sets the VDTA current and so
+the height of the shelf, which lets each part be set to the code that fits the shelf best.
+
+The IP contains the input stage with its termination, the equalizing core ``vs_core``, the
+output followers for the slicer and the bias block. ``vs_core`` is drawn and simulated from its
+extraction. The other blocks are schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``inp``, ``inn``
+     - input
+     - line input, 100 ohm differential termination, AC coupled
+   * - ``outp``, ``outn``
+     - output
+     - equalized output to the slicer, common mode about 0.35 V
+   * - ``ibias``
+     - input
+     - bias current, 50 uA sourced from ``vdd``
+   * - ``trim0`` to ``trim3``
+     - input
+     - static trim code, 0 or ``vdd``, ``trim3`` the most significant bit
+   * - ``vdd``
+     - supply
+     - 1.2 V
+   * - ``vss``
+     - ground
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - Supply ``vdd``
+     - 1.14 to 1.26 V, 1.2 V nominal
+   * - Junction temperature
+     - 0 to 85 C
+   * - Bias input ``ibias``
+     - 50 uA sourced from ``vdd``
+   * - Trim code
+     - 0 to 15, static during operation, 8 nominal
+   * - Source
+     - 100 ohm differential (2 x 50 ohm)
+   * - Load
+     - 50 fF on each of ``outp`` and ``outn``
+   * - Data rate
+     - 1 Gb/s, so the Nyquist frequency is 500 MHz
+
+Every row is judged at three corners. The trim code is fitted at each corner, so the
+results at the best code assume that the part is trimmed at its own corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives (rppd, rhigh, cap_cmim)
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.14 V
+     - 0 C
+     - worst case
+   * - ff_hot
+     - fast
+     - 1.26 V
+     - 85 C
+     - best case
+
+Results
+-------
+
+The table gives each row's worst figure over the corners and trim codes that the row runs.
+The source column names what was simulated. "extracted core" means ``vs_core`` from its
+extraction with the other blocks as schematics, "schematic" means every block as a schematic,
+and "model" means the Verilog-A model. Rows marked "project row" are the project's own
+additions to the specification, and a stretch row is reported but gates nothing. The run that
+made the table and every plot below is |run|.
+
+.. include:: datasheet_results.rst
+
+Gain
+----
+
+.. image:: datasheet_gain.png
+   :width: 100%
+
+The gain from the pins to the output at each corner's best trim code, with the ideal shelf
+shifted by the flat gain that the shape error removes (dashed). The shaded band is the 1 to
+100 MHz window of the shape error, and the vertical line marks the Nyquist frequency. The
+curves are the shape search's traces from |run|.
+
+Shape error against trim code
+-----------------------------
+
+.. image:: datasheet_shape_codes.png
+   :width: 100%
+
+The shape error from 1 to 100 MHz at every trim code and corner, with the code that the search
+kept boxed and the limit dotted. The minimum moves with the passives' corner, which is what
+the trim is for. The data are the same traces from |run|.
+
+Noise
+-----
+
+.. image:: datasheet_noise.png
+   :width: 100%
+
+The output noise density over the gain from the pins V(inp,inn), with the 100 ohm source in
+place, at each corner's best trim code. The limit applies at 10 MHz only. The noise bench of
+|run| wrote both the density and the gain.
+
+Model against the transistors
+-----------------------------
+
+.. image:: datasheet_model.png
+   :width: 100%
+
+The gain of the fitted Verilog-A model (solid) and of the transistors (dashed) from 1 MHz to
+1 GHz at each corner, with their difference below. The model's parameters come from
+simulations of the blocks alone on the extracted core (the input stage, the output node, the Z
+node, the two transconductor pairs and the followers) at the corner's best trim code. The whole
+circuit's gain is compared with the model only up to 30 MHz, as a check of the fit, so the
+boost at 100 MHz and the response above are the blocks' prediction. The model bench of |run|
+wrote the curves.
+
+Eye
+---
+
+.. image:: datasheet_eye.png
+   :width: 100%
+
+The model's output for PRBS7 at 1 Gb/s through the half-order trace, folded over two unit
+intervals with the best sampling phase at 1.0 UI, one panel for each corner. The source is a
+200 mVppd PWL pattern with 60 ps edges (10 to 90%) behind 2 x 50 ohm, the trace loses 17.4 dB at 500 MHz
+with its package pole, and the model drives 50 fF on each output. The model's flat gain is
+divided out, so the channel-free eye is 100 mV high. Each panel's title
+gives the eye height against the channel-free eye, the eye width, and the linear eye of the
+transistors' own .ac gain at the same corner. The eye bench of |run| wrote the folded traces.
+
+Layout
+------
+
+.. image:: vs_core_layout.png
+   :width: 100%
+
+The drawn ``vs_core``. The ladder's cmim units sit in an array with a ring of dummies over the
+rppd array of the ladder and sense resistors, and the transconductor and CMFB input pairs are
+common-centroid rows with dummies.
+
+Generating this datasheet
+-------------------------
+
+The results table ``datasheet_results.rst`` and the plots ``datasheet_*.png`` are written by
+``python3 -m varislope.datasheet`` from one sign-off run of ``signoff/vari_slope.toml`` and one
+of ``signoff/vs_core.toml``. ``make datasheet RUN="<label>"`` runs it on
+``build/signoff/vari_slope`` and ``build/signoff/vs_core``. The generator stops with an error
+when a file that it needs is missing or cannot be read, so a partial run never gives a partial
+datasheet. The rest of this note is written by hand.

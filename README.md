@@ -51,7 +51,7 @@ amplifier outputs, for the two common-mode loops).
 ## Results
 
 The figures are the worst over the corners and codes that each row runs, from the CI run at
-commit 9f40875 in a clean clone (`.ci/run`, which calls `make check`). The corners are tt
+commit 2f22acb in a clean clone (`.ci/run`, which calls `make check`). The corners are tt
 (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C,
 best-case passives). In every row `vs_core` is its extraction (Magic, capacitance only) and
 the other blocks are schematics, which signoff prints as "met on the schematic" because not
@@ -59,36 +59,43 @@ every block is drawn.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.214 dB | tt | extracted core | CI 9f40875 | met |
-| shape, at the best code | at most 1.5 dB | 0.527 dB | ff_hot | extracted core | CI 9f40875 | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.527 dB | ff_hot | extracted core | CI 9f40875 | met |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 8.39 nV/rtHz | ff_hot | extracted core | CI 9f40875 | met |
-| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.0 dBc | ss_cold | extracted core | CI 9f40875 | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 96.7 deg | ff_hot | extracted core | CI 9f40875 | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 75.9 deg | ss_cold | extracted core | CI 9f40875 | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.4 deg | ss_cold | extracted core | CI 9f40875 | met |
-| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | extracted core | CI 9f40875 | met |
-| offset, sigma of 30 samples | at most 4 mV | 2.39 mV | tt | extracted core | CI 9f40875 | met |
-| power, code 15 | at most 8 mW | 7.69 mW | tt | extracted core | CI 9f40875 | met |
-| model_boost | at most 0.5 dB | none | | model | none | not built, listed |
-| eye, stretch | at least 50% | none | | model | none | not built, listed |
-| nyquist_gap (project row) | at most 1.5 dB | 1.11 dB | ff_hot | extracted core | CI 9f40875 | met |
-| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 1.41 dB | ff_hot | extracted core | CI 9f40875 | met |
-| eye_ac (project row) | at least 70% | 91.7% | ff_hot | extracted core | CI 9f40875 | met |
-| cm_hold (project row) | at most 10 mV | 7.07 mV | ff_hot | extracted core | CI 9f40875 | met |
-| cm_hold_mismatch (project row) | at most 10 mV | 17.9 mV | tt | extracted core | CI 9f40875 | missed, listed |
-| core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 9f40875 | met |
-| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 9f40875 | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.214 dB | tt | extracted core | CI 2f22acb | met |
+| shape, at the best code | at most 1.5 dB | 0.527 dB | ff_hot | extracted core | CI 2f22acb | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.527 dB | ff_hot | extracted core | CI 2f22acb | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 8.39 nV/rtHz | ff_hot | extracted core | CI 2f22acb | met |
+| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.0 dBc | ss_cold | extracted core | CI 2f22acb | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 96.7 deg | ff_hot | extracted core | CI 2f22acb | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 75.9 deg | ss_cold | extracted core | CI 2f22acb | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.4 deg | ss_cold | extracted core | CI 2f22acb | met |
+| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | extracted core | CI 2f22acb | met |
+| offset, sigma of 30 samples | at most 4 mV | 2.39 mV | tt | extracted core | CI 2f22acb | met |
+| power, code 15 | at most 8 mW | 7.69 mW | tt | extracted core | CI 2f22acb | met |
+| model_boost | at most 0.5 dB | 0.046 dB | ss_cold | model against extracted core | CI 2f22acb | met |
+| eye, stretch | at least 50% | 87.3% | ff_hot | model | CI 2f22acb | met |
+| nyquist_gap (project row) | at most 1.5 dB | 1.11 dB | ff_hot | extracted core | CI 2f22acb | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 1.41 dB | ff_hot | extracted core | CI 2f22acb | met |
+| eye_ac (project row) | at least 70% | 91.7% | ff_hot | extracted core | CI 2f22acb | met |
+| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.361 dB | ss_cold | model against extracted core | CI 2f22acb | met |
+| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 2.12 MHz | tt | block fit on extracted core | CI 2f22acb | met |
+| cm_hold (project row) | at most 10 mV | 7.07 mV | ff_hot | extracted core | CI 2f22acb | met |
+| cm_hold_mismatch (project row) | at most 10 mV | 17.9 mV | tt | extracted core | CI 2f22acb | missed, listed |
+| core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 2f22acb | met |
+| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 2f22acb | met |
 
 The best trim codes are 9 at tt, 5 at ss_cold and 10 at ff_hot. `nyquist_gap` is the distance
 under the shelf at 500 MHz once the flat gain that the shape error removes is taken out, and
 `eye_ac` is the PRBS7 eye at 1 Gb/s through the half-order trace and the transistors' own
 .ac gain, taken as a periodic linear response, against the channel-free eye. Both are linear
-figures from the transistors. The Verilog-A model's eye is the specification's figure and is
-not built yet. The noise row is referred to the pins V(inp,inn), and the same noise referred
+figures from the transistors. The model's transient eye, the specification's figure, reads
+95.4%, 100.6% and 87.3% at tt, ss_cold and ff_hot, beside 96.0%, 97.1% and 91.7% for
+`eye_ac`. Above 100% the equalized eye at its best phase is taller than the channel-free one
+once the flat gain is divided out, because the gain rises over the shelf near 300 MHz. The noise row is referred to the pins V(inp,inn), and the same noise referred
 to the source EMF is printed beside it (`in_emf_nv`, 17.5 nV/rtHz at ff_hot). The kit's rppd
 and rhigh make thermal noise in .noise (`tests/test_resistor_noise.py` compares each with
 4kTR), so no noise source is added for them.
+
+The datasheet, `doc/datasheet.rst`, gives the same table with the gain, shape, noise, model and
+eye plots of that run.
 
 The gain at typical against the ideal shelf, written by `make main` from the typical shape
 search on the extracted core:
@@ -160,7 +167,7 @@ Python 3.11 with numpy and klayout (and matplotlib for the plot), and `signoff`,
 sign-off command installed on the build machine. `signoff` judges every row of each
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
 sign-off. Today `signoff/vs_core.toml` ends in SIGNOFF PASS and `signoff/vari_slope.toml` in
-SIGNOFF OPEN, because the items above are still open.
+SIGNOFF OPEN, because the Z common mode under mismatch is still open.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
@@ -179,7 +186,7 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 9f40875 on 8 cores, `make check` took 162 s of wall time after the installs.
+at commit 2f22acb on 8 cores, `make check` took 315 s of wall time after the installs.
 
 `make crossings` runs the short benches at four corners that cross the locked ones and
 writes the table in `doc/crossings_table.rst`. It is not part of CI.
