@@ -7,11 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from varislope import measure, search
-from varislope.fit import FitError, corner_model
+from varislope.fit import FitError, corner_model, load_models
 from varislope.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
-MODELS = ("vari_slope", "trace")
 
 BIT_PERIOD = 1 / measure.BIT_RATE
 EDGE_10_90 = 60e-12            # s, linear edges, so each ramp lasts EDGE_10_90 / 0.8
@@ -233,26 +231,6 @@ def write_fold(path, phase, volts, flat_db, command):
 
 # BENCH
 
-def model_osdi():
-    paths = []
-    for name in MODELS:
-        source, compiled = ROOT / "model" / f"{name}.va", ROOT / "build" / "model" / f"{name}.osdi"
-        if not compiled.is_file():
-            raise search.BenchError(f"{compiled} is missing, run make model")
-        if source.is_file() and compiled.stat().st_mtime < source.stat().st_mtime:
-            raise search.BenchError(f"{compiled} is older than {source}, run make model")
-        paths.append(compiled)
-    return paths
-
-
-def write_spiceinit(folder, pdk_root):
-    """The kit's start-up lines, for the corner's own decks, and the two models."""
-    search.write_spiceinit(folder, pdk_root)
-    path = folder / ".spiceinit"
-    lines = path.read_text().splitlines() + [f"osdi {osdi}" for osdi in model_osdi()]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def deck(instance, settle_periods, kept_periods, title):
     bits = pattern(settle_periods + kept_periods)
     source = pwl_text(pwl_points(bits, SWING / 4, -SWING / 4))
@@ -296,7 +274,7 @@ wrdata eye.txt out ref
 
 def bench(env, folder, corner_model, settle_periods=SETTLE_PERIODS, kept_periods=KEPT_PERIODS):
     model = corner_model(env, folder)
-    write_spiceinit(folder, env["PDK_ROOT"])
+    load_models(folder, ["trace"])
     title = f"vari-slope PRBS7 eye through the trace, model at code {model.code}"
     search.run(folder, "eye", deck(model.instance, settle_periods, kept_periods, title), ["eye.txt"])
 

@@ -16,8 +16,8 @@ import numpy as np
 
 from varislope import ladder, measure, search
 
+ROOT = Path(__file__).resolve().parent.parent
 MODULE = "vari_slope_model"
-MODEL_OSDI = Path("build") / "model" / "vari_slope.osdi"
 SWEEP = "ac dec 20 100k 10g"
 FIT_LOW_HZ = 1e6
 FIT_HIGH_HZ = 3e9
@@ -145,19 +145,13 @@ def relative_residual(data, model):
 
 
 def window(frequency, values, f_low=FIT_LOW_HZ, f_high=FIT_HIGH_HZ):
-    frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values, dtype=complex)
-    if frequency.shape != values.shape or frequency.ndim != 1:
-        raise FitError("block data and frequency differ in shape")
     if not np.all(np.isfinite(values)) or np.any(values == 0):
         raise FitError("block data is zero or not finite")
-    if frequency[0] > f_low * (1 + 1e-9) or frequency[-1] < f_high * (1 - 1e-9):
-        raise FitError(f"block data from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
-                       f"{f_low:g} to {f_high:g} Hz")
-    inside = (frequency >= f_low * (1 - 1e-9)) & (frequency <= f_high * (1 + 1e-9))
-    if np.count_nonzero(inside) < 10:
-        raise FitError("fewer than 10 block points in the fit window")
-    return frequency[inside], values[inside]
+    try:
+        return measure.in_window(frequency, values, f_low, f_high)
+    except measure.MeasureError as error:
+        raise FitError(f"block data: {error}") from error
 
 
 def fit_termination(frequency, admittance):
@@ -443,13 +437,18 @@ wrdata model_gain.txt gain
 """
 
 
-def load_model(folder):
-    """Adds the compiled model to the run folder's .spiceinit."""
-    osdi = (Path.cwd() / MODEL_OSDI).resolve()
-    if not osdi.is_file():
-        raise FitError(f"{osdi} is missing, run make model")
+def load_models(folder, names):
+    """Adds compiled models to the run folder's .spiceinit, each newer than its source."""
+    lines = []
+    for name in names:
+        source, compiled = ROOT / "model" / f"{name}.va", ROOT / "build" / "model" / f"{name}.osdi"
+        if not compiled.is_file():
+            raise FitError(f"{compiled} is missing, run make model")
+        if source.is_file() and compiled.stat().st_mtime < source.stat().st_mtime:
+            raise FitError(f"{compiled} is older than {source}, run make model")
+        lines.append(f"osdi {compiled}\n")
     with open(Path(folder) / ".spiceinit", "a") as handle:
-        handle.write(f"osdi {osdi}\n")
+        handle.writelines(lines)
 
 
 @dataclass
@@ -481,7 +480,7 @@ def corner_model(env, folder):
     parameters = fit_blocks(blocks, values)
     text = instance(parameters, values)
 
-    load_model(folder)
+    load_models(folder, ["vari_slope"])
     search.run(folder, "model", model_deck(text), ["model_gain.txt"])
     model_frequency, (model,) = measure.read_complex(folder / "model_gain.txt", 1)
     if model_frequency.shape != frequency.shape or not np.allclose(model_frequency, frequency):
@@ -526,9 +525,11 @@ def write_records(folder, corner):
     lines = [f"* fitted by python3 -m varislope.fit at code {corner.code}"]
     lines += [f"{name} = {value:.6g}" for name, value in corner.parameters.items()]
     (folder / "fitted.txt").write_text("\n".join(lines) + "\n")
-    inside = (corner.frequency >= COMPARE_LOW_HZ * (1 - 1e-9)) & (corner.frequency <= COMPARE_HIGH_HZ * (1 + 1e-9))
-    table = np.column_stack([corner.frequency[inside], 20 * np.log10(np.abs(corner.model[inside])),
-                             20 * np.log10(np.abs(corner.gain[inside]))])
+    frequency, model_db = measure.in_window(corner.frequency, 20 * np.log10(np.abs(corner.model)),
+                                            COMPARE_LOW_HZ, COMPARE_HIGH_HZ)
+    _, transistor_db = measure.in_window(corner.frequency, 20 * np.log10(np.abs(corner.gain)),
+                                         COMPARE_LOW_HZ, COMPARE_HIGH_HZ)
+    table = np.column_stack([frequency, model_db, transistor_db])
     np.savetxt(folder / "compare.txt", table, fmt="%.6e",
                header="frequency_hz model_db transistor_db (written by python3 -m varislope.fit)")
 

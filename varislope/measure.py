@@ -97,8 +97,10 @@ def shelf_db(frequency, fz=FZ_HZ, fp=FP_HZ):
 
 
 def in_window(frequency, values, f_low, f_high):
+    """The points of a trace, real or complex, from f_low to f_high."""
     frequency = np.asarray(frequency, dtype=float)
-    values = np.asarray(values, dtype=float)
+    values = np.asarray(values)
+    values = values.astype(complex if np.iscomplexobj(values) else float)
     if frequency.shape != values.shape or frequency.ndim != 1:
         raise MeasureError("frequency and values differ in shape")
     if not f_low < f_high:
