@@ -408,6 +408,14 @@ def tie_ring(block, area, kind, rows=()):
     return outer
 
 
+
+def supply_pins(block, well_ring, sub_ring=None):
+    """vdd on the top band of a well ring, and vss on the bottom band of a substrate ring."""
+    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    if sub_ring is not None:
+        block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
+
+
 # ROWS OF DEVICES
 UNIT_GAP = 0.8     # between separate units in a row
 ROW_GAP = 2.2      # between the active areas of two rows
@@ -815,8 +823,7 @@ def build_out():
     block.pin('zmid', 'm4', block.hline('m4', exits['zmid'].cx, edge_right, exits['zmid'].cy, LINE))
     lines.draw()
     side.draw()
-    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
-    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    supply_pins(block, well_ring, sub_ring)
     block.outline = Box(edge_left, 0, edge_right, array_top)
     return block
 
@@ -947,8 +954,7 @@ def build_z():
         block.pin(net, 'm3', Box(lines.xs[net] - LINE / 2, top - 1.0, lines.xs[net] + LINE / 2, top))
     block.pin('cmz', 'm3', Box(lines.xs['cmz'] - LINE / 2, well_y1, lines.xs['cmz'] + LINE / 2, well_y1 + 1))
     lines.draw()
-    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
-    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    supply_pins(block, well_ring, sub_ring)
     block.outline = Box(edge_left, 0, edge_right, top)
     return block
 
@@ -1024,8 +1030,7 @@ def build_cmfb():
     lines.reach('ctl', top - 0.2)
     block.pin('ctl', 'm3', Box(lines.xs['ctl'] - LINE / 2, top - 1.0, lines.xs['ctl'] + LINE / 2, top))
     lines.draw()
-    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
-    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    supply_pins(block, well_ring, sub_ring)
     block.outline = Box(edge_left, 0, edge_right, top)
     return block
 
@@ -1068,7 +1073,7 @@ def build_cco():
         to_ring(block, strap(block, row[0].sources(), levels[0]), well_area)
         to_ring(block, strap(block, row[0].drains(), levels[1]), well_area)
 
-    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    supply_pins(block, well_ring)
     block.outline = Box(0, 0, edge_right, well_ring.y2 + 0.5)
     return block
 
