@@ -136,8 +136,9 @@ fitted model with 50 fF on each output, runs 24 pattern periods to settle and me
 next 8. It prints the eye height at the best sampling phase with the model's flat gain
 divided out, against the channel-free eye (`ratio_pct`, the row `eye`), the eye width, and
 the transistors' linear `eye_ac_pct` at the same corner. The settling length was checked once
-by hand at tt on the extracted core, outside CI: the eye deck rerun with 8, 16, 24 and 48
-settling periods gave heights within 0.01 points of each other (95.41%).
+at tt on the extracted core, outside CI, by a one-off script that is not committed: the eye
+deck rerun with 8, 16, 24 and 48 settling periods gave heights within 0.01 points of each
+other (95.41%).
 
 The datasheet is `doc/datasheet.rst`. `make datasheet RUN="<label>"` writes its results table
 and plots from one `signoff run` of both configurations.
@@ -186,7 +187,7 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 2f22acb on 8 cores, `make check` took 315 s of wall time after the installs.
+at commit 0146837 on 8 cores, `make check` took 309 s of wall time after the installs.
 
 `make crossings` runs the short benches at four corners that cross the locked ones and
 writes the table in `doc/crossings_table.rst`. It is not part of CI.
