@@ -7,12 +7,12 @@ VDD vdd 0 {vdd}
 IBN vdd nbias 50u
 XMNB nbias nbias 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 IBV vdd nvdta {50u*(0.5+code/16)}
-XMNV nvdta nvdta 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMNV nvdta nvdta 0 0 sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * REFERENCES AS IN VS_BIAS
-XRD1 vdd vrefo 0 rhigh w=0.5u l=62u
-XRD2 vrefo vrefz 0 rhigh w=0.5u l=7.7u
-XRD3 vrefz 0 0 rhigh w=0.5u l=115u
+XRD1 vdd vrefz 0 rhigh w=0.5u l=50u
+XRD2 vrefz vrefo 0 rhigh w=0.5u l=12u
+XRD3 vrefo 0 0 rhigh w=0.5u l=122.7u
 XCRO vrefo 0 cap_cmim w=20u l=20u
 XCRZ vrefz 0 cap_cmim w=20u l=20u
 

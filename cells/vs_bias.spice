@@ -28,7 +28,7 @@ XMS3 pdac trim3 d3 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 * NVDTA
 XMPD pdac pdac vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u     ; 25 to 72 uA
 XMPV nvdta pdac vdd vdd sg13_lv_pmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMNV nvdta nvdta vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; unit diode, 8u x 1u, long for tail matching
+XMNV nvdta nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; unit diode, 24u x 1u, a low tail VDsat
 
 * GATE BIAS REPLICA
 * vgin sits one input-pair Vgs above a fixed 0.3 V, so the input tails keep their Vds over the corners.
@@ -38,9 +38,9 @@ XRREP srep vss vss rppd w=1u l=23u       ; 6 kohm
 XCGIN vgin vss cap_cmim w=30u l=30u
 
 * COMMON-MODE REFERENCES
-XRD1 vdd vrefo vss rhigh w=0.5u l=62u    ; vrefo at 2/3 vdd
-XRD2 vrefo vrefz vss rhigh w=0.5u l=7.7u  ; vrefz at 5/8 vdd
-XRD3 vrefz vss vss rhigh w=0.5u l=115u
+XRD1 vdd vrefz vss rhigh w=0.5u l=50u    ; vrefz at 0.73 vdd
+XRD2 vrefz vrefo vss rhigh w=0.5u l=12u
+XRD3 vrefo vss vss rhigh w=0.5u l=122.7u  ; vrefo at 2/3 vdd
 XCRO vrefo vss cap_cmim w=20u l=20u
 XCRZ vrefz vss cap_cmim w=20u l=20u
 

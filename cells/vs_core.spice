@@ -1,5 +1,6 @@
 .include vs_vdta.spice
 .include vs_cmfb.spice
+.include vs_cmfbz.spice
 .include vs_ladder.spice
 
 .subckt vs_core outp outn zp zn zgp zgn cmo cmoa cmz cmza nvdta nbias vrefo vrefz vdd vss
@@ -16,6 +17,6 @@ XRZP zp zmid vss rppd w=1u l=17u   ; R_z, 4.4 kohm a side
 XRZN zn zmid vss rppd w=1u l=17u
 * The Z amplifier runs from nvdta, so its bandwidth follows the diode pole at cmz with the
 * trim code and the Z-loop margin holds at both ends of the range.
-XCMFBZ zmid zmid vrefz cmza nvdta vdd vss vs_cmfb
+XCMFBZ zmid zmid vrefz cmza nvdta vdd vss vs_cmfbz
 
 .ends vs_core

@@ -8,31 +8,31 @@ MOS = {
     # vs_vdta
     'XMF1': ('nmos', 32, 0.5, 4),
     'XMF2': ('nmos', 32, 0.5, 4),
-    'XMFTP': ('nmos', 56, 1.0, 14),
-    'XMFTN': ('nmos', 56, 1.0, 14),
+    'XMFTP': ('nmos', 72, 1.0, 18),
+    'XMFTN': ('nmos', 72, 1.0, 18),
     'XMS1': ('nmos', 64, 0.5, 8),
     'XMS2': ('nmos', 64, 0.5, 8),
-    'XMSTP': ('nmos', 88, 1.0, 22),
-    'XMSTN': ('nmos', 88, 1.0, 22),
+    'XMSTP': ('nmos', 264, 1.0, 66),
+    'XMSTN': ('nmos', 264, 1.0, 66),
     'XMRON': ('nmos', 8, 0.5, 2),
-    'XMROV': ('nmos', 8, 1.0, 2),
+    'XMROV': ('nmos', 24, 1.0, 6),
     'XMROD': ('pmos', 13.5, 0.35, 3),
     'XMLOP': ('pmos', 138.6, 0.35, 21),
     'XMLON': ('pmos', 138.6, 0.35, 21),
     'XMCOP': ('pmos', 33.6, 0.35, 8),
     'XMCON': ('pmos', 33.6, 0.35, 8),
-    'XMRZC': ('nmos', 36.8, 0.5, 8),
-    'XMRZV': ('nmos', 32, 1.0, 8),
-    'XMRZD': ('pmos', 130.5, 4.0, 30),
-    'XMLZP': ('pmos', 184, 4.0, 46),
-    'XMLZN': ('pmos', 184, 4.0, 46),
-    'XMCZP': ('pmos', 31.2, 0.5, 6),
-    'XMCZN': ('pmos', 31.2, 0.5, 6),
+    'XMRZC': ('nmos', 10.6, 0.5, 2),
+    'XMRZV': ('nmos', 24, 1.0, 6),
+    'XMRZD': ('pmos', 164, 1.0, 41),
+    'XMLZP': ('pmos', 360, 1.0, 90),
+    'XMLZN': ('pmos', 360, 1.0, 90),
+    'XMCZP': ('pmos', 84, 0.5, 14),
+    'XMCZN': ('pmos', 84, 0.5, 14),
     'XMCCO': ('pmos', 160, 10.0, 8),
-    'XMCZD': ('pmos', 24, 0.5, 4),
-    'XMCZC': ('nmos', 9.2, 0.5, 2),
-    'XMCZT': ('nmos', 8, 1.0, 2),
-    # vs_cmfb, both instances
+    'XMCZD': ('pmos', 102, 0.5, 17),
+    'XMCZC': ('nmos', 10.6, 0.5, 2),
+    'XMCZT': ('nmos', 24, 1.0, 6),
+    # vs_cmfb, and the input quad of vs_cmfbz
     'XM1': ('nmos', 8, 1.0, 2),
     'XM2': ('nmos', 8, 1.0, 2),
     'XM3': ('nmos', 8, 1.0, 2),
@@ -41,17 +41,23 @@ MOS = {
     'XMT2': ('nmos', 4, 0.5, 1),
     'XMD1': ('pmos', 30, 0.5, 5),
     'XMD2': ('pmos', 30, 0.5, 5),
+    # vs_cmfbz, its own tails and mirror
+    'ZMT1': ('nmos', 24, 1.0, 6),
+    'ZMT2': ('nmos', 24, 1.0, 6),
+    'ZMD1': ('pmos', 102, 0.5, 17),
+    'ZMD2': ('pmos', 102, 0.5, 17),
 }
 
 # rppd width and length (um)
 RES = {
     # vs_vdta
-    'XRF': (2, 7.1),
+    'XRF': (2, 3.5),
     'XRS': (4, 11),
     'XRCO': (2, 2.8),
-    'XRCZ': (1, 14),
-    # vs_cmfb, both instances
+    'XRCZ': (1, 7),
+    # vs_cmfb and vs_cmfbz
     'XRDEG': (1, 5.5),
+    'ZRDEG': (1, 2.75),
     # vs_core
     'XRLP': (1, 8.4),
     'XRLN': (1, 8.4),
@@ -960,17 +966,17 @@ def build_z():
 
 
 # CMFB AMPLIFIER
-def build_cmfb():
-    """One vs_cmfb with both sense gates on one net: the input quad with its tails and
+def build_cmfb(name, tails=('XMT1', 'XMT2'), loads=('XMD1', 'XMD2'), degeneration='XRDEG'):
+    """One CMFB amplifier with both sense gates on one net: the input quad with its tails and
     degeneration in a substrate ring, the mirror load above in a well ring."""
-    block = Block('vs_core_cmfb')
+    block = Block(name)
     clearance = TIE_SPACE    # quad, tails and degeneration to the substrate ring
     quad_units = [dummy('XM1'), unit('A', 'XM1'), unit('B', 'XM3'), unit('B', 'XM4'),
                   unit('A', 'XM2'), dummy('XM1')]
-    tail_units = [unit('T', 'XMT1'), unit('T', 'XMT2')]
-    load_units = [unit('L', 'XMD1'), unit('L', 'XMD2')]
+    tail_units = [unit('T', tails[0]), unit('T', tails[1])]
+    load_units = [unit('L', loads[0]), unit('L', loads[1])]
     inner = max(row_width(quad_units), row_width(tail_units), row_width(load_units),
-                res_length('XRDEG'))
+                res_length(degeneration))
     left_nets = ['dsen', 's1']
     right_nets = ['ctl', 's2']
     area_x1, rows_x1, rows_x2, area_x2, lines, centre = columns(block, inner, left_nets, right_nets, clearance)
@@ -979,7 +985,7 @@ def build_cmfb():
 
     # SUBSTRATE PART
     y = TIE_WIDTH + clearance
-    deg = Res(block, 'XRDEG', centre - res_length('XRDEG') / 2, y, 1)
+    deg = Res(block, degeneration, centre - res_length(degeneration) / 2, y, 1)
     for head, net in zip(deg.heads, ('s1', 's2')):
         block.via(head.cx, head.cy, 'm1', 'm2', 0.19, head.height - 0.2)
         lines.connect(net, block.hline('m2', head.cx - 0.2, head.cx + 0.2, head.cy, 0.4))
@@ -1224,7 +1230,8 @@ class Placed:
 TOP = Block('vs_core')
 GAP = 4.0
 cco_block = build_cco()
-cmfb_block = build_cmfb()
+cmfb_block = build_cmfb('vs_core_cmfb')
+cmfbz_block = build_cmfb('vs_core_cmfbz', ('ZMT1', 'ZMT2'), ('ZMD1', 'ZMD2'), 'ZRDEG')
 out_block = build_out()
 z_block = build_z()
 
@@ -1234,7 +1241,7 @@ placed = {}
 x = 0.0
 for name, block, flip in (('cco', cco_block, False), ('cmfbo', cmfb_block, True),
                           ('out', out_block, False), ('z', z_block, False),
-                          ('cmfbz', cmfb_block, False)):
+                          ('cmfbz', cmfbz_block, False)):
     placed[name] = Placed(block, x, 0.0, flip)
     x = placed[name].outline.x2 + GAP
 cco, cmfbo, out_p, z_p, cmfbz = (placed[n] for n in ('cco', 'cmfbo', 'out', 'z', 'cmfbz'))

@@ -1,0 +1,19 @@
+.subckt vs_cmfbz senp senn vref ctl nbias vdd vss
+
+* INPUT QUAD
+XM1 dsen senp s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 8 um2 for about 1 mV offset
+XM2 dsen senn s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM3 ctl vref s2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM4 ctl vref s2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XRDEG s1 s2 vss rppd w=1u l=2.75u     ; 700 ohm, about twice the loop gain of vs_cmfb
+
+* TAILS
+XMT1 s1 nbias vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 nvdta unit
+XMT2 s2 nbias vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+
+* MIRROR LOAD
+* ctl is the reference-side drain, so a rising sense voltage raises ctl and cuts the load current.
+XMD1 dsen dsen vdd vdd sg13_lv_pmos w=102u l=0.5u ng=17 as=20.28p ad=20.28p ps=114.76u pd=114.76u  ; as XMCZD, so ctl sits near dsen
+XMD2 ctl dsen vdd vdd sg13_lv_pmos w=102u l=0.5u ng=17 as=20.28p ad=20.28p ps=114.76u pd=114.76u
+
+.ends vs_cmfbz
