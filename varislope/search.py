@@ -40,7 +40,10 @@ def write_spiceinit(folder, pdk_root):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(env, title, control, code):
+QUIET_SOURCES = "VSP sp cm dc 0 ac 0.5\nVSN cm sn dc 0 ac 0.5"
+
+
+def deck(env, title, control, code, sources=QUIET_SOURCES):
     root = Path.cwd()
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
@@ -49,8 +52,7 @@ def deck(env, title, control, code):
 .param vdd={env['SIGNOFF_VDD']}
 .param code={code}
 .include {root / 'benches' / 'fixture.spice'}
-VSP sp cm dc 0 ac 0.5
-VSN cm sn dc 0 ac 0.5
+{sources}
 
 .control
 {control}
