@@ -141,7 +141,8 @@ def test_a_filtered_pattern_agrees_with_the_linear_eye():
     time, wave, reference = periodic(single_pole, 2)
     transient = eye.eye(time, wave, reference, T, LENGTH, 2, samples_per_bit=32).ratio_pct
     frequency = np.logspace(6, 11, 2001)
-    linear = measure.eye_ac_pct(frequency, single_pole(frequency) / measure.trace(frequency), 0.0)
+    linear = measure.eye_ac_pct(frequency, single_pole(frequency) / measure.trace(frequency),
+                                np.full(frequency.size, 0.5 + 0j), 0.0)
     assert 20 < transient < 90
     assert transient == pytest.approx(linear, abs=0.3)
 

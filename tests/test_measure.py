@@ -66,6 +66,7 @@ def test_best_code_takes_the_least_error_in_either_order():
 # LINK
 
 WIDE = np.logspace(5, 11, 241)
+IDEAL = np.full(WIDE.size, 0.5 + 0j)      # v(inp,inn)/v(sp,sn) of an ideal 100 ohm termination
 
 
 def two_pole_eye(first, second, bit=1e-9):
@@ -89,7 +90,7 @@ def test_ideal_shelf_has_no_gap_and_an_open_eye():
     gain_db = 20 * np.log10(np.abs(gain))
     assert measure.nyquist_gap_db(WIDE, gain_db) == pytest.approx(0, abs=1e-3)
     # Only the package pole is left, which costs 2 exp(-2 pi) of the eye.
-    assert measure.eye_ac_pct(WIDE, gain, 0.0) == pytest.approx(100 * (1 - 2 * math.exp(-2 * math.pi)), abs=0.05)
+    assert measure.eye_ac_pct(WIDE, gain, IDEAL, 0.0) == pytest.approx(100 * (1 - 2 * math.exp(-2 * math.pi)), abs=0.05)
 
 
 def test_single_pole_gap_and_eye():
@@ -103,22 +104,22 @@ def test_single_pole_gap_and_eye():
     assert flat == pytest.approx(20 * np.log10(3.0) - droop / 2, abs=0.01)
     # The flat gain is the midpoint of the droop, so the pattern arrives 1 + droop/2 dB high.
     expected_eye = two_pole_eye(1e9, pole) * 10 ** (droop / 40)
-    assert measure.eye_ac_pct(WIDE, gain, flat) == pytest.approx(expected_eye, abs=0.3)
+    assert measure.eye_ac_pct(WIDE, gain, IDEAL, flat) == pytest.approx(expected_eye, abs=0.3)
 
 
 def test_eye_removes_the_flat_gain_and_keeps_the_sign():
     gain = measure.shelf(WIDE) / (1 + 1j * WIDE / 400e6)
-    reference = measure.eye_ac_pct(WIDE, gain, 0.0)
-    assert measure.eye_ac_pct(WIDE, 2 * gain, 20 * np.log10(2)) == pytest.approx(reference, abs=1e-6)
-    assert measure.eye_ac_pct(WIDE, 2 * gain, 0.0) == pytest.approx(2 * reference, abs=1e-6)
-    assert measure.eye_ac_pct(WIDE, -gain, 0.0) < 0
+    reference = measure.eye_ac_pct(WIDE, gain, IDEAL, 0.0)
+    assert measure.eye_ac_pct(WIDE, 2 * gain, IDEAL, 20 * np.log10(2)) == pytest.approx(reference, abs=1e-6)
+    assert measure.eye_ac_pct(WIDE, 2 * gain, IDEAL, 0.0) == pytest.approx(2 * reference, abs=1e-6)
+    assert measure.eye_ac_pct(WIDE, -gain, IDEAL, 0.0) < 0
 
 
 def test_eye_needs_the_phase_of_the_gain():
     delayed = measure.shelf(WIDE) * np.exp(-2j * np.pi * WIDE * 0.3e-9)
-    assert measure.eye_ac_pct(WIDE, delayed, 0.0) > 99
+    assert measure.eye_ac_pct(WIDE, delayed, IDEAL, 0.0) > 99
     conjugate = np.conj(measure.shelf(WIDE))
-    assert measure.eye_ac_pct(WIDE, conjugate, 0.0) < 90
+    assert measure.eye_ac_pct(WIDE, conjugate, IDEAL, 0.0) < 90
 
 
 def test_prbs7_period():
@@ -135,13 +136,176 @@ def test_link_input_faults():
     with pytest.raises(MeasureError):
         measure.nyquist_gap_db(WIDE[::-1], gain_db[::-1])
     with pytest.raises(MeasureError):
-        measure.eye_ac_pct(WIDE[::-1], gain[::-1], 0.0)
+        measure.eye_ac_pct(WIDE[::-1], gain[::-1], IDEAL, 0.0)
     with pytest.raises(MeasureError):
-        measure.eye_ac_pct(WIDE, gain[:-1], 0.0)
+        measure.eye_ac_pct(WIDE, gain[:-1], IDEAL, 0.0)
     with pytest.raises(MeasureError):
-        measure.eye_ac_pct(WIDE[WIDE < 5e9], gain[WIDE < 5e9], 0.0)
+        measure.eye_ac_pct(WIDE[WIDE < 5e9], gain[WIDE < 5e9], IDEAL[WIDE < 5e9], 0.0)
     with pytest.raises(MeasureError):
         measure.nyquist_gap_db(WIDE[WIDE < 400e6], gain_db[WIDE < 400e6])
+
+
+# TERMINATION
+
+def channel_free(frequency, scale=1.0):
+    """A circuit that undoes the trace exactly, so that the pins pass the sent pattern."""
+    return scale / measure.trace(frequency)
+
+
+def resistive(frequency, zin):
+    """v(inp,inn)/v(sp,sn) of a resistive input behind the 2 x 50 ohm source."""
+    return np.full(np.size(frequency), zin / (zin + 100) + 0j)
+
+
+def test_delivered_is_twice_the_pin_share_of_the_pin_gain():
+    zin = 100 + 1 / (2j * np.pi * WIDE * 1e-12)
+    ratio = zin / (zin + 100)
+    gain = measure.shelf(WIDE)
+    assert np.allclose(measure.delivered(WIDE, gain, ratio, WIDE), 2 * ratio * gain, rtol=1e-9)
+
+
+def test_a_200_ohm_input_gives_four_thirds_of_the_matched_eye():
+    matched = measure.eye_ac_pct(WIDE, channel_free(WIDE), resistive(WIDE, 100.0), 0.0)
+    assert matched == pytest.approx(100, abs=0.05)
+    high = measure.eye_ac_pct(WIDE, channel_free(WIDE), resistive(WIDE, 200.0), 0.0)
+    assert high == pytest.approx(4 / 3 * matched, rel=1e-9)
+    low = measure.eye_ac_pct(WIDE, channel_free(WIDE), resistive(WIDE, 50.0), 0.0)
+    assert low == pytest.approx(2 / 3 * matched, rel=1e-9)
+
+
+def test_a_swapped_inverted_or_missing_pin_ratio_fails():
+    gain, ratio = channel_free(WIDE, 3.0), resistive(WIDE, 100.0)
+    assert measure.eye_ac_pct(WIDE, gain, ratio, 20 * np.log10(3)) == pytest.approx(100, abs=0.05)
+    for bad in (gain, -ratio, ratio[:-1], None):
+        with pytest.raises(MeasureError):
+            measure.eye_ac_pct(WIDE, gain if bad is not gain else ratio, bad, 0.0)
+    garbled = ratio.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.eye_ac_pct(WIDE, gain, garbled, 0.0)
+
+
+# PRBS15 AND THE ALIGNMENT
+
+LOW = np.logspace(1, 11, 401)
+
+
+def harmonics(bits, samples_per_bit=32):
+    return np.arange(1, bits.size * samples_per_bit // 2 + 1) * measure.BIT_RATE / bits.size
+
+
+def every_alignment_pct(bits, response, samples_per_bit=32):
+    """The eye by trying every delay and phase, as the measurement did before its alignment search."""
+    points = bits.size * samples_per_bit
+    spectrum = np.fft.rfft(np.repeat(bits, samples_per_bit))
+    spectrum[0] = 0
+    spectrum[1:] *= response
+    received = np.fft.irfft(spectrum, n=points)
+    starts = np.arange(bits.size) * samples_per_bit
+    samples = received[(starts[None, :] + np.arange(points)[:, None]) % points]
+    height = samples[:, bits > 0].min(axis=1) - samples[:, bits < 0].max(axis=1)
+    return 100 * height.max() / 2
+
+
+@pytest.mark.parametrize("order, length", [(7, 127), (15, 32767)])
+def test_prbs_is_a_maximal_sequence(order, length):
+    bits = measure.prbs(order)
+    assert bits.size == length
+    assert np.count_nonzero(bits > 0) == (length + 1) // 2
+    runs = np.diff(np.flatnonzero(np.diff(np.concatenate([bits, bits])) != 0))
+    assert runs.max() == order
+    # An m-sequence correlates with itself to -1 at every shift but none.
+    correlation = np.rint(np.fft.irfft(np.abs(np.fft.rfft(bits)) ** 2, n=length))
+    assert correlation[0] == length
+    assert np.all(correlation[1:] == -1)
+
+
+def test_prbs7_is_the_default_and_an_unknown_order_fails():
+    assert np.array_equal(measure.prbs(), measure.prbs(7))
+    assert np.all(measure.prbs()[:7] == 1)
+    with pytest.raises(MeasureError):
+        measure.prbs(9)
+
+
+@pytest.mark.parametrize("order", [7, 15])
+def test_a_flat_channel_and_gain_give_the_full_eye(order):
+    bits = measure.prbs(order)
+    assert measure.linear_eye_pct(bits, np.ones(harmonics(bits).size)) == pytest.approx(100, abs=1e-9)
+
+
+def test_a_single_pole_gives_its_worst_case_eye():
+    # Sampled at the end of a bit, a pole at fc leaves a = exp(-2 pi fc T) of each step for the
+    # bits after, so the worst case is 1 - 2a. The rectangle is band-limited at half the sample
+    # rate, which costs 0.4 points at 32 samples a bit and 0.03 at 512.
+    expected = 100 * (1 - 2 * math.exp(-math.pi))
+    prbs7 = measure.prbs(7)
+    pole = lambda f, fc=500e6: 1 / (1 + 1j * f / fc)
+    assert measure.linear_eye_pct(prbs7, pole(harmonics(prbs7, 512)), 512) == pytest.approx(expected, abs=0.05)
+    prbs15 = measure.prbs(15)
+    assert measure.linear_eye_pct(prbs15, pole(harmonics(prbs15))) == pytest.approx(expected, abs=0.5)
+    slower = 100 * (1 - 2 * math.exp(-math.pi / 2))
+    assert measure.linear_eye_pct(prbs15, pole(harmonics(prbs15), 250e6)) == pytest.approx(slower, abs=1.2)
+
+
+def test_prbs15_through_the_inverse_of_the_trace_is_the_full_eye():
+    ideal = resistive(LOW, 100.0)
+    assert measure.eye_ac_pct(LOW, channel_free(LOW), ideal, 0.0, order=15) == pytest.approx(100, abs=0.05)
+
+
+def test_prbs15_catches_a_factor_of_two_and_a_swapped_sign():
+    ideal = resistive(LOW, 100.0)
+    doubled = channel_free(LOW, 2.0)
+    assert measure.eye_ac_pct(LOW, doubled, ideal, 0.0, order=15) == pytest.approx(200, abs=0.1)
+    assert measure.eye_ac_pct(LOW, doubled, ideal, 20 * np.log10(2), order=15) == pytest.approx(100, abs=0.05)
+    assert measure.eye_ac_pct(LOW, channel_free(LOW), ideal, 20 * np.log10(2), order=15) == pytest.approx(50, abs=0.05)
+    assert measure.eye_ac_pct(LOW, -channel_free(LOW), ideal, 0.0, order=15) < 0
+
+
+def test_a_long_delay_is_found_by_the_alignment():
+    bits = measure.prbs(15)
+    delay = (12345 + 13 / 32) / measure.BIT_RATE
+    shifted = np.exp(-2j * np.pi * harmonics(bits) * delay)
+    assert measure.linear_eye_pct(bits, shifted) == pytest.approx(100, abs=1e-6)
+
+
+def test_prbs7_tries_every_alignment_and_the_search_finds_the_same_open_eye():
+    bits = measure.prbs(7)
+    f = harmonics(bits)
+    open_eyes = [
+        1 / (1 + 1j * f / 300e6),
+        measure.shelf(f) * measure.trace(f) / (1 + 1j * f / 700e6),
+        (0.6 + 0.4 * np.exp(-2j * np.pi * f * 0.5e-9)) * np.exp(-2j * np.pi * f * 40.3e-9),
+        np.conj(1 / (1 + 1j * f / 500e6)),
+    ]
+    closed = -1 / (1 + 1j * f / 400e6)
+    for response in open_eyes + [closed]:
+        assert measure.linear_eye_pct(bits, response) == every_alignment_pct(bits, response)
+    # The correlation search, which PRBS15 takes, on the same open eyes.
+    for response in open_eyes:
+        assert every_alignment_pct(bits, response) > 0
+        assert measure.linear_eye_pct(bits, response, every_limit=0) == every_alignment_pct(bits, response)
+    assert measure.linear_eye_pct(bits, closed, every_limit=0) < 0
+
+
+def test_prbs15_short_or_garbled_input_fails():
+    ideal = resistive(LOW, 100.0)
+    gain = channel_free(LOW)
+    # Data from 100 kHz misses PRBS15's lowest line at 30.5 kHz.
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.eye_ac_pct(WIDE, channel_free(WIDE), IDEAL, 0.0, order=15)
+    garbled = gain.copy()
+    garbled[200] = np.nan
+    with pytest.raises(MeasureError):
+        measure.eye_ac_pct(LOW, garbled, ideal, 0.0, order=15)
+    with pytest.raises(MeasureError):
+        measure.eye_ac_pct(LOW, gain, ideal, float("nan"), order=15)
+    bits = measure.prbs(15)
+    with pytest.raises(MeasureError):
+        measure.linear_eye_pct(bits, np.ones(harmonics(bits).size - 1))
+    with pytest.raises(MeasureError):
+        measure.linear_eye_pct(np.where(bits > 0, 1.0, 0.0), np.ones(harmonics(bits).size))
+    with pytest.raises(MeasureError):
+        measure.linear_eye_pct(np.ones(bits.size), np.ones(harmonics(bits).size))
 
 
 def test_missing_column_fails(tmp_path):

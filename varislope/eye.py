@@ -289,7 +289,7 @@ def bench(env, folder, corner_model, settle_periods=SETTLE_PERIODS, kept_periods
         "ratio_pct": result.ratio_pct,
         "width_ps": result.width_ps,
         "settle_pct": result.settle_pct,
-        "eye_ac_pct": measure.eye_ac_pct(model.frequency, model.gain,
+        "eye_ac_pct": measure.eye_ac_pct(model.frequency, model.gain, model.pin_ratio,
                                          measure.flat_gain_db(model.frequency, gain_db)),
         "code": model.code,
     }

@@ -461,6 +461,7 @@ class CornerModel:
     gain: np.ndarray              # transistors, best code
     model: np.ndarray             # compiled model, same axis
     blocks: Blocks
+    pin_ratio: np.ndarray = None  # transistors, v(inp,inn)/v(sp,sn) from the same .ac as gain
 
     @property
     def flat_db(self):
@@ -472,7 +473,7 @@ def corner_model(env, folder):
     folder = Path(folder)
     traces, errors = search.sweep_codes(env, folder)
     code = measure.best_code(errors)
-    frequency, (gain,) = traces[code]
+    frequency, (gain, pin_ratio) = traces[code]
 
     search.run(folder, "blocks", block_deck(env, code), list(BLOCK_FILES))
     blocks = read_blocks(folder)
@@ -485,7 +486,7 @@ def corner_model(env, folder):
     model_frequency, (model,) = measure.read_complex(folder / "model_gain.txt", 1)
     if model_frequency.shape != frequency.shape or not np.allclose(model_frequency, frequency):
         raise FitError("the model's sweep differs from the transistors'")
-    return CornerModel(code, parameters, values, text, frequency, gain, model, blocks)
+    return CornerModel(code, parameters, values, text, frequency, gain, model, blocks, pin_ratio)
 
 
 # FIGURES

@@ -181,13 +181,24 @@ def trace(frequency, fz=FZ_HZ, fp=FP_HZ, package=PACKAGE_POLE_HZ):
     return shelf(frequency, fz=fp, fp=fz) / pole
 
 
-def prbs():
-    """One period of the PRBS7 from x^7 + x^6 + 1, seeded with ones, as +1 and -1."""
-    state = [1] * 7
+PRBS_TAPS = {7: 6, 15: 14}       # order: second tap of x^order + x^tap + 1
+EYE_SEARCH_BITS = 4               # bits either side of the correlation peak that the eye search tries
+EYE_EVERY_LIMIT = 10 ** 7         # samples x bits up to which every delay and phase is tried (PRBS7: 5e5)
+
+
+def prbs(order=7):
+    """One period of the PRBS from x^order + x^(order-1) + 1, seeded with ones, as +1 and -1.
+
+    Orders 7 (127 bits) and 15 (32767 bits) are known.
+    """
+    if order not in PRBS_TAPS:
+        raise MeasureError(f"no PRBS of order {order!r}; known: {sorted(PRBS_TAPS)}")
+    tap = PRBS_TAPS[order]
+    state = [1] * order
     bits = []
-    for _ in range(2 ** 7 - 1):
-        bit = state[6] ^ state[5]
-        bits.append(state[6])
+    for _ in range(2 ** order - 1):
+        bit = state[order - 1] ^ state[tap - 1]
+        bits.append(state[order - 1])
         state = [bit] + state[:-1]
     return 2 * np.array(bits, dtype=float) - 1
 
@@ -212,29 +223,96 @@ def complex_at(frequency, gain, targets):
     return 10 ** (magnitude / 20) * np.exp(1j * phase)
 
 
-def eye_ac_pct(frequency, gain, flat_db, samples_per_bit=32, bit_rate=BIT_RATE):
-    """Linear PRBS7 eye through the trace and a measured gain, against the channel-free eye.
+def delivered(frequency, gain, pin_ratio, targets):
+    """What the trace's 100 ohm source delivers through the circuit, at the target frequencies.
 
-    The pattern repeats, so its response is exact from the harmonics of one period. The gain
-    is divided by the flat gain, every sampling phase and delay is tried, and the eye height
-    at the best one is given in percent of the channel-free eye. A closed eye is negative.
+    gain is the pin gain v(outp,outn)/v(inp,inn) and pin_ratio is v(inp,inn)/v(sp,sn), both
+    from one .ac of the bench, whose source is 50 ohm a side. pin_ratio is Zin/(Zin + 100),
+    1/2 for an ideal 100 ohm termination, so the trace, defined into 100 ohm, delivers
+    2 pin_ratio times its own response to the pins of the circuit's own input impedance. A
+    pin_ratio outside the disc |r - 1/2| < 1/2 would need an input with a negative real part,
+    which the passive termination cannot have: a swapped, inverted or wrong trace.
     """
-    bits = prbs()
-    points = bits.size * samples_per_bit
-    wave = np.repeat(bits, samples_per_bit)
-    harmonics = np.arange(points // 2 + 1) * bit_rate / bits.size
+    if pin_ratio is None:
+        raise MeasureError("no pin ratio v(inp,inn)/v(sp,sn) was given")
+    pin_ratio = np.asarray(pin_ratio, dtype=complex)
+    if pin_ratio.shape != np.shape(frequency):
+        raise MeasureError("pin ratio and frequency differ in length")
+    share = complex_at(frequency, pin_ratio, targets)
+    if not np.all(np.abs(share - 0.5) < 0.5):
+        worst = share[np.argmax(np.abs(share - 0.5))]
+        raise MeasureError(f"pin ratio {worst:.4g} is no passive input's Zin/(Zin + 100): "
+                           "swapped or inverted traces")
+    return 2 * share * complex_at(frequency, gain, targets)
 
-    spectrum = np.fft.rfft(wave)
-    spectrum[0] = 0
-    response = trace(harmonics[1:]) * complex_at(frequency, gain, harmonics[1:]) / 10 ** (flat_db / 20)
+
+def linear_eye_pct(bits, response, samples_per_bit=32, search_bits=EYE_SEARCH_BITS, every_limit=EYE_EVERY_LIMIT):
+    """Eye of a repeating pattern through a linear response, against the channel-free eye.
+
+    bits is one period of +1 and -1; response holds the complex response at the pattern's
+    harmonics 1 to points/2 (points = bits x samples_per_bit). The pattern repeats, so its
+    response is exact from those harmonics; the mean is left out of both. Where points x bits
+    is at most every_limit (PRBS7), every delay and sampling phase is tried. A longer pattern
+    takes its bit alignment from the peak of the circular cross-correlation of the received
+    wave with the pattern, and tries every sampling point within search_bits bits either side
+    of it. The eye height at the best one is given in percent of the channel-free eye; a closed
+    eye is negative.
+    """
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 1 or bits.size < 2 or not np.all(np.abs(bits) == 1) or np.all(bits == bits[0]):
+        raise MeasureError("bits must hold both +1 and -1")
+    if not (isinstance(samples_per_bit, (int, np.integer)) and samples_per_bit >= 4):
+        raise MeasureError(f"samples per bit must be an integer of at least 4, got {samples_per_bit!r}")
+    points = bits.size * samples_per_bit
+    response = np.asarray(response, dtype=complex)
+    if response.shape != (points // 2,):
+        raise MeasureError(f"response holds {response.size} harmonics, {points // 2} needed")
+    if not np.all(np.isfinite(response)):
+        raise MeasureError("response is not finite")
+
+    wave = np.repeat(bits, samples_per_bit)
+    sent = np.fft.rfft(wave)
+    sent[0] = 0
+    spectrum = sent.copy()
     spectrum[1:] *= response
     received = np.fft.irfft(spectrum, n=points)
 
+    # ALIGNMENT: received[n + lag] follows wave[n] best.
+    reach = search_bits * samples_per_bit
+    if points * bits.size <= every_limit or 2 * reach + samples_per_bit >= points:
+        offsets = np.arange(points)
+    else:
+        lag = int(np.argmax(np.fft.irfft(spectrum * np.conj(sent), n=points)))
+        offsets = (lag + np.arange(-reach, reach + samples_per_bit)) % points
+
+    # SAMPLING POINTS
     ones, zeros = bits > 0, bits < 0
     starts = np.arange(bits.size) * samples_per_bit
-    samples = received[(starts[None, :] + np.arange(points)[:, None]) % points]
-    height = samples[:, ones].min(axis=1) - samples[:, zeros].max(axis=1)
-    return float(100 * height.max() / 2)
+    rows = max(1, 2 ** 22 // bits.size)
+    best = -np.inf
+    for first in range(0, offsets.size, rows):
+        chunk = offsets[first:first + rows]
+        samples = received[(starts[None, :] + chunk[:, None]) % points]
+        height = samples[:, ones].min(axis=1) - samples[:, zeros].max(axis=1)
+        best = max(best, float(height.max()))
+    return 100 * best / 2
+
+
+def eye_ac_pct(frequency, gain, pin_ratio, flat_db, order=7, samples_per_bit=32, bit_rate=BIT_RATE):
+    """Linear PRBS eye through the trace and a measured circuit, against the channel-free eye.
+
+    gain is v(outp,outn)/v(inp,inn) and pin_ratio v(inp,inn)/v(sp,sn) from one .ac, so the
+    trace drives the circuit's own input impedance (see delivered). The response is divided by
+    the flat gain flat_db, the one that the shape error removes from the pin gain. order picks
+    PRBS7 or PRBS15 at bit_rate; the data must cover the pattern's lowest line.
+    """
+    if not np.isfinite(flat_db):
+        raise MeasureError("flat gain is not finite")
+    bits = prbs(order)
+    points = bits.size * samples_per_bit
+    harmonics = np.arange(1, points // 2 + 1) * bit_rate / bits.size
+    response = trace(harmonics) * delivered(frequency, gain, pin_ratio, harmonics) / 10 ** (flat_db / 20)
+    return linear_eye_pct(bits, response, samples_per_bit)
 
 
 # LOOP GAIN

@@ -76,26 +76,47 @@ def run(folder, name, text, outputs):
 
 
 def sweep_codes(env, folder):
-    """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code."""
+    """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code.
+
+    Each code writes its pin gain v(outp,outn)/v(inp,inn) to gain_CODE.txt and, from the same
+    .ac, the share of the source at the pins v(inp,inn)/v(sp,sn) to pins_CODE.txt. The traces
+    map each code to (frequency, (pin gain, pin ratio)).
+    """
     steps = []
     for code in CODES:
         steps += [f"alterparam code={code}", "reset", "ac dec 40 100k 100g",
-                  "let gain = v(outp,outn)/v(inp,inn)", f"wrdata gain_{code}.txt gain"]
-    outputs = [f"gain_{code}.txt" for code in CODES]
+                  "let gain = v(outp,outn)/v(inp,inn)", "let pins = v(inp,inn)/v(sp,sn)",
+                  f"wrdata gain_{code}.txt gain", f"wrdata pins_{code}.txt pins"]
+    outputs = [f"{name}_{code}.txt" for code in CODES for name in ("gain", "pins")]
     run(folder, "codes", deck(env, "vari-slope gain at every trim code", "\n".join(steps), 8), outputs)
 
     traces = {}
     for code in CODES:
-        traces[code] = measure.read_complex(folder / f"gain_{code}.txt", 1)
+        traces[code] = pin_traces(folder, f"gain_{code}.txt", f"pins_{code}.txt")
     errors = {code: measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)))
-              for code, (frequency, (gain,)) in traces.items()}
+              for code, (frequency, (gain, _)) in traces.items()}
     return traces, errors
+
+
+def pin_traces(folder, gain_name, pins_name):
+    """Frequency, pin gain and pin ratio from two files of one .ac, which must share its axis."""
+    frequency, (gain,) = measure.read_complex(folder / gain_name, 1)
+    check, (pins,) = measure.read_complex(folder / pins_name, 1)
+    if check.shape != frequency.shape or not np.allclose(check, frequency):
+        raise measure.MeasureError(f"{gain_name} and {pins_name} differ in frequency")
+    return frequency, (gain, pins)
+
+
+def linear_eye(frequency, gain, pins, order):
+    """The linear PRBS eye of one .ac, divided by the flat gain of its own pin gain."""
+    flat = measure.flat_gain_db(frequency, 20 * np.log10(np.abs(gain)))
+    return measure.eye_ac_pct(frequency, gain, pins, flat, order=order)
 
 
 def shape(env, folder):
     traces, errors = sweep_codes(env, folder)
     code = measure.best_code(errors)
-    frequency, (gain,) = traces[code]
+    frequency, (gain, pins) = traces[code]
     gain_db = 20 * np.log10(np.abs(gain))
     return {
         "err_db": errors[code],
@@ -103,7 +124,7 @@ def shape(env, folder):
         "boost_db": measure.boost_db(frequency, gain_db),
         "code": code,
         "gap500_db": measure.nyquist_gap_db(frequency, gain_db),
-        "eye_ac_pct": measure.eye_ac_pct(frequency, gain, measure.flat_gain_db(frequency, gain_db)),
+        "eye_ac_pct": linear_eye(frequency, gain, pins, 7),
     }
 
 
