@@ -15,6 +15,7 @@ from varislope import measure
 
 CODES = range(16)
 SPOT_HZ = 10e6
+LOW_START_HZ = 10              # the PRBS15 eye's .ac: its lowest line is 30.5 kHz, the input corner about 69 kHz
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -107,6 +108,20 @@ def pin_traces(folder, gain_name, pins_name):
     return frequency, (gain, pins)
 
 
+def low_sweep(env, folder, code):
+    """Pin gain and pin ratio of one code from LOW_START_HZ, for the PRBS15 eye."""
+    control = "\n".join([
+        f"ac dec 40 {LOW_START_HZ:g} 100g",
+        "let gain = v(outp,outn)/v(inp,inn)",
+        "let pins = v(inp,inn)/v(sp,sn)",
+        "wrdata low_gain.txt gain",
+        "wrdata low_pins.txt pins",
+    ])
+    run(folder, "low", deck(env, f"vari-slope gain from {LOW_START_HZ:g} Hz at the best trim code", control, code),
+        ["low_gain.txt", "low_pins.txt"])
+    return pin_traces(folder, "low_gain.txt", "low_pins.txt")
+
+
 def linear_eye(frequency, gain, pins, order):
     """The linear PRBS eye of one .ac, divided by the flat gain of its own pin gain."""
     flat = measure.flat_gain_db(frequency, 20 * np.log10(np.abs(gain)))
@@ -118,6 +133,7 @@ def shape(env, folder):
     code = measure.best_code(errors)
     frequency, (gain, pins) = traces[code]
     gain_db = 20 * np.log10(np.abs(gain))
+    low_frequency, (low_gain, low_pins) = low_sweep(env, folder, code)
     return {
         "err_db": errors[code],
         "err200_db": measure.shape_error_db(frequency, gain_db, f_high=200e6),
@@ -125,6 +141,7 @@ def shape(env, folder):
         "code": code,
         "gap500_db": measure.nyquist_gap_db(frequency, gain_db),
         "eye_ac_pct": linear_eye(frequency, gain, pins, 7),
+        "eye_ac15_pct": linear_eye(low_frequency, low_gain, low_pins, 15),
     }
 
 
