@@ -428,6 +428,58 @@ def test_distortion_input_faults():
         measure.harmonic_dbc(time, np.zeros_like(time), 10e6)
 
 
+def test_fundamental_swing_of_a_distorted_sine():
+    time, value = sine_record(0.05, second=0.03)
+    assert measure.fundamental_pp(time, value, 10e6) == pytest.approx(2.0, rel=1e-3)
+    assert measure.fundamental_pp(time, 0.1 * value, 10e6, periods=4) == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.fundamental_pp(time, value, 10e6, periods=40)
+    garbled = value.copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fundamental_pp(time, garbled, 10e6)
+
+
+STEPS = np.array([50.0, 75, 100, 125, 150, 175, 200, 250, 300, 350, 400])
+
+
+def cubic_law(amplitudes, crossing=137.0, limit=-36.0):
+    """A third harmonic that rises 40 dB a decade and meets the limit at crossing."""
+    return limit + 40 * np.log10(np.asarray(amplitudes) / crossing)
+
+
+def test_largest_input_of_a_cubic_law_in_any_order():
+    levels = cubic_law(STEPS)
+    assert measure.largest_input(STEPS, levels, -36) == pytest.approx(137.0, rel=1e-9)
+    assert measure.largest_input(STEPS[::-1], levels[::-1], -36) == pytest.approx(137.0, rel=1e-9)
+    shuffle = np.random.default_rng(seed=3).permutation(STEPS.size)
+    assert measure.largest_input(STEPS[shuffle], levels[shuffle], -36) == pytest.approx(137.0, rel=1e-9)
+    assert measure.largest_input(STEPS, cubic_law(STEPS, 274.0), -36) == pytest.approx(274.0, rel=1e-9)
+
+
+def test_largest_input_takes_the_first_crossing_in_either_order():
+    amplitudes = np.array([50.0, 100, 150, 200, 250])
+    levels = np.array([-50.0, -40, -30, -38, -20])
+    expected = 10 ** (2 + 0.4 * np.log10(1.5))
+    assert measure.largest_input(amplitudes, levels, -36) == pytest.approx(expected, rel=1e-9)
+    assert measure.largest_input(amplitudes[::-1], levels[::-1], -36) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("amplitudes, levels", [
+    ([50, 100, 150], [-60, -50, -40]),             # never crosses
+    ([50, 100, 150], [-30, -25, -20]),             # above at the smallest step
+    ([50, 100, 150], [-60, float("nan"), -20]),
+    ([50, 100, 150], [-60, -50]),
+    ([50, 100, 100], [-60, -50, -20]),
+    ([-50, 100, 150], [-60, -50, -20]),
+    ([100], [-20]),
+    ([], []),
+])
+def test_largest_input_of_bad_steps_fails(amplitudes, levels):
+    with pytest.raises(MeasureError):
+        measure.largest_input(amplitudes, levels, -36)
+
+
 # OFFSET AND NOISE
 
 def test_referred_divides_by_the_gain_magnitude():

@@ -377,13 +377,18 @@ def phase_margin_deg(frequency, ratio):
 
 # DISTORTION
 
-def harmonic_dbc(time, value, fundamental, harmonic=3, periods=None):
-    """Level of one harmonic against the fundamental, from the last whole periods of a waveform."""
+def _periods_spectrum(time, value, fundamental, harmonic, periods):
+    """Spectrum of the last whole periods, resampled uniformly, over the number of samples.
+
+    Returns the spectrum and the number of periods, which is the fundamental's bin.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 16:
         raise MeasureError("waveform is missing or short")
     _check_axis(time, "waveform")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("waveform is not finite")
     period = 1 / fundamental
     available = int(np.floor((time[-1] - time[0]) / period + 1e-9))
     count = available if periods is None else periods
@@ -394,11 +399,54 @@ def harmonic_dbc(time, value, fundamental, harmonic=3, periods=None):
     samples = 64 * harmonic * count
     grid = start + np.arange(samples) * (count * period / samples)
     uniform = np.interp(grid, time, value)
-    spectrum = np.fft.rfft(uniform - uniform.mean()) / samples
+    return np.fft.rfft(uniform - uniform.mean()) / samples, count
+
+
+def harmonic_dbc(time, value, fundamental, harmonic=3, periods=None):
+    """Level of one harmonic against the fundamental, from the last whole periods of a waveform."""
+    spectrum, count = _periods_spectrum(time, value, fundamental, harmonic, periods)
     first = abs(spectrum[count])
     if first == 0:
         raise MeasureError("no fundamental in the waveform")
     return float(20 * np.log10(max(abs(spectrum[harmonic * count]), 1e-30) / first))
+
+
+def fundamental_pp(time, value, fundamental, periods=None):
+    """Peak-to-peak amplitude of the fundamental alone, from the last whole periods of a waveform."""
+    spectrum, count = _periods_spectrum(time, value, fundamental, 3, periods)
+    return float(4 * abs(spectrum[count]))
+
+
+def largest_input(amplitudes, levels, limit):
+    """The amplitude at which a level first rises above its limit, interpolated on log amplitude.
+
+    amplitudes and levels are pairs of steps in any order; the steps are taken in order of
+    amplitude, and the first crossing from at-or-below the limit to above it is interpolated
+    linearly in level against the amplitude in dB. Every input below the figure meets the
+    limit. The smallest step must meet the limit and some step must exceed it, or the steps do
+    not bracket the figure.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.shape != levels.shape or amplitudes.size < 2:
+        raise MeasureError("amplitudes and levels differ in length, or fewer than two steps")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(levels)) and math.isfinite(limit)):
+        raise MeasureError("amplitudes, levels or limit are not finite")
+    if np.any(amplitudes <= 0):
+        raise MeasureError("amplitudes must be positive")
+    order = np.argsort(amplitudes, kind="stable")
+    amplitudes, levels = amplitudes[order], levels[order]
+    if np.any(np.diff(amplitudes) == 0):
+        raise MeasureError("two steps share one amplitude")
+    above = np.flatnonzero(levels > limit)
+    if above.size == 0:
+        raise MeasureError(f"the level stays at or below {limit:g} up to {amplitudes[-1]:g}")
+    first = int(above[0])
+    if first == 0:
+        raise MeasureError(f"the level is above {limit:g} already at the smallest step, {amplitudes[0]:g}")
+    low, high = np.log10(amplitudes[first - 1:first + 1])
+    share = (limit - levels[first - 1]) / (levels[first] - levels[first - 1])
+    return float(10 ** (low + share * (high - low)))
 
 
 # OFFSET AND NOISE
