@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: ladder model main test signoff check layout picture crossings datasheet
+.PHONY: ladder model main test signoff check layout picture crossings datasheet hd3_300m
 
 ladder:
 	$(PYTHON) -m varislope.ladder --out cells/vs_ladder.spice
@@ -49,3 +49,11 @@ CROSSING_RUN := signoff sim benches/crossings.toml shape cmfb dmloop startup hd3
 crossings: ladder layout
 	$(CROSSING_RUN) > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; [ $$status -le 1 ]
 	$(PYTHON) -m varislope.crossings build/crossings --command "$(CROSSING_RUN)" --out doc/crossings_table.rst
+
+# Once, outside CI: the largest input at 300 MHz for -36 dBc of third harmonic, at ss_cold and
+# code 15, for the datasheet. No row reads the bench; signoff sim exits with 2 when it cannot run.
+HD3_300M_RUN := signoff sim signoff/vari_slope.toml hd3_300m --corner ss_cold --at code=15 --out build/hd3_300m
+
+hd3_300m: layout
+	mkdir -p build
+	$(HD3_300M_RUN) > build/hd3_300m.log 2>&1; status=$$?; cat build/hd3_300m.log; exit $$status

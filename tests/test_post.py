@@ -96,3 +96,41 @@ def test_corecmfb_without_its_current_run_fails(tmp_path):
     (tmp_path / "z_current.txt").unlink()
     with pytest.raises(measure.MeasureError):
         post.corecmfb(tmp_path)
+
+
+def hd3_300m_files(folder, crossing=137.0, pins_scale=1.0):
+    """Pin and output waves at each step, whose third harmonic rises 40 dB a decade to -36 dBc at crossing."""
+    frequency = post.HD3_300M_HZ
+    time = np.arange(0, 100e-9 + 1e-15, 20e-12)
+    angle = 2 * np.pi * frequency * time
+    for step in post.HD3_300M_STEPS_MVPP:
+        third = 10 ** ((-36 + 40 * np.log10(step / crossing)) / 20)
+        pins = pins_scale * step * 1e-3 / 2 * np.sin(angle)
+        output = 4.7 * step * 1e-3 / 2 * (np.sin(angle) + third * np.sin(3 * angle + 0.4))
+        write_real(folder / f"hd3_300m_{step}.txt", time, output, pins)
+
+
+def test_hd3_300m_finds_the_crossing_of_a_cubic_law(tmp_path):
+    hd3_300m_files(tmp_path)
+    figures = post.hd3_300m(tmp_path)
+    assert figures["in300_mvppd"] == pytest.approx(137.0, rel=2e-3)
+    assert figures["hd3_200mv_dbc"] == pytest.approx(-36 + 40 * np.log10(200 / 137), abs=0.05)
+    hd3_300m_files(tmp_path, crossing=274.0)
+    assert post.hd3_300m(tmp_path)["in300_mvppd"] == pytest.approx(274.0, rel=2e-3)
+
+
+def test_hd3_300m_with_a_missing_step_or_wrong_pins_fails(tmp_path):
+    hd3_300m_files(tmp_path, pins_scale=2.0)
+    with pytest.raises(measure.MeasureError, match="on the pins"):
+        post.hd3_300m(tmp_path)
+    hd3_300m_files(tmp_path)
+    (tmp_path / "hd3_300m_150.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.hd3_300m(tmp_path)
+
+
+def test_hd3_300m_deck_steps_are_the_measured_ones():
+    deck = open("benches/hd3_300m.sp").read()
+    steps = [line.split()[2:] for line in deck.splitlines() if line.strip().startswith("foreach mvpp")]
+    assert len(steps) == 1
+    assert tuple(int(step) for step in steps[0]) == post.HD3_300M_STEPS_MVPP

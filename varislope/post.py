@@ -45,6 +45,29 @@ def hd3(folder):
     }
 
 
+HD3_300M_HZ = 300e6
+HD3_300M_STEPS_MVPP = (50, 75, 100, 125, 150, 175, 200, 250, 300, 350, 400)   # as in benches/hd3_300m.sp
+HD3_300M_PERIODS = 12
+HD3_LIMIT_DBC = -36            # the hd3 row's limit
+PIN_SWING_TOLERANCE = 0.1      # measured pin swing against the step's own
+
+
+def hd3_300m(folder):
+    """Largest pin swing at 300 MHz whose third harmonic stays at or under HD3_LIMIT_DBC."""
+    swings, levels, figures = [], [], {}
+    for step in HD3_300M_STEPS_MVPP:
+        time, (output, pins) = measure.read_real(folder / f"hd3_300m_{step}.txt", 2)
+        swing = 1e3 * measure.fundamental_pp(time, pins, HD3_300M_HZ, periods=HD3_300M_PERIODS)
+        if abs(swing / step - 1) > PIN_SWING_TOLERANCE:
+            raise measure.MeasureError(f"hd3_300m_{step}.txt: {swing:.4g} mVppd on the pins, "
+                                       f"not the step's {step} mVppd")
+        level = measure.harmonic_dbc(time, output, HD3_300M_HZ, harmonic=3, periods=HD3_300M_PERIODS)
+        swings.append(swing)
+        levels.append(level)
+        figures[f"hd3_{step}mv_dbc"] = level
+    return {"in300_mvppd": measure.largest_input(swings, levels, HD3_LIMIT_DBC), **figures}
+
+
 def probed_margin(folder, loop):
     """Phase margin of a loop from the two runs of its Tian probe."""
     frequency, (vx1, iv1) = measure.read_complex(folder / f"{loop}_voltage.txt", 2)
@@ -111,7 +134,7 @@ def cmhold(folder):
 
 
 def main(argv):
-    benches = {"ac": ac, "hd3": hd3, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
+    benches = {"ac": ac, "hd3": hd3, "hd3_300m": hd3_300m, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
                "startup": startup, "cmhold": cmhold}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
