@@ -169,6 +169,19 @@ divided out, so the channel-free eye is 100 mV high. Each panel's title
 gives the eye height against the channel-free eye, the eye width, and the linear eye of the
 transistors' own .ac gain at the same corner. The eye bench of |run| wrote the folded traces.
 
+Largest input at 300 MHz
+------------------------
+
+With no channel the gain from the pins is higher at 300 MHz than at 10 MHz, where the results
+table's HD3 row drives 200 mVppd, so the largest input for -36 dBc of third harmonic is given
+at 300 MHz as well: 147 mVppd across the pins at ss_cold and code 15, on the extracted core.
+It is not part of |run|. It comes from one run of the ``hd3_300m`` bench with the code of
+commit e36ecae (``make hd3_300m``, which calls
+``signoff sim signoff/vari_slope.toml hd3_300m --corner ss_cold --at code=15``). The bench
+steps a 300 MHz sine from 50 to 400 mVppd across the pins and interpolates the third harmonic
+on log amplitude where it first rises above -36 dBc; it read -38.8 dBc at 125 mVppd, -35.7 dBc
+at 150 mVppd and -30.8 dBc at 200 mVppd. The other corners were not run.
+
 Layout
 ------
 

@@ -88,11 +88,43 @@ under the shelf at 500 MHz once the flat gain that the shape error removes is ta
 .ac gain, taken as a periodic linear response, against the channel-free eye. Both are linear
 figures from the transistors. The model's transient eye, the specification's figure, reads
 95.4%, 100.6% and 87.3% at tt, ss_cold and ff_hot, beside 96.0%, 97.1% and 91.7% for
-`eye_ac`. Above 100% the equalized eye at its best phase is taller than the channel-free one
-once the flat gain is divided out, because the gain rises over the shelf near 300 MHz. The noise row is referred to the pins V(inp,inn), and the same noise referred
+`eye_ac` in that run, which still took the input as an ideal 100 ohm termination.
+
+`eye_ac` now lets the trace's 100 ohm source drive the circuit's own input impedance. The
+shape bench writes v(inp,inn)/v(sp,sn), which is Zin/(Zin + 100), from the same .ac as the pin
+gain, and the delivered response is the trace times twice that ratio times the pin gain,
+divided by the flat gain of the pin gain. The input reads 100.4, 109.2 and 91.8 ohm at 1 MHz
+at tt, ss_cold and ff_hot, and `eye_ac` 96.3%, 101.4% and 87.8%. The eye above 100% at ss_cold
+comes from that 109 ohm input, which takes 2 x 109/209 = 1.043 times the share of the source
+that 100 ohm would; with an ideal termination the same gain gives 97.1%. The shape bench also
+prints `eye_ac15_pct`, the same linear eye for PRBS15 (x^15 + x^14 + 1, 32767 bits) from a .ac
+of the best code that starts at 10 Hz, since PRBS7's lowest line (7.9 MHz) hides the input
+coupling corner near 69 kHz and the ladder's DC path. It reads 92.7%, 98.7% and 82.1% at tt,
+ss_cold and ff_hot. No row reads it yet. These six figures come from
+`signoff sim signoff/vari_slope.toml shape --corner C --out DIR`, one corner at a time on the
+extracted core, with the code of commit e36ecae; they are not from a CI run. PRBS7 still tries
+every delay and sampling phase. PRBS15 takes its bit alignment from the peak of the
+cross-correlation of the received wave with the pattern and tries every phase within four bits
+either side. The PRBS7 figure with an ideal termination was recomputed before and after that
+change from the 96 gain traces of one shape run at each of tt, ss_cold and ff_hot (every code,
+both supplies) and did not change.
+
+The noise row is referred to the pins V(inp,inn), and the same noise referred
 to the source EMF is printed beside it (`in_emf_nv`, 17.5 nV/rtHz at ff_hot). The kit's rppd
 and rhigh make thermal noise in .noise (`tests/test_resistor_noise.py` compares each with
 4kTR), so no noise source is added for them.
+
+The largest input at 300 MHz is a datasheet figure that no row reads. With no channel the gain
+from the pins is higher at 300 MHz than at 10 MHz, where the `hd3` row drives 200 mVppd (3.26
+at 50 mVppd in the run below), so `make hd3_300m` runs the `hd3_300m` bench once on the
+extracted core at ss_cold and code 15:
+`signoff sim signoff/vari_slope.toml hd3_300m --corner ss_cold --at code=15 --out build/hd3_300m`.
+It steps a 300 MHz sine from 50 to 400 mVppd across the pins, each step set from the .ac pin
+ratio, and prints the pin swing where HD3 first rises above -36 dBc, interpolated on log
+amplitude. With the code of commit e36ecae it reads 147 mVppd (HD3 -38.8 dBc at 125 mVppd,
+-35.7 at 150 and -30.8 at 200). Each step runs 100 ns and measures the last 12 periods; a
+trial run of 200 ns at 200 mVppd read 0.04 dB lower. The run takes about 8.5 minutes on one
+thread.
 
 The datasheet, `doc/datasheet.rst`, gives the same table with the gain, shape, noise, model and
 eye plots of that run.
@@ -188,6 +220,9 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
 at commit 0146837 on 8 cores, `make check` took 309 s of wall time after the installs.
+
+`make hd3_300m` runs the bench of the largest input at 300 MHz once (see Results). `make check`
+does not call it.
 
 `make crossings` runs the short benches at four corners that cross the locked ones and
 writes the table in `doc/crossings_table.rst`. It is not part of CI.
