@@ -15,6 +15,7 @@ from varislope import measure
 
 CODES = range(16)
 SPOT_HZ = 10e6
+LOW_START_HZ = 10              # the PRBS15 eye's .ac: its lowest line is 30.5 kHz, the input corner about 69 kHz
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -78,34 +79,71 @@ def run(folder, name, text, outputs):
 
 
 def sweep_codes(env, folder):
-    """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code."""
+    """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code.
+
+    Each code writes its pin gain v(outp,outn)/v(inp,inn) to gain_CODE.txt and, from the same
+    .ac, the share of the source at the pins v(inp,inn)/v(sp,sn) to pins_CODE.txt. The traces
+    map each code to (frequency, (pin gain, pin ratio)).
+    """
     steps = []
     for code in CODES:
         steps += [f"alterparam code={code}", "reset", "ac dec 40 100k 100g",
-                  "let gain = v(outp,outn)/v(inp,inn)", f"wrdata gain_{code}.txt gain"]
-    outputs = [f"gain_{code}.txt" for code in CODES]
+                  "let gain = v(outp,outn)/v(inp,inn)", "let pins = v(inp,inn)/v(sp,sn)",
+                  f"wrdata gain_{code}.txt gain", f"wrdata pins_{code}.txt pins"]
+    outputs = [f"{name}_{code}.txt" for code in CODES for name in ("gain", "pins")]
     run(folder, "codes", deck(env, "vari-slope gain at every trim code", "\n".join(steps), 8), outputs)
 
     traces = {}
     for code in CODES:
-        traces[code] = measure.read_complex(folder / f"gain_{code}.txt", 1)
+        traces[code] = pin_traces(folder, f"gain_{code}.txt", f"pins_{code}.txt")
     errors = {code: measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)))
-              for code, (frequency, (gain,)) in traces.items()}
+              for code, (frequency, (gain, _)) in traces.items()}
     return traces, errors
+
+
+def pin_traces(folder, gain_name, pins_name):
+    """Frequency, pin gain and pin ratio from two files of one .ac, which must share its axis."""
+    frequency, (gain,) = measure.read_complex(folder / gain_name, 1)
+    check, (pins,) = measure.read_complex(folder / pins_name, 1)
+    if check.shape != frequency.shape or not np.allclose(check, frequency):
+        raise measure.MeasureError(f"{gain_name} and {pins_name} differ in frequency")
+    return frequency, (gain, pins)
+
+
+def low_sweep(env, folder, code):
+    """Pin gain and pin ratio of one code from LOW_START_HZ, for the PRBS15 eye."""
+    control = "\n".join([
+        f"ac dec 40 {LOW_START_HZ:g} 100g",
+        "let gain = v(outp,outn)/v(inp,inn)",
+        "let pins = v(inp,inn)/v(sp,sn)",
+        "wrdata low_gain.txt gain",
+        "wrdata low_pins.txt pins",
+    ])
+    run(folder, "low", deck(env, f"vari-slope gain from {LOW_START_HZ:g} Hz at the best trim code", control, code),
+        ["low_gain.txt", "low_pins.txt"])
+    return pin_traces(folder, "low_gain.txt", "low_pins.txt")
+
+
+def linear_eye(frequency, gain, pins, order):
+    """The linear PRBS eye of one .ac, divided by the flat gain of its own pin gain."""
+    flat = measure.flat_gain_db(frequency, 20 * np.log10(np.abs(gain)))
+    return measure.eye_ac_pct(frequency, gain, pins, flat, order=order)
 
 
 def shape(env, folder):
     traces, errors = sweep_codes(env, folder)
     code = measure.best_code(errors)
-    frequency, (gain,) = traces[code]
+    frequency, (gain, pins) = traces[code]
     gain_db = 20 * np.log10(np.abs(gain))
+    low_frequency, (low_gain, low_pins) = low_sweep(env, folder, code)
     return {
         "err_db": errors[code],
         "err200_db": measure.shape_error_db(frequency, gain_db, f_high=200e6),
         "boost_db": measure.boost_db(frequency, gain_db),
         "code": code,
         "gap500_db": measure.nyquist_gap_db(frequency, gain_db),
-        "eye_ac_pct": measure.eye_ac_pct(frequency, gain, measure.flat_gain_db(frequency, gain_db)),
+        "eye_ac_pct": linear_eye(frequency, gain, pins, 7),
+        "eye_ac15_pct": linear_eye(low_frequency, low_gain, low_pins, 15),
     }
 
 
