@@ -4,7 +4,7 @@
 * The gate on outp drives zp.
 XMF1 zp outp sfp vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; short, a small gate load on the output
 XMF2 zn outn sfn vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XRF sfp sfn vss rppd w=2u l=3.5u              ; 470 ohm, sets T0 with the trim mid-range at tt
+XRF sfp sfn vss rppd w=2u l=3.5u              ; 490 ohm, sets T0 with the trim mid-range at tt
 XMFTP sfp nvdta vss vss sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u  ; 3 units, a low gmF VGS for the tails and light Z loads
 XMFTN sfn nvdta vss vss sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 
@@ -54,7 +54,7 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * XRCZ drops the diode's drain as its current grows, so its VSD stays near that of XMCZP
 * on Z and the mirror ratio holds from code 0 to 15.
 XMCZD dz cmz vdd vdd sg13_lv_pmos w=102u l=0.5u ng=17 as=20.28p ad=20.28p ps=114.76u pd=114.76u  ; XMCZP is 0.82 times this
-XRCZ dz cmz vss rppd w=1u l=7u         ; 1.8 kohm, the slope of the diode VSG with current
+XRCZ dz cmz vss rppd w=1u l=7u         ; 1.9 kohm, the slope of the diode VSG with current
 XMCZC cmz outcm scz vss sg13_lv_nmos w=10.6u l=0.5u ng=2 as=3.604p ad=2.014p ps=22.56u pd=11.36u  ; gmF current density, so scz follows sfp
 XMCZT scz nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 tail unit
 

@@ -221,3 +221,108 @@ extracted, and the README names the run behind each final figure.
        against 41 to 48 mV in the first cut. A lower-VDsat unit restored the margin and let
        the two common-mode loops latch at start-up, so the margin stays as it is.
      - ``startup`` and ``hd3`` at ss_cold code 15; design failure notes
+
+Third round: the drawn core over the whole range, and the plan beyond the specification
+-------------------------------------------------------------------------------------
+
+The drawn core was read at corners beyond the first three, slow and typical transistors at
+85 C on 1.14 V among them, and a transient PRBS7 eye was run on the transistors apart from the
+project's benches. D findings come from that reading. The plan for drawing every block and for
+the reach and power-down modes was then reviewed by one reviewer who had no part in it, and C
+findings come from that review. The C rows are covered by the macro and mode work that
+follows, and until then they name the planned fix and nothing more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ss, 85 C, 1.14 V, code 15. The Z stack needed 1.145 V, the gmS tails sat 52 mV under
+       VDsat, the Z loop read -62.3 degrees, ``cm_hold`` 11.6 mV and start-up never settled.
+     - serious
+     - The corner is locked as ss_hot. An nvdta unit of 24u x 1u, gmF on 3 of its former 7
+       units, Z loads of 360u x 1u with a wider CMFB share, vrefz at 0.73 vdd and a Z
+       amplifier of its own, vs_cmfbz. A vrefz from a replica of the stack was weighed and
+       rejected because it starves gmF at ff_hot (design failure notes).
+     - every row at ss_hot; ``z_headroom`` (50 mV at code 15, every corner); ``startup`` from
+       both rails; the crossings at 85 C on 1.14 V
+   * - D2
+     - ``eye_ac`` at ss_cold and ff_hot assumed an ideal 100 ohm termination, while the input
+       is 109 and 92 ohm there, so it read 4 points off the transient eye.
+     - moderate
+     - The trace's 50 ohm a side drives the circuit's own input impedance from the same .ac
+       run.
+     - ``eye_ac``; a test of a 200 ohm termination in ``tests/test_measure.py``
+   * - D3
+     - PRBS7's lowest line (7.9 MHz) hides the input coupling corner and the ladder's DC path.
+     - moderate
+     - The shape bench also prints the PRBS15 linear eye from a .ac of the best code that
+       starts at 10 Hz.
+     - project row ``eye_ac15`` (70%, every corner)
+   * - D4
+     - 200 mVppd at 300 MHz with no channel, ss_cold code 15, reads -30.8 dBc.
+     - moderate
+     - The datasheet gives the largest input at 300 MHz for -36 dBc.
+     - ``make hd3_300m`` (``benches/datasheet.toml``); reach rows later
+   * - D5
+     - The ladder's units all faced one way, so the extraction gave zp 132 fF and zn 155 fF
+       and HD2 was -47.7 dBc.
+     - minor
+     - The ladder's sections are chained with the largest in the middle and their bottom
+       plates alternate, and the Z routes are balanced.
+     - project row ``hd2`` (-55 dBc at code 15, every corner); ``layout/zbalance.py`` on the
+       extraction
+   * - D6
+     - ss_cold code 0 at 300 kHz to 1 MHz: HD3 -31.8 to -33.5 dBc.
+     - minor
+     - At 1 MHz the loop drives gmS's current to about two thirds of its bias at code 0, which
+       headroom cannot mend. Three attempts are recorded, and the row is listed.
+     - project row ``hd3_lf`` (1 MHz, codes 0 and 15), unmet at code 0
+   * - D7
+     - The trim moves the boost from 1 to 100 MHz by about 0.8 dB over sixteen codes, so it
+       does not set the shelf's height.
+     - moderate
+     - The README and the datasheet say what the trim moves. The reach control is planned as
+       a mode.
+     - reading; reach rows later
+   * - D8
+     - The eye above 100% at ss_cold was put down to gain over the shelf, and the output
+       common mode was given as about 0.35 V.
+     - minor
+     - The README and datasheet put the eye down to the 109 ohm input and give the output
+       common mode as its range over the corners.
+     - reading
+   * - C1
+     - ``nyquist_gap`` at reaches 2 and 3, ff_hot on 1.14 V: 1.59 and 1.77 dB by a one-node
+       model calibrated to reach 0.
+     - serious
+     - Planned: reach 0 brought to 1.2 dB or less on the macro's extraction before the reaches
+       are added, and a reach-3 rise of 12.7 dB.
+     - planned: ``nyquist_gap`` at every reach, corner and the fast low-supply crossing
+   * - C2
+     - The macro's routes sit on the output node, where the shape row cannot see them.
+     - serious
+     - Planned: ``nyquist_gap`` and ``eye_ac`` on the macro's own extraction, and the top
+       level's wire file written from it by a committed script.
+     - planned: rows of ``signoff/vari_slope_macro.toml``
+   * - C3
+     - Reach 3 with the HD3 stimulus at 1.14 V and 0 C swings the output by +-121 mV a side.
+     - serious
+     - Planned: HD3 and swing as rows at every reach, and a switched input degeneration
+       segment where they fail.
+     - planned: ``hd3_reach``
+   * - C4
+     - A reach switch under 5% of its segment hangs about 0.2 pF on each Z node.
+     - moderate
+     - Planned: the switch's nominal on-resistance counted in its segment, up to 15% at tt.
+     - planned: ``shape_reach``, ``cmfb_pm_z`` at reach 3
+   * - C5
+     - Two pins cannot select four arbitrary values, and PMOS switches are on at a low gate.
+     - moderate
+     - Planned: binary segments, each driven through an inverter in the core.
+     - planned: LVS of the core; ``shape_reach``

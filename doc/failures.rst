@@ -289,3 +289,95 @@ C_F fell from 85.7 to 61.4 nS s^0.5 (0.72 times, against 1/sqrt(2) for a pure ca
 scale) and the shelf zero rose from 2.12 to 3.87 MHz. We added the project row ``zero_tt``,
 which holds the fitted zero at typical within 25% of 2.5 MHz, and the planted fault
 ``ladder_scale`` now fails it.
+
+Slow transistors at 85 C on 1.14 V
+----------------------------------
+
+The fourth locked corner, ss_hot (ss, 1.14 V, 85 C, worst-case passives), was first run on
+the design as it stood (``signoff sim`` of each bench at ss_hot on the extracted core, at
+commit d764f26). Shape 0.237 dB, noise 9.67 nV/rtHz, HD3 -38.4 dBc, the DM loop, the model
+and the eye all held, but the trim search picked code 15. Four rows missed:
+
+- ``cmfb_pm_z``: 81.0 degrees at code 0 and -62.3 degrees at code 15.
+- ``startup``: at code 15 the Z common mode never came within 10 mV of vrefz (11.6 mV off).
+- ``cm_hold``: 11.6 mV at code 15.
+- ``cm_hold_mismatch``: 18.4 mV, already listed.
+
+At code 15 the gmS tails sat 52 mV under VDsat, the gmF tails 36 mV and the Z load replica's
+cascode 148 mV. The Z stack (Z load, gmS VGS and tail) needed 1.145 V of the 1.14 V supply,
+so the common-mode loop through gmF and gmS lost the tails' high impedance and went unstable.
+
+Z stack headroom
+----------------
+
+We added a bench, ``headroom``, that prints the least VDS - VDsat of the Z stack through the
+HD3 row's swing, and held it to 50 mV at code 15 in the project row ``z_headroom``. The swing
+turned out to be the hard part. At ss_hot and code 15, 200 mVppd at 10 MHz swings Z by
++-92 mV, and gmS's sources follow their gates at 68%, because its degeneration gives
+gm R = 4.3 and not the 0.5 of the first plan. The tails therefore lose 63 mV on top of their
+DC margin. Each step below was run with ``signoff sim ... headroom --corner ss_hot --at
+code=15 --schematic``:
+
+1. An nvdta unit of 16u x 1u (tail VDsat 0.26 to 0.21 V), gmF on 4 units, Z loads of
+   200u x 2u: gmS tails -51 mV.
+2. Z loads of 240u x 1u and vrefz raised to 0.70 vdd: 13.7 mV, now at the CMFB share of the
+   Z loads.
+3. An nvdta unit of 24u x 1u (VDsat 0.19 V) and Z loads of 300u x 1u: 28.7 mV, but the Z
+   common mode sat 23 to 35 mV above vrefz. At the higher Z common mode the shared CMFB
+   amplifier's sense pair kept only 0.21 V of VDS, and the loop gain fell to about 4.
+4. gmF on 3 of the 7 original units, which lowers its VGS by 80 mV and the Z loads' current,
+   with the replicas re-centred and XRCZ cut to 2.5 kohm: 53.7 mV.
+5. A Z amplifier of its own, vs_cmfbz, on one nvdta unit with its mirror sized like the cmz
+   diode so that ctl sits near its diode's voltage, 790 ohm of degeneration, and the CMFB
+   share widened to 84 um: 54.3 mV at ss_hot and 62.8 mV at ff_hot. The Z loop keeps 70 to
+   74 degrees and ``cm_hold`` reads at most 9.2 mV over the four corners.
+
+We also weighed a vrefz taken from a replica of gmS's VGS and a tail's VDsat. At ff_hot that
+puts the Z common mode about 145 mV lower than a fixed 0.73 vdd, where gmF's own VDS falls
+14 mV under VDsat, because gmF's source follows the output common mode at 2/3 vdd. vrefz is
+therefore a fixed fraction of vdd, 0.73, from the same rhigh divider as vrefo.
+
+With the tails saturated at every corner, HD3 at 10 MHz and code 15 improved from -47.5 to
+-61.0 dBc at tt on the schematic.
+
+Shared CMFB amplifier
+---------------------
+
+The first step towards a lower-VDsat unit widened the tails of vs_cmfb to keep the Z
+amplifier's current, which doubled the output amplifier's current as well. Its ctl then sat
+0.1 V from its own mirror diode at ff_hot and code 0, and the output common mode moved to
+10.9 mV off vrefo (``signoff sim ... cmhold --corner ff_hot --schematic``). The output
+amplifier went back to its own sizes, and the Z amplifier became the separate cell vs_cmfbz.
+
+Best trim code at the end of the range
+--------------------------------------
+
+Less gmF degeneration makes T0 follow gm more closely, so the trim's best code now spreads
+further between ss_cold and the hot corners. At ff_hot and ss_hot the shape error still falls
+with the code at code 15, where it reads 0.41 and 0.26 dB. Three attempts, each with
+``signoff sim ... shape --schematic`` at tt, ss_cold, ss_hot and ff_hot:
+
+1. gmF on 3 units with 650 ohm of degeneration: best codes 15, 8, 15 and 15.
+2. The same with 490 ohm: 10, 4, 15 and 15. This is the design.
+3. gmF on 4 units with 750 ohm: 13, 6, 15 and 15, with the gmS tails at 48.4 mV of headroom.
+
+Every shape error stays under 0.45 dB, but the window of codes 4 to 11 at ff_hot and of at
+most 13 at ss_hot is not met, so the trim has no range left above at the hot corners.
+
+HD3 at 1 MHz and code 0
+-----------------------
+
+At 1 MHz the gyrator loop takes most of the input current through gmS, and at code 0 gmS runs
+at half its nominal current, so its signal current reaches about two thirds of its bias. HD3
+read -30.9 dBc at ss_cold and -33.9 dBc at tt (``signoff sim ... hd3lf --at code=0`` on the
+extracted core), while code 15 reads -55.8 dBc or better, and every device of the Z stack
+keeps 57 mV or more above VDsat over the swing. Three attempts:
+
+1. The design above: -30.9 dBc at ss_cold, code 0.
+2. gmS degeneration from 780 to 1060 ohm: -30.7 dBc. The current is set by the loop, so
+   degeneration does not help, and T0 fell until the best code at tt was 15.
+3. A trim range of 0.7 to 1.44 times the nominal current instead of 0.5 to 1.44 (a fixed leg
+   of 14 units): -38.9 dBc at ss_cold, code 0, but the best code at ss_cold fell to 0 and at
+   tt to 7, with ff_hot still at 15, so the trim had no range at either end. It was not kept.
+
+The project row ``hd3_lf`` stays unmet at code 0 and is listed.

@@ -134,3 +134,30 @@ def test_hd3_300m_deck_steps_are_the_measured_ones():
     steps = [line.split()[2:] for line in deck.splitlines() if line.strip().startswith("foreach mvpp")]
     assert len(steps) == 1
     assert tuple(int(step) for step in steps[0]) == post.HD3_300M_STEPS_MVPP
+
+
+def test_hd3lf_reads_a_known_third_harmonic(tmp_path):
+    time = np.linspace(0, 20e-6, 20001)
+    tone = 2 * np.pi * 1e6 * time
+    output = 0.3 * np.sin(tone) + 0.003 * np.sin(3 * tone)
+    write_real(tmp_path / "hd3lf.txt", time, output, 0.1 * np.sin(tone))
+    figures = post.hd3lf(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-40, abs=0.05)
+    assert figures["pins_mvpp"] == pytest.approx(200, rel=1e-3)
+
+
+def test_hd3lf_is_not_read_at_ten_megahertz(tmp_path):
+    time = np.linspace(0, 20e-6, 20001)
+    tone = 2 * np.pi * 10e6 * time
+    write_real(tmp_path / "hd3lf.txt", time, 0.3 * np.sin(tone) + 0.003 * np.sin(3 * tone), 0.1 * np.sin(tone))
+    with pytest.raises(measure.MeasureError):
+        post.hd3lf(tmp_path)
+
+
+def test_hd3lf_fails_on_a_short_or_garbled_file(tmp_path):
+    write_real(tmp_path / "hd3lf.txt", np.linspace(0, 2e-6, 101), np.zeros(101), np.zeros(101))
+    with pytest.raises(measure.MeasureError):
+        post.hd3lf(tmp_path)
+    (tmp_path / "hd3lf.txt").write_text("0 1 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        post.hd3lf(tmp_path)

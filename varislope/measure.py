@@ -406,8 +406,9 @@ def harmonic_dbc(time, value, fundamental, harmonic=3, periods=None):
     """Level of one harmonic against the fundamental, from the last whole periods of a waveform."""
     spectrum, count = _periods_spectrum(time, value, fundamental, harmonic, periods)
     first = abs(spectrum[count])
-    if first == 0:
-        raise MeasureError("no fundamental in the waveform")
+    # a tone at another frequency leaves only leakage in the fundamental's bin
+    if first == 0 or first ** 2 < 0.5 * np.sum(np.abs(spectrum[1:]) ** 2):
+        raise MeasureError("the fundamental carries less than half of the waveform's power")
     return float(20 * np.log10(max(abs(spectrum[harmonic * count]), 1e-30) / first))
 
 

@@ -133,9 +133,19 @@ def cmhold(folder):
     return {"cm_err_mv": 1e3 * deviation, "cmo_v": cmo, "cmz_v": cmz}
 
 
+def hd3lf(folder):
+    time, (output, pins) = measure.read_real(folder / "hd3lf.txt", 2)
+    fundamental = 1e6
+    inside = time >= time[-1] - 10 / fundamental - 1e-12
+    return {
+        "hd3_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=3, periods=10),
+        "pins_mvpp": 1e3 * (pins[inside].max() - pins[inside].min()),
+    }
+
+
 def main(argv):
     benches = {"ac": ac, "hd3": hd3, "hd3_300m": hd3_300m, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
-               "startup": startup, "cmhold": cmhold}
+               "startup": startup, "cmhold": cmhold, "hd3lf": hd3lf}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2
