@@ -60,10 +60,10 @@ RES = {
 }
 
 # LADDER SIZES
-# The ladder is drawn from the generator's cell, so a regenerated ladder is drawn as written.
-# Its bars must keep the names of the resistor chain below.
+# The ladder is drawn from the generator's cell, so a regenerated ladder is drawn as written,
+# with its chain order and the side of every bottom plate.
 LADDER_CELL = 'cells/vs_ladder.spice'
-LADDER_BARS = ['XRA', 'XR1a', 'XR1b', 'XR2', 'XR3', 'XR4', 'XR5', 'XR6', 'XR7']
+LADDER_PORTS = {'a': 'zp', 'b': 'zn'}
 
 
 def um(text):
@@ -73,30 +73,49 @@ def um(text):
 
 
 def read_ladder(path=LADDER_CELL):
-    """rppd bars, cmim units in each section and the unit side (um) of the ladder cell."""
-    bars, units, sides = {}, {}, set()
+    """rppd bars with their nodes in chain order from zp to zn, each section's unit count with
+    its top-plate and bottom-plate nets, in section order, and the unit side (um)."""
+    bars, sections, sides = {}, {}, set()
     with open(path) as handle:
         for line in handle:
             fields = line.split(';')[0].split()
             if not fields or not fields[0].startswith('X'):
                 continue
             sizes = dict(field.split('=', 1) for field in fields if '=' in field)
+            nets = tuple(LADDER_PORTS.get(node, node) for node in fields[1:3])
             if 'rppd' in fields:
-                bars[fields[0]] = (um(sizes['w']), um(sizes['l']))
+                bars[fields[0]] = nets + (um(sizes['w']), um(sizes['l']))
             elif 'cap_cmim' in fields:
-                section = int(fields[0][2:].split('_')[0])
-                units[section] = units.get(section, 0) + 1
+                number = int(fields[0][2:].split('_')[0])
+                count, plates = sections.get(number, (0, nets))
+                if plates != nets:
+                    raise ValueError('%s: %s faces the other way from its section' % (path, fields[0]))
+                sections[number] = (count + 1, nets)
                 if sizes['w'] != sizes['l']:
                     raise ValueError('%s: %s is not square' % (path, fields[0]))
                 sides.add(um(sizes['w']))
-    if sorted(bars) != sorted(LADDER_BARS):
-        raise ValueError('%s has bars %s, the layout draws %s' % (path, sorted(bars), LADDER_BARS))
-    if len(sides) != 1 or sorted(units) != list(range(1, len(units) + 1)):
+    if len(sides) != 1 or sorted(sections) != list(range(1, len(sections) + 1)):
         raise ValueError('%s: expected equal square units in numbered sections' % path)
-    return bars, [units[k] for k in sorted(units)], sides.pop()
+
+    # bars in chain order, each with the node it shares with the previous bar first
+    chain, node, remaining = [], 'zp', dict(bars)
+    while node != 'zn':
+        found = [name for name, (first, second, _, _) in remaining.items() if node in (first, second)]
+        if len(found) != 1:
+            raise ValueError('%s: the bars do not form one chain from a to b at %s' % (path, node))
+        first, second, _, _ = remaining.pop(found[0])
+        following = second if first == node else first
+        chain.append((found[0], node, following))
+        node = following
+    if remaining:
+        raise ValueError('%s: bars %s are off the chain' % (path, sorted(remaining)))
+    return ({name: bar[2:] for name, bar in bars.items()}, chain,
+            [sections[k] for k in sorted(sections)], sides.pop())
 
 
-LADDER_RES, SECTIONS, CAP_SIDE = read_ladder()
+LADDER_RES, LADDER_CHAIN, LADDER_SECTIONS, CAP_SIDE = read_ladder()
+SECTIONS = [count for count, _ in LADDER_SECTIONS]
+LADDER_NODES = sorted({net for _, plates in LADDER_SECTIONS for net in plates} | {'zp', 'zn'})
 RES.update(LADDER_RES)
 
 DUMMY_FINGERS = 2
@@ -754,12 +773,15 @@ def build_out():
     # RESISTOR ARRAY
     # The sense pairs sit side by side with their midpoints between them, under the ladder's
     # bars, which are turned so that consecutive bars meet on one side.
-    chain = [('XRA', 'zp', 'n1'), ('XR1a', 'r1_1', 'n1'), ('XR1b', 'r1_1', 'n2'),
-             ('XR2', 'n3', 'n2'), ('XR3', 'n3', 'n4'), ('XR4', 'n5', 'n4'), ('XR5', 'n5', 'n6'),
-             ('XR6', 'n7', 'n6'), ('XR7', 'n7', 'zn')]
+    # Nodes alternate between the two columns along the chain, zn on the right like XRZN.
+    if len(LADDER_CHAIN) % 2 == 0:
+        raise ValueError('%s: an even number of bars would end the chain on the left' % LADDER_CELL)
+    chain = [(name, start, end) if index % 2 == 0 else (name, end, start)
+             for index, (name, start, end) in enumerate(LADDER_CHAIN)]
+    path = ['zp'] + [end for _, _, end in LADDER_CHAIN]
     half = max(res_length(name) for name, _, _ in chain) / 2
-    side_left = ['zp', 'r1_1', 'n3', 'n5', 'n7']
-    side_right = ['zn', 'n1', 'n2', 'n4', 'n6']
+    side_left = path[0::2]
+    side_right = ['zn'] + path[1:-1:2]
     side_xs = dict(zip(side_left, column_x(centre - half - 0.8, len(side_left), 'left')))
     side_xs.update(zip(side_right, column_x(centre + half + 0.8, len(side_right), 'right')))
     side = Lines(block, side_xs)
@@ -809,7 +831,7 @@ def build_out():
     # EXITS
     edge_left = min(well_ring.x1, min(side_xs.values()) - 2.0)
     edge_right = max(well_ring.x2, max(side_xs.values()) + 2.0)
-    for net in ('zp', 'n3', 'n5', 'n7', 'zn', 'n1', 'n2', 'n4', 'n6'):
+    for net in LADDER_NODES:
         side.reach(net, array_top - 0.2)
         block.pin(net, 'm3', Box(side_xs[net] - LINE / 2, array_top - 1.0,
                                  side_xs[net] + LINE / 2, array_top))
@@ -1091,10 +1113,10 @@ def ladder_span():
 
 def build_ladder(keep_out=()):
     """cap_cmim units in a ring of dummies. Sections run down and up the columns in the order
-    of the chain, so consecutive sections meet and the smallest sit at the bottom. Units of
-    one section are joined by Metal5 and TopMetal1 bridges. Each section brings its top plate
-    down a TopMetal2 line and its bottom plate down a Metal4 line under the array, to pins
-    below the ring, at least 2 um from every x in keep_out."""
+    of their numbers, which the generator gives largest first, so the smallest sit at the
+    bottom. Units of one section are joined by Metal5 and TopMetal1 bridges. Each section brings its top plate down a
+    TopMetal2 line and its bottom plate down a Metal4 line under the array, to pins below the
+    ring, at least 2 um from every x in keep_out."""
     block = Block('vs_core_ladder')
     total = sum(SECTIONS)
     rows = -(-total // ACTIVE_COLUMNS)
@@ -1177,8 +1199,7 @@ def build_ladder(keep_out=()):
                 raise ValueError('no room for the exits of section %d' % (section + 1))
             runs.append(x_bottom)
             y_unit = row * CAP_PITCH
-            top_net = 'n%d' % (section + 2) if section + 1 < len(SECTIONS) else 'zn'
-            bottom_net = 'n%d' % (section + 1)
+            top_net, bottom_net = LADDER_SECTIONS[section][1]
             block.via(x_top, y_unit + CAP_SIDE / 2, 'tm1', 'tm2', 2.0, 2.0)
             block.vline('tm2', x_top, y_pin - 1.0, y_unit + CAP_SIDE / 2 + 1.0, 3.0)
             pads = block.via(x_top, y_pin, 'm4', 'tm2')
