@@ -112,6 +112,71 @@ def test_doubled_capacitance_fails_band():
     assert not within_band(impedance(resistors, doubled, BAND))
 
 
+# BOTTOM PLATES
+
+BOTTOM_PLATE = 12e-15                           # F per unit, about what the extraction gives
+
+
+def imbalance(resistors, capacitors, frequency):
+    """Current returned to ground over the differential current, a at +1/2 and b at -1/2, with
+    a bottom plate from the second node of every cmim to ground."""
+    grounded = [(bottom, "0", BOTTOM_PLATE) for _, bottom, _ in capacitors]
+    nodes = sorted({node for n1, n2, _ in resistors + capacitors for node in (n1, n2)} - {"a", "b"})
+    index = {node: k for k, node in enumerate(nodes)}
+    fixed = {"a": 0.5, "b": -0.5, "0": 0.0}
+    s = 2j * math.pi * frequency
+    branches = ([(n1, n2, 1 / r) for n1, n2, r in resistors]
+                + [(n1, n2, s * c) for n1, n2, c in capacitors + grounded])
+    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+    source = np.zeros(len(nodes), dtype=complex)
+    for n1, n2, admittance in branches:
+        for p, q in ((n1, n2), (n2, n1)):
+            if p in index:
+                matrix[index[p], index[p]] += admittance
+                if q in index:
+                    matrix[index[p], index[q]] -= admittance
+                else:
+                    source[index[p]] += admittance * fixed[q]
+    voltage = dict(fixed, **dict(zip(nodes, np.linalg.solve(matrix, source))))
+    into_a = sum(y * (voltage["a"] - voltage[n2]) for n1, n2, y in branches if n1 == "a")
+    into_a += sum(y * (voltage["a"] - voltage[n1]) for n1, n2, y in branches if n2 == "a")
+    out_of_b = sum(y * (voltage[n1] - voltage["b"]) for n1, n2, y in branches if n2 == "b")
+    out_of_b += sum(y * (voltage[n2] - voltage["b"]) for n1, n2, y in branches if n1 == "b")
+    return abs(into_a - out_of_b) / abs((into_a + out_of_b) / 2)
+
+
+def straight_ladder():
+    """The design's sections chained in the order of their numbers, every bottom plate on the
+    a side, as the ladder was first drawn."""
+    drawn = design()
+    nodes = ["a"] + [f"n{i + 1}" for i in range(len(drawn.sections))] + ["b"]
+    resistors = [("a", "n1", sum(ladder.rppd_resistance(*bar) for bar in drawn.series_bars))]
+    capacitors = []
+    for i, section in enumerate(drawn.sections):
+        low, high = nodes[i + 1], nodes[i + 2]
+        resistors.append((low, high, sum(ladder.rppd_resistance(*bar) for bar in section.bars)))
+        capacitors += [(high, low, drawn.unit_cap)] * section.units
+    return resistors, capacitors
+
+
+def test_no_bottom_plate_on_the_z_nodes():
+    _, capacitors = read_cell(CELL.read_text())
+    assert capacitors
+    assert all(bottom not in ("a", "b") for _, bottom, _ in capacitors)
+
+
+def test_written_ladder_returns_little_current_to_ground():
+    resistors, capacitors = read_cell(CELL.read_text())
+    for frequency in (10e6, 20e6):
+        assert imbalance(resistors, capacitors, frequency) < 0.005
+        assert imbalance(*straight_ladder(), frequency) > 0.03
+
+
+def test_mirrored_chain_of_the_design():
+    assert ladder.mirrored_chain([23, 20, 17, 12, 7, 4, 1]) == [5, 3, 1, 0, 2, 4, 6]
+    assert ladder.mirrored_chain([1, 4, 7, 12, 17, 20, 23]) == [1, 3, 5, 6, 4, 2, 0]
+
+
 @pytest.mark.parametrize("swapped", [False, True])
 def test_approximant_band_catches_swap(swapped):
     numerator, denominator = (np.array([float(c) for c in p]) for p in cfe_power(7, 0.5))

@@ -199,6 +199,14 @@ def rppd_bars(target):
 
 # LADDER DESIGN
 
+def mirrored_chain(units):
+    """Section indices from a to b: the largest section in the middle and the others placed
+    alternately on its a and b sides in falling size, so that the ladder is nearly symmetric
+    about its middle."""
+    ranked = sorted(range(len(units)), key=lambda i: (-units[i], i))
+    return ranked[1::2][::-1] + ranked[:1] + ranked[2::2]
+
+
 @dataclass
 class Section:
     resistance: float             # synthesized
@@ -236,29 +244,58 @@ class Ladder:
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         return 2.0 / (self.c_f * s ** self.alpha)
 
-    def branches(self, wires=False):
-        """Kit-value netlist: (node, node, kind, value) with kind r, c or cg."""
-        nodes = ["a"] + [f"n{i + 1}" for i in range(len(self.sections))]
-        ends = nodes + ["b"]
+    @property
+    def chain(self):
+        return mirrored_chain([s.units for s in self.sections])
+
+    def links(self):
+        """Sections from a to b as (index, a-side node, b-side node, top-plate node,
+        bottom-plate node). R_a joins a to n1. The bottom plates alternate from link to link,
+        and the link at b has them on its a side, so neither a nor b carries a bottom plate."""
+        chain = self.chain
+        nodes = ["a"] + [f"n{i + 1}" for i in range(len(chain))] + ["b"]
         result = []
-        result.append(("a", ends[1], "r", sum(rppd_resistance(*bar) for bar in self.series_bars)))
-        for i, section in enumerate(self.sections):
-            low, high = ends[i + 1], ends[i + 2]
+        for position, index in enumerate(chain):
+            low, high = nodes[position + 1], nodes[position + 2]
+            if (len(chain) - 1 - position) % 2:
+                result.append((index, low, high, low, high))
+            else:
+                result.append((index, low, high, high, low))
+        return result
+
+    def branches(self, wires=False):
+        """Kit-value netlist: (node, node, kind, value) with kind r, c or cg, R_a first and then
+        the sections in the order of their numbers."""
+        result = [("a", "n1", "r", sum(rppd_resistance(*bar) for bar in self.series_bars))]
+        for index, low, high, top, bottom in sorted(self.links()):
+            section = self.sections[index]
             result.append((low, high, "r", sum(rppd_resistance(*bar) for bar in section.bars)))
             result.append((low, high, "c", section.units))
             if wires:
-                result.append((low, "0", "cg", section.units * BOTTOM_PLATE_FRACTION * self.unit_cap))
+                result.append((bottom, "0", "cg", section.units * BOTTOM_PLATE_FRACTION * self.unit_cap))
         return result
 
     def impedance(self, frequency, wires=False):
         """Differential impedance from nodal analysis, a at +1/2 and b at -1/2."""
+        current_a, current_b = self.currents(frequency, wires)
+        return 1.0 / ((current_a + current_b) / 2)
+
+    def imbalance(self, frequency):
+        """Share of the differential current that the bottom-plate estimates return to ground,
+        a at +1/2 and b at -1/2."""
+        current_a, current_b = self.currents(frequency, wires=True)
+        return np.abs(current_a - current_b) / np.abs((current_a + current_b) / 2)
+
+    def currents(self, frequency, wires=False):
+        """Currents into a and out of b, a at +1/2 and b at -1/2."""
         omega = 2 * np.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
         branches = self.branches(wires)
         inner = sorted({n for b in branches for n in b[:2]} - {"a", "b", "0"},
                        key=lambda name: int(name[1:]))
         index = {name: i for i, name in enumerate(inner)}
         fixed = {"a": 0.5, "b": -0.5, "0": 0.0}
-        result = np.empty(omega.shape, dtype=complex)
+        into_a = np.empty(omega.shape, dtype=complex)
+        out_of_b = np.empty(omega.shape, dtype=complex)
         for k, w in enumerate(omega):
             matrix = np.zeros((len(inner), len(inner)), dtype=complex)
             source = np.zeros(len(inner), dtype=complex)
@@ -273,10 +310,9 @@ class Ladder:
                             source[index[p]] += y * fixed[q]
             voltage = dict(fixed)
             voltage.update(zip(inner, np.linalg.solve(matrix, source)))
-            current_a = sum(y * (voltage["a"] - voltage[n2]) for n1, n2, y in admittances if n1 == "a")
-            current_b = sum(y * (voltage[n1] - voltage["b"]) for n1, n2, y in admittances if n2 == "b")
-            result[k] = 1.0 / ((current_a + current_b) / 2)
-        return result
+            into_a[k] = sum(y * (voltage["a"] - voltage[n2]) for n1, n2, y in admittances if n1 == "a")
+            out_of_b[k] = sum(y * (voltage[n1] - voltage["b"]) for n1, n2, y in admittances if n2 == "b")
+        return into_a, out_of_b
 
     def _admittance(self, kind, value, omega):
         if kind == "r":
@@ -384,8 +420,6 @@ def _bar_lines(name, start, end, bars, note):
 
 
 def cell_text(ladder, command):
-    count = len(ladder.sections)
-    nodes = ["a"] + [f"n{i + 1}" for i in range(count)] + ["b"]
     side = _um(ladder.unit_side)
     lines = [
         f"* Generated by {command}",
@@ -395,14 +429,14 @@ def cell_text(ladder, command):
         "",
         *_bar_lines("RA", "a", "n1", ladder.series_bars, f"R_a {_si(ladder.series_target, 'ohm')}"),
     ]
-    for i, section in enumerate(ladder.sections):
-        low, high = nodes[i + 1], nodes[i + 2]
+    for i, low, high, top, bottom in ladder.links():
+        section = ladder.sections[i]
         lines.append("")
         lines.append(f"* SECTION {i + 1}")
         target_r = section.tau / (section.units * ladder.unit_cap)
         lines += _bar_lines(f"R{i + 1}", low, high, section.bars, f"{_si(target_r, 'ohm')} retuned")
         for unit in range(section.units):
-            line = f"XC{i + 1}_{unit + 1} {high} {low} cap_cmim w={side} l={side}"
+            line = f"XC{i + 1}_{unit + 1} {top} {bottom} cap_cmim w={side} l={side}"
             if unit == 0:
                 line += f" ; {section.units} x {_si(ladder.unit_cap, 'F')} for {_si(section.capacitance, 'F')}"
             lines.append(line)
@@ -418,17 +452,21 @@ def summary(ladder):
     lines = [
         f"C_F {ladder.c_f:.5g} S s^{ladder.alpha:g}, centre {ladder.centre / 1e6:.4g} MHz, "
         f"unit cmim {_um(ladder.unit_side)} square = {ladder.unit_cap * 1e12:.5f} pF",
-        f"{'':8}{'R target':>12}{'C target':>12}{'units':>7}{'C kit':>12}{'R kit':>12}{'pole':>12}",
+        f"{'':8}{'R target':>12}{'C target':>12}{'units':>7}{'C kit':>12}{'R kit':>12}{'pole':>12}"
+        f"{'nodes':>10}{'bottom':>8}",
     ]
     series = sum(rppd_resistance(*bar) for bar in ladder.series_bars)
-    lines.append(f"{'R_a':8}{_si(ladder.series_target, 'ohm'):>12}{'':31}{_si(series, 'ohm'):>12}")
+    lines.append(f"{'R_a':8}{_si(ladder.series_target, 'ohm'):>12}{'':31}{_si(series, 'ohm'):>12}"
+                 f"{'':12}{'a n1':>10}")
+    places = {index: (low, high, bottom) for index, low, high, _, bottom in ladder.links()}
     for i, section in enumerate(ladder.sections):
         c_kit = section.units * ladder.unit_cap
         r_kit = sum(rppd_resistance(*bar) for bar in section.bars)
+        low, high, bottom = places[i]
         lines.append(
             f"{'section ' + str(i + 1):8}{_si(section.resistance, 'ohm'):>12}{_si(section.capacitance, 'F'):>12}"
             f"{section.units:>7}{_si(c_kit, 'F'):>12}{_si(r_kit, 'ohm'):>12}"
-            f"{_si(1 / (2 * math.pi * r_kit * c_kit), 'Hz'):>12}")
+            f"{_si(1 / (2 * math.pi * r_kit * c_kit), 'Hz'):>12}{low + ' ' + high:>10}{bottom:>8}")
     target_total = sum(s.capacitance for s in ladder.sections)
     lines.append(f"cmim {ladder.unit_count} units = {ladder.unit_count * ladder.unit_cap * 1e12:.2f} pF "
                  f"(synthesized {target_total * 1e12:.2f} pF)")
@@ -438,6 +476,10 @@ def summary(ladder):
         lines.append(f"{label}: magnitude {magnitude.min():+.3f} to {magnitude.max():+.3f} dB, "
                      f"phase {phase.min():+.2f} to {phase.max():+.2f} deg, "
                      f"{ladder.band[0] / 1e6:g} to {ladder.band[1] / 1e6:g} MHz")
+    centre = ladder.imbalance(ladder.centre)[0]
+    worst = ladder.imbalance(band_grid(*ladder.band)).max()
+    lines.append(f"bottom plates return {100 * centre:.2f}% of the differential current to ground at the "
+                 f"centre, at most {100 * worst:.2f}% in band")
     return "\n".join(lines)
 
 
