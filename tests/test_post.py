@@ -48,6 +48,47 @@ def test_cmhold_takes_the_worse_loop(tmp_path):
     assert post.cmhold(tmp_path)["cm_err_mv"] == pytest.approx(12, abs=1e-6)
 
 
+def hd3_file(folder, second, third, periods=12):
+    time = np.arange(periods * 400 + 1) / (400 * 10e6)
+    angle = 2 * np.pi * 10e6 * time
+    output = 0.3 * (np.sin(angle) + second * np.cos(2 * angle + 0.4) + third * np.sin(3 * angle + 0.2))
+    pins = 0.1 * np.sin(angle)
+    write_real(folder / "hd3.txt", time, output, pins)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hd3_reads_a_planted_second_harmonic(tmp_path, sign):
+    hd3_file(tmp_path, sign * 10 ** (-50 / 20), 10 ** (-40 / 20))
+    figures = post.hd3(tmp_path)
+    assert figures["hd2_dbc"] == pytest.approx(-50, abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(-40, abs=0.05)
+    assert figures["pins_mvpp"] == pytest.approx(200, abs=0.1)
+
+
+def test_hd3_keeps_the_second_and_third_harmonics_apart(tmp_path):
+    hd3_file(tmp_path, 10 ** (-35 / 20), 10 ** (-70 / 20))
+    figures = post.hd3(tmp_path)
+    assert figures["hd2_dbc"] == pytest.approx(-35, abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(-70, abs=0.5)
+
+
+def test_hd3_with_a_short_or_garbled_file_fails(tmp_path):
+    hd3_file(tmp_path, 0.01, 0.01, periods=5)
+    with pytest.raises(measure.MeasureError):
+        post.hd3(tmp_path)
+    hd3_file(tmp_path, 0.01, 0.01)
+    lines = (tmp_path / "hd3.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "hd3.txt").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        post.hd3(tmp_path)
+
+
+def test_hd3_without_its_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.hd3(tmp_path)
+
+
 def startup_files(folder, tau_rail):
     time = np.linspace(0, 60e-6, 6001)
     rise = lambda tau: 1 - np.exp(-time / tau)

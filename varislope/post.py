@@ -41,6 +41,7 @@ def hd3(folder):
     swing = pins[inside].max() - pins[inside].min()
     return {
         "hd3_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=3, periods=10),
+        "hd2_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=2, periods=10),
         "pins_mvpp": 1e3 * swing,
     }
 
