@@ -1278,6 +1278,20 @@ ladder_y = bus_y[channel_nets[-1]] + 2.0 - min(
     item.y1 for items in ladder.pins.values() for layer, item in items if layer == 'm4')
 ladder_p = Placed(ladder, ladder_dx + ladder.outline.x1, ladder_y)
 drops = {net: [] for net in channel_nets}
+
+# Z BALANCE
+# zn carries the top plate of the ladder's last section, which couples about 24 fF to the
+# plates and exits around it, while zp meets only R_a. A Metal4 plate under the lower left
+# dummy, where no exit runs, adds as much to zp, so the two nets' extracted totals match. The
+# size was set on the extraction with layout/balance.py; rerun it after moving anything near
+# the last section or on the Z routes.
+BALANCE_PLATE = (11.0, 11.0)   # um
+corner = ladder_p.place(Box(-PLATE, -PLATE, CAP_SIDE + PLATE, CAP_SIDE + PLATE))
+x_balance = corner.cx
+balance = TOP.box('m4', x_balance - BALANCE_PLATE[0] / 2, corner.cy - BALANCE_PLATE[1] / 2,
+                  x_balance + BALANCE_PLATE[0] / 2, corner.cy + BALANCE_PLATE[1] / 2)
+TOP.vline('m4', x_balance, bus_y['zp'] - 0.3, balance.y1 + 0.3, 0.6)
+drops['zp'].append(x_balance)
 for net in channel_nets:
     for layer, item in ladder_p.pins(net) if net in ladder.pins else []:
         TOP.vline('m4', item.cx, bus_y[net] - 0.3, item.y2, 0.6)
