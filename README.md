@@ -82,6 +82,11 @@ every block is drawn.
 | core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 2f22acb | met |
 | layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 2f22acb | met |
 
+The project row `hd2` (the second harmonic from the waveform of the hd3 row, at most
+-55 dBc at code 15) was added after that run. Local `signoff sim` runs on the extracted core
+with the symmetric ladder read -75.8, -70.9 and -76.8 dBc at tt, ss_cold and ff_hot. The
+fourth locked corner, ss_hot, was not run.
+
 The best trim codes are 9 at tt, 5 at ss_cold and 10 at ff_hot. `nyquist_gap` is the distance
 under the shelf at 500 MHz once the flat gain that the shape error removes is taken out, and
 `eye_ac` is the PRBS7 eye at 1 Gb/s through the half-order trace and the transistors' own
@@ -112,6 +117,16 @@ NMOS groups sit in substrate-tie rings. `signoff run signoff/vs_core.toml` passe
 and LVS, simulates the core's Z-loop margin on the extraction, and counts LU.b and the
 wide-metal spacing rules with `layout/rules.py`. Its verdict in the CI run was SIGNOFF PASS.
 The extraction puts 52 fF of wiring on each output node and 1.4 fF between them.
+
+The ladder's sections are chained with the largest in the middle and the others placed
+alternately towards zp and zn in falling size, and the bottom plates alternate from section to
+section, so neither Z node carries a bottom plate. As first drawn, in order of size from zp
+with each section's bottom plates on its zp side, the bottom plates turned part of the
+differential signal into common mode, and the second harmonic on the extracted core read
+-47.7 dBc at ss_cold, code 15. zn still carries the top plate of the last section, and an 11 by 11 um
+Metal4 plate on zp under the lower left dummy matches what that plate couples to its
+neighbours. `python3 layout/balance.py build/extracted/vs_core.spice` sums every extracted
+capacitor on each Z node and reads 155.0 fF on both.
 
 ![vs_core layout](doc/vs_core_layout.png)
 
@@ -197,7 +212,7 @@ writes the table in `doc/crossings_table.rst`. It is not part of CI.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a file; `cells/wires/` holds the estimated wire loads of the blocks that stay schematic |
-| `layout/` | the layout script of `vs_core`, its picture script and the own rule script |
+| `layout/` | the layout script of `vs_core`, its picture script, the own rule script and the Z balance script |
 | `benches/` | the ngspice testbenches, one a row group, with the shared fixtures and the crossing corners |
 | `model/` | the Verilog-A model of the equalizer and the trace model |
 | `varislope/` | ladder generator, measurements, trim search, model fit, eye bench, crossing table, datasheet generator and plots |
@@ -209,4 +224,5 @@ The ladder generator is `varislope/ladder.py`, run as
 `python3 -m varislope.ladder --out cells/vs_ladder.spice`. It synthesizes the CFE of s^-0.5
 from the Rani thesis (Development of CM Circuits for Analog Signal Processing and Signal
 Generation, section 2.3.2) in Foster form, scales it to the Z node and quantizes it to equal
-cmim units of 1.8 pF.
+cmim units of 1.8 pF. It chains the sections symmetric about the ladder's middle and prints
+the share of the differential current that the estimated bottom plates return to ground.
