@@ -37,8 +37,8 @@ XMRZV srz nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u
 XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=164u l=1u ng=41 as=31.76p ad=31.76p ps=183.88u pd=183.88u  ; loads carry 2.2 of the 3 units
 
 * Z LOADS
-XMLZP zp ploadz vdd vdd sg13_lv_pmos w=360u l=1u ng=90 as=69.6p ad=68.4p ps=402.8u pd=394.2u  ; wide and 1 um, VDsat 0.16 V at ss, 85 C
-XMLZN zn ploadz vdd vdd sg13_lv_pmos w=360u l=1u ng=90 as=69.6p ad=68.4p ps=402.8u pd=394.2u
+XMLZP zp ploadz vdd vdd sg13_lv_pmos w=364u l=1u ng=91 as=69.76p ad=69.76p ps=402.88u pd=402.88u  ; wide and 1 um, VDsat 0.16 V at ss, 85 C
+XMLZN zn ploadz vdd vdd sg13_lv_pmos w=364u l=1u ng=91 as=69.76p ad=69.76p ps=402.88u pd=402.88u
 XMCZP zp cmz vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.92u pd=89.32u  ; CMFB share about 27%, wide for its VDsat
 XMCZN zn cmz vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.92u pd=89.32u
 
@@ -54,7 +54,7 @@ XRCO cmo ccomp vss rppd w=2u l=2.8u     ; 400 ohm
 * XRCZ drops the diode's drain as its current grows, so its VSD stays near that of XMCZP
 * on Z and the mirror ratio holds from code 0 to 15.
 XMCZD dz cmz vdd vdd sg13_lv_pmos w=102u l=0.5u ng=17 as=20.28p ad=20.28p ps=114.76u pd=114.76u  ; XMCZP is 0.82 times this
-XRCZ dz cmz vss rppd w=1u l=7u         ; 1.9 kohm, the slope of the diode VSG with current
+XRCZ dz cmz vss rppd w=1u l=6u          ; 1.6 kohm, the slope of the diode VSG with current
 XMCZC cmz outcm scz vss sg13_lv_nmos w=10.6u l=0.5u ng=2 as=3.604p ad=2.014p ps=22.56u pd=11.36u  ; gmF current density, so scz follows sfp
 XMCZT scz nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 tail unit
 

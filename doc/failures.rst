@@ -331,6 +331,15 @@ code=15 --schematic``:
    diode so that ctl sits near its diode's voltage, 790 ohm of degeneration, and the CMFB
    share widened to 84 um: 54.3 mV at ss_hot and 62.8 mV at ff_hot. The Z loop keeps 70 to
    74 degrees and ``cm_hold`` reads at most 9.2 mV over the four corners.
+6. The crossing run (``make crossings``) then found the cmz diode at 35.4 mV at ff
+   transistors with worst-case passives, where XRCZ's drop takes most of its VSD, and the Z
+   loads at 48.8 mV at ff transistors on 1.14 V. XRCZ went from 7 to 6 um, and the Z common
+   mode was re-centred (Z loads of 364 um, vrefz 2 mV lower) so that ``cm_hold`` keeps its
+   margin at ss_cold: the cmz diode then reads 59.6 mV there, and the Z loads 47.0 mV at ff
+   on 1.14 V (``signoff sim benches/crossings.toml headroom --schematic``). The Z common mode
+   follows vrefz to within 6 to 8 mV over the corners, while ss_hot wants it no lower and ff on
+   1.14 V no higher than about the same value, so that crossing stays 3 mV short and is
+   listed.
 
 We also weighed a vrefz taken from a replica of gmS's VGS and a tail's VDsat. At ff_hot that
 puts the Z common mode about 145 mV lower than a fixed 0.73 vdd, where gmF's own VDS falls
