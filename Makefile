@@ -41,8 +41,8 @@ picture: layout
 	$(KLAYOUT) -r layout/picture.py -rd gds=build/layout/vs_core.gds -rd png=doc/vs_core_layout.png
 
 # Once, outside CI: the short benches at the corners that cross the locked ones.
-CROSSINGS := ss_low_cold_typical_passives,ff_low_hot,ss_cold_best_passives,ff_hot_worst_passives
-CROSSING_RUN := signoff sim benches/crossings.toml shape cmfb dmloop startup hd3 --corner $(CROSSINGS) --out build/crossings
+CROSSINGS := ss_low_cold_typical_passives,ff_low_hot,ss_cold_best_passives,ff_hot_worst_passives,ss_hot_best_passives,tt_low_hot
+CROSSING_RUN := signoff sim benches/crossings.toml shape cmfb dmloop startup hd3 headroom --corner $(CROSSINGS) --out build/crossings
 
 # signoff sim exits with 1 when a row is missed, which the table records, and with 2 when it
 # cannot run, which stops here.
