@@ -10,7 +10,7 @@ IBV vdd nvdta {50u*(0.5+code/16)}
 XMNV nvdta nvdta 0 0 sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * REFERENCES AS IN VS_BIAS
-XRD1 vdd vrefz 0 rhigh w=0.5u l=50.5u
+XRD1 vdd vrefz 0 rhigh w=0.5u l=50u
 XRD2 vrefz vrefo 0 rhigh w=0.5u l=12u
 XRD3 vrefo 0 0 rhigh w=0.5u l=122.7u
 XCRO vrefo 0 cap_cmim w=20u l=20u

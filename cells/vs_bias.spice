@@ -38,7 +38,7 @@ XRREP srep vss vss rppd w=1u l=23u       ; 6 kohm
 XCGIN vgin vss cap_cmim w=30u l=30u
 
 * COMMON-MODE REFERENCES
-XRD1 vdd vrefz vss rhigh w=0.5u l=50.5u    ; vrefz at 0.73 vdd
+XRD1 vdd vrefz vss rhigh w=0.5u l=50u    ; vrefz at 0.73 vdd
 XRD2 vrefz vrefo vss rhigh w=0.5u l=12u
 XRD3 vrefo vss vss rhigh w=0.5u l=122.7u  ; vrefo at 2/3 vdd
 XCRO vrefo vss cap_cmim w=20u l=20u

@@ -37,8 +37,8 @@ XMRZV srz nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u
 XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=164u l=1u ng=41 as=31.76p ad=31.76p ps=183.88u pd=183.88u  ; loads carry 2.2 of the 3 units
 
 * Z LOADS
-XMLZP zp ploadz vdd vdd sg13_lv_pmos w=364u l=1u ng=91 as=69.76p ad=69.76p ps=402.88u pd=402.88u  ; wide and 1 um, VDsat 0.16 V at ss, 85 C
-XMLZN zn ploadz vdd vdd sg13_lv_pmos w=364u l=1u ng=91 as=69.76p ad=69.76p ps=402.88u pd=402.88u
+XMLZP zp ploadz vdd vdd sg13_lv_pmos w=360u l=1u ng=90 as=69.6p ad=68.4p ps=402.8u pd=394.2u  ; wide and 1 um, VDsat 0.16 V at ss, 85 C
+XMLZN zn ploadz vdd vdd sg13_lv_pmos w=360u l=1u ng=90 as=69.6p ad=68.4p ps=402.8u pd=394.2u
 XMCZP zp cmz vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.92u pd=89.32u  ; CMFB share about 27%, wide for its VDsat
 XMCZN zn cmz vdd vdd sg13_lv_pmos w=84u l=0.5u ng=14 as=17.76p ad=15.96p ps=101.92u pd=89.32u
 

@@ -333,18 +333,14 @@ code=15 --schematic``:
    74 degrees and ``cm_hold`` reads at most 9.2 mV over the four corners.
 6. The crossing run (``make crossings``) then found the cmz diode at 35.4 mV at ff
    transistors with worst-case passives, where XRCZ's drop takes most of its VSD, and the Z
-   loads at 48.8 mV at ff transistors on 1.14 V. XRCZ went from 7 to 6 um, and the Z common
-   mode was re-centred (Z loads of 364 um, vrefz 2 mV lower) so that ``cm_hold`` keeps its
-   margin at ss_cold: the cmz diode then reads 59.6 mV there, and the Z loads 47.0 mV at ff
-   on 1.14 V (``signoff sim benches/crossings.toml headroom --schematic``). The Z common mode
-   follows vrefz to within 6 to 8 mV over the corners, while ss_hot wants it no lower and ff on
-   1.14 V no higher than about the same value, so that crossing stays 3 mV short and is
-   listed.
-
-We also weighed a vrefz taken from a replica of gmS's VGS and a tail's VDsat. At ff_hot that
-puts the Z common mode about 145 mV lower than a fixed 0.73 vdd, where gmF's own VDS falls
-14 mV under VDsat, because gmF's source follows the output common mode at 2/3 vdd. vrefz is
-therefore a fixed fraction of vdd, 0.73, from the same rhigh divider as vrefo.
+   loads at 48.8 mV at ff transistors on 1.14 V. XRCZ went from 7 to 6 um, which gives the cmz
+   diode 56.9 mV there. We also re-centred the Z common mode (Z loads of 364 um, vrefz 2 mV
+   lower), but in the ``make check`` run at commit c945d1d ``cm_hold_mismatch`` then read
+   11.5 mV at tt and the Z loads at ff on 1.14 V 47.0 mV, so that step was undone. With XRCZ
+   alone the Z loads there read 49.5 mV (``signoff sim benches/crossings.toml headroom`` on
+   the extracted core). ss_hot wants the Z common mode no lower and ff on 1.14 V no higher,
+   and the Z loop holds it to vrefz within 6 to 10 mV over the corners, so that crossing
+   stays 0.5 mV short and is listed.
 
 With the tails saturated at every corner, HD3 at 10 MHz and code 15 improved from -47.5 to
 -61.0 dBc at tt on the schematic.
