@@ -4,8 +4,8 @@ Crossings
 The locked corners pair slow transistors with the low supply, cold and worst-case passives,
 and fast transistors with the high supply, heat and best-case passives. The specification's
 ranges also allow the mixed cases, so we ran each block's shortest benches (``shape``,
-``cmfb``, ``dmloop``, ``startup`` and ``hd3``) once at four crossings, on the extracted core
-with the other blocks as schematics:
+``cmfb``, ``dmloop``, ``startup``, ``hd3`` and ``headroom``) once at six crossings, on the
+extracted core with the other blocks as schematics:
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +35,20 @@ with the other blocks as schematics:
      - 1.26 V
      - 85 C
      - worst case
+   * - ss_hot_best_passives
+     - ss
+     - 1.14 V
+     - 85 C
+     - best case
+   * - tt_low_hot
+     - tt
+     - 1.14 V
+     - 85 C
+     - typical
 
 The corners are in ``benches/crossings.toml``, which includes the project's configuration, and
-``make crossings`` runs them. It takes about 5 minutes on 8 cores and is not part of CI.
+``make crossings`` runs them. It takes about 6 minutes on 8 cores and is not part of CI. The
+last two crossings were added with the fourth locked corner, ss_hot.
 
 What the crossings found
 ------------------------
@@ -54,6 +65,13 @@ What the crossings found
   the cost of 3 dB of HD3 margin (design failure notes, "Nyquist gap at the fast, low-supply
   crossing").
 
-The table below is the last run. Every row is met there.
+- With the Z stack repaired for ss_hot, the first crossing run found the cmz diode at 35.4 mV
+  above VDsat at ff_hot_worst_passives and the Z loads at 48.8 mV at ff_low_hot, against the
+  50 mV of ``z_headroom``. A shorter XRCZ mended the first. The second moves with the Z common
+  mode, which ss_hot wants no lower, so it stays short and is listed (design failure notes,
+  "Z stack headroom").
+
+The table below is the last run. Every row is met there but ``z_headroom`` at ff_low_hot,
+which reads 49.5 mV against 50 and is listed.
 
 .. include:: crossings_table.rst

@@ -13,8 +13,10 @@ which rises 10 dB per decade between the two corners, so it undoes a trace whose
 at the same rate. The shelf comes from a fractional-order inductor at the output node. A fully
 differential VDTA in a gyrator loop is loaded at its Z node by a 7th-order CFE ladder of rppd
 and cap_cmim, whose admittance follows s^0.5, and the gyrator turns it into an impedance that
-rises as s^0.5 in parallel with the load resistor. A 4-bit trim sets the VDTA current and so
-the height of the shelf, which lets each part be set to the code that fits the shelf best.
+rises as s^0.5 in parallel with the load resistor. A 4-bit trim sets the VDTA current. It
+trims the top of the shelf rather than setting its height: at tt it moves the boost from 1 to
+100 MHz from 9.1 dB at code 0 to 10.5 dB at code 15, against 10.2 dB for the ideal shelf, and
+each part is set to the code that fits the shelf best.
 
 The IP contains the input stage with its termination, the equalizing core ``vs_core``, the
 output followers for the slicer and the bias block. ``vs_core`` is drawn and simulated from its
@@ -34,7 +36,7 @@ Pins
      - line input, 100 ohm differential termination, AC coupled
    * - ``outp``, ``outn``
      - output
-     - equalized output to the slicer, common mode about 0.35 V
+     - equalized output to the slicer, common mode 0.28 to 0.42 V over the corners
    * - ``ibias``
      - input
      - bias current, 50 uA sourced from ``vdd``
@@ -71,7 +73,7 @@ Operating conditions
    * - Data rate
      - 1 Gb/s, so the Nyquist frequency is 500 MHz
 
-Every row is judged at three corners. The trim code is fitted at each corner, so the
+Every row is judged at four corners. The trim code is fitted at each corner, so the
 results at the best code assume that the part is trimmed at its own corner.
 
 .. list-table::
@@ -91,6 +93,11 @@ results at the best code assume that the part is trimmed at its own corner.
      - slow
      - 1.14 V
      - 0 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.14 V
+     - 85 C
      - worst case
    * - ff_hot
      - fast
@@ -174,13 +181,12 @@ Largest input at 300 MHz
 
 With no channel the gain from the pins is higher at 300 MHz than at 10 MHz, where the results
 table's HD3 row drives 200 mVppd, so the largest input for -36 dBc of third harmonic is given
-at 300 MHz as well: 147 mVppd across the pins at ss_cold and code 15, on the extracted core.
-It is not part of |run|. It comes from one run of the ``hd3_300m`` bench with the code of
-commit e36ecae (``make hd3_300m``, which calls
-``signoff sim signoff/vari_slope.toml hd3_300m --corner ss_cold --at code=15``). The bench
-steps a 300 MHz sine from 50 to 400 mVppd across the pins and interpolates the third harmonic
-on log amplitude where it first rises above -36 dBc; it read -38.8 dBc at 125 mVppd, -35.7 dBc
-at 150 mVppd and -30.8 dBc at 200 mVppd. The other corners were not run.
+at 300 MHz as well, at ss_cold and code 15 on the extracted core: 161 mVppd across the pins. It is not
+part of |run|. It comes from one run of ``make hd3_300m`` (``signoff sim benches/datasheet.toml
+hd3_300m --corner ss_cold --at code=15``), which steps a 300 MHz sine from 50 to 400 mVppd
+across the pins and interpolates the third harmonic on log amplitude where it first rises
+above -36 dBc. It read -40.3 dBc at 125 mVppd, -37.2 dBc at 150 mVppd and -32.2 dBc at
+200 mVppd, with the code of commit c7b0925. The other corners were not run.
 
 Layout
 ------
@@ -190,7 +196,9 @@ Layout
 
 The drawn ``vs_core``. The ladder's cmim units sit in an array with a ring of dummies over the
 rppd array of the ladder and sense resistors, and the transconductor and CMFB input pairs are
-common-centroid rows with dummies.
+common-centroid rows with dummies. The ladder's sections are chained with the largest in the
+middle and their bottom plates alternate, so the two Z nodes carry 172.7 and 173.0 fF of
+extracted capacitance and the second harmonic stays under -80 dBc.
 
 Generating this datasheet
 -------------------------

@@ -275,7 +275,7 @@ follows, and until then they name the planned fix and nothing more.
      - minor
      - The ladder's sections are chained with the largest in the middle and their bottom
        plates alternate, and the Z routes are balanced.
-     - project row ``hd2`` (-55 dBc at code 15, every corner); ``layout/zbalance.py`` on the
+     - project row ``hd2`` (-55 dBc at code 15, every corner); ``layout/balance.py`` on the
        extraction
    * - D6
      - ss_cold code 0 at 300 kHz to 1 MHz: HD3 -31.8 to -33.5 dBc.

@@ -53,6 +53,22 @@ def read_cell(text):
     return resistors, capacitors
 
 
+def nodal(branches, index, fixed):
+    """Admittance matrix over the free nodes in index, and the currents that the fixed nodes'
+    voltages drive into them."""
+    matrix = np.zeros((len(index), len(index)), dtype=complex)
+    source = np.zeros(len(index), dtype=complex)
+    for n1, n2, admittance in branches:
+        for p, q in ((n1, n2), (n2, n1)):
+            if p in index:
+                matrix[index[p], index[p]] += admittance
+                if q in index:
+                    matrix[index[p], index[q]] -= admittance
+                else:
+                    source[index[p]] += admittance * fixed.get(q, 0.0)
+    return matrix, source
+
+
 def impedance(resistors, capacitors, frequency):
     """Impedance from a to b by nodal analysis, with b as reference."""
     nodes = sorted({node for n1, n2, _ in resistors + capacitors for node in (n1, n2)} - {"b"})
@@ -60,15 +76,8 @@ def impedance(resistors, capacitors, frequency):
     result = []
     for f in frequency:
         s = 2j * math.pi * f
-        matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
         branches = [(n1, n2, 1 / r) for n1, n2, r in resistors] + [(n1, n2, s * c) for n1, n2, c in capacitors]
-        for n1, n2, admittance in branches:
-            for p, q in ((n1, n2), (n2, n1)):
-                if p in index:
-                    matrix[index[p], index[p]] += admittance
-                    if q in index:
-                        matrix[index[p], index[q]] -= admittance
-        current = np.zeros(len(nodes), dtype=complex)
+        matrix, current = nodal(branches, index, {})
         current[index["a"]] = 1
         result.append(np.linalg.solve(matrix, current)[index["a"]])
     return np.array(result)
@@ -127,16 +136,7 @@ def imbalance(resistors, capacitors, frequency):
     s = 2j * math.pi * frequency
     branches = ([(n1, n2, 1 / r) for n1, n2, r in resistors]
                 + [(n1, n2, s * c) for n1, n2, c in capacitors + grounded])
-    matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
-    source = np.zeros(len(nodes), dtype=complex)
-    for n1, n2, admittance in branches:
-        for p, q in ((n1, n2), (n2, n1)):
-            if p in index:
-                matrix[index[p], index[p]] += admittance
-                if q in index:
-                    matrix[index[p], index[q]] -= admittance
-                else:
-                    source[index[p]] += admittance * fixed[q]
+    matrix, source = nodal(branches, index, fixed)
     voltage = dict(fixed, **dict(zip(nodes, np.linalg.solve(matrix, source))))
     into_a = sum(y * (voltage["a"] - voltage[n2]) for n1, n2, y in branches if n1 == "a")
     into_a += sum(y * (voltage["a"] - voltage[n1]) for n1, n2, y in branches if n2 == "a")

@@ -11,13 +11,14 @@ in a gyrator loop is loaded at its Z node by a 7th-order CFE ladder of rppd and 
 whose admittance follows s^0.5, and the gyrator turns that into an impedance rising as s^0.5
 in parallel with R_L. A capacitor across the input pair's degeneration cancels the output
 node's pole, so the gain follows the shelf up to the link's Nyquist frequency of 500 MHz. A
-4-bit trim sets the VDTA current. At tt it moves the boost from 1 to 100 MHz from 9.1 dB at
-code 0 to 9.9 dB at code 15, against 10.2 dB for the ideal shelf (`make main`).
+4-bit trim sets the VDTA current. It trims the boost rather than setting the shelf's height:
+at tt it moves the boost from 1 to 100 MHz from 9.1 dB at code 0 to 10.5 dB at code 15,
+against 10.2 dB for the ideal shelf (the run named under Results).
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv_nmos, sg13_lv_pmos,
 rppd, rhigh and cap_cmim. The ladder is written by a generator in the Python package
-`varislope`. The core, `vs_core` (the VDTA, its two CMFB amplifiers, the ladder and the sense
-resistors), is drawn by a KLayout script and simulated from its extraction. The input stage,
+`varislope`. The core, `vs_core` (the VDTA, its CMFB amplifiers `vs_cmfb` for the output pair
+and `vs_cmfbz` for the Z pair, the ladder and the sense resistors), is drawn by a KLayout script and simulated from its extraction. The input stage,
 buffer and bias stay schematics with junction areas and estimated wire loads.
 
 ## Block diagram
@@ -27,7 +28,7 @@ buffer and bias stay schematics with junction areas and estimated wire loads.
  inp  ------->| vs_input  |---------->| vs_core (drawn)             |-->| vs_buffer |--> outp
  inn  ------->| 50 ohm,   |           |  vs_vdta: gmF -> Z -> gmS   |   | followers |--> outn
               | AC couple,|           |  vs_ladder across zp, zn    |   +-----------+
-              | peaking   |           |  two vs_cmfb, R_L and R_z   |
+              | peaking   |           |  vs_cmfb, vs_cmfbz, R_L, R_z|
               | input pair|           +-----------------------------+
               +-----------+                 ^  nbias, nvdta, vrefo, vrefz
                     ^  vgin, nbias          |
@@ -39,7 +40,7 @@ buffer and bias stay schematics with junction areas and estimated wire loads.
 | Port | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | line input, 100 ohm differential termination, AC coupled |
-| `outp`, `outn` | out | equalized output for the slicer, common mode about 0.35 V, 50 fF load each |
+| `outp`, `outn` | out | equalized output for the slicer, common mode 0.28 to 0.42 V over the corners, 50 fF load each |
 | `ibias` | in | 50 uA sourced from vdd |
 | `trim0` to `trim3` | in | static trim code, 0 or vdd, `trim3` the most significant; code 8 is nominal |
 | `vdd`, `vss` | supply | 1.2 V, 1.14 to 1.26 V |
@@ -50,89 +51,104 @@ amplifier outputs, for the two common-mode loops).
 
 ## Results
 
-The figures are the worst over the corners and codes that each row runs, from the CI run at
-commit 2f22acb in a clean clone (`.ci/run`, which calls `make check`). The corners are tt
-(1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives) and ff_hot (1.26 V, 85 C,
-best-case passives). In every row `vs_core` is its extraction (Magic, capacitance only) and
-the other blocks are schematics, which signoff prints as "met on the schematic" because not
-every block is drawn.
+The figures are the worst over the corners and codes that each row runs, from the `make check`
+run at commit c7b0925 in the working tree (the same build and `signoff run` of both
+configurations that `.ci/run` makes, not in a clean clone). The corners are tt (1.2 V, 27 C),
+ss_cold (1.14 V, 0 C, worst-case passives), ss_hot (1.14 V, 85 C, worst-case passives) and
+ff_hot (1.26 V, 85 C, best-case passives). In every row `vs_core` is its extraction (Magic,
+capacitance only) and the other blocks are schematics, which signoff prints as "met on the
+schematic" because not every block is drawn.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.214 dB | tt | extracted core | CI 2f22acb | met |
-| shape, at the best code | at most 1.5 dB | 0.527 dB | ff_hot | extracted core | CI 2f22acb | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.527 dB | ff_hot | extracted core | CI 2f22acb | met |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 8.39 nV/rtHz | ff_hot | extracted core | CI 2f22acb | met |
-| hd3, 200 mVppd, code 15 | at most -36 dBc | -38.0 dBc | ss_cold | extracted core | CI 2f22acb | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 96.7 deg | ff_hot | extracted core | CI 2f22acb | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 75.9 deg | ss_cold | extracted core | CI 2f22acb | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.4 deg | ss_cold | extracted core | CI 2f22acb | met |
-| startup, codes 0 and 15 | at most 30 us | 13.8 us | ss_cold | extracted core | CI 2f22acb | met |
-| offset, sigma of 30 samples | at most 4 mV | 2.39 mV | tt | extracted core | CI 2f22acb | met |
-| power, code 15 | at most 8 mW | 7.69 mW | tt | extracted core | CI 2f22acb | met |
-| model_boost | at most 0.5 dB | 0.046 dB | ss_cold | model against extracted core | CI 2f22acb | met |
-| eye, stretch | at least 50% | 87.3% | ff_hot | model | CI 2f22acb | met |
-| nyquist_gap (project row) | at most 1.5 dB | 1.11 dB | ff_hot | extracted core | CI 2f22acb | met |
-| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 1.41 dB | ff_hot | extracted core | CI 2f22acb | met |
-| eye_ac (project row) | at least 70% | 91.7% | ff_hot | extracted core | CI 2f22acb | met |
-| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.361 dB | ss_cold | model against extracted core | CI 2f22acb | met |
-| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 2.12 MHz | tt | block fit on extracted core | CI 2f22acb | met |
-| cm_hold (project row) | at most 10 mV | 7.07 mV | ff_hot | extracted core | CI 2f22acb | met |
-| cm_hold_mismatch (project row) | at most 10 mV | 17.9 mV | tt | extracted core | CI 2f22acb | missed, listed |
-| core_pm_z, vs_core alone | at least 55 deg | 78.9 deg | ff_hot | extracted core | CI 2f22acb | met |
-| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | CI 2f22acb | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.160 dB | tt | extracted core | c7b0925 | met |
+| shape, at the best code | at most 1.5 dB | 0.327 dB | ff_hot | extracted core | c7b0925 | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.415 dB | ss_hot | extracted core | c7b0925 | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 9.40 nV/rtHz | ss_hot | extracted core | c7b0925 | met |
+| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -58.8 dBc | ss_cold | extracted core | c7b0925 | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 95.6 deg | ff_hot | extracted core | c7b0925 | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 85.5 deg | ff_hot | extracted core | c7b0925 | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 128.8 deg | ss_cold | extracted core | c7b0925 | met |
+| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold | extracted core | c7b0925 | met |
+| offset, sigma of 30 samples | at most 4 mV | 2.59 mV | tt | extracted core | c7b0925 | met |
+| power, code 15 | at most 8 mW | 7.02 mW | tt | extracted core | c7b0925 | met |
+| model_boost | at most 0.5 dB | 0.113 dB | ss_hot | model against extracted core | c7b0925 | met |
+| eye, stretch | at least 50% | 90.8% | ff_hot | model | c7b0925 | met |
+| z_headroom (project row), code 15 | at least 50 mV | 53.0 mV | ss_hot | extracted core | c7b0925 | met |
+| hd2 (project row), code 15 | at most -55 dBc | -81.3 dBc | ss_hot | extracted core | c7b0925 | met |
+| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -30.9 dBc | ss_cold, code 0 | extracted core | c7b0925 | missed, listed |
+| nyquist_gap (project row) | at most 1.5 dB | 0.97 dB | ss_cold | extracted core | c7b0925 | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.55 dB | ff_hot | extracted core | c7b0925 | met |
+| eye_ac (project row) | at least 70% | 90.8% | ff_hot | extracted core | c7b0925 | met |
+| eye_ac15 (project row), PRBS15 | at least 70% | 85.8% | ff_hot | extracted core | c7b0925 | met |
+| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.304 dB | ss_cold | model against extracted core | c7b0925 | met |
+| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 2.07 MHz | tt | block fit on extracted core | c7b0925 | met |
+| cm_hold (project row) | at most 10 mV | 9.68 mV | ss_cold | extracted core | c7b0925 | met |
+| cm_hold_mismatch (project row), 10 samples | at most 10 mV | 9.66 mV | tt | extracted core | c7b0925 | met |
+| core_pm_z, vs_core alone | at least 55 deg | 86.4 deg | ff_hot | extracted core | c7b0925 | met |
+| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | c7b0925 | met |
+| z_balance (project row), zp against zn | at most 2% | 0.21% | all | drawn core | c7b0925 | met |
 
-The project row `hd2` (the second harmonic from the waveform of the hd3 row, at most
--55 dBc at code 15) was added after that run. Local `signoff sim` runs on the extracted core
-with the symmetric ladder read -75.8, -70.9 and -76.8 dBc at tt, ss_cold and ff_hot. The
-fourth locked corner, ss_hot, was not run.
+The best trim codes are 7 at tt, 3 at ss_cold and 15 at ss_hot and ff_hot. At the hot corners
+the shape error still falls with the code at code 15, by less than 0.01 dB a code, so the trim
+has no range left above there (design failure notes). `nyquist_gap` is the distance under the
+shelf at 500 MHz once the flat gain that the shape error removes is taken out, and `eye_ac` is
+the PRBS7 eye at 1 Gb/s through the half-order trace and the transistors' own .ac gain, taken
+as a periodic linear response, against the channel-free eye. Both are linear figures from the
+transistors. The trace's 2 x 50 ohm source drives the circuit's own input impedance, from
+v(inp,inn)/v(sp,sn) of the same .ac. `eye_ac15` is the same eye for PRBS15 from a .ac of the
+best code that starts at 10 Hz, since PRBS7's lowest line (7.9 MHz) hides the input coupling
+corner near 69 kHz and the ladder's DC path. The model's transient eye, the specification's
+figure, reads 96.9%, 100.9%, 100.6% and 90.8% at tt, ss_cold, ss_hot and ff_hot, beside
+97.1%, 101.2%, 100.4% and 90.8% for `eye_ac` and 93.8%, 98.3%, 96.9% and 85.8% for
+`eye_ac15`. An eye above 100% comes from the input impedance at the slow corners (109 ohm at
+1 MHz at ss_cold), which takes 2 x 109/209 = 1.043 times the share of the source that
+100 ohm would.
 
-The best trim codes are 9 at tt, 5 at ss_cold and 10 at ff_hot. `nyquist_gap` is the distance
-under the shelf at 500 MHz once the flat gain that the shape error removes is taken out, and
-`eye_ac` is the PRBS7 eye at 1 Gb/s through the half-order trace and the transistors' own
-.ac gain, taken as a periodic linear response, against the channel-free eye. Both are linear
-figures from the transistors. The model's transient eye, the specification's figure, reads
-95.4%, 100.6% and 87.3% at tt, ss_cold and ff_hot, beside 96.0%, 97.1% and 91.7% for
-`eye_ac` in that run, which still took the input as an ideal 100 ohm termination.
+The noise row is referred to the pins V(inp,inn), and the same noise referred to the source EMF
+is printed beside it (`in_emf_nv`). The kit's rppd and rhigh make thermal noise in .noise
+(`tests/test_resistor_noise.py` compares each with 4kTR), so no noise source is added for them.
 
-`eye_ac` now lets the trace's 100 ohm source drive the circuit's own input impedance. The
-shape bench writes v(inp,inn)/v(sp,sn), which is Zin/(Zin + 100), from the same .ac as the pin
-gain, and the delivered response is the trace times twice that ratio times the pin gain,
-divided by the flat gain of the pin gain. The input reads 100.4, 109.2 and 91.8 ohm at 1 MHz
-at tt, ss_cold and ff_hot, and `eye_ac` 96.3%, 101.4% and 87.8%. The eye above 100% at ss_cold
-comes from that 109 ohm input, which takes 2 x 109/209 = 1.043 times the share of the source
-that 100 ohm would; with an ideal termination the same gain gives 97.1%. The shape bench also
-prints `eye_ac15_pct`, the same linear eye for PRBS15 (x^15 + x^14 + 1, 32767 bits) from a .ac
-of the best code that starts at 10 Hz, since PRBS7's lowest line (7.9 MHz) hides the input
-coupling corner near 69 kHz and the ladder's DC path. It reads 92.7%, 98.7% and 82.1% at tt,
-ss_cold and ff_hot. No row reads it yet. These six figures come from
-`signoff sim signoff/vari_slope.toml shape --corner C --out DIR`, one corner at a time on the
-extracted core, with the code of commit e36ecae; they are not from a CI run. PRBS7 still tries
-every delay and sampling phase. PRBS15 takes its bit alignment from the peak of the
-cross-correlation of the received wave with the pattern and tries every phase within four bits
-either side. The PRBS7 figure with an ideal termination was recomputed before and after that
-change from the 96 gain traces of one shape run at each of tt, ss_cold and ff_hot (every code,
-both supplies) and did not change.
-
-The noise row is referred to the pins V(inp,inn), and the same noise referred
-to the source EMF is printed beside it (`in_emf_nv`, 17.5 nV/rtHz at ff_hot). The kit's rppd
-and rhigh make thermal noise in .noise (`tests/test_resistor_noise.py` compares each with
-4kTR), so no noise source is added for them.
+`hd3_lf` misses at code 0 only (-30.9 dBc at ss_cold and -33.9 dBc at tt, against -56.0 dBc
+or better at code 15). At 1 MHz the gyrator loop drives gmS's signal current to about two
+thirds of its bias at code 0, so the row is listed with three recorded attempts.
 
 The largest input at 300 MHz is a datasheet figure that no row reads. With no channel the gain
-from the pins is higher at 300 MHz than at 10 MHz, where the `hd3` row drives 200 mVppd (3.26
-at 50 mVppd in the run below), so `make hd3_300m` runs the `hd3_300m` bench once on the
-extracted core at ss_cold and code 15:
-`signoff sim signoff/vari_slope.toml hd3_300m --corner ss_cold --at code=15 --out build/hd3_300m`.
-It steps a 300 MHz sine from 50 to 400 mVppd across the pins, each step set from the .ac pin
-ratio, and prints the pin swing where HD3 first rises above -36 dBc, interpolated on log
-amplitude. With the code of commit e36ecae it reads 147 mVppd (HD3 -38.8 dBc at 125 mVppd,
--35.7 at 150 and -30.8 at 200). Each step runs 100 ns and measures the last 12 periods; a
-trial run of 200 ns at 200 mVppd read 0.04 dB lower. The run takes about 8.5 minutes on one
-thread.
+from the pins is higher at 300 MHz than at 10 MHz, so `make hd3_300m` runs the `hd3_300m` bench
+of `benches/datasheet.toml` once on the extracted core at ss_cold and code 15. It steps a
+300 MHz sine from 50 to 400 mVppd across the pins and prints the pin swing where HD3 first
+rises above -36 dBc, interpolated on log amplitude.
+At commit c7b0925 it reads 161 mVppd at ss_cold and code 15 (HD3 -40.3 dBc at 125 mVppd, -37.2
+at 150 and -32.2 at 200), against 147 mVppd before the headroom repair. Each step runs 100 ns and
+measures the last 12 periods, and the run takes about 10 minutes on one thread.
 
 The datasheet, `doc/datasheet.rst`, gives the same table with the gain, shape, noise, model and
 eye plots of that run.
+
+## Headroom over the whole range
+
+The Z stack is a Z load, the gmS pair's VGS and its tail in series from vdd, with 200 mVppd at
+10 MHz swinging Z by about 90 mV a side at ss_hot, and gmS's sources following their gates at
+about two thirds because of its degeneration. At ss, 85 C and 1.14 V the first cut needed more
+than the supply. The core now holds every device of the stack above VDsat with these sizes:
+
+- every nvdta mirror on a 24u x 1u unit, which takes the tails' VDsat from 0.26 to 0.19 V;
+- gmF on 3 of its former 7 units, which lowers its VGS for its own tails and the Z loads'
+  current;
+- Z loads of 360u x 1u (VDsat 0.16 V at ss_hot) and a CMFB share of 84 um, about 27%;
+- vrefz at 0.73 vdd and vrefo at 2/3 vdd from one rhigh divider;
+- a Z amplifier of its own, `vs_cmfbz`, on one nvdta unit with its mirror sized like the cmz
+  diode, which about doubles the Z loop's gain over the shared cell.
+
+The `headroom` bench prints the least VDS - VDsat of the Z loads, gmF and gmS with their
+tails, the Z load replica and the cmz sink, over the last ten periods of the HD3 row's
+waveform, and writes every core device's margin to `headroom.txt` in its run folder. It names
+each extracted finger after the schematic device with the same kind, gate and pair of source
+and drain nets. The least margin is 53.0 mV at ss_hot (the gmS tails), 72.6 mV at ff_hot,
+70.4 mV at ss_cold and 81.9 mV at tt. A vrefz from a replica of the stack was weighed and left
+out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leaves saturation.
+With the tails saturated HD3 at 10 MHz improved by about 20 dB, and power at code 15 fell
+from 7.69 to 7.02 mW.
 
 The gain at typical against the ideal shelf, written by `make main` from the typical shape
 search on the extracted core:
@@ -141,24 +157,27 @@ search on the extracted core:
 
 ## The drawn core
 
-`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 218 250 um2 (the LVS
-figure of the CI run). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
+`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 227 430 um2 (the LVS
+figure of the run above). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
 dummies, over one rppd array of the ladder and sense resistors. gmF, gmS and both CMFB input
 quads are common-centroid rows with dummies, the PMOS load pairs are interdigitated, and the
-NMOS groups sit in substrate-tie rings. `signoff run signoff/vs_core.toml` passes the kit's DRC
-and LVS, simulates the core's Z-loop margin on the extraction, and counts LU.b and the
-wide-metal spacing rules with `layout/rules.py`. Its verdict in the CI run was SIGNOFF PASS.
-The extraction puts 52 fF of wiring on each output node and 1.4 fF between them.
+NMOS groups sit in substrate-tie rings. The two CMFB amplifiers are drawn by one function with
+their own tail and mirror sizes. `signoff run signoff/vs_core.toml` passes the kit's DRC and
+LVS, simulates the core's Z-loop margin on the extraction, counts LU.b and the wide-metal
+spacing rules with `layout/rules.py`, and compares the Z nodes with `layout/balance.py`. Its
+verdict in that run was SIGNOFF PASS.
 
 The ladder's sections are chained with the largest in the middle and the others placed
 alternately towards zp and zn in falling size, and the bottom plates alternate from section to
 section, so neither Z node carries a bottom plate. As first drawn, in order of size from zp
 with each section's bottom plates on its zp side, the bottom plates turned part of the
 differential signal into common mode, and the second harmonic on the extracted core read
--47.7 dBc at ss_cold, code 15. zn still carries the top plate of the last section, and an 11 by 11 um
-Metal4 plate on zp under the lower left dummy matches what that plate couples to its
-neighbours. `python3 layout/balance.py build/extracted/vs_core.spice` sums every extracted
-capacitor on each Z node and reads 155.0 fF on both.
+-47.7 dBc at ss_cold, code 15. zn still carries the top plate of the last section, and an 11 by
+11 um Metal4 plate on zp under the lower left dummy matches what that plate couples to its
+neighbours. `layout/balance.py` sums every extracted capacitor on each Z node and reads 172.7
+and 173.0 fF (0.21% of the smaller, the project row `z_balance`). Capacitance from a Z node into the ladder's
+own nodes carries almost no common-mode current, so the plate costs 3 to 8 dB of HD2, which
+stays under -80 dBc (design failure notes).
 
 ![vs_core layout](doc/vs_core_layout.png)
 
@@ -192,17 +211,20 @@ and plots from one `signoff run` of both configurations.
 
 ## Open items
 
-`signoff/pending` lists, a row each, what is not met, and CI prints it. One row is open: the
-project row on the Z common mode under mismatch, which five recorded attempts have not
-brought under 10 mV. The design failures met so far are in `doc/failures.rst`, the design
-review findings with their fixes in `doc/design_review.rst`, and the crossing runs in
-`doc/crossings.rst`.
+`signoff/pending` lists, a row each, what is not met and what is not built yet, and CI prints
+it. One row of the project is unmet, `hd3_lf` at code 0, after three recorded attempts. The
+input stage, buffer and bias are not drawn yet, so their locked configurations and the drawn
+macro's stand in the list as not built. The best trim code at the hot corners sits at the end
+of the range, which no row judges. The design failures met so far are in `doc/failures.rst`,
+the design review findings with their fixes in `doc/design_review.rst`, and the crossing runs
+in `doc/crossings.rst`.
 
 Three planted faults are built and caught in CI. The Z CMFB's sense and reference inputs
 exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
 `cmfb_pm_z`. Every ladder capacitor drawn at half its value by a wrong cmim density in the
 generator (`tests/faults/ladder_scale.patch`, rebuilt with `make ladder layout model`) moves
-the fitted C_F from 85.7 to 61.4 nS s^0.5 and the shelf zero from 2.12 to 3.87 MHz at tt,
+the fitted C_F from 85.7 to 61.1 nS s^0.5 and the shelf zero from 2.07 to 4.00 MHz at tt
+(in the run above),
 and fails `zero_tt`. A substrate ring pulled 18 um outwards
 (`tests/faults/substrate_ties.patch`) fails `layout_rules`. The shape rows cannot see the
 ladder fault, since a shelf moved along the frequency axis keeps its slope (see the design
@@ -215,7 +237,7 @@ Python 3.11 with numpy and klayout (and matplotlib for the plot), and `signoff`,
 sign-off command installed on the build machine. `signoff` judges every row of each
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
 sign-off. Today `signoff/vs_core.toml` ends in SIGNOFF PASS and `signoff/vari_slope.toml` in
-SIGNOFF OPEN, because the Z common mode under mismatch is still open.
+SIGNOFF OPEN, because `hd3_lf` at code 0 is still open.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
