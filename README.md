@@ -53,7 +53,8 @@ amplifier outputs, for the two common-mode loops).
 
 The figures are the worst over the corners and codes that each row runs, from the `make check`
 run at commit c7b0925 in the working tree (the same build and `signoff run` of both
-configurations that `.ci/run` makes, not in a clean clone). The corners are tt (1.2 V, 27 C),
+configurations that `.ci/run` makes). The CI run at commit 76be1d8 in a clean clone gave the
+same figure for every one of the 121 row values. The corners are tt (1.2 V, 27 C),
 ss_cold (1.14 V, 0 C, worst-case passives), ss_hot (1.14 V, 85 C, worst-case passives) and
 ff_hot (1.26 V, 85 C, best-case passives). In every row `vs_core` is its extraction (Magic,
 capacitance only) and the other blocks are schematics, which signoff prints as "met on the
@@ -256,7 +257,7 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 0146837 on 8 cores, `make check` took 309 s of wall time after the installs.
+at commit 76be1d8 on 8 cores, `make check` took 636 s of wall time after the installs.
 
 `make hd3_300m` runs the bench of the largest input at 300 MHz once (see Results). `make check`
 does not call it.
