@@ -33,17 +33,19 @@ def ac(folder):
     }
 
 
-def hd3(folder):
-    time, (output, pins) = measure.read_real(folder / "hd3.txt", 2)
-    fundamental = 10e6
-    first = time[-1] - 10 / fundamental
-    inside = time >= first - 1e-12
-    swing = pins[inside].max() - pins[inside].min()
+def harmonics(path, fundamental):
+    """Third and second harmonic and the pin swing over the last ten periods of a sine run."""
+    time, (output, pins) = measure.read_real(path, 2)
+    inside = time >= time[-1] - 10 / fundamental - 1e-12
     return {
         "hd3_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=3, periods=10),
         "hd2_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=2, periods=10),
-        "pins_mvpp": 1e3 * swing,
+        "pins_mvpp": 1e3 * (pins[inside].max() - pins[inside].min()),
     }
+
+
+def hd3(folder):
+    return harmonics(folder / "hd3.txt", 10e6)
 
 
 HD3_300M_HZ = 300e6
@@ -135,13 +137,7 @@ def cmhold(folder):
 
 
 def hd3lf(folder):
-    time, (output, pins) = measure.read_real(folder / "hd3lf.txt", 2)
-    fundamental = 1e6
-    inside = time >= time[-1] - 10 / fundamental - 1e-12
-    return {
-        "hd3_dbc": measure.harmonic_dbc(time, output, fundamental, harmonic=3, periods=10),
-        "pins_mvpp": 1e3 * (pins[inside].max() - pins[inside].min()),
-    }
+    return harmonics(folder / "hd3lf.txt", 1e6)
 
 
 def main(argv):
