@@ -5,7 +5,7 @@ XM1 dsen senp s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 XM2 dsen senn s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM3 ctl vref s2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XM4 ctl vref s2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XRDEG s1 s2 vss rppd w=1u l=2.75u     ; 790 ohm, about twice the loop gain of vs_cmfb
+XRDEG s1 s2 vss rppd w=1u l=2.75u     ; 790 ohm, half of vs_cmfb's, for more loop gain
 
 * TAILS
 XMT1 s1 nbias vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 nvdta unit

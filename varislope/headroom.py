@@ -154,9 +154,14 @@ def named(extracted, schematic):
 
 # MARGINS
 
+def member(name, members):
+    """Whether a name, or one of the names that share its nets, is among members."""
+    return bool(set(name.split("/")) & members)
+
+
 def smallest(margins, members=None):
     """The least margin over the named devices (all when members is None), with its name."""
-    chosen = {name: value for name, value in margins.items() if members is None or set(name.split("/")) & members}
+    chosen = {name: value for name, value in margins.items() if members is None or member(name, members)}
     if not chosen:
         raise measure.MeasureError("no device of the group is in the netlist")
     for name, value in chosen.items():
@@ -217,7 +222,7 @@ def bench(env, folder, code):
     print(f"headroom: least margin in the Z stack {1e3 * value:.1f} mV at {worst}", file=sys.stderr)
     figures = {"margin_mv": 1e3 * value}
     figures.update({f"margin_{name.replace('.', '_').replace('/', '_')}_mv": 1e3 * margins[name]
-                    for name in sorted(margins) if set(name.split("/")) & Z_STACK})
+                    for name in sorted(margins) if member(name, Z_STACK)})
     return figures
 
 

@@ -139,7 +139,7 @@ than the supply. The core now holds every device of the stack above VDsat with t
 - Z loads of 360u x 1u (VDsat 0.16 V at ss_hot) and a CMFB share of 84 um, about 27%;
 - vrefz at 0.73 vdd and vrefo at 2/3 vdd from one rhigh divider;
 - a Z amplifier of its own, `vs_cmfbz`, on one nvdta unit with its mirror sized like the cmz
-  diode, which about doubles the Z loop's gain over the shared cell.
+  diode and half the degeneration of vs_cmfb, for more loop gain than the shared cell gave.
 
 The `headroom` bench prints the least VDS - VDsat of the Z loads, gmF and gmS with their
 tails, the Z load replica and the cmz sink, over the last ten periods of the HD3 row's
