@@ -122,8 +122,8 @@ limits, so it cannot simply be raised. Four attempts are recorded.
 
 The circuit still works in every sample, but the row stays unmet and is listed.
 
-Junction areas written by hand
-------------------------------
+Junction areas out of step with the fingers
+-------------------------------------------
 
 Three edits gave devices source and drain areas that did not follow their finger count,
 and one edit dropped a length. The cell test now computes as, ad, ps and pd from w and ng
