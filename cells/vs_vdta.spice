@@ -17,24 +17,25 @@ XMSTP ssp nvdta vss vss sg13_lv_nmos w=264u l=1u ng=66 as=51.36p ad=50.16p ps=29
 XMSTN ssn nvdta vss vss sg13_lv_nmos w=264u l=1u ng=66 as=51.36p ad=50.16p ps=297.68u pd=289.08u
 
 * OUTPUT LOAD REPLICA
-* The output node sinks 22 nbias units of the input pair and 11 nvdta units of gmS, so the
-* replica diode carries both in the same 2:1 ratio and the fixed load follows the trim code.
-XMRON ploadout nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 2 input-pair units
-XMROV ploadout nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 gmS unit
-XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=13.5u l=0.35u ng=3 as=3.24p ad=3.24p ps=19.44u pd=19.44u  ; loads are 10.3 times this, 93% of the output current
+* The output node sinks 22 nbias units of the input pair and 11 nvdta units of gmS. The replica
+* leans 7% towards the nvdta side, because the loads lose current to their low VSD as the
+* trim code raises VSG, so the CMFB share stays near the same fraction at every code.
+XMRON ploadout nbias vss vss sg13_lv_nmos w=7.8u l=0.5u ng=2 as=2.652p ad=1.482p ps=16.96u pd=8.56u  ; 1.95 input-pair units
+XMROV ploadout nvdta vss vss sg13_lv_nmos w=25.8u l=1u ng=6 as=6.192p ad=4.902p ps=37.28u pd=28.08u  ; 1.075 gmS units
+XMROD ploadout ploadout vdd vdd sg13_lv_pmos w=10.5u l=0.35u ng=3 as=2.52p ad=2.52p ps=15.44u pd=15.44u  ; loads are 10.7 times this
 
 * OUTPUT LOADS
-XMLOP outp ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u  ; short, to keep the output pole high
-XMLON outn ploadout vdd vdd sg13_lv_pmos w=138.6u l=0.35u ng=21 as=27.324p ad=27.324p ps=153.48u pd=153.48u
-XMCOP outp cmo vdd vdd sg13_lv_pmos w=33.6u l=0.35u ng=8 as=7.644p ad=6.384p ps=45.64u pd=36.64u  ; CMFB share about 7%, small to keep the output node light
-XMCON outn cmo vdd vdd sg13_lv_pmos w=33.6u l=0.35u ng=8 as=7.644p ad=6.384p ps=45.64u pd=36.64u
+XMLOP outp ploadout vdd vdd sg13_lv_pmos w=112.2u l=0.35u ng=17 as=22.31p ad=22.31p ps=125.56u pd=125.56u  ; short, to keep the output pole high
+XMLON outn ploadout vdd vdd sg13_lv_pmos w=112.2u l=0.35u ng=17 as=22.31p ad=22.31p ps=125.56u pd=125.56u
+XMCOP outp cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=14 as=12.43p ad=11.17p ps=73.12u pd=64.12u  ; 2 to 10% of the current at a low VSG, so cmo sits high
+XMCON outn cmo vdd vdd sg13_lv_pmos w=58.8u l=0.35u ng=14 as=12.43p ad=11.17p ps=73.12u pd=64.12u
 
 * Z LOAD REPLICA
 * One tail unit runs through a cascode on the output common mode, so the replica tail sits
 * near the gmF tails' drain voltage at every code.
 XMRZC ploadz outcm srz vss sg13_lv_nmos w=10.6u l=0.5u ng=2 as=3.604p ad=2.014p ps=22.56u pd=11.36u  ; gmF current density, so srz follows sfp
 XMRZV srz nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 tail unit
-XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=164u l=1u ng=41 as=31.76p ad=31.76p ps=183.88u pd=183.88u  ; loads carry 2.2 of the 3 units
+XMRZD ploadz ploadz vdd vdd sg13_lv_pmos w=161.95u l=1u ng=41 as=31.36p ad=31.36p ps=181.78u pd=181.78u  ; loads carry 2.22 of the 3 units, centring the Z amplifier
 
 * Z LOADS
 XMLZP zp ploadz vdd vdd sg13_lv_pmos w=360u l=1u ng=90 as=69.6p ad=68.4p ps=402.8u pd=394.2u  ; wide and 1 um, VDsat 0.16 V at ss, 85 C

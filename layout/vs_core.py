@@ -14,16 +14,16 @@ MOS = {
     'XMS2': ('nmos', 64, 0.5, 8),
     'XMSTP': ('nmos', 264, 1.0, 66),
     'XMSTN': ('nmos', 264, 1.0, 66),
-    'XMRON': ('nmos', 8, 0.5, 2),
-    'XMROV': ('nmos', 24, 1.0, 6),
-    'XMROD': ('pmos', 13.5, 0.35, 3),
-    'XMLOP': ('pmos', 138.6, 0.35, 21),
-    'XMLON': ('pmos', 138.6, 0.35, 21),
-    'XMCOP': ('pmos', 33.6, 0.35, 8),
-    'XMCON': ('pmos', 33.6, 0.35, 8),
+    'XMRON': ('nmos', 7.8, 0.5, 2),
+    'XMROV': ('nmos', 25.8, 1.0, 6),
+    'XMROD': ('pmos', 10.5, 0.35, 3),
+    'XMLOP': ('pmos', 112.2, 0.35, 17),
+    'XMLON': ('pmos', 112.2, 0.35, 17),
+    'XMCOP': ('pmos', 58.8, 0.35, 14),
+    'XMCON': ('pmos', 58.8, 0.35, 14),
     'XMRZC': ('nmos', 10.6, 0.5, 2),
     'XMRZV': ('nmos', 24, 1.0, 6),
-    'XMRZD': ('pmos', 164, 1.0, 41),
+    'XMRZD': ('pmos', 161.95, 1.0, 41),
     'XMLZP': ('pmos', 360, 1.0, 90),
     'XMLZN': ('pmos', 360, 1.0, 90),
     'XMCZP': ('pmos', 84, 0.5, 14),
@@ -32,16 +32,20 @@ MOS = {
     'XMCZD': ('pmos', 102, 0.5, 17),
     'XMCZC': ('nmos', 10.6, 0.5, 2),
     'XMCZT': ('nmos', 24, 1.0, 6),
-    # vs_cmfb, and the input quad of vs_cmfbz
-    'XM1': ('nmos', 8, 1.0, 2),
-    'XM2': ('nmos', 8, 1.0, 2),
-    'XM3': ('nmos', 8, 1.0, 2),
-    'XM4': ('nmos', 8, 1.0, 2),
-    'XMT1': ('nmos', 4, 0.5, 1),
-    'XMT2': ('nmos', 4, 0.5, 1),
-    'XMD1': ('pmos', 30, 0.5, 5),
-    'XMD2': ('pmos', 30, 0.5, 5),
-    # vs_cmfbz, its own tails and mirror
+    # vs_cmfb
+    'XM1': ('nmos', 4, 1.0, 1),
+    'XM2': ('nmos', 4, 1.0, 1),
+    'XM3': ('nmos', 4, 1.0, 1),
+    'XM4': ('nmos', 4, 1.0, 1),
+    'XMT1': ('nmos', 2, 0.5, 1),
+    'XMT2': ('nmos', 2, 0.5, 1),
+    'XMD1': ('pmos', 15, 0.5, 5),
+    'XMD2': ('pmos', 15, 0.5, 5),
+    # vs_cmfbz
+    'ZM1': ('nmos', 8, 1.0, 2),
+    'ZM2': ('nmos', 8, 1.0, 2),
+    'ZM3': ('nmos', 8, 1.0, 2),
+    'ZM4': ('nmos', 8, 1.0, 2),
     'ZMT1': ('nmos', 24, 1.0, 6),
     'ZMT2': ('nmos', 24, 1.0, 6),
     'ZMD1': ('pmos', 102, 0.5, 17),
@@ -988,13 +992,14 @@ def build_z():
 
 
 # CMFB AMPLIFIER
-def build_cmfb(name, tails=('XMT1', 'XMT2'), loads=('XMD1', 'XMD2'), degeneration='XRDEG'):
+def build_cmfb(name, quad=('XM1', 'XM2', 'XM3', 'XM4'), tails=('XMT1', 'XMT2'), loads=('XMD1', 'XMD2'),
+               degeneration='XRDEG'):
     """One CMFB amplifier with both sense gates on one net: the input quad with its tails and
     degeneration in a substrate ring, the mirror load above in a well ring."""
     block = Block(name)
     clearance = TIE_SPACE    # quad, tails and degeneration to the substrate ring
-    quad_units = [dummy('XM1'), unit('A', 'XM1'), unit('B', 'XM3'), unit('B', 'XM4'),
-                  unit('A', 'XM2'), dummy('XM1')]
+    quad_units = [dummy(quad[0]), unit('A', quad[0]), unit('B', quad[2]), unit('B', quad[3]),
+                  unit('A', quad[1]), dummy(quad[0])]
     tail_units = [unit('T', tails[0]), unit('T', tails[1])]
     load_units = [unit('L', loads[0]), unit('L', loads[1])]
     inner = max(row_width(quad_units), row_width(tail_units), row_width(load_units),
@@ -1021,9 +1026,11 @@ def build_cmfb(name, tails=('XMT1', 'XMT2'), loads=('XMD1', 'XMD2'), degeneratio
     nbias = gate_track(block, [gate_bar(block, m.gates, 'bottom') for m in tails], edge_left)
     block.pin('nbias', 'm2', nbias)
     levels = bus_levels(tails, 2)
-    lines.connect('s1', strap(block, tails[0].drains(), levels[0]))
-    lines.connect('s2', strap(block, tails[1].drains(), levels[0]))
-    to_ring(block, strap(block, tails[0].sources() + tails[1].sources(), levels[1]), sub_area)
+    # a tail finger under 3 um leaves too little room for two straps of 0.5 um
+    width = 0.5 if tails[0].active.height >= 3.0 else 0.38
+    lines.connect('s1', strap(block, tails[0].drains(), levels[0], width=width))
+    lines.connect('s2', strap(block, tails[1].drains(), levels[0], width=width))
+    to_ring(block, strap(block, tails[0].sources() + tails[1].sources(), levels[1], width=width), sub_area)
 
     tie_dummies_to_ring(block, quad, 'top', sub_area)
     sen = gate_track(block, [gate_bar(block, m.gates, 'top') for m in quad if m.role == 'A'],
@@ -1252,7 +1259,7 @@ TOP = Block('vs_core')
 GAP = 4.0
 cco_block = build_cco()
 cmfb_block = build_cmfb('vs_core_cmfb')
-cmfbz_block = build_cmfb('vs_core_cmfbz', ('ZMT1', 'ZMT2'), ('ZMD1', 'ZMD2'), 'ZRDEG')
+cmfbz_block = build_cmfb('vs_core_cmfbz', ('ZM1', 'ZM2', 'ZM3', 'ZM4'), ('ZMT1', 'ZMT2'), ('ZMD1', 'ZMD2'), 'ZRDEG')
 out_block = build_out()
 z_block = build_z()
 
