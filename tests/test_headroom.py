@@ -104,3 +104,99 @@ def test_margins_need_ten_periods():
     time = np.linspace(0, 0.5e-6, 101)
     with pytest.raises(measure.MeasureError):
         headroom.margins_from(time, [np.zeros_like(time)], ["m1"])
+
+
+# GROUPS AND TONES
+
+def test_cmfb_and_z_stack_devices_count_only_for_their_own_group():
+    margins = {"xcmfbo.xm3/xcmfbo.xm4": -0.006, "xcmfbz.xmt1": 0.16, "xvdta.xmstn": 0.053,
+               "xvdta.xmlon": 0.004, "xvdta.xmcco": -0.26}
+    assert headroom.smallest(margins, headroom.Z_STACK) == ("xvdta.xmstn", 0.053)
+    assert headroom.smallest(margins, headroom.CMFB) == ("xcmfbo.xm3/xcmfbo.xm4", -0.006)
+    assert headroom.member("xcmfbz.xmd2", headroom.CMFB)
+    assert not headroom.member("xcmfbz.xmd2", headroom.Z_STACK)
+    assert not headroom.member("xvdta.xmczt", headroom.CMFB)
+    assert not headroom.member("xvdta.xmcco", headroom.CMFB | headroom.Z_STACK)
+    assert not headroom.member("xcmfbo2.xm1", headroom.CMFB)
+
+
+def test_least_over_tones_picks_the_lower_in_either_order():
+    high = {"xvdta.xmlzp": 0.058, "xcmfbo.xmt1": 0.08}
+    low = {"xvdta.xmlzp": 0.035, "xcmfbo.xmt1": 0.09}
+    assert headroom.least({1e6: high, 300e3: low}, headroom.Z_STACK) == (300e3, "xvdta.xmlzp", 0.035)
+    assert headroom.least({1e6: low, 300e3: high}, headroom.Z_STACK) == (1e6, "xvdta.xmlzp", 0.035)
+    assert headroom.least({1e6: high, 300e3: low}, headroom.CMFB) == (1e6, "xcmfbo.xmt1", 0.08)
+    assert headroom.least({1e6: low, 300e3: high}, headroom.CMFB) == (300e3, "xcmfbo.xmt1", 0.08)
+    with pytest.raises(measure.MeasureError):
+        headroom.least({}, headroom.CMFB)
+
+
+def write_run(folder, name, time, traces):
+    rows = [" ".join(f"{t:.12e} {value:.12e}" for value in values) for t, values in zip(time, zip(*traces))]
+    (folder / f"margins_{name}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_a_low_tone_reads_its_own_periods(tmp_path):
+    hz = 300e3
+    name, settling, periods = headroom.TONES[hz]
+    time = np.linspace(0, settling + periods / hz, 4001)
+    # a sine of 30 mV about 100 mV with a decaying offset that the settling leaves out
+    swing = 0.1 + 0.03 * np.sin(2 * np.pi * hz * time) - 0.05 * np.exp(-time / 3.9e-6)
+    write_run(tmp_path, name, time, [swing, swing + 0.02])
+    margins = headroom.tone_margins(tmp_path, hz, ["a", "b"])
+    assert margins["a"] == pytest.approx(0.07, abs=2e-4)
+    assert margins["b"] == pytest.approx(0.09, abs=2e-4)
+
+
+def test_a_missing_or_short_tone_fails(tmp_path):
+    hz = 1e6
+    name, _, periods = headroom.TONES[hz]
+    with pytest.raises(measure.MeasureError):
+        headroom.tone_margins(tmp_path, hz, ["a"])
+    time = np.linspace(0, 0.9 * periods / hz, 200)
+    write_run(tmp_path, name, time, [np.full_like(time, 0.1)])
+    with pytest.raises(measure.MeasureError):
+        headroom.tone_margins(tmp_path, hz, ["a"])
+
+
+def test_tones_differ_in_their_device_lists():
+    with pytest.raises(measure.MeasureError):
+        headroom.table({1e6: {"a": 0.1, "b": 0.2}, 300e3: {"a": 0.1}})
+
+
+def test_the_table_lists_every_device_lowest_first():
+    text = headroom.table({10e6: {"a": 0.1, "b": 0.02}, 300e3: {"a": 0.01, "b": 0.05}})
+    lines = text.splitlines()
+    assert lines[0].split()[:4] == ["300", "kHz", "10", "MHz"]
+    assert lines[1].split() == ["10.0", "100.0", "a"]
+    assert lines[2].split() == ["50.0", "20.0", "b"]
+
+
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14"}
+DEVICES = [("xvdta.xmlzp", "pmos", "xvdta.xmlzp")]
+
+
+def tran(hz):
+    line = next(line for line in headroom.deck(ENV, DEVICES, 15, hz).splitlines() if line.startswith("tran "))
+    step, stop, start, largest = (float(field) for field in line.split()[1:])
+    return step, stop, start, largest
+
+
+def test_the_10mhz_run_is_unchanged():
+    text = headroom.deck(ENV, DEVICES, 15, 10e6)
+    assert "sin(0 {emf} 10meg)" in text and "ac lin 1 10meg 10meg" in text
+    assert tran(10e6) == pytest.approx((0.25e-9, 3e-6, 0, 0.5e-9))
+
+
+@pytest.mark.parametrize("hz", [1e6, 300e3])
+def test_a_low_tone_drives_and_runs_at_its_own_frequency(hz):
+    name, settling, periods = headroom.TONES[hz]
+    text = headroom.deck(ENV, DEVICES, 15, hz)
+    assert text.count(f"sin(0 {{emf}} {name})") == 2
+    assert f"ac lin 1 {name} {name}" in text
+    assert "let emf = 0.05/pins" in text                    # 100 mV a side for 200 mVppd
+    step, stop, start, largest = tran(hz)
+    assert stop == pytest.approx(settling + periods / hz, rel=1e-5)
+    assert largest == pytest.approx(1 / hz / 200, rel=1e-5)
+    assert step == pytest.approx(largest / 2, rel=1e-5)
+    assert settling >= 4 * 3.9e-6

@@ -1,4 +1,5 @@
-"""Headroom bench: the smallest VDS - VDsat of the core's Z stack under the HD3 row's swing.
+"""Headroom bench: the smallest VDS - VDsat of the core's Z stack and CMFB amplifiers under the
+HD3 row's swing at 300 kHz, 1 MHz and 10 MHz.
 
 The core may be its schematic or its extraction. Extracted devices are split by finger and
 renumbered, so each is named after the schematic device with the same kind, gate and pair of
@@ -19,6 +20,16 @@ RAILS = {"vdd", "vss"}
 FUNDAMENTAL_HZ = 10e6
 PERIODS = 10
 
+# The input coupling (corner near 69 kHz, time constant up to 3.9 us at ss_cold) starts every
+# run with an offset at the gates of about 69 kHz / tone of the swing. The low tones settle
+# until Z is within 0.2 mV of its steady state, and their waveform repeats from then on, so two
+# periods are measured. Every run takes at most 200 steps a period.
+TONES = {                           # Hz: SPICE name, settling in s, periods measured
+    FUNDAMENTAL_HZ: ("10meg", 2e-6, PERIODS),
+    1e6: ("1meg", 16e-6, 2),
+    300e3: ("300k", 20e-6, 2),
+}
+
 # Z loads, gmF and gmS with their tails, the Z load replica and the cmz sink
 Z_STACK = {
     "xvdta.xmlzp", "xvdta.xmlzn", "xvdta.xmczp", "xvdta.xmczn",
@@ -27,6 +38,7 @@ Z_STACK = {
     "xvdta.xmrzc", "xvdta.xmrzv", "xvdta.xmrzd",
     "xvdta.xmczd", "xvdta.xmczc", "xvdta.xmczt",
 }
+CMFB = {"xcmfbo", "xcmfbz"}         # every device of both amplifiers
 
 
 # NETLISTS
@@ -155,8 +167,12 @@ def named(extracted, schematic):
 # MARGINS
 
 def member(name, members):
-    """Whether a name, or one of the names that share its nets, is among members."""
-    return bool(set(name.split("/")) & members)
+    """Whether one of the devices that share a name, or an instance above it, is among members."""
+    for device in name.split("/"):
+        parts = device.split(".")
+        if any(".".join(parts[:end]) in members for end in range(1, len(parts) + 1)):
+            return True
+    return False
 
 
 def smallest(margins, members=None):
@@ -169,6 +185,18 @@ def smallest(margins, members=None):
             raise measure.MeasureError(f"{name}: margin is not finite")
     name = min(chosen, key=lambda item: (chosen[item], item))
     return name, chosen[name]
+
+
+def least(by_tone, members):
+    """The least margin of a group over the tones, as (tone, name, value)."""
+    if not by_tone:
+        raise measure.MeasureError("no tone to read")
+    found = []
+    for hz, margins in by_tone.items():
+        name, value = smallest(margins, members)
+        found.append((value, name, hz))
+    value, name, hz = min(found)
+    return hz, name, value
 
 
 def margins_from(time, traces, names, periods=PERIODS, fundamental=FUNDAMENTAL_HZ):
@@ -185,42 +213,80 @@ def margins_from(time, traces, names, periods=PERIODS, fundamental=FUNDAMENTAL_H
     return margins
 
 
+def tone_margins(folder, hz, names):
+    """Each name's margin from the tone's own run in folder, over that tone's measured periods."""
+    spice_name, _, periods = TONES[hz]
+    time, traces = measure.read_real(Path(folder) / f"margins_{spice_name}.txt", len(names))
+    return margins_from(time, traces, names, periods, hz)
+
+
+def label(hz):
+    return f"{hz / 1e6:g} MHz" if hz >= 1e6 else f"{hz / 1e3:g} kHz"
+
+
+def table(by_tone):
+    """Every device's margin in mV at each tone, lowest first."""
+    tones = sorted(by_tone)
+    names = set(by_tone[tones[0]])
+    for hz in tones[1:]:
+        if set(by_tone[hz]) != names:
+            raise measure.MeasureError(f"the devices at {label(hz)} differ from those at {label(tones[0])}")
+    rows = sorted(names, key=lambda name: (min(by_tone[hz][name] for hz in tones), name))
+    lines = ["".join(f"{label(hz):>9}" for hz in tones) + "   least VDS - VDsat in mV"]
+    lines += ["".join(f"{1e3 * by_tone[hz][name]:9.1f}" for hz in tones) + f"   {name}" for name in rows]
+    return "\n".join(lines) + "\n"
+
+
 # BENCH
 # Each side of the source swings emf, set from the pin gain for 200 mVppd across the pins.
 SWING = """.param emf=0.1
-VSP sp cm dc 0 ac 0.5 sin(0 {emf} 10meg)
-VSN cm sn dc 0 ac 0.5 sin(0 {emf} 10meg)"""
+VSP sp cm dc 0 ac 0.5 sin(0 {{emf}} {tone})
+VSN cm sn dc 0 ac 0.5 sin(0 {{emf}} {tone})"""
 
 
-def deck(env, devices, code):
+def deck(env, devices, code, hz):
+    spice_name, settling, periods = TONES[hz]
+    step = 1 / hz / 400
+    stop = settling + periods / hz
     saves = " ".join(f"@n.xdut.xcore.{path}.n{'sg13_lv_' + kind}[vsat]" for path, kind, _ in devices)
     control = "\n".join([
-        "ac lin 1 10meg 10meg",
+        f"ac lin 1 {spice_name} {spice_name}",
         "let pins = abs(v(inp,inn))",
         "let emf = 0.05/pins",
         "alterparam emf = $&emf",
         "reset",
         f"save {saves}",
-        "tran 0.25n 3u 0 0.5n",
+        f"tran {step:.6g} {stop:.6g} 0 {2 * step:.6g}",
         "linearize",
-        f"wrdata margins.txt {saves}",
+        f"wrdata margins_{spice_name}.txt {saves}",
     ])
-    return search.deck(env, "vari-slope headroom of the Z stack at the HD3 swing", control, code, SWING)
+    title = f"vari-slope headroom of the Z stack and CMFB amplifiers at the HD3 swing, {label(hz)}"
+    return search.deck(env, title, control, code, SWING.format(tone=spice_name))
 
 
 def bench(env, folder, code):
     extracted = flatten(subcircuits(Path(env["SIGNOFF_NETLIST"]).read_text()))
     schematic = flatten(subcircuits(with_includes(Path.cwd() / "cells" / "vs_core.spice")))
     devices = named(extracted, schematic)
-    search.run(folder, "headroom", deck(env, devices, code), ["margins.txt"])
-    time, traces = measure.read_real(folder / "margins.txt", len(devices))
-    margins = margins_from(time, traces, [name for _, _, name in devices])
+    names = [name for _, _, name in devices]
+    by_tone = {}
+    for hz, (spice_name, _, _) in TONES.items():
+        search.run(folder, f"headroom_{spice_name}", deck(env, devices, code, hz), [f"margins_{spice_name}.txt"])
+        by_tone[hz] = tone_margins(folder, hz, names)
+    (folder / "headroom.txt").write_text(table(by_tone))
 
-    rows = sorted(margins.items(), key=lambda item: item[1])
-    (folder / "headroom.txt").write_text("".join(f"{1e3 * value:8.1f} mV  {name}\n" for name, value in rows))
+    margins = by_tone[FUNDAMENTAL_HZ]
     worst, value = smallest(margins, Z_STACK)
-    print(f"headroom: least margin in the Z stack {1e3 * value:.1f} mV at {worst}", file=sys.stderr)
-    figures = {"margin_mv": 1e3 * value}
+    print(f"headroom: least margin in the Z stack at {label(FUNDAMENTAL_HZ)} {1e3 * value:.1f} mV at {worst}",
+          file=sys.stderr)
+    low_hz, low_worst, low_value = least({hz: by_tone[hz] for hz in by_tone if hz != FUNDAMENTAL_HZ}, Z_STACK)
+    print(f"headroom: least margin in the Z stack below {label(FUNDAMENTAL_HZ)} {1e3 * low_value:.1f} mV "
+          f"at {low_worst}, {label(low_hz)}", file=sys.stderr)
+    cmfb_hz, cmfb_worst, cmfb_value = least(by_tone, CMFB)
+    print(f"headroom: least margin in the CMFB amplifiers {1e3 * cmfb_value:.1f} mV at {cmfb_worst}, "
+          f"{label(cmfb_hz)}", file=sys.stderr)
+
+    figures = {"margin_mv": 1e3 * value, "margin_lf_mv": 1e3 * low_value, "cmfb_margin_mv": 1e3 * cmfb_value}
     figures.update({f"margin_{name.replace('.', '_').replace('/', '_')}_mv": 1e3 * margins[name]
                     for name in sorted(margins) if member(name, Z_STACK)})
     return figures
