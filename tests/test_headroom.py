@@ -138,7 +138,7 @@ def write_run(folder, name, time, traces):
 
 def test_a_low_tone_reads_its_own_periods(tmp_path):
     hz = 300e3
-    name, settling, periods = headroom.TONES[hz]
+    name, settling, periods, _ = headroom.TONES[hz]
     time = np.linspace(0, settling + periods / hz, 4001)
     # a sine of 30 mV about 100 mV with a decaying offset that the settling leaves out
     swing = 0.1 + 0.03 * np.sin(2 * np.pi * hz * time) - 0.05 * np.exp(-time / 3.9e-6)
@@ -150,7 +150,7 @@ def test_a_low_tone_reads_its_own_periods(tmp_path):
 
 def test_a_missing_or_short_tone_fails(tmp_path):
     hz = 1e6
-    name, _, periods = headroom.TONES[hz]
+    name, _, periods, _ = headroom.TONES[hz]
     with pytest.raises(measure.MeasureError):
         headroom.tone_margins(tmp_path, hz, ["a"])
     time = np.linspace(0, 0.9 * periods / hz, 200)
@@ -190,13 +190,14 @@ def test_the_10mhz_run_is_unchanged():
 
 @pytest.mark.parametrize("hz", [1e6, 300e3])
 def test_a_low_tone_drives_and_runs_at_its_own_frequency(hz):
-    name, settling, periods = headroom.TONES[hz]
+    name, settling, periods, steps = headroom.TONES[hz]
     text = headroom.deck(ENV, DEVICES, 15, hz)
     assert text.count(f"sin(0 {{emf}} {name})") == 2
     assert f"ac lin 1 {name} {name}" in text
     assert "let emf = 0.05/pins" in text                    # 100 mV a side for 200 mVppd
     step, stop, start, largest = tran(hz)
     assert stop == pytest.approx(settling + periods / hz, rel=1e-5)
-    assert largest == pytest.approx(1 / hz / 200, rel=1e-5)
+    assert largest == pytest.approx(1 / hz / steps, rel=1e-5)
     assert step == pytest.approx(largest / 2, rel=1e-5)
     assert settling >= 4 * 3.9e-6
+    assert steps >= 100

@@ -23,11 +23,12 @@ PERIODS = 10
 # The input coupling (corner near 69 kHz, time constant up to 3.9 us at ss_cold) starts every
 # run with an offset at the gates of about 69 kHz / tone of the swing. The low tones settle
 # until Z is within 0.2 mV of its steady state, and their waveform repeats from then on, so two
-# periods are measured. Every run takes at most 200 steps a period.
-TONES = {                           # Hz: SPICE name, settling in s, periods measured
-    FUNDAMENTAL_HZ: ("10meg", 2e-6, PERIODS),
-    1e6: ("1meg", 16e-6, 2),
-    300e3: ("300k", 20e-6, 2),
+# periods are measured. They take at most 100 steps a period, which moved no margin by more
+# than 0.07 mV against 200 at ss_hot.
+TONES = {                           # Hz: SPICE name, settling in s, periods measured, steps a period
+    FUNDAMENTAL_HZ: ("10meg", 2e-6, PERIODS, 200),
+    1e6: ("1meg", 16e-6, 2, 100),
+    300e3: ("300k", 20e-6, 2, 100),
 }
 
 # Z loads, gmF and gmS with their tails, the Z load replica and the cmz sink
@@ -215,7 +216,7 @@ def margins_from(time, traces, names, periods=PERIODS, fundamental=FUNDAMENTAL_H
 
 def tone_margins(folder, hz, names):
     """Each name's margin from the tone's own run in folder, over that tone's measured periods."""
-    spice_name, _, periods = TONES[hz]
+    spice_name, _, periods, _ = TONES[hz]
     time, traces = measure.read_real(Path(folder) / f"margins_{spice_name}.txt", len(names))
     return margins_from(time, traces, names, periods, hz)
 
@@ -245,8 +246,8 @@ VSN cm sn dc 0 ac 0.5 sin(0 {{emf}} {tone})"""
 
 
 def deck(env, devices, code, hz):
-    spice_name, settling, periods = TONES[hz]
-    step = 1 / hz / 400
+    spice_name, settling, periods, steps = TONES[hz]
+    step = 1 / hz / steps
     stop = settling + periods / hz
     saves = " ".join(f"@n.xdut.xcore.{path}.n{'sg13_lv_' + kind}[vsat]" for path, kind, _ in devices)
     control = "\n".join([
@@ -256,7 +257,7 @@ def deck(env, devices, code, hz):
         "alterparam emf = $&emf",
         "reset",
         f"save {saves}",
-        f"tran {step:.6g} {stop:.6g} 0 {2 * step:.6g}",
+        f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}",
         "linearize",
         f"wrdata margins_{spice_name}.txt {saves}",
     ])
@@ -270,7 +271,7 @@ def bench(env, folder, code):
     devices = named(extracted, schematic)
     names = [name for _, _, name in devices]
     by_tone = {}
-    for hz, (spice_name, _, _) in TONES.items():
+    for hz, (spice_name, *_) in TONES.items():
         search.run(folder, f"headroom_{spice_name}", deck(env, devices, code, hz), [f"margins_{spice_name}.txt"])
         by_tone[hz] = tone_margins(folder, hz, names)
     (folder / "headroom.txt").write_text(table(by_tone))
