@@ -151,6 +151,18 @@ out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leave
 With the tails saturated HD3 at 10 MHz improved by about 20 dB, and power at code 15 fell
 from 7.69 to 7.02 mW.
 
+The Z swing grows as the tone falls, so the bench drives the same 200 mVppd at 1 MHz and
+300 kHz as well, each run with its source set from the pin gain at its own tone. It prints the
+least Z-stack margin of those two runs (`margin_lf_mv`, row `z_headroom_lf`) and the least
+margin of every device of both CMFB amplifiers over all three tones (`cmfb_margin_mv`, row
+`cmfb_headroom`), and `headroom.txt` lists every core device at each tone. The input coupling
+leaves an offset at the gates that decays with a time constant of up to 3.9 us (ss_cold), so
+the low tones settle for 16 us at 1 MHz and 20 us at 300 kHz and measure two periods. Both
+rows are missed. At ss_hot and code 15 on the extracted core the Z loads read 34.8 mV at
+300 kHz, and the output CMFB amplifier's reference-side pair (`xcmfbo.xm3/xcmfbo.xm4`) reads
+-6.6 mV at 10 MHz (`signoff sim signoff/vari_slope.toml headroom --corner ss_hot --at code=15`,
+commit 82bd633, 2 min 12 s). No other corner has been run with the new tones yet.
+
 The gain at typical against the ideal shelf, written by `make main` from the typical shape
 search on the extracted core:
 
