@@ -4,7 +4,7 @@
 * The gate on outp drives zp.
 XMF1 zp outp sfp vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u  ; short, a small gate load on the output
 XMF2 zn outn sfn vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-XRF sfp sfn vss rppd w=2u l=3.5u              ; 490 ohm, sets T0 with the trim mid-range at tt
+XRF sfp sfn vss rppd w=2u l=6.5u              ; 880 ohm, takes back the T0 that the lighter XRS adds
 XMFTP sfp nvdta vss vss sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u  ; 3 units, a low gmF VGS for the tails and light Z loads
 XMFTN sfn nvdta vss vss sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u
 
@@ -12,7 +12,7 @@ XMFTN sfn nvdta vss vss sg13_lv_nmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.
 * The gate on zp drives outn, so the gyrator loop has one crossing.
 XMS1 outn zgp ssp vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u  ; 5.7 mS at 11 units, narrow enough for a small drain
 XMS2 outp zgn ssn vss sg13_lv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
-XRS ssp ssn vss rppd w=4u l=11u               ; about 750 ohm, puts the best code mid-range
+XRS ssp ssn vss rppd w=4u l=7u                ; about 490 ohm, a stronger gmS swings Z less at low frequency
 XMSTP ssp nvdta vss vss sg13_lv_nmos w=264u l=1u ng=66 as=51.36p ad=50.16p ps=297.68u pd=289.08u  ; 11 units
 XMSTN ssn nvdta vss vss sg13_lv_nmos w=264u l=1u ng=66 as=51.36p ad=50.16p ps=297.68u pd=289.08u
 

@@ -55,8 +55,8 @@ MOS = {
 # rppd width and length (um)
 RES = {
     # vs_vdta
-    'XRF': (2, 3.5),
-    'XRS': (4, 11),
+    'XRF': (2, 6.5),
+    'XRS': (4, 7),
     'XRCO': (2, 2.8),
     'XRCZ': (1, 6),
     # vs_cmfb and vs_cmfbz
