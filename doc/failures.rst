@@ -386,3 +386,87 @@ keeps 57 mV or more above VDsat over the swing. Three attempts:
    tt to 7, with ff_hot still at 15, so the trim had no range at either end. It was not kept.
 
 The project row ``hd3_lf`` stays unmet at code 0 and is listed.
+
+Output CMFB amplifier out of range at ss_hot
+--------------------------------------------
+
+At ss_hot and code 15 the output CMFB share carried 10.8% of the output current, against 7% by
+design, and cmo sat at 0.51 V. The amplifier's reference-side pair (``xcmfbo.xm3/xm4``) has its
+drain on cmo, so it sat 2 mV under VDsat at the operating point and 6.6 mV under it through the
+HD3 row's swing. Over 10 mismatch samples at ss_hot the output common mode strayed by up to
+12.5 mV on the schematic (``signoff sim ... cmhold --corner ss_hot --at code=15 --schematic``).
+Two causes added up:
+
+- The fixed loads run at a VSD of about vdd/3 while their replica diode runs at its VSG (0.63
+  to 0.75 V), so the loads deliver 7% less than their width ratio at ss_hot, more as the trim
+  code raises VSG.
+- The amplifier's gain from cmo to its input is only about 15, so cmo's distance from the
+  mirror diode's voltage shows as an error of (cmo - dsen)/15.
+
+Each step below was read with an operating-point probe of the schematic at every corner and
+codes 0 and 15, and the last with mismatch samples:
+
+1. A drain resistor in the replica diode (1.7 kohm), so that it runs near the loads' VSD: the
+   share fell to 0 at ff_hot, where the loads then over-delivered and the output common mode
+   rose 63 mV above vrefo. Dropped.
+2. A wider CMFB share on fewer fixed-load fingers at the same total width (58.8 and 112.2 um
+   against 33.6 and 138.6 um), with the replica scaled: cmo rose by 40 to 65 mV and the pair's
+   margin at ss_hot to 63 mV, but at ff_hot and code 0 the share fell to 1.7% and the error rose
+   to 8.8 mV.
+3. A narrower input quad (4u x 1u) keeps VGS - VDsat larger, but at full tail current it left
+   the tails 16 mV above VDsat. With the tails halved the pair and the tails read 72 and 92 mV.
+4. The mirror halved to 15 um, so dsen sits nearer cmo at the slow corners, and the replica
+   moved 7% towards its nvdta unit (7.8 and 25.8 um against 8 and 24 um), because the
+   shortfall grows with the gmS current. The share then stays between 8.2 and 9.6% at ss_cold
+   and ss_hot over the codes, where it ran from 8.8 to 10.8%.
+
+On the extracted core the pair keeps 70.4 mV at ss_hot (``signoff sim ... headroom --corner
+ss_hot``), and ``cm_hold_mismatch`` reads 7.44 mV at ss_hot and 5.76 mV at tt, where it read
+13.9 and 9.66 mV. A wider quad or a longer mirror for more gain was tried as well
+(8u x 2u and 30u x 1u) and moved the error by under 1 mV at ss_hot while it cost the pair
+35 mV of margin, so it was not kept.
+
+The Z common mode under mismatch was also near its limit, 11.3 mV at ss_hot on the
+schematic. The Z load replica narrowed by 1.2% (161.95 um) centres the Z amplifier at the slow
+corners. A Z amplifier with twice the transconductance held the Z common mode 1 to 2 mV closer
+but cut the Z loop to 53.5 degrees at ff_hot, so its sizes stayed.
+
+A side effect is left open. The fixed output loads now carry more current in less width, and at
+ss_hot and code 15 they leave saturation on the peaks of the HD3 row's swing at 10 MHz
+(-17 mV on the schematic after the gmS change below, -3 mV before any of this work). No row
+holds the output loads, and HD3 at 10 MHz reads better than -58 dBc at every corner.
+
+Layout: two straps on a 2 um tail
+---------------------------------
+
+The halved output amplifier tails are 2 um fingers. The amplifier builder spreads two Metal2
+straps over a finger's height, which left 0.17 um between them on a 2 um finger, and the kit's
+DRC flagged M2.b twice (``signoff run signoff/vs_core.toml``). Straps on a tail under 3 um are
+now 0.38 um wide. The input quad went to one 4 um finger a device, since four straps do not fit
+on a 2 um finger either, and the first layout with two 2 um fingers failed LVS with cmo joined
+to the quad's sources.
+
+Z stack at 300 kHz and 1 MHz
+----------------------------
+
+At low frequency the gyrator loop takes nearly all the input current through gmS, so Z swings
+about 1.2 times as far as at 10 MHz. With 200 mVppd on the pins at code 15 and ss_hot the Z
+loads read 32.9 mV at 300 kHz and the gmS tails 45.4 mV on the schematic (after the CMFB
+repair above), against 50 mV. Each attempt was run with ``signoff sim ... headroom --corner
+ss_hot --at code=15 --schematic``:
+
+1. vrefz lowered from 0.729 to 0.724 vdd with vrefo kept: the loads and the tails balance at
+   38.2 and 41.1 mV.
+2. The Z loads, the Z CMFB share, the Z replica and the cmz diode all 1.5 times wider, at the
+   same current densities: 40.5 mV (the loads), with the tails at 47.2 mV. In moderate
+   inversion their VDsat hardly falls with width, and Z gains about 0.1 pF a side.
+3. gmS degeneration from about 750 to 490 ohm, with gmF's from 490 to 880 ohm so that T0 and
+   the boost at tt and code 8 stay where they were (10.08 dB against 9.89 dB, ``ac`` bench). Z
+   then swings about 30% less: 58.8 mV at ss_hot, 80.1 mV at ff_hot. This is the design.
+
+The cost is noise. The Z node's noise current reaches the input through gmS, and the noise at
+ss_hot rose from 9.52 to 10.55 nV/rtHz on the schematic (10.43 on the extracted core) against
+12. Halving the gmS degeneration (375 ohm, with gmF at 1.1 kohm) gave 69 mV but 11.24 nV/rtHz,
+too near the limit. The shape error fell at every corner on the schematic (0.44 dB at worst,
+from 0.52 dB), HD3 at 10 MHz held at -59.8 dBc at ss_cold, and HD3 at 1 MHz and code 0
+improved by about 2 dB.
