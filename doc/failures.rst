@@ -432,9 +432,11 @@ corners. A Z amplifier with twice the transconductance held the Z common mode 1 
 but cut the Z loop to 53.5 degrees at ff_hot, so its sizes stayed.
 
 A side effect is left open. The fixed output loads now carry more current in less width, and at
-ss_hot and code 15 they leave saturation on the peaks of the HD3 row's swing at 10 MHz
-(-17 mV on the schematic after the gmS change below, -3 mV before any of this work). No row
-holds the output loads, and HD3 at 10 MHz reads better than -58 dBc at every corner.
+ss_hot and code 15 they leave saturation on the peaks of the HD3 row's swing at 10 MHz: -30 mV
+on the extracted core after the gmS change below, against +3 mV before this work
+(``signoff sim ... headroom --corner ss_hot`` at commit be276dc). No row holds the output loads.
+HD3 at 10 MHz and code 15 reads -67.1 dBc at ss_hot and -64.3 dBc at ss_cold in the same
+build, so the distortion they add is small.
 
 Layout: two straps on a 2 um tail
 ---------------------------------
