@@ -22,24 +22,52 @@ module vari_slope_model(inp, inn, outp, outn);
     (* type="instance" *) parameter real f_zi = 170e6 from (0:inf);        // Hz, degeneration capacitor zero
     (* type="instance" *) parameter real f_pi = 340e6 from (0:inf);        // Hz, degeneration pole
 
+    // TRIM
+    // The VDTA current is I_nom (0.5 + code/16). The output node, the Z node and both
+    // transconductors move with it, so each of their parameters is given at codes 0, 8 and 15
+    // and taken between them on the parabola in sqrt(I / I_nom) through those three values,
+    // which a transconductance follows closely.
+    (* type="instance" *) parameter integer code = 8 from [0:15];
+
     // OUTPUT NODE
-    (* type="instance" *) parameter real r_l = 690 from (0:inf);           // ohm, R_L per side
-    (* type="instance" *) parameter real c_out = 0.49e-12 from [0:inf);    // F, C_out per side
-    (* type="instance" *) parameter real r_x = 2.4e3 from (0:inf);         // ohm, in series with c_x
-    (* type="instance" *) parameter real c_x = 0.19e-12 from [0:inf);      // F, share of C_out behind r_x
+    (* type="instance" *) parameter real r_l_0 = 731 from (0:inf);         // ohm, R_L per side
+    (* type="instance" *) parameter real r_l_8 = 678 from (0:inf);
+    (* type="instance" *) parameter real r_l_15 = 638 from (0:inf);
+    (* type="instance" *) parameter real c_out_0 = 0.493e-12 from [0:inf);  // F, C_out per side
+    (* type="instance" *) parameter real c_out_8 = 0.501e-12 from [0:inf);
+    (* type="instance" *) parameter real c_out_15 = 0.504e-12 from [0:inf);
+    (* type="instance" *) parameter real r_x_0 = 2.24e3 from (0:inf);      // ohm, in series with c_x
+    (* type="instance" *) parameter real r_x_8 = 2.25e3 from (0:inf);
+    (* type="instance" *) parameter real r_x_15 = 2.26e3 from (0:inf);
+    (* type="instance" *) parameter real c_x_0 = 0.196e-12 from [0:inf);   // F, share of C_out behind r_x
+    (* type="instance" *) parameter real c_x_8 = 0.196e-12 from [0:inf);
+    (* type="instance" *) parameter real c_x_15 = 0.196e-12 from [0:inf);
 
     // VDTA
-    (* type="instance" *) parameter real gmf = 1.25e-3 from (0:inf);       // S, gmF per side
-    (* type="instance" *) parameter real gms = 1.8e-3 from (0:inf);        // S, gmS per side
-    (* type="instance" *) parameter real g_z = 0.31e-3 from (0:inf);       // S, G_z per side
-    (* type="instance" *) parameter real c_z = 0.36e-12 from [0:inf);      // F, C_z per side
+    (* type="instance" *) parameter real gmf_0 = 0.997e-3 from (0:inf);    // S, gmF per side
+    (* type="instance" *) parameter real gmf_8 = 1.32e-3 from (0:inf);
+    (* type="instance" *) parameter real gmf_15 = 1.5e-3 from (0:inf);
+    (* type="instance" *) parameter real gms_0 = 1.58e-3 from (0:inf);     // S, gmS per side
+    (* type="instance" *) parameter real gms_8 = 1.84e-3 from (0:inf);
+    (* type="instance" *) parameter real gms_15 = 1.98e-3 from (0:inf);
+    (* type="instance" *) parameter real g_z_0 = 0.284e-3 from (0:inf);    // S, G_z per side
+    (* type="instance" *) parameter real g_z_8 = 0.31e-3 from (0:inf);
+    (* type="instance" *) parameter real g_z_15 = 0.327e-3 from (0:inf);
+    (* type="instance" *) parameter real c_z_0 = 0.488e-12 from [0:inf);   // F, C_z per side
+    (* type="instance" *) parameter real c_z_8 = 0.482e-12 from [0:inf);
+    (* type="instance" *) parameter real c_z_15 = 0.478e-12 from [0:inf);
 
     // LADDER
     // The floating ladder between zp and zn as the generator sizes it. Each side sees half of
     // every resistance and twice every capacitance. k_y scales its admittance and k_t its time
-    // constants, so C_F moves with k_y * sqrt(k_t).
-    (* type="instance" *) parameter real k_y = 1 from (0:inf);
-    (* type="instance" *) parameter real k_t = 1 from (0:inf);
+    // constants, so C_F moves with k_y * sqrt(k_t). Both absorb the Z node's own devices, which
+    // move with the trim.
+    (* type="instance" *) parameter real k_y_0 = 1.12 from (0:inf);
+    (* type="instance" *) parameter real k_y_8 = 1.13 from (0:inf);
+    (* type="instance" *) parameter real k_y_15 = 1.13 from (0:inf);
+    (* type="instance" *) parameter real k_t_0 = 0.849 from (0:inf);
+    (* type="instance" *) parameter real k_t_8 = 0.838 from (0:inf);
+    (* type="instance" *) parameter real k_t_15 = 0.833 from (0:inf);
     (* type="instance" *) parameter real ra = 205.4 from (0:inf);          // ohm
     (* type="instance" *) parameter real r1 = 36.68e3 from (0:inf);        // ohm
     (* type="instance" *) parameter real r2 = 4413 from (0:inf);           // ohm
@@ -61,6 +89,8 @@ module vari_slope_model(inp, inn, outp, outn);
     (* type="instance" *) parameter real f_f = 12e9 from (0:inf);          // Hz
 
     real half_in, tau_hp, tau_zi, tau_pi, tau_f;
+    real sqrt_i, sqrt_i_0, sqrt_i_8, sqrt_i_15, w_0, w_8, w_15;
+    real r_l, c_out, r_x, c_x, gmf, gms, g_z, c_z, k_y, k_t;
 
     analog begin
         half_in = V(inp, inn) / 2;
@@ -68,6 +98,26 @@ module vari_slope_model(inp, inn, outp, outn);
         tau_zi = 1 / (2 * `M_PI * f_zi);
         tau_pi = 1 / (2 * `M_PI * f_pi);
         tau_f = 1 / (2 * `M_PI * f_f);
+
+        // TRIM LAW
+        sqrt_i = sqrt(0.5 + code / 16.0);
+        sqrt_i_0 = sqrt(0.5);
+        sqrt_i_8 = 1;
+        sqrt_i_15 = sqrt(0.5 + 15 / 16.0);
+        w_0 = (sqrt_i - sqrt_i_8) * (sqrt_i - sqrt_i_15) / ((sqrt_i_0 - sqrt_i_8) * (sqrt_i_0 - sqrt_i_15));
+        w_8 = (sqrt_i - sqrt_i_0) * (sqrt_i - sqrt_i_15) / ((sqrt_i_8 - sqrt_i_0) * (sqrt_i_8 - sqrt_i_15));
+        w_15 = (sqrt_i - sqrt_i_0) * (sqrt_i - sqrt_i_8) / ((sqrt_i_15 - sqrt_i_0) * (sqrt_i_15 - sqrt_i_8));
+
+        r_l = w_0 * r_l_0 + w_8 * r_l_8 + w_15 * r_l_15;
+        c_out = w_0 * c_out_0 + w_8 * c_out_8 + w_15 * c_out_15;
+        r_x = w_0 * r_x_0 + w_8 * r_x_8 + w_15 * r_x_15;
+        c_x = w_0 * c_x_0 + w_8 * c_x_8 + w_15 * c_x_15;
+        gmf = w_0 * gmf_0 + w_8 * gmf_8 + w_15 * gmf_15;
+        gms = w_0 * gms_0 + w_8 * gms_8 + w_15 * gms_15;
+        g_z = w_0 * g_z_0 + w_8 * g_z_8 + w_15 * g_z_15;
+        c_z = w_0 * c_z_0 + w_8 * c_z_8 + w_15 * c_z_15;
+        k_y = w_0 * k_y_0 + w_8 * k_y_8 + w_15 * k_y_15;
+        k_t = w_0 * k_t_0 + w_8 * k_t_8 + w_15 * k_t_15;
 
         // TERMINATION
         I(inp, inn) <+ V(inp, inn) / r_term + c_in * ddt(V(inp, inn));

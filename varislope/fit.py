@@ -1,8 +1,9 @@
 """Fit of the Verilog-A model to block simulations of the transistors, and the model bench.
 
-Every block figure is measured with the rest of the circuit in place at the corner's best trim
-code, with the differential ports opened, shorted or driven by large coupling capacitors, so the
-operating point is the one of the whole circuit. The whole circuit's own gain is used only up to
+Every block figure is measured with the rest of the circuit in place at trim codes 0, 8 and 15,
+with the differential ports opened, shorted or driven by large coupling capacitors, so the
+operating point is the one of the whole circuit. The model carries the code and takes its
+trimmed parameters between those three fits. The whole circuit's own gain is used only up to
 30 MHz, as a check of the low band, and the 100 MHz boost and the response above it are
 predictions of the fitted blocks.
 """
@@ -29,10 +30,18 @@ COMPARE_HIGH_HZ = 1e9
 BOOST_LOW_HZ = 1e6
 BOOST_HIGH_HZ = 100e6
 
-# The order of the instance line, with the number format of each value
 PARAMETERS = ("r_term", "c_in", "f_hp", "gm1", "f_zi", "f_pi", "r_l", "c_out", "r_x", "c_x", "gmf",
               "gms", "g_z", "c_z", "k_y", "k_t", "a_f", "f_f")
 LADDER = ("ra", "r1", "r2", "r3", "r4", "r5", "r6", "r7", "c1", "c2", "c3", "c4", "c5", "c6", "c7")
+
+# TRIM
+# The termination, the input stage and the followers do not carry the VDTA current, so they
+# take the fit at the nominal code alone.
+FIT_CODES = (0, 8, 15)
+NOMINAL_CODE = 8
+END_CODES = (0, 15)
+TRIMMED = ("r_l", "c_out", "r_x", "c_x", "gmf", "gms", "g_z", "c_z", "k_y", "k_t")
+FIXED = tuple(name for name in PARAMETERS if name not in TRIMMED)
 
 
 class FitError(ValueError):
@@ -68,6 +77,50 @@ def ladder_admittance(values, k_y, k_t, s):
     impedance = values["ra"] / 2 + sum(
         (values[f"r{i}"] / 2) / (1 + s * k_t * values[f"r{i}"] * values[f"c{i}"]) for i in range(1, 8))
     return k_y / impedance
+
+
+# TRIM LAW
+# The same law as model/vari_slope.va.
+
+def current_root(code):
+    """sqrt(I / I_nom) of the VDTA current at a trim code, I = I_nom (0.5 + code/16)."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in search.CODES:
+        raise FitError(f"trim code {code!r} is not an integer from 0 to 15")
+    return math.sqrt(0.5 + code / 16)
+
+
+def law_weights(code):
+    """Weights of the fits at FIT_CODES: the parabola in sqrt(I / I_nom) through them."""
+    x = current_root(code)
+    nodes = [current_root(fit_code) for fit_code in FIT_CODES]
+    weights = []
+    for k, node in enumerate(nodes):
+        others = [other for j, other in enumerate(nodes) if j != k]
+        weights.append(math.prod((x - other) / (node - other) for other in others))
+    return weights
+
+
+def at_code(fits, code):
+    """Every model parameter at one trim code from the fits at FIT_CODES."""
+    missing = [fit_code for fit_code in FIT_CODES if fit_code not in fits]
+    if missing:
+        raise FitError(f"no fit at code {', '.join(map(str, missing))}")
+    weights = law_weights(code)
+    parameters = {name: fits[NOMINAL_CODE][name] for name in FIXED}
+    for name in TRIMMED:
+        parameters[name] = sum(weight * fits[fit_code][name] for weight, fit_code in zip(weights, FIT_CODES))
+    return {name: parameters[name] for name in PARAMETERS}
+
+
+def trim_law(fits):
+    """The model's parameters at every trim code, each checked to be a positive number."""
+    law = {}
+    for code in search.CODES:
+        law[code] = at_code(fits, code)
+        for name, value in law[code].items():
+            if not math.isfinite(value) or value <= 0:
+                raise FitError(f"the trim law gives {name} = {value:g} at code {code}")
+    return law
 
 
 # MODEL EQUATIONS
@@ -239,7 +292,6 @@ class Blocks:
     gmf: np.ndarray
     gms: np.ndarray
     followers: np.ndarray
-    whole: np.ndarray
 
 
 def fit_blocks(blocks, values):
@@ -260,18 +312,27 @@ def fit_blocks(blocks, values):
 
 # BLOCK SIMULATIONS
 
-BLOCK_FILES = {
-    "input.txt": 3,
-    "output.txt": 1,
-    "znode.txt": 1,
-    "gmf.txt": 3,
-    "gms.txt": 2,
-    "whole.txt": 2,
-}
+SHORT = 1e-3                   # ohm, with the port's coupling capacitor
+OPEN = {"a_in": 0, "a_o": 0, "a_z": 0, "b_o": 0, "b_z": 0, "r_o": 1e12, "r_z": 1e12}
+
+# Each run's switches, its file and the vectors that it writes
+BLOCK_RUNS = (
+    ("input stage into the shorted output", {"a_in": 1, "r_o": SHORT}, "input", "v(inp,inn) i(vsp) i(vmo)"),
+    ("output node, Z shorted", {"b_o": 1, "r_z": SHORT}, "output", "v(op,on)"),
+    ("Z node, output shorted", {"b_z": 1, "r_o": SHORT}, "znode", "v(zp,zn)"),
+    ("gmF and the followers, output driven and Z shorted", {"a_o": 1, "r_z": SHORT}, "gmf",
+     "v(op,on) i(vmz) v(outp,outn)"),
+    ("gmS, Z driven and output shorted", {"a_z": 1, "r_o": SHORT}, "gms", "v(zp,zn) i(vmo)"),
+)
+BLOCK_FILES = {stem: len(vectors.split()) for _, _, stem, vectors in BLOCK_RUNS}
 
 
-def read_blocks(folder):
-    """Half-circuit block results from the block deck's files.
+def block_files(code):
+    return [f"{stem}_{code}.txt" for stem in BLOCK_FILES]
+
+
+def read_blocks(folder, code):
+    """Half-circuit block results at one trim code from the block deck's files.
 
     Each port pair is differential and floating, so a half circuit sees twice its admittance and
     transconductance. gmF inverts from outp to zp and gmS does not from zp to outp, and both are
@@ -280,7 +341,8 @@ def read_blocks(folder):
     folder = Path(folder)
     traces = {}
     axis = None
-    for name, count in BLOCK_FILES.items():
+    for stem, count in BLOCK_FILES.items():
+        name = f"{stem}_{code}.txt"
         try:
             frequency, values = measure.read_complex(folder / name, count, minimum=20)
         except measure.MeasureError as error:
@@ -289,13 +351,12 @@ def read_blocks(folder):
             axis = frequency
         elif frequency.shape != axis.shape or not np.allclose(frequency, axis):
             raise FitError(f"{name} does not share the frequency axis of the other block files")
-        traces[name] = values
-    pins, source_current, short_current = traces["input.txt"]
-    (output_voltage,) = traces["output.txt"]
-    (z_voltage,) = traces["znode.txt"]
-    driven_out, z_current, followers_out = traces["gmf.txt"]
-    driven_z, out_current = traces["gms.txt"]
-    whole_pins, whole_out = traces["whole.txt"]
+        traces[stem] = values
+    pins, source_current, short_current = traces["input"]
+    (output_voltage,) = traces["output"]
+    (z_voltage,) = traces["znode"]
+    driven_out, z_current, followers_out = traces["gmf"]
+    driven_z, out_current = traces["gms"]
     return Blocks(
         frequency=axis,
         input_admittance=-source_current / pins,
@@ -305,22 +366,43 @@ def read_blocks(folder):
         gmf=-2 * z_current / driven_out,
         gms=2 * out_current / driven_z,
         followers=followers_out / driven_out,
-        whole=whole_out / whole_pins,
     )
 
 
-def block_deck(env, code):
+def fit_codes(folder, values, codes=FIT_CODES):
+    fits = {}
+    for code in codes:
+        try:
+            fits[code] = fit_blocks(read_blocks(folder, code), values)
+        except FitError as error:
+            raise FitError(f"code {code}: {error}") from error
+    return fits
+
+
+def block_control(codes):
+    lines = []
+    for code in codes:
+        lines += [f"* code {code}", f"alterparam code={code}"]
+        for comment, switches, stem, vectors in BLOCK_RUNS:
+            lines.append(f"* {comment}")
+            lines += [f"alterparam {name}={value:g}" for name, value in {**OPEN, **switches}.items()]
+            lines += ["reset", SWEEP, f"wrdata {stem}_{code}.txt {vectors}"]
+    return "\n".join(lines)
+
+
+def block_deck(env, codes=FIT_CODES):
     """The whole circuit with its differential ports brought out through large coupling capacitors.
 
     A port pair is shorted by its capacitor in series with a 1 mohm resistor, opened by 1 Tohm,
     or driven by the ac voltage of its meter source. Current sources inject a differential test
-    current. Each run switches these by parameter and keeps the circuit's operating point.
+    current. Each run switches these by parameter and keeps the circuit's operating point. The
+    whole circuit's own gain is not run here, since the code sweep has it at every code.
     """
     return f"""vari-slope block simulations for the model fit
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .param vdd={env['SIGNOFF_VDD']}
-.param code={code}
+.param code={codes[0]}
 .param a_in=0 a_o=0 a_z=0 b_o=0 b_z=0 r_o=1e12 r_z=1e12
 
 * SUPPLY, BIAS AND TRIM
@@ -357,84 +439,55 @@ CMZ yz zn 1u
 IZ zn zp dc 0 ac {{b_z}}
 
 .control
-* input stage into the shorted output
-alterparam a_in=1
-alterparam r_o=1e-3
-reset
-{SWEEP}
-wrdata input.txt v(inp,inn) i(vsp) i(vmo)
-
-* output node, Z shorted
-alterparam a_in=0
-alterparam r_o=1e12
-alterparam r_z=1e-3
-alterparam b_o=1
-reset
-{SWEEP}
-wrdata output.txt v(op,on)
-
-* Z node, output shorted
-alterparam b_o=0
-alterparam r_z=1e12
-alterparam r_o=1e-3
-alterparam b_z=1
-reset
-{SWEEP}
-wrdata znode.txt v(zp,zn)
-
-* gmF and the followers, output driven and Z shorted
-alterparam b_z=0
-alterparam r_z=1e-3
-alterparam a_o=1
-reset
-{SWEEP}
-wrdata gmf.txt v(op,on) i(vmz) v(outp,outn)
-
-* gmS, Z driven and output shorted
-alterparam a_o=0
-alterparam a_z=1
-reset
-{SWEEP}
-wrdata gms.txt v(zp,zn) i(vmo)
-
-* whole circuit, every port open
-alterparam a_z=0
-alterparam r_z=1e12
-alterparam r_o=1e12
-alterparam a_in=1
-reset
-{SWEEP}
-wrdata whole.txt v(inp,inn) v(outp,outn)
+{block_control(codes)}
 .endc
 .end
 """
 
 
-def instance(parameters, values):
-    """The model's instance parameters, as written on its N line."""
-    merged = {**{name: parameters[name] for name in PARAMETERS}, **values}
-    return " ".join(f"{name}={merged[name]:.6g}" for name in (*PARAMETERS, *LADDER))
+# COMPILED MODEL
+
+def instance(fits, values, code):
+    """The model's instance parameters at one trim code, as written on its N line."""
+    at_code(fits, code)
+    items = [(name, fits[NOMINAL_CODE][name]) for name in FIXED]
+    items += [(f"{name}_{fit_code}", fits[fit_code][name]) for name in TRIMMED for fit_code in FIT_CODES]
+    items += [(name, values[name]) for name in LADDER]
+    return f"code={code} " + " ".join(f"{name}={value:.6g}" for name, value in items)
 
 
-def model_deck(text):
+def model_deck(texts):
+    """One model instance for each code in texts, a map from code to instance parameters."""
+    netlist, control = [], ["ac dec 40 100k 100g"]
+    for code, text in texts.items():
+        netlist += [
+            f"* CODE {code}",
+            f"NEQ{code} inp{code} inn{code} outp{code} outn{code} equalizer {text}",
+            f"CLP{code} outp{code} 0 50f",
+            f"CLN{code} outn{code} 0 50f",
+            f"RSP{code} sp{code} inp{code} 50",
+            f"RSN{code} sn{code} inn{code} 50",
+            f"VCM{code} cm{code} 0 0.6",
+            f"VSP{code} sp{code} cm{code} dc 0 ac 0.5",
+            f"VSN{code} cm{code} sn{code} dc 0 ac 0.5",
+            "",
+        ]
+        control += [f"let gain{code} = v(outp{code},outn{code})/v(inp{code},inn{code})",
+                    f"wrdata {model_file(code)} gain{code}"]
+    body = "\n".join(netlist)
+    steps = "\n".join(control)
     return f"""vari-slope model at the fitted parameters
 .model equalizer {MODULE}
-NEQ inp inn outp outn equalizer {text}
-CLP outp 0 50f
-CLN outn 0 50f
-RSP sp inp 50
-RSN sn inn 50
-VCM cm 0 0.6
-VSP sp cm dc 0 ac 0.5
-VSN cm sn dc 0 ac 0.5
-
+{body}
 .control
-ac dec 40 100k 100g
-let gain = v(outp,outn)/v(inp,inn)
-wrdata model_gain.txt gain
+{steps}
 .endc
 .end
 """
+
+
+def model_file(code):
+    return f"model_gain_{code}.txt"
 
 
 def load_models(folder, names):
@@ -453,40 +506,67 @@ def load_models(folder, names):
 
 @dataclass
 class CornerModel:
-    code: int
-    parameters: dict
+    code: int                     # best code
+    fits: dict                    # code -> fitted parameters, at FIT_CODES
     values: dict
-    instance: str
     frequency: np.ndarray
-    gain: np.ndarray              # transistors, best code
-    model: np.ndarray             # compiled model, same axis
-    blocks: Blocks
+    gains: dict                   # code -> transistors' gain
+    models: dict                  # code -> compiled model's gain, same axis
     pin_ratio: np.ndarray = None  # transistors, v(inp,inn)/v(sp,sn) from the same .ac as gain
+
+    @property
+    def parameters(self):
+        return at_code(self.fits, self.code)
+
+    @property
+    def instance(self):
+        return instance(self.fits, self.values, self.code)
+
+    @property
+    def gain(self):
+        return self.gains[self.code]
+
+    @property
+    def model(self):
+        return self.models[self.code]
 
     @property
     def flat_db(self):
         return measure.flat_gain_db(self.frequency, 20 * np.log10(np.abs(self.model)))
 
 
+def same_axis(frequency, other):
+    return frequency.shape == other.shape and np.allclose(frequency, other)
+
+
 def corner_model(env, folder):
-    """Best code, block simulations, fit and the compiled model's gain at one corner."""
+    """Best code, fits at codes 0, 8 and 15, and the compiled model's gain at every code."""
     folder = Path(folder)
     traces, errors = search.sweep_codes(env, folder)
     code = measure.best_code(errors)
-    frequency, (gain, pin_ratio) = traces[code]
+    frequency, (_, pin_ratio) = traces[code]
+    gains = {}
+    for other, (other_frequency, (gain, _)) in traces.items():
+        if not same_axis(frequency, other_frequency):
+            raise FitError(f"the code sweep's axis at code {other} differs from code {code}'s")
+        gains[other] = gain
 
-    search.run(folder, "blocks", block_deck(env, code), list(BLOCK_FILES))
-    blocks = read_blocks(folder)
+    outputs = [name for fit_code in FIT_CODES for name in block_files(fit_code)]
+    search.run(folder, "blocks", block_deck(env), outputs)
     values = ladder_values()
-    parameters = fit_blocks(blocks, values)
-    text = instance(parameters, values)
+    fits = fit_codes(folder, values)
+    trim_law(fits)
 
     load_models(folder, ["vari_slope"])
-    search.run(folder, "model", model_deck(text), ["model_gain.txt"])
-    model_frequency, (model,) = measure.read_complex(folder / "model_gain.txt", 1)
-    if model_frequency.shape != frequency.shape or not np.allclose(model_frequency, frequency):
-        raise FitError("the model's sweep differs from the transistors'")
-    return CornerModel(code, parameters, values, text, frequency, gain, model, blocks, pin_ratio)
+    texts = {other: instance(fits, values, other) for other in search.CODES}
+    search.run(folder, "model", model_deck(texts), [model_file(other) for other in texts])
+    models = {}
+    for other in texts:
+        model_frequency, (model,) = measure.read_complex(folder / model_file(other), 1)
+        if not same_axis(frequency, model_frequency):
+            raise FitError("the model's sweep differs from the transistors'")
+        models[other] = model
+    return CornerModel(code, fits, values, frequency, gains, models, pin_ratio)
 
 
 # FIGURES
@@ -503,36 +583,78 @@ def zero_hz(parameters, values):
     return (parameters["g_z"] / c_f) ** 2 / (2 * math.pi)
 
 
-def figures(corner):
-    frequency = corner.frequency
-    model_db = 20 * np.log10(np.abs(corner.model))
-    transistor_db = 20 * np.log10(np.abs(corner.gain))
-    boost_model = measure.boost_db(frequency, model_db, BOOST_LOW_HZ, BOOST_HIGH_HZ)
-    boost_transistors = measure.boost_db(frequency, transistor_db, BOOST_LOW_HZ, BOOST_HIGH_HZ)
+def compare(frequency, model, transistors):
+    """Boost error and largest gain difference of the model against the transistors at one code."""
+    boost_model = measure.boost_db(frequency, 20 * np.log10(np.abs(model)), BOOST_LOW_HZ, BOOST_HIGH_HZ)
+    boost_transistors = measure.boost_db(frequency, 20 * np.log10(np.abs(transistors)), BOOST_LOW_HZ,
+                                         BOOST_HIGH_HZ)
     return {
         "boost_err_db": abs(boost_model - boost_transistors),
-        "fit_err_db": largest_difference_db(frequency, corner.model, corner.gain, COMPARE_LOW_HZ, COMPARE_HIGH_HZ),
-        "low_err_db": largest_difference_db(corner.blocks.frequency, model_gain(corner.parameters, corner.values,
-                                            corner.blocks.frequency), corner.blocks.whole, 1e6, WHOLE_LIMIT_HZ),
+        "fit_err_db": largest_difference_db(frequency, model, transistors, COMPARE_LOW_HZ, COMPARE_HIGH_HZ),
+        "boost_model_db": boost_model,
+        "boost_transistors_db": boost_transistors,
+    }
+
+
+def worst(per_code, name, codes):
+    """The largest of one figure over the given codes."""
+    missing = [code for code in codes if code not in per_code]
+    if missing:
+        raise FitError(f"no comparison at code {', '.join(map(str, missing))}")
+    return max(per_code[code][name] for code in codes)
+
+
+def per_code_figures(corner):
+    return {code: compare(corner.frequency, corner.models[code], corner.gains.get(code))
+            for code in corner.models if code in corner.gains}
+
+
+def figures(corner):
+    per_code = per_code_figures(corner)
+    if corner.code not in per_code:
+        raise FitError(f"no comparison at the best code {corner.code}")
+    best = per_code[corner.code]
+    parameters = corner.parameters
+    low = max(largest_difference_db(corner.frequency, model_gain(at_code(corner.fits, code), corner.values,
+                                                                 corner.frequency),
+                                    corner.gains[code], 1e6, WHOLE_LIMIT_HZ)
+              for code in FIT_CODES)
+    return {
+        "boost_err_db": best["boost_err_db"],
+        "fit_err_db": best["fit_err_db"],
+        "boost_err_codes_db": worst(per_code, "boost_err_db", END_CODES),
+        "fit_err_codes_db": worst(per_code, "fit_err_db", END_CODES),
+        "boost_err_all_db": worst(per_code, "boost_err_db", search.CODES),
+        "fit_err_all_db": worst(per_code, "fit_err_db", search.CODES),
+        "low_err_db": low,
         "code": corner.code,
-        "boost_db": boost_model,
-        "c_f_n": 1e9 * c_f_of(corner.values, corner.parameters["k_y"], corner.parameters["k_t"]),
-        "fz_mhz": zero_hz(corner.parameters, corner.values) / 1e6,
+        "boost_db": best["boost_model_db"],
+        "c_f_n": 1e9 * c_f_of(corner.values, parameters["k_y"], parameters["k_t"]),
+        "fz_mhz": zero_hz(parameters, corner.values) / 1e6,
     }
 
 
 def write_records(folder, corner):
     folder = Path(folder)
-    lines = [f"* fitted by python3 -m varislope.fit at code {corner.code}"]
-    lines += [f"{name} = {value:.6g}" for name, value in corner.parameters.items()]
+    lines = [f"* fitted by python3 -m varislope.fit at codes {', '.join(map(str, FIT_CODES))}",
+             "name " + " ".join(f"code_{code}" for code in FIT_CODES)]
+    lines += [f"{name} " + " ".join(f"{corner.fits[code][name]:.6g}" for code in FIT_CODES) for name in PARAMETERS]
     (folder / "fitted.txt").write_text("\n".join(lines) + "\n")
+
     frequency, model_db = measure.in_window(corner.frequency, 20 * np.log10(np.abs(corner.model)),
                                             COMPARE_LOW_HZ, COMPARE_HIGH_HZ)
     _, transistor_db = measure.in_window(corner.frequency, 20 * np.log10(np.abs(corner.gain)),
                                          COMPARE_LOW_HZ, COMPARE_HIGH_HZ)
     table = np.column_stack([frequency, model_db, transistor_db])
     np.savetxt(folder / "compare.txt", table, fmt="%.6e",
-               header="frequency_hz model_db transistor_db (written by python3 -m varislope.fit)")
+               header=f"frequency_hz model_db transistor_db, code {corner.code} (written by python3 -m varislope.fit)")
+
+    per_code = per_code_figures(corner)
+    rows = [[code, item["boost_model_db"], item["boost_transistors_db"], item["boost_err_db"], item["fit_err_db"]]
+            for code, item in sorted(per_code.items())]
+    np.savetxt(folder / "codes.txt", np.array(rows), fmt=["%d", "%.4f", "%.4f", "%.4f", "%.4f"],
+               header="code boost_model_db boost_transistor_db boost_err_db fit_err_db "
+                      "(written by python3 -m varislope.fit)")
 
 
 def bench(env, folder):
