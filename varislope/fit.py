@@ -313,16 +313,18 @@ def fit_blocks(blocks, values):
 # BLOCK SIMULATIONS
 
 SHORT = 1e-3                   # ohm, with the port's coupling capacitor
-OPEN = {"a_in": 0, "a_o": 0, "a_z": 0, "b_o": 0, "b_z": 0, "r_o": 1e12, "r_z": 1e12}
+OPEN = {"vsp acmag": 0, "vsn acmag": 0, "vmo acmag": 0, "io acmag": 0, "rmo resistance": 1e12,
+        "vmz acmag": 0, "iz acmag": 0, "rmz resistance": 1e12}
 
 # Each run's switches, its file and the vectors that it writes
 BLOCK_RUNS = (
-    ("input stage into the shorted output", {"a_in": 1, "r_o": SHORT}, "input", "v(inp,inn) i(vsp) i(vmo)"),
-    ("output node, Z shorted", {"b_o": 1, "r_z": SHORT}, "output", "v(op,on)"),
-    ("Z node, output shorted", {"b_z": 1, "r_o": SHORT}, "znode", "v(zp,zn)"),
-    ("gmF and the followers, output driven and Z shorted", {"a_o": 1, "r_z": SHORT}, "gmf",
+    ("input stage into the shorted output", {"vsp acmag": 0.5, "vsn acmag": 0.5, "rmo resistance": SHORT},
+     "input", "v(inp,inn) i(vsp) i(vmo)"),
+    ("output node, Z shorted", {"io acmag": 1, "rmz resistance": SHORT}, "output", "v(op,on)"),
+    ("Z node, output shorted", {"iz acmag": 1, "rmo resistance": SHORT}, "znode", "v(zp,zn)"),
+    ("gmF and the followers, output driven and Z shorted", {"vmo acmag": 1, "rmz resistance": SHORT}, "gmf",
      "v(op,on) i(vmz) v(outp,outn)"),
-    ("gmS, Z driven and output shorted", {"a_z": 1, "r_o": SHORT}, "gms", "v(zp,zn) i(vmo)"),
+    ("gmS, Z driven and output shorted", {"vmz acmag": 1, "rmo resistance": SHORT}, "gms", "v(zp,zn) i(vmo)"),
 )
 BLOCK_FILES = {stem: len(vectors.split()) for _, _, stem, vectors in BLOCK_RUNS}
 
@@ -381,12 +383,14 @@ def fit_codes(folder, values, codes=FIT_CODES):
 
 def block_control(codes):
     lines = []
-    for code in codes:
-        lines += [f"* code {code}", f"alterparam code={code}"]
+    for index, code in enumerate(codes):
+        lines += [f"* code {code}"]
+        if index:
+            lines += [f"alterparam code={code}", "reset"]
         for comment, switches, stem, vectors in BLOCK_RUNS:
             lines.append(f"* {comment}")
-            lines += [f"alterparam {name}={value:g}" for name, value in {**OPEN, **switches}.items()]
-            lines += ["reset", SWEEP, f"wrdata {stem}_{code}.txt {vectors}"]
+            lines += [f"alter {name} = {value:g}" for name, value in {**OPEN, **switches}.items()]
+            lines += [SWEEP, f"wrdata {stem}_{code}.txt {vectors}"]
     return "\n".join(lines)
 
 
@@ -395,15 +399,17 @@ def block_deck(env, codes=FIT_CODES):
 
     A port pair is shorted by its capacitor in series with a 1 mohm resistor, opened by 1 Tohm,
     or driven by the ac voltage of its meter source. Current sources inject a differential test
-    current. Each run switches these by parameter and keeps the circuit's operating point. The
-    whole circuit's own gain is not run here, since the code sweep has it at every code.
+    current. Each run switches these and keeps the circuit's operating point. The whole
+    circuit's own gain is not run here, since the code sweep has it at every code.
+
+    The runs of one code switch the ports with alter, because a reset of the extracted netlist
+    costs about as long as the run itself. Only the code moves by alterparam and a reset.
     """
     return f"""vari-slope block simulations for the model fit
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .param vdd={env['SIGNOFF_VDD']}
 .param code={codes[0]}
-.param a_in=0 a_o=0 a_z=0 b_o=0 b_z=0 r_o=1e12 r_z=1e12
 
 * SUPPLY, BIAS AND TRIM
 VDD vdd 0 {{vdd}}
@@ -425,18 +431,18 @@ CLN outn 0 50f
 RSP sp inp 50
 RSN sn inn 50
 VCM cm 0 0.6
-VSP sp cm dc 0 ac {{a_in/2}}
-VSN cm sn dc 0 ac {{a_in/2}}
+VSP sp cm dc 0 ac 0
+VSN cm sn dc 0 ac 0
 
 * OUTPUT AND Z PORTS
-VMO op xo dc 0 ac {{a_o}}
-RMO xo yo {{r_o}}
+VMO op xo dc 0 ac 0
+RMO xo yo 1e12
 CMO yo on 1u
-IO on op dc 0 ac {{b_o}}
-VMZ zp xz dc 0 ac {{a_z}}
-RMZ xz yz {{r_z}}
+IO on op dc 0 ac 0
+VMZ zp xz dc 0 ac 0
+RMZ xz yz 1e12
 CMZ yz zn 1u
-IZ zn zp dc 0 ac {{b_z}}
+IZ zn zp dc 0 ac 0
 
 .control
 {block_control(codes)}
