@@ -189,12 +189,42 @@ stays under -80 dBc (design failure notes).
 peaking zero and pole, the output node with R_L, C_out and a share of C_out behind its own
 resistance, the two transconductors gmF and gmS, the Z node with G_z and C_z, the CFE ladder
 from ddt() on internal nodes with the generator's element values, and the followers' gain and
-pole. `varislope/fit.py` fits its parameters at each corner from simulations of the blocks
-alone on the extracted core, at the corner's best trim code. The whole circuit's gain is
+pole. The trim code is its instance parameter `code`. `varislope/fit.py` fits the parameters
+at each corner from simulations of the blocks alone on the extracted core at codes 0, 8 and 15.
+The output node, the Z node with the ladder's two scales, and both transconductors move with
+the VDTA current I(code) = I_nom (0.5 + code/16), so the model takes each of their parameters
+from the parabola in sqrt(I/I_nom) through its three fits. The termination, the input stage and
+the followers carry no VDTA current and keep the fit at code 8. The whole circuit's gain is
 compared only up to 30 MHz, as a check, so the boost at 100 MHz and the response above are
-predictions. The `model` bench prints `boost_err_db` (the row `model_boost`), `fit_err_db`
-(the project row `model_fit`, from 1 MHz to 1 GHz) and the fitted shelf zero `fz_mhz` (the
-project row `zero_tt`).
+predictions.
+
+The `model` bench compares the compiled model with the transistors' gain at all sixteen codes,
+which the code sweep of the shape search already gives, and prints:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| `boost_err_db` | magnitude of the model's 1 to 100 MHz boost less the transistors', best code | `model_boost` |
+| `fit_err_db` | largest gain difference from 1 MHz to 1 GHz, best code | `model_fit` (project) |
+| `boost_err_codes_db`, `fit_err_codes_db` | the same two, the larger of codes 0 and 15 | `model_boost_codes`, `model_fit_codes` (project) |
+| `boost_err_all_db`, `fit_err_all_db` | the same two, the largest over all codes | none |
+| `fz_mhz` | shelf zero (G_z/C_F)^2/2pi of the model at the best code | `zero_tt` (project) |
+
+The run folder keeps the three fits in `fitted.txt` and the figures of every code in
+`codes.txt`. We chose the square root of the current because a transconductance follows it.
+At ss_hot, fits at codes 4 and 12 lay within 0.17% of that parabola for every parameter, where
+a parabola in the code itself missed gmF by 0.6% (one-off fits on the extracted core at commit
+1af3ca8, by a script that is not committed). `signoff sim signoff/vari_slope.toml model
+--corner CORNER` at commit a29682f, on the extracted core, gave:
+
+| Corner | Best code | boost_err_db | fit_err_db | boost_err_codes_db | fit_err_codes_db | boost_err_all_db | fz_mhz |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 0.085 | 0.279 | 0.095 | 0.328 | 0.096 | 2.07 |
+| ss_hot | 15 | 0.113 | 0.219 | 0.113 | 0.304 | 0.116 | 1.92 |
+
+At ss_hot and code 0 the model's boost is now 8.41 dB against 8.31 dB on the transistors.
+Run back to back on a shared machine, the bench took 75 and 79 s at ss_hot on one thread
+before the code was added and 94 and 101 s after. The code sweep is 51 to 57 s of that, and the
+block deck grew from 18 to 20 s to 31 to 37 s.
 
 `model/trace.va` is the trace: the half-order shelf with its corners exchanged and a package
 pole at 1 GHz, 17.4 dB of loss at 500 MHz. The `eye` bench (`varislope/eye.py`) drives a
