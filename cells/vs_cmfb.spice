@@ -1,10 +1,10 @@
 .subckt vs_cmfb senp senn vref ctl nbias vdd vss
 
 * INPUT QUAD
-XM1 dsen senp s1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; narrow, so VGS - VDsat stays large when cmo sits low
-XM2 dsen senn s1 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM3 ctl vref s2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 ctl vref s2 vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1 dsen senp s1 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; W/L of 2, so VGS - VDsat stays large when cmo sits low
+XM2 dsen senn s1 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM3 ctl vref s2 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM4 ctl vref s2 vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRDEG s1 s2 vss rppd w=1u l=5.5u      ; 1.4 kohm sets the loop transconductance
 
 * TAILS

@@ -1,10 +1,10 @@
 .subckt vs_cmfbz senp senn vref ctl nbias vdd vss
 
 * INPUT QUAD
-XM1 dsen senp s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; 8 um2 for about 1 mV offset
-XM2 dsen senn s1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM3 ctl vref s2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XM4 ctl vref s2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XM1 dsen senp s1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  ; 16 um2, for the Z loop's gain and offset
+XM2 dsen senn s1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XM3 ctl vref s2 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XM4 ctl vref s2 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XRDEG s1 s2 vss rppd w=1u l=2.75u     ; 790 ohm, half of vs_cmfb's, for more loop gain
 
 * TAILS
