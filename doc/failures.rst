@@ -420,16 +420,25 @@ codes 0 and 15, and the last with mismatch samples:
    shortfall grows with the gmS current. The share then stays between 8.2 and 9.6% at ss_cold
    and ss_hot over the codes, where it ran from 8.8 to 10.8%.
 
-On the extracted core the pair keeps 70.4 mV at ss_hot (``signoff sim ... headroom --corner
-ss_hot``), and ``cm_hold_mismatch`` reads 7.44 mV at ss_hot and 5.76 mV at tt, where it read
-13.9 and 9.66 mV. A wider quad or a longer mirror for more gain was tried as well
-(8u x 2u and 30u x 1u) and moved the error by under 1 mV at ss_hot while it cost the pair
-35 mV of margin, so it was not kept.
+On the extracted core the pair then kept 70.4 mV at ss_hot (``signoff sim ... headroom
+--corner ss_hot``), and ``cm_hold_mismatch`` read 7.44 mV at ss_hot and 5.76 mV at tt, where
+it read 13.9 and 9.66 mV. A longer mirror for more gain (30u x 1u) moved the error by under
+1 mV.
 
 The Z common mode under mismatch was also near its limit, 11.3 mV at ss_hot on the
 schematic. The Z load replica narrowed by 1.2% (161.95 um) centres the Z amplifier at the slow
-corners. A Z amplifier with twice the transconductance held the Z common mode 1 to 2 mV closer
-but cut the Z loop to 53.5 degrees at ff_hot, so its sizes stayed.
+corners.
+
+After the gmS change below, the ``signoff run`` of the project configuration read
+``cm_hold_mismatch`` at 9.63 mV (output, ss_hot, code 15) with the Z common mode at 9.0 mV,
+because the extracted core draws its mismatch on other devices than the schematic. Most of
+what is left is the quads' own offset, so both quads got more area at the same inversion
+level. The output quad went to 4u x 2u, since at 2 um a quad four times larger (8u x 2u) sits
+in weaker inversion and left its pair at 36 mV. The Z quad went to 16u x 1u, with twice the
+transconductance, which on the schematic had cost the Z loop 12 degrees at ff_hot. On the
+extracted core ``cm_hold_mismatch`` then reads 5.84 mV, the Z loop keeps 80 degrees and
+``cmfb_headroom`` 60.6 mV (``signoff sim`` of ``cmhold``, ``cmfb`` and ``headroom`` at commit
+8904176).
 
 A side effect is left open. The fixed output loads now carry more current in less width, and at
 ss_hot and code 15 they leave saturation on the peaks of the HD3 row's swing at 10 MHz: -30 mV
