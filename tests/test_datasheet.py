@@ -186,6 +186,7 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "demo.toml").write_text(PROJECT)
     (tmp_path / "signoff" / "core.limits.toml").write_text(CORE_LIMITS)
     (tmp_path / "signoff" / "core.toml").write_text(CORE)
+    (tmp_path / "signoff" / "pending").write_text("")
 
     run = tmp_path / "build" / "demo"
     (run / "spec").mkdir(parents=True)
@@ -347,3 +348,36 @@ def test_datasheet_files_are_written(project, capsys):
     assert "   * - tt\n     - tt, 1.2 V, 27 C, typical passives\n     - 9\n" in text
     assert "   * - layout_rules (project row)" in text
     assert "wrote doc/datasheet_eye.png" in capsys.readouterr().out
+
+
+# ROWS NOT BUILT
+
+def test_a_row_without_values_is_printed_only_when_listed_as_not_built(project):
+    path = project / "build" / "demo" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("noise,")))
+    corners, rows = datasheet.load_config("signoff/demo.toml")
+    with pytest.raises(DatasheetError, match="row noise has no value"):
+        datasheet.result_rows(project / "build" / "demo", rows, corners, "test run")
+    entries = {entry["name"]: entry for entry in
+               datasheet.result_rows(project / "build" / "demo", rows, corners, "test run", {"noise"})}
+    assert (entries["noise"]["figure"], entries["noise"]["status"]) == ("none", "not built, listed")
+    assert entries["shape"]["status"] == "met"
+
+
+def test_a_listed_row_that_has_values_is_still_judged(project):
+    corners, rows = datasheet.load_config("signoff/demo.toml")
+    entries = {entry["name"]: entry for entry in
+               datasheet.result_rows(project / "build" / "demo", rows, corners, "test run", {"cm_hold"})}
+    assert entries["cm_hold"]["status"] == "missed"
+
+
+def test_pending_rows_not_built_are_read_by_configuration(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("demo:spec:noise  not built yet: the bench does not exist\n"
+                    "demo:spec:shape  0.9 dB at ff_hot, three attempts recorded\n"
+                    "core:spec:rules  not built yet: no layout\n"
+                    "demo_layout  not built yet: the drawn block\n")
+    assert datasheet.not_built(path, "demo") == {"noise"}
+    assert datasheet.not_built(path, "core") == {"rules"}
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.not_built(tmp_path / "missing", "demo")

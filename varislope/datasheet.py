@@ -211,6 +211,21 @@ def bench_source(run, bench):
 
 # RESULTS TABLE
 
+def not_built(path, config):
+    """Rows of one configuration that the pending list gives as not built yet."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    rows = set()
+    for line in lines:
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[:2] == [config, "spec"] and reason.strip().startswith("not built yet"):
+            rows.add(parts[2])
+    return rows
+
+
 def margin(row, value):
     margins = []
     if "max" in row:
@@ -274,7 +289,8 @@ def limit_text(row):
     return f"at least {row['min']:g} {unit}".strip()
 
 
-def result_rows(run, rows, corners, label):
+def result_rows(run, rows, corners, label, unbuilt=()):
+    """One table entry a row. A row with no value in the run must be listed as not built."""
     values = read_values(run)
     names = {row["name"] for row in rows}
     unknown = sorted(set(values) - names)
@@ -283,18 +299,20 @@ def result_rows(run, rows, corners, label):
 
     table = []
     for row in rows:
-        where, value, status = judge(row, values.get(row["name"], []), corners)
-        table.append({
+        entry = {
             "name": row["name"],
             "row": row["name"] + (" (project row)" if row["project"] else ""),
             "limit": limit_text(row),
-            "figure": f"{value:.4g} {row.get('unit', '')}".strip(),
-            "where": where,
-            "source": bench_source(run, row["figure"].partition(".")[0]),
             "run": label,
-            "status": status,
             "about": row.get("about", ""),
-        })
+        }
+        if row["name"] in unbuilt and not values.get(row["name"]):
+            entry.update(figure="none", where="", source="not built", status="not built, listed")
+        else:
+            where, value, status = judge(row, values.get(row["name"], []), corners)
+            entry.update(figure=f"{value:.4g} {row.get('unit', '')}".strip(), where=where,
+                         source=bench_source(run, row["figure"].partition(".")[0]), status=status)
+        table.append(entry)
     return table
 
 
@@ -531,8 +549,9 @@ def gather(args):
     except OSError as error:
         raise DatasheetError(f"cannot read {picture} (make picture): {error}") from error
 
-    table = result_rows(args.run, rows, corners, args.label) + result_rows(args.core, core_rows, core_corners,
-                                                                           args.label)
+    table = (result_rows(args.run, rows, corners, args.label, not_built(args.pending, Path(args.run).name))
+             + result_rows(args.core, core_rows, core_corners, args.label,
+                           not_built(args.pending, Path(args.core).name)))
     return {
         "corners": corners,
         "table": table,
@@ -573,6 +592,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder of the results table and the plots")
     parser.add_argument("--config", help="configuration of --run (default signoff/<run folder name>.toml)")
     parser.add_argument("--core-config", help="configuration of --core (default signoff/<core folder name>.toml)")
+    parser.add_argument("--pending", default="signoff/pending", help="pending list that names the rows not built")
     args = parser.parse_args(argv)
     command = "python3 -m varislope.datasheet " + shlex.join(argv)
 
