@@ -56,7 +56,8 @@ What the crossings found
 - The first run, on the schematic, showed the Z common mode 10 to 18 mV low at ff_low_hot
   and code 15, which failed the start-up row's 10 mV band. The cmz diode's drain resistor and
   a wider fixed Z load mended it (design failure notes, "Z common mode across the trim
-  range"). The common modes now stay within 9.5 mV at every corner and crossing.
+  range"). The crossings judge the common modes through the start-up row's 10 mV band, which
+  every crossing meets. The ``cm_hold`` row itself runs at the locked corners only.
 - On the extracted core the Nyquist gap at ff_low_hot was 1.53 dB, over the project's 1.5 dB.
   Followers of 20 um2 instead of 24 um2 brought it to 1.47 dB. This case is now the project
   row ``nyquist_gap_low_supply`` (ff_hot at 1.14 V), so CI runs it on every landing.
@@ -71,7 +72,13 @@ What the crossings found
   mode, which ss_hot wants no lower, so it stays short and is listed (design failure notes,
   "Z stack headroom").
 
-The table below is the last run. Every row is met there but ``z_headroom`` at ff_low_hot,
-which reads 49.5 mV against 50 and is listed.
+- The headroom bench then gained 300 kHz and 1 MHz and both CMFB amplifiers, and the Z stack
+  and the output CMFB amplifier were re-sized for ss_hot (design failure notes, "Output CMFB
+  amplifier out of range at ss_hot" and "Z stack at 300 kHz and 1 MHz"). The lighter gmS
+  degeneration swings Z less, so ``z_headroom`` at ff_low_hot now reads 68.9 mV, where it read
+  49.5 mV, and ``z_headroom_lf`` reads 55.7 mV there, the least over the crossings.
+
+The table below is the last run, made once the core had its present sizes. Every row is met
+at every crossing.
 
 .. include:: crossings_table.rst

@@ -47,3 +47,27 @@ def test_missing_run_folder_fails(tmp_path):
         crossings.read_runs(tmp_path / "none", ROWS)
     with pytest.raises(crossings.CrossingError):
         crossings.netlists(tmp_path)
+
+
+def test_a_row_held_at_some_codes_skips_the_other_codes(tmp_path):
+    spec = tmp_path / "spec" / "headroom"
+    for code, value in ((0, 26.5), (15, 68.75)):
+        (spec / f"ff_low_hot_code_{code}").mkdir(parents=True)
+        (spec / f"ff_low_hot_code_{code}" / "command.log").write_text(f"margin_mv = {value}\ncmfb_margin_mv = 110\n")
+    rows = {"z_headroom": {"name": "z_headroom", "figure": "headroom.margin_mv", "min": 50, "at": {"code": 15}},
+            "cmfb_headroom": {"name": "cmfb_headroom", "figure": "headroom.cmfb_margin_mv", "min": 50,
+                              "at": {"code": [0, 15]}},
+            "any": {"name": "any", "figure": "headroom.margin_mv", "min": 0}}
+    records, _ = crossings.read_runs(tmp_path, rows)
+    found = sorted((record["row"], record["where"], record["value"]) for record in records)
+    assert found == [("any", "ff_low_hot code=0", 26.5), ("any", "ff_low_hot code=15", 68.75),
+                     ("cmfb_headroom", "ff_low_hot code=0", 110.0), ("cmfb_headroom", "ff_low_hot code=15", 110.0),
+                     ("z_headroom", "ff_low_hot code=15", 68.75)]
+
+
+def test_a_row_held_at_codes_fails_on_a_run_without_a_code(tmp_path):
+    (tmp_path / "spec" / "headroom" / "ff_low_hot").mkdir(parents=True)
+    (tmp_path / "spec" / "headroom" / "ff_low_hot" / "command.log").write_text("margin_mv = 60\n")
+    rows = {"z_headroom": {"name": "z_headroom", "figure": "headroom.margin_mv", "min": 50, "at": {"code": 15}}}
+    with pytest.raises(crossings.CrossingError, match="names no code"):
+        crossings.read_runs(tmp_path, rows)

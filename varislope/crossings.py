@@ -45,6 +45,22 @@ def netlists(folder):
     return ", ".join(sorted(kinds))
 
 
+CODE = re.compile(r"_code_([-+0-9.eE]+)$")
+
+
+def covers(row, run):
+    """Whether a row judges a run folder: a row held at some trim codes skips the other codes
+    that its bench ran for other rows."""
+    codes = row.get("at", {}).get("code")
+    if codes is None:
+        return True
+    codes = codes if isinstance(codes, list) else [codes]
+    match = CODE.search(run)
+    if match is None:
+        raise CrossingError(f"row {row['name']} is held at codes {codes}, and run {run} names no code")
+    return float(match.group(1)) in [float(code) for code in codes]
+
+
 def read_runs(folder, rows):
     """Figures of every run folder, matched to rows by bench and name, and the runs with none."""
     records, failures = [], []
@@ -64,7 +80,7 @@ def read_runs(folder, rows):
                 failures.append((bench.name, run.name, text.splitlines()[0] if text else "no log"))
             for row in rows.values():
                 figure_bench, _, figure_name = row["figure"].partition(".")
-                if figure_bench == bench.name and figure_name in figures:
+                if figure_bench == bench.name and figure_name in figures and covers(row, run.name):
                     records.append({"row": row["name"], "where": run.name.replace("_code_", " code="),
                                     "value": figures[figure_name], "unit": row.get("unit", "")})
     return records, failures
