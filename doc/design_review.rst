@@ -326,3 +326,97 @@ follows, and until then they name the planned fix and nothing more.
      - moderate
      - Planned: binary segments, each driven through an inverter in the core.
      - planned: LVS of the core; ``shape_reach``
+
+Fourth round: the headroom repair at low frequency and under mismatch, and the eye monitor
+------------------------------------------------------------------------------------------
+
+The landed headroom repair was read at the frequencies, corners and mismatch that its rows
+claim to cover, and a transient PRBS7 eye was run again on the transistors, within 0.3 points
+of the model's eye. F findings come from that reading. The plan for the eye monitor and the
+power-up search was then reviewed by one reviewer who had no part in it, and E findings come
+from that review. The E rows are covered by the monitor and search work that follows, and
+until then they name the planned fix and the bench that will cover it. The figures after each
+F fix are in the README's results table, from the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``z_headroom`` read the Z stack at 10 MHz only, while Z swings further at low
+       frequency. At code 15 and ss_hot the Z loads kept 38.3 mV at 1 MHz and 35.1 mV at
+       300 kHz, and 33.1 mV at ff, 1.14 V and 85 C.
+     - moderate
+     - The headroom bench also drives 300 kHz and 1 MHz. gmS degeneration went from about
+       750 to 490 ohm and gmF's from 490 to 880 ohm, so T0 holds and Z swings about 30% less.
+       Two other attempts are in the design failure notes.
+     - project row ``z_headroom_lf`` (50 mV, code 15, every corner); ``make crossings``
+   * - F2
+     - ``cm_hold`` with 10 mismatch samples at ss_hot and code 15 read 13.9 mV. cmo sat at
+       0.51 V and the output CMFB amplifier's reference-side pair 6.6 mV under VDsat, while
+       ``cm_hold_mismatch`` ran at tt only.
+     - serious
+     - A wider CMFB share on fewer fixed-load fingers, a replica that leans to its nvdta unit,
+       an output quad of 4u x 2u on half-unit tails and a 15 um mirror, so cmo sits about
+       80 mV higher. The Z load replica 1.2% narrower and a Z quad of 16u x 1u.
+     - project rows ``cmfb_headroom`` (50 mV, codes 0 and 15, every corner, at 300 kHz,
+       1 MHz and 10 MHz) and ``cm_hold_mismatch`` at tt and ss_hot
+   * - F3
+     - The model had no trim code. At ss_hot and code 0 its boost read 9.97 dB against
+       8.31 dB on the transistors, and 7 of 16 codes missed by more than 0.5 dB.
+     - serious
+     - The output node, the Z node, gmF and gmS are fitted at codes 0, 8 and 15, and the
+       model takes the code and interpolates on a parabola in the root of the VDTA current.
+     - project rows ``model_boost_codes`` (0.5 dB) and ``model_fit_codes`` (1 dB) at every
+       corner; ``model_boost`` and ``model_fit`` at the best code
+   * - F4
+     - Documents against the run: ``hd3_lf`` missed at code 1 as well as code 0 at ss_cold,
+       the trim's boost range, the crossings' common-mode figure and stale best codes in S1,
+       H2 and H5.
+     - minor
+     - Corrected from the run named in the README. The lowest code at which ``hd3_lf`` holds
+       is given per corner.
+     - reading
+   * - E1
+     - The search at its design point. Behind the inverse reach-3 shelf 800 mVppd gives
+       257 to 306 mV peaks at the buffer outputs, over a 160 mV threshold DAC, and the search
+       picks reach 0 and loses 24 to 30 points.
+     - serious
+     - Planned: two DAC ranges (160 and 320 mV), each setting ranged on its own, and an
+       overloaded setting never chosen.
+     - planned: the ``search`` bench, project row ``search_loss`` at 400 and 800 mVppd
+   * - E2
+     - Start-up of the search. ``pd`` stops the ring and ``cal`` enters through a
+       synchronizer on that ring, so no edge ever comes.
+     - serious
+     - Planned: ``en`` is a gate of ``cal``, ``done`` and ``pd``; ``done`` and the state clear
+       asynchronously and release through a synchronizer on the ring.
+     - planned: the ``search`` bench with its clock stopped while ``en`` is low and the
+       sequences pd, cal, done, cal low and high, and pd or cal dropped mid-search (locked
+       row ``search_bench``); the reset test (locked row ``search_reset``)
+   * - E3
+     - The figure that judges the search. The specification's eye divides out a flat gain
+       that differs by 7.3 dB between reaches, so a correct search would seem to lose
+       83 points.
+     - moderate
+     - Planned: ``search_loss`` on the eye height over the peak of the same setting.
+     - planned: ``search_loss``, and a unit test in which the matched reach scores best
+   * - E4
+     - The whole loop on transistors: one search is 3.5 ms, about 48 days of ngspice.
+     - moderate
+     - Planned: the sample count and hold as RTL parameters, and the loop with the monitor on
+       transistors, the equalizer as its model and the logic under d_cosim, with 32 samples
+       and two settings.
+     - planned: a make target with its wall time recorded
+   * - E5
+     - Budgets that did not close: 10 fF a side of monitor load against 3.4 mV of offset,
+       and 7.02 mW at code 15 plus 1 mW of search.
+     - minor
+     - Planned: 30 fF a side, 5 mV sigma with the search held at +-15 mV of offset, and
+       0.9 mW for the monitor and logic while searching.
+     - planned: the monitor benches; ``search_loss`` at +-15 mV
