@@ -15,8 +15,8 @@ differential VDTA in a gyrator loop is loaded at its Z node by a 7th-order CFE l
 and cap_cmim, whose admittance follows s^0.5, and the gyrator turns it into an impedance that
 rises as s^0.5 in parallel with the load resistor. A 4-bit trim sets the VDTA current. It
 trims the top of the shelf rather than setting its height: at tt it moves the boost from 1 to
-100 MHz from 9.1 dB at code 0 to 10.5 dB at code 15, against 10.2 dB for the ideal shelf, and
-each part is set to the code that fits the shelf best.
+100 MHz from 9.19 dB at code 0 to 10.37 dB at code 15, against 10.2 dB for the ideal shelf
+(|run|), and each part is set to the code that fits the shelf best.
 
 The IP contains the input stage with its termination, the equalizing core ``vs_core``, the
 output followers for the slicer and the bias block. ``vs_core`` is drawn and simulated from its
@@ -112,8 +112,9 @@ The table gives each row's worst figure over the corners and trim codes that the
 The source column names what was simulated. "extracted core" means ``vs_core`` from its
 extraction with the other blocks as schematics, "schematic" means every block as a schematic,
 and "model" means the Verilog-A model. Rows marked "project row" are the project's own
-additions to the specification, and a stretch row is reported but gates nothing. The run that
-made the table and every plot below is |run|.
+additions to the specification, and a stretch row is reported but gates nothing. The locked
+rows of the power-up search logic have no figure yet, because the logic is not built, and are
+marked so. The run that made the table and every plot below is |run|.
 
 .. include:: datasheet_results.rst
 
@@ -157,9 +158,12 @@ Model against the transistors
 The gain of the fitted Verilog-A model (solid) and of the transistors (dashed) from 1 MHz to
 1 GHz at each corner, with their difference below. The model's parameters come from
 simulations of the blocks alone on the extracted core (the input stage, the output node, the Z
-node, the two transconductor pairs and the followers) at the corner's best trim code. The whole
-circuit's gain is compared with the model only up to 30 MHz, as a check of the fit, so the
-boost at 100 MHz and the response above are the blocks' prediction. The model bench of |run|
+node, the two transconductor pairs and the followers) at trim codes 0, 8 and 15. The model
+takes the code as a parameter and carries the output node, the Z node and both transconductors
+between those fits on a parabola in the root of the VDTA current, and the curves are at the
+corner's best code. The whole circuit's gain is compared with the model only up to 30 MHz, as
+a check of the fit, so the boost at 100 MHz and the response above are the blocks'
+prediction. The model bench of |run|
 wrote the curves.
 
 Eye
@@ -181,12 +185,13 @@ Largest input at 300 MHz
 
 With no channel the gain from the pins is higher at 300 MHz than at 10 MHz, where the results
 table's HD3 row drives 200 mVppd, so the largest input for -36 dBc of third harmonic is given
-at 300 MHz as well, at ss_cold and code 15 on the extracted core: 161 mVppd across the pins. It is not
+at 300 MHz as well, at ss_cold and code 15 on the extracted core: 155 mVppd across the pins. It is not
 part of |run|. It comes from one run of ``make hd3_300m`` (``signoff sim benches/datasheet.toml
 hd3_300m --corner ss_cold --at code=15``), which steps a 300 MHz sine from 50 to 400 mVppd
 across the pins and interpolates the third harmonic on log amplitude where it first rises
-above -36 dBc. It read -40.3 dBc at 125 mVppd, -37.2 dBc at 150 mVppd and -32.2 dBc at
-200 mVppd, with the code of commit c7b0925. The other corners were not run.
+above -36 dBc. It read -39.5 dBc at 125 mVppd, -36.5 dBc at 150 mVppd and -31.9 dBc at
+200 mVppd, with the code of commit f0c7f16, whose circuit is that of |run|. The other corners
+were not run.
 
 Layout
 ------
@@ -197,7 +202,7 @@ Layout
 The drawn ``vs_core``. The ladder's cmim units sit in an array with a ring of dummies over the
 rppd array of the ladder and sense resistors, and the transconductor and CMFB input pairs are
 common-centroid rows with dummies. The ladder's sections are chained with the largest in the
-middle and their bottom plates alternate, so the two Z nodes carry 172.7 and 173.0 fF of
+middle and their bottom plates alternate, so the two Z nodes carry 172.5 and 172.8 fF of
 extracted capacitance and the second harmonic stays under -80 dBc.
 
 Generating this datasheet
@@ -208,4 +213,4 @@ The results table ``datasheet_results.rst`` and the plots ``datasheet_*.png`` ar
 of ``signoff/vs_core.toml``. ``make datasheet RUN="<label>"`` runs it on
 ``build/signoff/vari_slope`` and ``build/signoff/vs_core``. The generator stops with an error
 when a file that it needs is missing or cannot be read, so a partial run never gives a partial
-datasheet. The rest of this note is written by hand.
+datasheet. The rest of this note is not generated.

@@ -111,9 +111,9 @@ it. No limit of the specification was eased for any of them.
        the cmz sink come from nvdta units held within 45 mV of the gmF tails' drain voltage
        by a cascode on the output common mode. Each CMFB trims only its own share of about 20%. At tt
        the common modes are within 5.0 mV of vrefo and vrefz at codes 0 and 15, and within
-       9.3 mV at every corner. With mismatch the output common mode holds within 3.5 mV,
-       but the Z common mode strays by up to 19.6 mV, so ``cm_hold_mismatch`` is unmet and
-       listed.
+       9.3 mV at every corner. With mismatch the output common mode held within 3.5 mV and
+       the Z common mode strayed by up to 19.6 mV. Later repairs met ``cm_hold_mismatch``
+       at tt, and the fourth round (F2) took it to ss_hot as well, where it is met.
      - ``cm_hold`` and ``cm_hold_mismatch`` rows of the project configuration, codes 0 and
        15, 10 fixed-seed samples
 
@@ -185,8 +185,11 @@ extracted, and the README names the run behind each final figure.
      - Trim range after the cut. Less C_out lowers the 100 MHz gain and pushed the best code
        to the end of the range.
      - moderate
-     - R_L, gmS and the peaking capacitor were re-centred together so that the best codes
-       are 9, 5 and 10 at tt, ss_cold and ff_hot on the extracted core.
+     - R_L, gmS and the peaking capacitor were re-centred together, which gave best codes
+       of 9, 5 and 10 at tt, ss_cold and ff_hot on the extracted core at the time. After the
+       Z stack repairs (D1, F1) they are 8, 3, 15 and 15 at tt, ss_cold, ss_hot and ff_hot,
+       so the trim has no range left above at the hot corners (design failure notes, "Best
+       trim code at the end of the range").
      - ``shape`` prints the best code
    * - H3
      - Model eye. A model without the input stage's zero and pole passes the 100 MHz boost
@@ -209,8 +212,9 @@ extracted, and the README names the run behind each final figure.
        of the pole's capacitance is in the drawn core.
      - moderate
      - The peaking capacitor was swept from 60 to 70 um on the extracted core and kept at 65 um,
-       the only size that holds the best code between 4 and 11 at every corner. The crossing of
-       fast transistors with 1.14 V is held by its own row.
+       the only size that held the best code between 4 and 11 at the three corners of the
+       time. The fourth corner, ss_hot, and the later repairs put the best code at 15 at the
+       hot corners (H2). The crossing of fast transistors with 1.14 V is held by its own row.
      - ``nyquist_gap``, ``nyquist_gap_low_supply`` and ``eye_ac`` on the extracted core
    * - H6
      - Rerun items. The output CM loop's compensation and the output loads' headroom at

@@ -12,8 +12,9 @@ whose admittance follows s^0.5, and the gyrator turns that into an impedance ris
 in parallel with R_L. A capacitor across the input pair's degeneration cancels the output
 node's pole, so the gain follows the shelf up to the link's Nyquist frequency of 500 MHz. A
 4-bit trim sets the VDTA current. It trims the boost rather than setting the shelf's height:
-at tt it moves the boost from 1 to 100 MHz from 9.1 dB at code 0 to 10.5 dB at code 15,
-against 10.2 dB for the ideal shelf (the run named under Results).
+at tt it moves the boost from 1 to 100 MHz from 9.19 dB at code 0 to 10.37 dB at code 15,
+against 10.2 dB for the ideal shelf, and at ss_hot from 8.38 to 9.80 dB (the run named under
+Results).
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv_nmos, sg13_lv_pmos,
 rppd, rhigh and cap_cmim. The ladder is written by a generator in the Python package
@@ -51,46 +52,49 @@ amplifier outputs, for the two common-mode loops).
 
 ## Results
 
-The figures are the worst over the corners and codes that each row runs, from the `make check`
-run at commit c7b0925 in the working tree (the same build and `signoff run` of both
-configurations that `.ci/run` makes). The CI run at commit 76be1d8 in a clean clone gave the
-same figure for every one of the 121 row values. The corners are tt (1.2 V, 27 C),
-ss_cold (1.14 V, 0 C, worst-case passives), ss_hot (1.14 V, 85 C, worst-case passives) and
-ff_hot (1.26 V, 85 C, best-case passives). In every row `vs_core` is its extraction (Magic,
-capacitance only) and the other blocks are schematics, which signoff prints as "met on the
-schematic" because not every block is drawn.
+The figures are the worst over the corners and codes that each row runs, from the `.ci/run`
+at commit 8520d21 in a clean clone with an empty HOME. The commits after it change documents
+only. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot
+(1.14 V, 85 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In every row
+`vs_core` is its extraction (Magic, capacitance only) and the other blocks are schematics,
+which signoff prints as "met on the schematic" because not every block is drawn.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.160 dB | tt | extracted core | c7b0925 | met |
-| shape, at the best code | at most 1.5 dB | 0.327 dB | ff_hot | extracted core | c7b0925 | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.415 dB | ss_hot | extracted core | c7b0925 | met |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 9.40 nV/rtHz | ss_hot | extracted core | c7b0925 | met |
-| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -58.8 dBc | ss_cold | extracted core | c7b0925 | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 95.6 deg | ff_hot | extracted core | c7b0925 | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 85.5 deg | ff_hot | extracted core | c7b0925 | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 128.8 deg | ss_cold | extracted core | c7b0925 | met |
-| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold | extracted core | c7b0925 | met |
-| offset, sigma of 30 samples | at most 4 mV | 2.59 mV | tt | extracted core | c7b0925 | met |
-| power, code 15 | at most 8 mW | 7.02 mW | tt | extracted core | c7b0925 | met |
-| model_boost | at most 0.5 dB | 0.113 dB | ss_hot | model against extracted core | c7b0925 | met |
-| eye, stretch | at least 50% | 90.8% | ff_hot | model | c7b0925 | met |
-| z_headroom (project row), code 15 | at least 50 mV | 53.0 mV | ss_hot | extracted core | c7b0925 | met |
-| hd2 (project row), code 15 | at most -55 dBc | -81.3 dBc | ss_hot | extracted core | c7b0925 | met |
-| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -30.9 dBc | ss_cold, code 0 | extracted core | c7b0925 | missed, listed |
-| nyquist_gap (project row) | at most 1.5 dB | 0.97 dB | ss_cold | extracted core | c7b0925 | met |
-| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.55 dB | ff_hot | extracted core | c7b0925 | met |
-| eye_ac (project row) | at least 70% | 90.8% | ff_hot | extracted core | c7b0925 | met |
-| eye_ac15 (project row), PRBS15 | at least 70% | 85.8% | ff_hot | extracted core | c7b0925 | met |
-| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.304 dB | ss_cold | model against extracted core | c7b0925 | met |
-| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 2.07 MHz | tt | block fit on extracted core | c7b0925 | met |
-| cm_hold (project row) | at most 10 mV | 9.68 mV | ss_cold | extracted core | c7b0925 | met |
-| cm_hold_mismatch (project row), 10 samples | at most 10 mV | 9.66 mV | tt | extracted core | c7b0925 | met |
-| core_pm_z, vs_core alone | at least 55 deg | 86.4 deg | ff_hot | extracted core | c7b0925 | met |
-| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | c7b0925 | met |
-| z_balance (project row), zp against zn | at most 2% | 0.21% | all | drawn core | c7b0925 | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.133 dB | tt | extracted core | 8520d21 | met |
+| shape, at the best code | at most 1.5 dB | 0.362 dB | ff_hot | extracted core | 8520d21 | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.437 dB | tt | extracted core | 8520d21 | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 10.43 nV/rtHz | ss_hot | extracted core | 8520d21 | met |
+| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -63.8 dBc | ff_hot | extracted core | 8520d21 | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 93.8 deg | ff_hot | extracted core | 8520d21 | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 79.9 deg | tt | extracted core | 8520d21 | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.8 deg | ss_cold | extracted core | 8520d21 | met |
+| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold | extracted core | 8520d21 | met |
+| offset, sigma of 30 samples | at most 4 mV | 3.11 mV | tt | extracted core | 8520d21 | met |
+| power, code 15 | at most 8 mW | 6.97 mW | tt | extracted core | 8520d21 | met |
+| model_boost | at most 0.5 dB | 0.100 dB | ss_hot | model against extracted core | 8520d21 | met |
+| eye, stretch | at least 50% | 90.1% | ff_hot | model | 8520d21 | met |
+| search_bench, search_reset, search_slack_slow, search_slack_fast, search_route | locked | none | | logic not built | 8520d21 | not built, listed |
+| cm_hold (project row) | at most 10 mV | 6.67 mV | ff_hot, code 0 | extracted core | 8520d21 | met |
+| cm_hold_mismatch (project row), 10 samples at tt and ss_hot | at most 10 mV | 5.84 mV | ss_hot, code 15 | extracted core | 8520d21 | met |
+| z_headroom (project row), 10 MHz, code 15 | at least 50 mV | 77.6 mV | ss_hot | extracted core | 8520d21 | met |
+| z_headroom_lf (project row), 300 kHz and 1 MHz, code 15 | at least 50 mV | 58.0 mV | ss_hot | extracted core | 8520d21 | met |
+| cmfb_headroom (project row), three tones, codes 0 and 15 | at least 50 mV | 60.6 mV | ss_hot, code 0 | extracted core | 8520d21 | met |
+| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -32.8 dBc | ss_cold, code 0 | extracted core | 8520d21 | missed, listed |
+| hd2 (project row), code 15 | at most -55 dBc | -82.8 dBc | ss_hot | extracted core | 8520d21 | met |
+| nyquist_gap (project row) | at most 1.5 dB | 0.68 dB | ss_cold | extracted core | 8520d21 | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.45 dB | ff_hot | extracted core | 8520d21 | met |
+| eye_ac (project row) | at least 70% | 89.7% | ff_hot | extracted core | 8520d21 | met |
+| eye_ac15 (project row), PRBS15 | at least 70% | 84.5% | ff_hot | extracted core | 8520d21 | met |
+| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.324 dB | ss_cold | model against extracted core | 8520d21 | met |
+| model_boost_codes (project row), codes 0 and 15 | at most 0.5 dB | 0.100 dB | ss_hot | model against extracted core | 8520d21 | met |
+| model_fit_codes (project row), codes 0 and 15 | at most 1 dB | 0.344 dB | ss_cold | model against extracted core | 8520d21 | met |
+| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 1.94 MHz | tt | block fit on extracted core | 8520d21 | met |
+| core_pm_z, vs_core alone | at least 55 deg | 80.7 deg | ff_hot | extracted core | 8520d21 | met |
+| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | 8520d21 | met |
+| z_balance (project row), zp against zn | at most 2% | 0.17% | all | drawn core | 8520d21 | met |
 
-The best trim codes are 7 at tt, 3 at ss_cold and 15 at ss_hot and ff_hot. At the hot corners
+The best trim codes are 8 at tt, 3 at ss_cold and 15 at ss_hot and ff_hot. At the hot corners
 the shape error still falls with the code at code 15, by less than 0.01 dB a code, so the trim
 has no range left above there (design failure notes). `nyquist_gap` is the distance under the
 shelf at 500 MHz once the flat gain that the shape error removes is taken out, and `eye_ac` is
@@ -100,8 +104,8 @@ transistors. The trace's 2 x 50 ohm source drives the circuit's own input impeda
 v(inp,inn)/v(sp,sn) of the same .ac. `eye_ac15` is the same eye for PRBS15 from a .ac of the
 best code that starts at 10 Hz, since PRBS7's lowest line (7.9 MHz) hides the input coupling
 corner near 69 kHz and the ladder's DC path. The model's transient eye, the specification's
-figure, reads 96.9%, 100.9%, 100.6% and 90.8% at tt, ss_cold, ss_hot and ff_hot, beside
-97.1%, 101.2%, 100.4% and 90.8% for `eye_ac` and 93.8%, 98.3%, 96.9% and 85.8% for
+figure, reads 96.9%, 100.9%, 99.1% and 90.1% at tt, ss_cold, ss_hot and ff_hot, beside
+97.2%, 101.2%, 99.1% and 89.7% for `eye_ac` and 94.0%, 98.4%, 95.1% and 84.5% for
 `eye_ac15`. An eye above 100% comes from the input impedance at the slow corners (109 ohm at
 1 MHz at ss_cold), which takes 2 x 109/209 = 1.043 times the share of the source that
 100 ohm would.
@@ -110,58 +114,93 @@ The noise row is referred to the pins V(inp,inn), and the same noise referred to
 is printed beside it (`in_emf_nv`). The kit's rppd and rhigh make thermal noise in .noise
 (`tests/test_resistor_noise.py` compares each with 4kTR), so no noise source is added for them.
 
-`hd3_lf` misses at code 0 only (-30.9 dBc at ss_cold and -33.9 dBc at tt, against -56.0 dBc
-or better at code 15). At 1 MHz the gyrator loop drives gmS's signal current to about two
-thirds of its bias at code 0, so the row is listed with three recorded attempts.
+`hd3_lf` misses at the lowest codes. A run of its bench at codes 0 to 3 and 15 at ss_cold and
+tt, outside CI, gave these figures (`signoff sim signoff/vari_slope.toml hd3lf --corner
+ss_cold,tt --at code=0,1,2,3,15` at commit f23407e, the design of the CI run):
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Code 15 | Lowest code that holds |
+|---|---|---|---|---|---|---|
+| ss_cold | -32.8 dBc | -35.7 dBc | -38.2 dBc | -40.6 dBc | -61.1 dBc | 2 |
+| tt | -35.7 dBc | -38.3 dBc | -40.7 dBc | -43.0 dBc | -64.4 dBc | 1 |
+
+At 1 MHz the gyrator loop drives gmS's signal current to about two thirds of its bias at
+code 0, so the row is listed with three recorded attempts. The best codes at both corners lie
+above the lowest code that holds.
 
 The largest input at 300 MHz is a datasheet figure that no row reads. With no channel the gain
 from the pins is higher at 300 MHz than at 10 MHz, so `make hd3_300m` runs the `hd3_300m` bench
 of `benches/datasheet.toml` once on the extracted core at ss_cold and code 15. It steps a
 300 MHz sine from 50 to 400 mVppd across the pins and prints the pin swing where HD3 first
 rises above -36 dBc, interpolated on log amplitude.
-At commit c7b0925 it reads 161 mVppd at ss_cold and code 15 (HD3 -40.3 dBc at 125 mVppd, -37.2
-at 150 and -32.2 at 200), against 147 mVppd before the headroom repair. Each step runs 100 ns and
-measures the last 12 periods, and the run takes about 10 minutes on one thread.
+At commit f0c7f16, the design of the CI run, it reads 155 mVppd at ss_cold and code 15 (HD3
+-39.5 dBc at 125 mVppd, -36.5 at 150 and -31.9 at 200), against 161 mVppd at commit c7b0925
+before the gmS degeneration was lightened. Each step runs 100 ns and measures the last 12
+periods, and the run took 14 minutes on one thread.
 
 The datasheet, `doc/datasheet.rst`, gives the same table with the gain, shape, noise, model and
 eye plots of that run.
 
 ## Headroom over the whole range
 
-The Z stack is a Z load, the gmS pair's VGS and its tail in series from vdd, with 200 mVppd at
-10 MHz swinging Z by about 90 mV a side at ss_hot, and gmS's sources following their gates at
-about two thirds because of its degeneration. At ss, 85 C and 1.14 V the first cut needed more
-than the supply. The core now holds every device of the stack above VDsat with these sizes:
+The Z stack is a Z load, the gmS pair's VGS and its tail in series from vdd. At ss, 85 C and
+1.14 V the first cut needed more than the supply, and the Z swing grows as the tone falls,
+because at low frequency the loop takes nearly all the input current through gmS. The core
+holds every device of the stack above VDsat with these sizes:
 
 - every nvdta mirror on a 24u x 1u unit, which takes the tails' VDsat from 0.26 to 0.19 V;
 - gmF on 3 of its former 7 units, which lowers its VGS for its own tails and the Z loads'
   current;
+- gmS degeneration of about 490 ohm and gmF's of 880 ohm, which keep T0 and swing Z about 30%
+  less than 750 and 490 ohm did;
 - Z loads of 360u x 1u (VDsat 0.16 V at ss_hot) and a CMFB share of 84 um, about 27%;
 - vrefz at 0.73 vdd and vrefo at 2/3 vdd from one rhigh divider;
 - a Z amplifier of its own, `vs_cmfbz`, on one nvdta unit with its mirror sized like the cmz
-  diode and half the degeneration of vs_cmfb, for more loop gain than the shared cell gave.
+  diode.
 
-The `headroom` bench prints the least VDS - VDsat of the Z loads, gmF and gmS with their
-tails, the Z load replica and the cmz sink, over the last ten periods of the HD3 row's
-waveform, and writes every core device's margin to `headroom.txt` in its run folder. It names
-each extracted finger after the schematic device with the same kind, gate and pair of source
-and drain nets. The least margin is 53.0 mV at ss_hot (the gmS tails), 72.6 mV at ff_hot,
-70.4 mV at ss_cold and 81.9 mV at tt. A vrefz from a replica of the stack was weighed and left
-out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leaves saturation.
-With the tails saturated HD3 at 10 MHz improved by about 20 dB, and power at code 15 fell
-from 7.69 to 7.02 mW.
+The output CMFB amplifier's reference-side pair has its drain on cmo, which sat at 0.51 V at
+ss_hot and left the pair under VDsat. The output CMFB share is now 58.8 um against 112.2 um of
+fixed load, the output load replica leans 7% towards its nvdta unit so that the share stays
+near the same fraction at every code, and the amplifier's input quad is 4u x 2u on half-unit
+tails with a 15 um mirror. cmo now sits at 0.59 V at ss_hot and code 15.
 
-The Z swing grows as the tone falls, so the bench drives the same 200 mVppd at 1 MHz and
-300 kHz as well, each run with its source set from the pin gain at its own tone. It prints the
-least Z-stack margin of those two runs (`margin_lf_mv`, row `z_headroom_lf`) and the least
-margin of every device of both CMFB amplifiers over all three tones (`cmfb_margin_mv`, row
-`cmfb_headroom`), and `headroom.txt` lists every core device at each tone. The input coupling
-leaves an offset at the gates that decays with a time constant of up to 3.9 us (ss_cold), so
-the low tones settle for 16 us at 1 MHz and 20 us at 300 kHz and measure two periods. Both
-rows are missed. At ss_hot and code 15 on the extracted core the Z loads read 34.8 mV at
-300 kHz, and the output CMFB amplifier's reference-side pair (`xcmfbo.xm3/xcmfbo.xm4`) reads
--6.6 mV at 10 MHz (`signoff sim signoff/vari_slope.toml headroom --corner ss_hot --at code=15`,
-commit 82bd633, 2 min 12 s). No other corner has been run with the new tones yet.
+The `headroom` bench drives 200 mVppd across the pins at 300 kHz, 1 MHz and 10 MHz, each run
+with its source set from the pin gain at its own tone, and reads the least VDS - VDsat of every
+core device. It names each extracted finger after the schematic device with the same kind,
+gate and pair of source and drain nets, and writes every core device's margin at each tone to
+`headroom.txt` in its run folder. The input coupling leaves an offset at the gates that decays
+with a time constant of up to 3.9 us (ss_cold), so the low tones settle for 16 us at 1 MHz and
+20 us at 300 kHz and measure two periods. It prints:
+
+| Figure | Devices | Tones | Row |
+|---|---|---|---|
+| `margin_mv` | Z loads, gmF and gmS with their tails, the Z load replica and the cmz sink | 10 MHz | `z_headroom`, code 15 |
+| `margin_lf_mv` | the same | 300 kHz and 1 MHz | `z_headroom_lf`, code 15 |
+| `cmfb_margin_mv` | every device of both CMFB amplifiers | all three | `cmfb_headroom`, codes 0 and 15 |
+
+In the CI run the figures at code 15 are:
+
+| Corner | `margin_mv` | `margin_lf_mv` | `cmfb_margin_mv` |
+|---|---|---|---|
+| tt | 104.4 mV | 89.2 mV | 138.9 mV |
+| ss_cold | 99.5 mV | 87.0 mV | 102.6 mV |
+| ss_hot | 77.6 mV | 58.0 mV | 63.2 mV |
+| ff_hot | 83.2 mV | 81.1 mV | 143.9 mV |
+
+The least over the CMFB amplifiers at code 0 is 60.6 mV (ss_hot). The crossing of ff
+transistors, 1.14 V and 85 C reads 68.9 mV at 10 MHz and 55.7 mV at low frequency (`make
+crossings`, doc/crossings.rst). Two devices outside the rows' groups are worth knowing. The
+fixed output loads leave saturation on the peaks of the 10 MHz swing at the hot corners, by
+30 mV at ss_hot and code 15 and by 9 mV at ff_hot and code 15, and the gmS pair keeps 32.9 mV at
+ff_hot and code 0 at 10 MHz, where the output swings most. HD3 at 10 MHz reads -63.8 dBc or better, and no row
+holds these devices.
+
+The mismatch set behind the design review's F2 (`signoff sim signoff/vari_slope.toml cmhold
+--corner ss_hot --at code=15 --samples 10`) runs in CI as part of `cm_hold_mismatch`. In the
+CI run the output common mode sits 2.9 mV under vrefo and Z 1.9 mV under vrefz without
+mismatch, and the ten samples hold the output within 0.4 to 5.8 mV and Z within 0.3 to 5.7 mV,
+where they read up to 13.9 mV before the repair. A vrefz from a replica of the stack was weighed
+and left out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leaves
+saturation.
 
 The gain at typical against the ideal shelf, written by `make main` from the typical shape
 search on the extracted core:
@@ -170,12 +209,12 @@ search on the extracted core:
 
 ## The drawn core
 
-`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 227 430 um2 (the LVS
-figure of the run above). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
+`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 227 096 um2 (the LVS
+figure of the CI run above). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
 dummies, over one rppd array of the ladder and sense resistors. gmF, gmS and both CMFB input
 quads are common-centroid rows with dummies, the PMOS load pairs are interdigitated, and the
 NMOS groups sit in substrate-tie rings. The two CMFB amplifiers are drawn by one function with
-their own tail and mirror sizes. `signoff run signoff/vs_core.toml` passes the kit's DRC and
+their own quad, tail and mirror sizes. `signoff run signoff/vs_core.toml` passes the kit's DRC and
 LVS, simulates the core's Z-loop margin on the extraction, counts LU.b and the wide-metal
 spacing rules with `layout/rules.py`, and compares the Z nodes with `layout/balance.py`. Its
 verdict in that run was SIGNOFF PASS.
@@ -187,8 +226,8 @@ with each section's bottom plates on its zp side, the bottom plates turned part 
 differential signal into common mode, and the second harmonic on the extracted core read
 -47.7 dBc at ss_cold, code 15. zn still carries the top plate of the last section, and an 11 by
 11 um Metal4 plate on zp under the lower left dummy matches what that plate couples to its
-neighbours. `layout/balance.py` sums every extracted capacitor on each Z node and reads 172.7
-and 173.0 fF (0.21% of the smaller, the project row `z_balance`). Capacitance from a Z node into the ladder's
+neighbours. `layout/balance.py` sums every extracted capacitor on each Z node and reads 172.5
+and 172.8 fF (0.17% of the smaller, the project row `z_balance`). Capacitance from a Z node into the ladder's
 own nodes carries almost no common-mode current, so the plate costs 3 to 8 dB of HD2, which
 stays under -80 dBc (design failure notes).
 
@@ -225,18 +264,21 @@ The run folder keeps the three fits in `fitted.txt` and the figures of every cod
 `codes.txt`. We chose the square root of the current because a transconductance follows it.
 At ss_hot, fits at codes 4 and 12 lay within 0.17% of that parabola for every parameter, where
 a parabola in the code itself missed gmF by 0.6% (one-off fits on the extracted core at commit
-1af3ca8, by a script that is not committed). `signoff sim signoff/vari_slope.toml model
---corner CORNER` at commit a29682f, on the extracted core, gave:
+1af3ca8, by a script that is not committed). In the CI run the bench gives:
 
-| Corner | Best code | boost_err_db | fit_err_db | boost_err_codes_db | fit_err_codes_db | boost_err_all_db | fz_mhz |
-|---|---|---|---|---|---|---|---|
-| tt | 7 | 0.085 | 0.279 | 0.095 | 0.328 | 0.096 | 2.07 |
-| ss_hot | 15 | 0.113 | 0.219 | 0.113 | 0.304 | 0.116 | 1.92 |
+| Corner | Best code | boost_err_db | fit_err_db | boost_err_codes_db | fit_err_codes_db | fz_mhz |
+|---|---|---|---|---|---|---|
+| tt | 8 | 0.074 | 0.284 | 0.083 | 0.339 | 1.94 |
+| ss_cold | 3 | 0.067 | 0.324 | 0.097 | 0.344 | 1.50 |
+| ss_hot | 15 | 0.100 | 0.233 | 0.100 | 0.316 | 1.76 |
+| ff_hot | 15 | 0.074 | 0.242 | 0.074 | 0.331 | 2.51 |
 
-At ss_hot and code 0 the model's boost is now 8.41 dB against 8.31 dB on the transistors.
-Run back to back on a shared machine, the bench took 75 and 79 s at ss_hot on one thread
-before the code was added and 94 and 101 s after. The code sweep is 51 to 57 s of that, and the
-block deck grew from 18 to 20 s to 31 to 37 s.
+At ss_hot and code 0 the model's boost read 8.41 dB against 8.31 dB on the transistors at
+commit a29682f. Without the code the model had read 9.97 dB there (design review, F3). Run back to back on a shared
+machine at that commit, the bench took 75 and 79 s at ss_hot on one thread before the code was
+added and 94 and 101 s after. The code sweep is 51 to 57 s of that, and the block deck grew
+from 18 to 20 s to 31 to 37 s. The lighter gmF degeneration's higher output resistance lowers
+G_z, so the fitted zero at tt moved from 2.07 to 1.94 MHz with the re-sizing of the Z stack.
 
 `model/trace.va` is the trace: the half-order shelf with its corners exchanged and a package
 pole at 1 GHz, 17.4 dB of loss at 500 MHz. The `eye` bench (`varislope/eye.py`) drives a
@@ -255,10 +297,13 @@ and plots from one `signoff run` of both configurations.
 ## Open items
 
 `signoff/pending` lists, a row each, what is not met and what is not built yet, and CI prints
-it. One row of the project is unmet, `hd3_lf` at code 0, after three recorded attempts. The
-input stage, buffer and bias are not drawn yet, so their locked configurations and the drawn
-macro's stand in the list as not built. The best trim code at the hot corners sits at the end
-of the range, which no row judges. The design failures met so far are in `doc/failures.rst`,
+it. One row of the project is unmet, `hd3_lf` at codes 0 and 1, after three recorded attempts.
+The input stage, buffer and bias are not drawn yet, so their locked configurations and the
+drawn macro's stand in the list as not built. The locked rows of the power-up search logic
+(`search_bench`, `search_reset`, `search_slack_slow`, `search_slack_fast` and `search_route`)
+stand there too, with the eye monitor `vs_monitor`, the logic `vs_search` and its planted fault,
+since none of them is built yet. The best trim code at the hot corners sits at the end of the
+range, which no row judges. The design failures met so far are in `doc/failures.rst`,
 the design review findings with their fixes in `doc/design_review.rst`, and the crossing runs
 in `doc/crossings.rst`.
 
@@ -266,10 +311,9 @@ Three planted faults are built and caught in CI. The Z CMFB's sense and referenc
 exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
 `cmfb_pm_z`. Every ladder capacitor drawn at half its value by a wrong cmim density in the
 generator (`tests/faults/ladder_scale.patch`, rebuilt with `make ladder layout model`) moves
-the fitted C_F from 85.7 to 61.1 nS s^0.5 and the shelf zero from 2.07 to 4.00 MHz at tt
-(in the run above),
-and fails `zero_tt`. A substrate ring pulled 18 um outwards
-(`tests/faults/substrate_ties.patch`) fails `layout_rules`. The shape rows cannot see the
+the fitted C_F from 85.0 to 61.1 nS s^0.5 and the shelf zero from 1.94 to 3.62 MHz at tt
+(in the CI run above), and fails `zero_tt`. A substrate ring pulled 18 um outwards
+(`tests/faults/substrate_ties.patch`) fails `layout_rules` with 16 violations. The shape rows cannot see the
 ladder fault, since a shelf moved along the frequency axis keeps its slope (see the design
 failure notes).
 
@@ -280,7 +324,8 @@ Python 3.11 with numpy and klayout (and matplotlib for the plot), and `signoff`,
 sign-off command installed on the build machine. `signoff` judges every row of each
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
 sign-off. Today `signoff/vs_core.toml` ends in SIGNOFF PASS and `signoff/vari_slope.toml` in
-SIGNOFF OPEN, because `hd3_lf` at code 0 is still open.
+SIGNOFF OPEN, because `hd3_lf` at codes 0 and 1 is still open and the search logic is not
+built.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
@@ -299,13 +344,14 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 76be1d8 on 8 cores, `make check` took 636 s of wall time after the installs.
+at commit 8520d21 on 8 cores, `make check` took 808 s of wall time after the installs.
 
 `make hd3_300m` runs the bench of the largest input at 300 MHz once (see Results). `make check`
 does not call it.
 
-`make crossings` runs the short benches at four corners that cross the locked ones and
-writes the table in `doc/crossings_table.rst`. It is not part of CI.
+`make crossings` runs the short benches at six corners that cross the locked ones and
+writes the table in `doc/crossings_table.rst`. It took 10 minutes on 8 cores and is not part
+of CI.
 
 ## Layout of the tree
 
