@@ -286,10 +286,13 @@ follows, and until then they name the planned fix and nothing more.
      - minor
      - At 1 MHz the loop drives gmS's current to about two thirds of its bias at code 0, which
        headroom cannot mend. Three attempts are recorded, and the row is listed.
-     - project row ``hd3_lf`` (1 MHz, codes 0 and 15), unmet at code 0
+     - project row ``hd3_lf`` (1 MHz, codes 0 and 15), unmet at code 0; codes 0 and 1 miss
+       at ss_cold (README)
    * - D7
-     - The trim moves the boost from 1 to 100 MHz by about 0.8 dB over sixteen codes, so it
-       does not set the shelf's height.
+     - The trim moves the boost from 1 to 100 MHz by only 1.2 to 1.4 dB over sixteen codes
+       (1.18 dB at tt and 1.42 dB at ss_hot from the gain files of the run named in the
+       README; the 0.8 dB first given here was a misread), so it does not set the shelf's
+       height.
      - moderate
      - The README and the datasheet say what the trim moves. The reach control is planned as
        a mode.
