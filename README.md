@@ -202,8 +202,9 @@ where they read up to 13.9 mV before the repair. A vrefz from a replica of the s
 and left out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leaves
 saturation.
 
-The gain at typical against the ideal shelf, written by `make main` from the typical shape
-search on the extracted core:
+The gain at typical against the ideal shelf, drawn by `python3 -m varislope.plot` (the plot
+step of `make main`) from the best code's trace of the CI run's shape search at tt, on the
+extracted core:
 
 ![Gain at tt against the ideal shelf](doc/gain_tt.png)
 
