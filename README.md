@@ -161,7 +161,9 @@ The output CMFB amplifier's reference-side pair has its drain on cmo, which sat 
 ss_hot and left the pair under VDsat. The output CMFB share is now 58.8 um against 112.2 um of
 fixed load, the output load replica leans 7% towards its nvdta unit so that the share stays
 near the same fraction at every code, and the amplifier's input quad is 4u x 2u on half-unit
-tails with a 15 um mirror. cmo now sits at 0.59 V at ss_hot and code 15.
+tails with a 15 um mirror. cmo now sits at 0.59 V at ss_hot and code 15. The share and the
+fixed load together keep the output node's drawn width (171.0 um a side against 172.2 um),
+and the halved tails take power at code 15 from 7.02 to 6.97 mW.
 
 The `headroom` bench drives 200 mVppd across the pins at 300 kHz, 1 MHz and 10 MHz, each run
 with its source set from the pin gain at its own tone, and reads the least VDS - VDsat of every
