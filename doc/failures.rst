@@ -403,8 +403,9 @@ Two causes added up:
 - The amplifier's gain from cmo to its input is only about 15, so cmo's distance from the
   mirror diode's voltage shows as an error of (cmo - dsen)/15.
 
-Each step below was read with an operating-point probe of the schematic at every corner and
-codes 0 and 15, and the last with mismatch samples:
+Each step below was read on the schematic at every corner and codes 0 and 15 with an
+operating-point deck that prints each device's margin (a scratch deck, not committed), and the
+last with ``signoff sim ... cmhold --schematic`` and its mismatch samples:
 
 1. A drain resistor in the replica diode (1.7 kohm), so that it runs near the loads' VSD: the
    share fell to 0 at ff_hot, where the loads then over-delivered and the output common mode
