@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 FIGURE = re.compile(r"\w+ = [-+0-9.eE]+(inf|nan)?")
+CODE = re.compile(r"_code_([-+0-9.eE]+)$")
 CONFIGS = ("signoff/vari_slope.limits.toml", "signoff/vari_slope.toml")
 
 
@@ -43,9 +44,6 @@ def netlists(folder):
     if not kinds or None in kinds:
         raise CrossingError(f"{path}: no netlist column or no rows")
     return ", ".join(sorted(kinds))
-
-
-CODE = re.compile(r"_code_([-+0-9.eE]+)$")
 
 
 def covers(row, run):
