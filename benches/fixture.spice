@@ -13,6 +13,11 @@ XDUT inp inn outp outn ibias trim0 trim1 trim2 trim3 vdd 0 vari_slope
 CLP outp 0 50f
 CLN outn 0 50f
 
+* PAD AND ESD LOAD
+* The chip's pad and ESD are outside the IP; each input sees 250 fF to ground.
+CPADP inp 0 250f
+CPADN inn 0 250f
+
 * 100 OHM DIFFERENTIAL SOURCE
 RSP sp inp 50
 RSN sn inn 50

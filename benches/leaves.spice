@@ -15,6 +15,11 @@ XBUF op on outp outn vdd 0 vs_buffer
 CLP outp 0 50f
 CLN outn 0 50f
 
+* PAD AND ESD LOAD
+* The chip's pad and ESD are outside the IP; each input sees 250 fF to ground.
+CPADP inp 0 250f
+CPADN inn 0 250f
+
 * 100 OHM DIFFERENTIAL SOURCE, QUIET
 RSP cm inp 50
 RSN cm inn 50

@@ -16,6 +16,7 @@ EDGE_10_90 = 60e-12            # s, linear edges, so each ramp lasts EDGE_10_90 
 SWING = 0.2                    # V peak to peak, differential at the source EMF
 SOURCE_CM = 0.6                # V
 LOAD = "50f"                   # slicer input, each output to ground
+PAD = "250f"                   # the chip's pad and ESD, each input to ground
 
 SAMPLES_PER_BIT = 64
 SETTLE_TOLERANCE_PCT = 0.5     # between the halves of the window, in points of the reference eye
@@ -251,6 +252,8 @@ ESN cm sn sp cm 1
 RSP sp tp 50
 RSN sn tn 50
 NTRACE tp tn rp rn channel
+CPADP rp 0 {PAD}
+CPADN rn 0 {PAD}
 NEQ rp rn outp outn eq {instance}
 CLP outp 0 {LOAD}
 CLN outn 0 {LOAD}

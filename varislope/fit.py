@@ -427,6 +427,10 @@ XBUF op on outp outn vdd 0 vs_buffer
 CLP outp 0 50f
 CLN outn 0 50f
 
+* PAD AND ESD LOAD
+CPADP inp 0 250f
+CPADN inn 0 250f
+
 * 100 OHM DIFFERENTIAL SOURCE
 RSP sp inp 50
 RSN sn inn 50
@@ -471,6 +475,8 @@ def model_deck(texts):
             f"NEQ{code} inp{code} inn{code} outp{code} outn{code} equalizer {text}",
             f"CLP{code} outp{code} 0 50f",
             f"CLN{code} outn{code} 0 50f",
+            f"CPADP{code} inp{code} 0 250f",
+            f"CPADN{code} inn{code} 0 250f",
             f"RSP{code} sp{code} inp{code} 50",
             f"RSN{code} sn{code} inn{code} 50",
             f"VCM{code} cm{code} 0 0.6",
