@@ -5,6 +5,7 @@ project's root as the working folder, and runs ngspice on one thread there.
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -44,12 +45,23 @@ def write_spiceinit(folder, pdk_root):
 QUIET_SOURCES = "VSP sp cm dc 0 ac 0.5\nVSN cm sn dc 0 ac 0.5"
 
 
+def top_level(netlist, root):
+    """The include of the schematic top level, or nothing where the netlist is the drawn macro."""
+    text = Path(netlist).read_text()
+    names = [name.lower() for name in re.findall(r"^[ \t]*\.subckt[ \t]+(\S+)", text, re.I | re.M)]
+    if not names:
+        raise BenchError(f"{netlist} holds no subcircuit")
+    if "vari_slope" in names:
+        return ""
+    return f".include {root / 'cells' / 'vari_slope.spice'}"
+
+
 def deck(env, title, control, code, sources=QUIET_SOURCES):
     root = Path.cwd()
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {root / 'cells' / 'vari_slope.spice'}
+{top_level(env['SIGNOFF_NETLIST'], root)}
 .param vdd={env['SIGNOFF_VDD']}
 .param code={code}
 .include {root / 'benches' / 'fixture.spice'}
