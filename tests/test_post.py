@@ -89,6 +89,40 @@ def test_hd3_without_its_file_fails(tmp_path):
         post.hd3(tmp_path)
 
 
+def bufferhd3_file(folder, third, pins_scale=1.0):
+    time = np.arange(12 * 400 + 1) / (400 * 10e6)
+    angle = 2 * np.pi * 10e6 * time
+    output = 0.08 * (np.sin(angle) + 10 ** (-60 / 20) * np.cos(2 * angle) + third * np.sin(3 * angle + 0.3))
+    pins = pins_scale * 0.1 * np.sin(angle)
+    write_real(folder / "bufferhd3.txt", time, output, pins)
+
+
+def test_bufferhd3_reads_a_planted_third_harmonic(tmp_path):
+    bufferhd3_file(tmp_path, 10 ** (-45 / 20))
+    figures = post.bufferhd3(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(-45, abs=0.05)
+    assert figures["hd2_dbc"] == pytest.approx(-60, abs=0.05)
+    assert figures["pins_mvpp"] == pytest.approx(200, abs=0.1)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_bufferhd3_with_the_wrong_input_swing_fails(tmp_path, scale):
+    bufferhd3_file(tmp_path, 10 ** (-45 / 20), pins_scale=scale)
+    with pytest.raises(measure.MeasureError, match="input swing"):
+        post.bufferhd3(tmp_path)
+
+
+def test_bufferhd3_without_its_file_or_with_a_garbled_one_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.bufferhd3(tmp_path)
+    bufferhd3_file(tmp_path, 10 ** (-45 / 20))
+    lines = (tmp_path / "bufferhd3.txt").read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    (tmp_path / "bufferhd3.txt").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        post.bufferhd3(tmp_path)
+
+
 def startup_files(folder, tau_rail):
     time = np.linspace(0, 60e-6, 6001)
     rise = lambda tau: 1 - np.exp(-time / tau)

@@ -140,9 +140,19 @@ def hd3lf(folder):
     return harmonics(folder / "hd3lf.txt", 1e6)
 
 
+BUFFER_PINS_MVPP = 200     # as in benches/bufferhd3.sp
+
+
+def bufferhd3(folder):
+    figures = harmonics(folder / "bufferhd3.txt", 10e6)
+    if abs(figures["pins_mvpp"] - BUFFER_PINS_MVPP) > PIN_SWING_TOLERANCE * BUFFER_PINS_MVPP:
+        raise measure.MeasureError(f"input swing {figures['pins_mvpp']:.1f} mVppd, not {BUFFER_PINS_MVPP}")
+    return figures
+
+
 def main(argv):
     benches = {"ac": ac, "hd3": hd3, "hd3_300m": hd3_300m, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
-               "startup": startup, "cmhold": cmhold, "hd3lf": hd3lf}
+               "startup": startup, "cmhold": cmhold, "hd3lf": hd3lf, "bufferhd3": bufferhd3}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2
