@@ -1,5 +1,4 @@
 .subckt vs_buffer inp inn outp outn vdd vss
-.include wires/vs_buffer_wires.spice
 
 * FOLLOWERS
 * Short, because the follower gates load the output node. At 20 um2 their offset, referred
@@ -10,6 +9,4 @@ XMN vdd inn outn vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd
 * SINKS
 XRP outp vss vss rppd w=8u l=32u   ; 1.05 kohm
 XRN outn vss vss rppd w=8u l=32u
-
-XWIRES inp inn outp outn vss vs_buffer_wires
 .ends vs_buffer
