@@ -38,7 +38,7 @@ area_x2 = x_inn + LINE / 2 + TIE_SPACE
 centre = snap((rows_x1 + rows_x2) / 2)
 
 # SINKS
-y = TIE_WIDTH + TIE_SPACE
+y = EDGE + TIE_WIDTH + TIE_SPACE
 sink_p = Res(block, 'XRP', centre - RES_GAP / 2 - res_width, y)
 sink_n = Res(block, 'XRN', centre + RES_GAP / 2, y)
 
@@ -47,7 +47,7 @@ sink_n = Res(block, 'XRN', centre + RES_GAP / 2, y)
 y = sink_p.outline.y2 + 1.2 + BAR_ZONE
 row = place_row(block, units, centre - row_width(units, None) / 2, y, None)
 top_area = row[0].active.y2 + BAR_ZONE + TIE_SPACE
-sub_area = Box(area_x1, TIE_WIDTH, area_x2, top_area)
+sub_area = Box(area_x1, EDGE + TIE_WIDTH, area_x2, top_area)
 ring = tie_ring(block, sub_area, 'ptap1')
 top = ring.y2 + EDGE
 right = ring.x2 + EDGE
@@ -79,7 +79,7 @@ for sink, source_strap in ((sink_p, strap_p), (sink_n, strap_n)):
     head_low, head_high = sink.heads
     block.via(head_high.cx, head_high.cy, 'm1', 'm3', 2.0, 0.19)
     block.via(head_high.cx, source_strap.cy, 'm2', 'm3')
-    block.box('m1', head_low.x1, TIE_WIDTH - 0.1, head_low.x2, head_low.cy)
+    block.box('m1', head_low.x1, ring.y1 + TIE_WIDTH - 0.1, head_low.x2, head_low.cy)
     block.vline('m3', head_high.cx, 0.0, source_strap.cy + 0.2, LINE)
 
 # INPUTS
@@ -95,7 +95,7 @@ block.label('inn', 'm3', x_inn, top - 0.3)
 block.label('outp', 'm3', sink_p.heads[1].cx, 0.3)
 block.label('outn', 'm3', sink_n.heads[1].cx, 0.3)
 block.label('vdd', 'm2', SUPPLY_WIDTH / 2, top - 0.5)
-block.label('vss', 'm1', ring.cx, TIE_WIDTH / 2)
+block.label('vss', 'm1', ring.cx, ring.y1 + TIE_WIDTH / 2)
 block.outline = Box(0.0, 0.0, right, top)
 
 # PCell variants left over from measuring
