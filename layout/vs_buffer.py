@@ -1,8 +1,6 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import *  # noqa: E402,F401,F403
 
@@ -23,7 +21,7 @@ EDGE = 0.5         # ring to outline
 
 block = Block('vs_buffer')
 units = interdigitated('XMP', 'XMN')[0]
-res_width, res_height, res_heads = res_geometry('XRP')
+res_width = res_geometry('XRP')[0]
 inner = max(row_width(units, None), 2 * res_width + RES_GAP)
 
 # FLOORPLAN
@@ -64,14 +62,15 @@ track_p = gate_track(block, bars_p)
 track_n = gate_track(block, bars_n, None, x_inn + 0.2)
 
 # STRAPS
-# Each source strap lies next to its own gate track, vdd between them.
+# The middle strip of each two-finger unit, the PCell's drain, carries the output, and the
+# strips shared between units carry vdd. Each output strap lies next to its own gate track.
 level_p, level_vdd, level_n = reversed(bus_levels(row, 3))
 strap_p = strap(block, sum((m.drains() for m in row if m.role == 'A'), []), level_p)
 strap_n = strap(block, sum((m.drains() for m in row if m.role == 'B'), []), level_n)
 outputs = {s.cx for m in active(row) for s in m.drains()}
-drains = {s.cx: s for m in row for s in m.strips if s.cx not in outputs}
-strap_vdd = strap(block, list(drains.values()), level_vdd, 0.0)
-supply = block.box('m2', 0.0, 0.0, SUPPLY_WIDTH, top)
+shared = {s.cx: s for m in row for s in m.strips if s.cx not in outputs}
+strap(block, list(shared.values()), level_vdd, 0.0)
+block.box('m2', 0.0, 0.0, SUPPLY_WIDTH, top)
 
 # OUTPUTS
 # Each output runs in Metal3 from its strap down over its sink's upper head to the bottom edge.
