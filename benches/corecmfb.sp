@@ -10,9 +10,9 @@ IBV vdd nvdta {50u*(0.5+code/16)}
 XMNV nvdta nvdta 0 0 sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * REFERENCES AS IN VS_BIAS
-XRD1 vdd vrefz 0 rhigh w=0.5u l=50u
-XRD2 vrefz vrefo 0 rhigh w=0.5u l=12u
-XRD3 vrefo 0 0 rhigh w=0.5u l=122.7u
+XRD1 vdd vrefz 0 rhigh w=0.5u l=24.66u b=1
+XRD2 vrefz vrefo 0 rhigh w=0.5u l=5.66u b=1
+XRD3 vrefo 0 0 rhigh w=0.5u l=30.165u b=3
 XCRO vrefo 0 cap_cmim w=20u l=20u
 XCRZ vrefz 0 cap_cmim w=20u l=20u
 

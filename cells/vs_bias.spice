@@ -1,5 +1,4 @@
 .subckt vs_bias ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd vss
-.include wires/vs_bias_wires.spice
 
 * REFERENCE
 * Every NMOS current cell is one 1u x 2u finger, so the DAC legs stay binary without narrow devices.
@@ -38,11 +37,11 @@ XRREP srep vss vss rppd w=1u l=23u       ; 6 kohm
 XCGIN vgin vss cap_cmim w=30u l=30u
 
 * COMMON-MODE REFERENCES
-XRD1 vdd vrefz vss rhigh w=0.5u l=50u    ; vrefz at 0.73 vdd
-XRD2 vrefz vrefo vss rhigh w=0.5u l=12u
-XRD3 vrefo vss vss rhigh w=0.5u l=122.7u  ; vrefo at 2/3 vdd
+* The bars are bent by the PCell and carry its stripe length and bends, 50, 12 and 122.7 um in all.
+XRD1 vdd vrefz vss rhigh w=0.5u l=24.66u b=1    ; vrefz at 0.73 vdd
+XRD2 vrefz vrefo vss rhigh w=0.5u l=5.66u b=1
+XRD3 vrefo vss vss rhigh w=0.5u l=30.165u b=3  ; vrefo at 2/3 vdd
 XCRO vrefo vss cap_cmim w=20u l=20u
 XCRZ vrefz vss cap_cmim w=20u l=20u
 
-XWIRES ibias nbias nvdta vgin vrefo vrefz pbias pdac vss vs_bias_wires
 .ends vs_bias
