@@ -374,7 +374,7 @@ block.box('m5', x_vss - 0.3, 0.0, plates[0].x1 + 0.5, 1.0)
 block.box('m5', plates[0].x1, 0.0, plates[0].x2, plates[0].y1 + 0.1)
 if abs(plates[-1].y2 - cap_top) > 0.01:
     raise ValueError('the capacitor column ends at %g, not %g' % (plates[-1].y2, cap_top))
-right_edge = plates[0].x2
+right_edge = max(plate.x2 for plate in plates)
 
 # EXITS
 line_xs = {'vrefo': divider_xs['vrefo'], 'vrefz': divider_xs['vrefz'], 'vgin': lines.xs['vgin']}
