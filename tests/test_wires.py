@@ -108,3 +108,10 @@ def test_values_with_suffixes():
     assert wires.number("3p") == pytest.approx(3e-12)
     with pytest.raises(wires.WireError):
         wires.number("f1")
+
+
+def test_tiny_negative_share_is_not_reported(tmp_path):
+    (ground, _), text = build(tmp_path, macro(on_ground=13.99))
+    assert ground["on"] == pytest.approx(-0.01e-15)
+    assert "Negative" not in text
+    assert " on vss " not in text

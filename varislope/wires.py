@@ -147,9 +147,8 @@ def capacitors(ground, coupled):
     result, dropped = [], []
     items = [((net, GROUND), value) for net, value in sorted(ground.items())] + sorted(coupled.items())
     for (first, second), value in items:
-        if value < 0:
+        if value <= -SMALLEST_F:
             dropped.append(f"{first}-{second} {value * 1e15:.2f}f")
-            continue
         if value < SMALLEST_F:
             continue
         result.append(f"C{len(result) + 1} {first} {second} {value * 1e15:.2f}f")
@@ -211,7 +210,8 @@ def main(argv=None):
     for net, value in sorted(ground.items()):
         print(f"{net} to vss = {value * 1e15:.2f} fF")
     for (first, second), value in sorted(coupled.items()):
-        print(f"{first} to {second} = {value * 1e15:.2f} fF")
+        if abs(value) >= SMALLEST_F:
+            print(f"{first} to {second} = {value * 1e15:.2f} fF")
     return 0
 
 
