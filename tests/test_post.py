@@ -202,3 +202,46 @@ def test_hd3lf_fails_on_a_short_or_garbled_file(tmp_path):
     (tmp_path / "hd3lf.txt").write_text("0 1 0 x\n")
     with pytest.raises(measure.MeasureError):
         post.hd3lf(tmp_path)
+
+
+def inputnoise_files(folder, gain, density, outp=0.8, outn=0.8):
+    frequency = np.logspace(6, 8, 41)
+    write_complex(folder / "gain.txt", frequency, gain * np.exp(-1j * frequency / 1e8) * np.ones(41))
+    write_real(folder / "noise.txt", frequency, density * (1 + 1e6 / frequency))
+    (folder / "op.txt").write_text(f"1.2 {outp} 1.2 {outn}\n")
+
+
+def test_inputnoise_refers_the_output_to_the_pins(tmp_path):
+    inputnoise_files(tmp_path, 4.0, 20e-9)
+    figures = post.inputnoise(tmp_path)
+    assert figures["in_nv"] == pytest.approx(20 * 1.1 / 4, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(4), abs=1e-3)
+    inputnoise_files(tmp_path, 2.0, 20e-9)
+    assert post.inputnoise(tmp_path)["in_nv"] == pytest.approx(20 * 1.1 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("outp, outn", [(0.85, 0.8), (0.8, 0.75)])
+def test_inputnoise_with_an_output_off_its_common_mode_fails(tmp_path, outp, outn):
+    inputnoise_files(tmp_path, 4.0, 20e-9, outp, outn)
+    with pytest.raises(measure.MeasureError):
+        post.inputnoise(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["op.txt", "gain.txt", "noise.txt"])
+def test_inputnoise_without_a_file_fails(tmp_path, name):
+    inputnoise_files(tmp_path, 4.0, 20e-9)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError):
+        post.inputnoise(tmp_path)
+
+
+def test_inputnoise_with_a_garbled_or_short_file_fails(tmp_path):
+    inputnoise_files(tmp_path, 4.0, 20e-9)
+    lines = (tmp_path / "noise.txt").read_text().splitlines()
+    (tmp_path / "noise.txt").write_text("\n".join(lines[:20] + ["1e7 nan"] + lines[21:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.inputnoise(tmp_path)
+    inputnoise_files(tmp_path, 4.0, 20e-9)
+    (tmp_path / "noise.txt").write_text("\n".join(lines[:10]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.inputnoise(tmp_path)

@@ -140,9 +140,28 @@ def hd3lf(folder):
     return harmonics(folder / "hd3lf.txt", 1e6)
 
 
+SPOT_HZ = 10e6
+OUTPUT_CM_V = 0.8              # as in benches/inputnoise.sp
+OUTPUT_CM_TOLERANCE_V = 0.02
+
+
+def inputnoise(folder):
+    """Noise of the input stage alone at SPOT_HZ, referred to its pins by the gain of the same run."""
+    outp, outn = measure.read_columns(folder / "op.txt", 4, minimum=1)[0, 1::2]
+    for name, level in (("outp", outp), ("outn", outn)):
+        if abs(level - OUTPUT_CM_V) > OUTPUT_CM_TOLERANCE_V:
+            raise measure.MeasureError(f"{name} sits at {level:.4g} V, not at the loads' {OUTPUT_CM_V} V")
+    frequency, (gain,) = measure.read_complex(folder / "gain.txt", 1)
+    noise_frequency, (density,) = measure.read_real(folder / "noise.txt", 1)
+    output = measure.value_at(noise_frequency, density, SPOT_HZ)
+    gain_db = measure.value_at(frequency, 20 * np.log10(np.abs(gain)), SPOT_HZ)
+    return {"in_nv": 1e9 * measure.referred(output, 10 ** (gain_db / 20)), "gain_db": gain_db}
+
+
 def main(argv):
     benches = {"ac": ac, "hd3": hd3, "hd3_300m": hd3_300m, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
-               "startup": startup, "cmhold": cmhold, "hd3lf": hd3lf}
+               "startup": startup, "cmhold": cmhold, "hd3lf": hd3lf,
+               "inputnoise": inputnoise}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
         return 2
