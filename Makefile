@@ -31,6 +31,7 @@ check: ladder layout model test signoff
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT) -r layout/vs_core.py -rd out=build/layout/vs_core.gds
+	$(KLAYOUT) -r layout/vs_input.py -rd out=build/layout/vs_input.gds
 
 # The datasheet's table and plots from the last signoff run; RUN names that run in them.
 RUN ?= the last local signoff run
