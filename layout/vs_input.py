@@ -35,6 +35,9 @@ PLATE = 0.6            # Metal5 around a MIM
 CHANNEL = 6.0          # between the coupling and peaking capacitors' plates
 PLATE_SPACE = 1.0      # Metal5 island or tab to a plate of another net
 ISLAND = 1.2           # MIM edge to the near edge of a top-plate island's Metal5
+TM1_PAD = MIN_PAD['tm1']
+TM1_SPACE = 1.64
+ISLAND_PAD = CUT_SIZE['tv1'] + 2 * CUT_ENCLOSURE['tv1'][0]   # Metal5 under a TopVia1
 
 
 # PLACEMENT
@@ -64,16 +67,19 @@ tap_top = cc_y1 + TAP_SIDE
 
 # The tap's top-plate island sits between the two capacitors, a TopMetal1 space from the
 # peaking capacitor's top plate.
-y_tap_island = snap(tap_top + PLATE + PLATE_SPACE + 0.35)
-deg_y1 = snap(y_tap_island + 0.82 + 1.64 + 0.3)
+y_tap_island = snap(tap_top + PLATE + PLATE_SPACE + ISLAND_PAD / 2)
+deg_y1 = snap(y_tap_island + TM1_PAD / 2 + TM1_SPACE + 0.3)
 TOP.insert(cmim_deg, deg_x1, deg_y1)
 deg_top = deg_y1 + DEG_SIDE
-y_deg_island = snap(deg_top + ISLAND + 0.35)
+y_deg_island = snap(deg_top + ISLAND + ISLAND_PAD / 2)
 
 # TRANSISTOR RING
-pair_units = [dummy('XM1'), unit('A', 'XM1', 31.25, 2), unit('B', 'XM2', 62.5, 4),
-              unit('A', 'XM1', 62.5, 4), unit('B', 'XM2', 62.5, 4), unit('A', 'XM1', 31.25, 2),
-              dummy('XM1')]
+def fingers(role, name, count):
+    return unit(role, name, MOS[name][1] / MOS[name][3] * count, count)
+
+
+pair_units = [dummy('XM1'), fingers('A', 'XM1', 2), fingers('B', 'XM2', 4), fingers('A', 'XM1', 4),
+              fingers('B', 'XM2', 4), fingers('A', 'XM1', 2), dummy('XM1')]
 tail_units = interdigitated('XMTP', 'XMTN', 2)
 inner = max([row_width(pair_units)] + [row_width(r, None) for r in tail_units])
 rows_x1 = snap(middle - inner / 2)
@@ -83,7 +89,7 @@ lines = Lines(TOP, {'sp': column_x(rows_x1 - 0.8, 1, 'left')[0],
                     'nbias': column_x(rows_x2 + 0.8, 2, 'right')[1]})
 ring_x1 = rows_x1 - 0.8 - 2 * TRACK - TIE_SPACE
 ring_x2 = rows_x2 + 0.8 + 2 * TRACK + TIE_SPACE
-ring_y1 = snap(y_deg_island + 0.82 + 0.6 + TIE_WIDTH)
+ring_y1 = snap(y_deg_island + TM1_PAD / 2 + 0.6 + TIE_WIDTH)
 
 y = ring_y1 + TIE_SPACE + BAR_ZONE
 tails = []
@@ -98,15 +104,15 @@ ring = tie_ring(TOP, ring_area, 'ptap1')
 
 height = ring.y2 + TIE_SPACE + TIE_WIDTH
 outline = Box(0, 0, width, height)
-outer = tie_ring(TOP, outline.grown(-TIE_WIDTH), 'ptap1')
+tie_ring(TOP, outline.grown(-TIE_WIDTH), 'ptap1')
 
 # The transistor ring's top band joins the outer ring's across the gap between them.
 for x in (ring.x1, ring.x2 - TIE_WIDTH):
     TOP.box('m1', x + 0.08, ring.y2 - 0.5, x + TIE_WIDTH - 0.08, height - 0.5)
 
-# SIDE LINES
+# GATE LINES
 # gp and gn run up the channels from the coupling capacitors' top-plate islands to the pair.
-x_gp = snap(cc_x1 + CC_SIDE + ISLAND + 0.35)
+x_gp = snap(cc_x1 + CC_SIDE + ISLAND + ISLAND_PAD / 2)
 x_gn = mirror(x_gp)
 y_cc_island = snap(cc_top - 2.0)
 
@@ -115,7 +121,13 @@ nbias_track = load_pair(TOP, tails, ring_area, lines, 'sp', 'sn', lines.xs['nbia
 lines.connect('nbias', nbias_track, nbias_track.cy)
 
 # PAIR
-tie_dummies_to_ring(TOP, pair, 'top', ring_area)
+# The left dummy is tied below and the right one above, on the sides that the gp and gn
+# tracks leave free, so that neither gate track runs over a dummy's bar.
+left_dummy, right_dummy = pair[0], pair[-1]
+for dummy_mos, side, x_ring in ((left_dummy, 'bottom', ring_area.x1 - 0.5),
+                                (right_dummy, 'top', ring_area.x2 + 0.5)):
+    dummy_bar = gate_bar(TOP, dummy_mos.gates, side, dummy_mos.strips)
+    TOP.box('m1', min(x_ring, dummy_bar.x1), dummy_bar.y1, max(x_ring, dummy_bar.x2), dummy_bar.y2)
 bars_a = [gate_bar(TOP, m.gates, 'top') for m in pair if m.role == 'A']
 bars_b = [gate_bar(TOP, m.gates, 'bottom') for m in pair if m.role == 'B']
 gp_track = gate_track(TOP, bars_a, x_gp - 0.2)
@@ -154,11 +166,11 @@ for head, net in zip(bar.heads, ('sp', 'sn')):
 # Top plate (sp) up a TopMetal1 tab to an island on the sp line, bottom plate (sn) up a
 # Metal5 tab to the sn line.
 x_sp = lines.xs['sp']
-TOP.box('tm1', x_sp - 0.82, deg_top - 3.0, x_sp + 0.82, y_deg_island + 0.82)
+TOP.box('tm1', x_sp - TM1_PAD / 2, deg_top - 3.0, x_sp + TM1_PAD / 2, y_deg_island + TM1_PAD / 2)
 TOP.via(x_sp, y_deg_island, 'm3', 'tm1')
 lines.reach('sp', y_deg_island)
 x_sn = lines.xs['sn']
-TOP.box('m5', x_sn - 0.5, deg_top + PLATE - 0.2, x_sn + 0.5, y_deg_island + 0.35)
+TOP.box('m5', x_sn - 0.5, deg_top + PLATE - 0.2, x_sn + 0.5, y_deg_island + ISLAND_PAD / 2)
 TOP.via(x_sn, y_deg_island, 'm3', 'm5')
 lines.reach('sn', y_deg_island)
 lines.draw()
@@ -168,7 +180,7 @@ bias = pcell('rhigh', w=size(BIAS_WIDTH), l=size(BIAS_STRIPE), b=str(BIAS_BENDS)
 bias_box = bias.dbbox()
 bias_heads = sorted((s.dbbox().center() for s in bias.shapes(LAYERS['m1']).each()), key=lambda p: p.x)
 y_bias = snap(cc_top + PLATE + TIE_SPACE - bias_box.bottom)
-x_bias = snap(x_gp - 0.35 - PLATE_SPACE - 0.8 - bias_box.right)
+x_bias = snap(x_gp - ISLAND_PAD / 2 - PLATE_SPACE - 0.8 - bias_box.right)
 TOP.insert(bias, x_bias, y_bias)
 TOP.cell.insert(pya.DCellInstArray(bias.cell_index(),
                                    pya.DTrans(pya.DTrans.M90, mirror(x_bias), y_bias)))
@@ -184,7 +196,8 @@ for sign, x_line, gate in ((1, x_gp, 'gp'), (-1, x_gn, 'gn')):
 
     # top plate through a TopMetal1 tab to an island in the channel
     x_edge = cc_x1 + CC_SIDE if sign > 0 else mirror(cc_x1 + CC_SIDE)
-    TOP.box('tm1', x_edge - sign * 3.0, y_cc_island - 0.82, x_line + sign * 0.82, y_cc_island + 0.82)
+    TOP.box('tm1', x_edge - sign * 3.0, y_cc_island - TM1_PAD / 2, x_line + sign * TM1_PAD / 2,
+            y_cc_island + TM1_PAD / 2)
     TOP.via(x_line, y_cc_island, 'm3', 'tm1')
     track = gp_track if gate == 'gp' else gn_track
     TOP.via(x_line, track.cy, 'm2', 'm3')
@@ -202,7 +215,7 @@ TOP.pin('nbias', 'm3', Box(x_nbias - LINE / 2, height - 1.0, x_nbias + LINE / 2,
 
 # TERMINATION
 # The two 50 ohm bars stand side by side under the centre-tap capacitor, the input heads below.
-term_width, term_height, _ = res_geometry('XRTP')
+term_width = res_geometry('XRTP')[0]
 y_term = cc_y1 - PLATE + 0.2
 terms = [Res(TOP, 'XRTP', middle - 1.2 - term_width, y_term),
          Res(TOP, 'XRTN', middle + 1.2, y_term)]
@@ -222,7 +235,7 @@ for sign, term, net in ((1, terms[0], 'inp'), (-1, terms[1], 'inn')):
     TOP.vline('m4', x_pin, 0, low.cy, 1.0)
     TOP.pin(net, 'm4', Box(x_pin - 0.5, 0, x_pin + 0.5, 1.0))
 tap_bridge = TOP.hline('m2', terms[0].heads[1].x1, terms[1].heads[1].x2, terms[0].heads[1].cy, 0.6)
-TOP.box('tm1', middle - 0.82, tap_top - 3.0, middle + 0.82, y_tap_island + 0.82)
+TOP.box('tm1', middle - TM1_PAD / 2, tap_top - 3.0, middle + TM1_PAD / 2, y_tap_island + TM1_PAD / 2)
 TOP.via(middle, y_tap_island, 'm2', 'tm1')
 TOP.vline('m2', middle, tap_bridge.cy, y_tap_island, LINE)
 
