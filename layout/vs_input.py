@@ -145,14 +145,19 @@ lines.connect('sp', straps['sp'])
 lines.connect('sn', straps['sn'])
 
 # OUTPUTS
-# Straight up in Metal4 from the drain straps to the top edge, each over a drain strip of its
-# own net: outp over the left B unit, outn over the right end A unit.
+# Up in Metal4 from the drain straps, each over a drain strip of its own net (outp over the
+# left B unit, outn over the right end A unit), then across over the ring's top band to pins
+# placed evenly about the centre line.
 drain_left = [m for m in pair if m.role == 'B'][0].drains()[0].cx
 drain_right = [m for m in pair if m.role == 'A'][-1].drains()[0].cx
-for net, x in (('outp', drain_left), ('outn', drain_right)):
+half_pitch = snap((drain_right - drain_left) / 2)
+y_jog = ring.y2 - TIE_WIDTH / 2
+for net, x, x_pin in (('outp', drain_left, middle - half_pitch), ('outn', drain_right, middle + half_pitch)):
     TOP.via(x, straps[net].cy, 'm2', 'm4')
-    TOP.vline('m4', x, straps[net].cy - 0.25, height, LINE)
-    TOP.pin(net, 'm4', Box(x - LINE / 2, height - 1.0, x + LINE / 2, height))
+    TOP.vline('m4', x, straps[net].cy - 0.25, y_jog + LINE / 2, LINE)
+    TOP.hline('m4', min(x, x_pin) - LINE / 2, max(x, x_pin) + LINE / 2, y_jog, LINE)
+    TOP.vline('m4', x_pin, y_jog - LINE / 2, height, LINE)
+    TOP.pin(net, 'm4', Box(x_pin - LINE / 2, height - 1.0, x_pin + LINE / 2, height))
 
 # DEGENERATION
 # XRDEG lies under the peaking capacitor, with its heads on the sp and sn lines.
