@@ -172,30 +172,36 @@ def test_the_table_lists_every_device_lowest_first():
     assert lines[2].split() == ["50.0", "20.0", "b"]
 
 
-ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.14"}
 DEVICES = [("xvdta.xmlzp", "pmos", "xvdta.xmlzp")]
 
 
-def tran(hz):
-    line = next(line for line in headroom.deck(ENV, DEVICES, 15, hz).splitlines() if line.startswith("tran "))
+@pytest.fixture
+def env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vs_core a b\n.ends\n")
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.14"}
+
+
+def tran(env, hz):
+    line = next(line for line in headroom.deck(env, DEVICES, 15, hz).splitlines() if line.startswith("tran "))
     step, stop, start, largest = (float(field) for field in line.split()[1:])
     return step, stop, start, largest
 
 
-def test_the_10mhz_run_is_unchanged():
-    text = headroom.deck(ENV, DEVICES, 15, 10e6)
+def test_the_10mhz_run_is_unchanged(env):
+    text = headroom.deck(env, DEVICES, 15, 10e6)
     assert "sin(0 {emf} 10meg)" in text and "ac lin 1 10meg 10meg" in text
-    assert tran(10e6) == pytest.approx((0.25e-9, 3e-6, 0, 0.5e-9))
+    assert tran(env, 10e6) == pytest.approx((0.25e-9, 3e-6, 0, 0.5e-9))
 
 
 @pytest.mark.parametrize("hz", [1e6, 300e3])
-def test_a_low_tone_drives_and_runs_at_its_own_frequency(hz):
+def test_a_low_tone_drives_and_runs_at_its_own_frequency(env, hz):
     name, settling, periods, steps = headroom.TONES[hz]
-    text = headroom.deck(ENV, DEVICES, 15, hz)
+    text = headroom.deck(env, DEVICES, 15, hz)
     assert text.count(f"sin(0 {{emf}} {name})") == 2
     assert f"ac lin 1 {name} {name}" in text
     assert "let emf = 0.05/pins" in text                    # 100 mV a side for 200 mVppd
-    step, stop, start, largest = tran(hz)
+    step, stop, start, largest = tran(env, hz)
     assert stop == pytest.approx(settling + periods / hz, rel=1e-5)
     assert largest == pytest.approx(1 / hz / steps, rel=1e-5)
     assert step == pytest.approx(largest / 2, rel=1e-5)
