@@ -34,6 +34,7 @@ layout:
 	$(KLAYOUT) -r layout/vs_buffer.py -rd out=build/layout/vs_buffer.gds
 	$(KLAYOUT) -r layout/vs_bias.py -rd out=build/layout/vs_bias.gds
 	$(KLAYOUT) -r layout/vs_input.py -rd out=build/layout/vs_input.gds
+	$(KLAYOUT) -r layout/vari_slope.py -rd out=build/layout/vari_slope.gds
 
 # The datasheet's table and plots from the last signoff run; RUN names that run in them.
 RUN ?= the last local signoff run
