@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: ladder model main test signoff check layout picture crossings datasheet hd3_300m
+.PHONY: ladder model main test signoff check layout picture crossings datasheet hd3_300m wires
 
 ladder:
 	$(PYTHON) -m varislope.ladder --out cells/vs_ladder.spice
@@ -61,3 +61,15 @@ HD3_300M_RUN := signoff sim benches/datasheet.toml hd3_300m --corner ss_cold --a
 hd3_300m: layout
 	mkdir -p build
 	$(HD3_300M_RUN) > build/hd3_300m.log 2>&1; status=$$?; cat build/hd3_300m.log; exit $$status
+
+# The routes between the blocks, from the drawn macro's extraction less each block's own; run
+# after the layout changes, outside CI, and commit cells/wires/vari_slope_wires.spice. LAYOUT names
+# the commit whose layout scripts drew the extractions.
+LAYOUT ?= the working tree
+wires: layout
+	signoff extract signoff/vari_slope.toml vs_input vs_core vs_buffer vs_bias
+	signoff extract signoff/vari_slope_macro.toml vari_slope
+	$(PYTHON) -m varislope.wires --macro build/extracted/vari_slope.spice \
+		$(foreach cell,vs_input vs_core vs_buffer vs_bias,--leaf $(cell)=build/extracted/$(cell).spice) \
+		--run "signoff extract of the four blocks and of the macro, layout of $(LAYOUT)" \
+		--out cells/wires/vari_slope_wires.spice

@@ -13,6 +13,9 @@ XDUT inp inn outp outn ibias trim0 trim1 trim2 trim3 vdd 0 vari_slope
 CLP outp 0 50f
 CLN outn 0 50f
 
+* ROUTES BETWEEN THE BLOCKS, FROM THE DRAWN MACRO'S EXTRACTION
+.include ../cells/wires/vari_slope_wires.spice
+
 * PAD AND ESD LOAD
 * The chip's pad and ESD are outside the IP; each input sees 250 fF to ground.
 CPADP inp 0 250f

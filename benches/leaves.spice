@@ -15,6 +15,10 @@ XBUF op on outp outn vdd 0 vs_buffer
 CLP outp 0 50f
 CLN outn 0 50f
 
+* ROUTES BETWEEN THE BLOCKS, FROM THE DRAWN MACRO'S EXTRACTION
+.include ../cells/wires/vari_slope_wires.spice
+XROUTES op on outp outn zp zn cmo cmz nbias nvdta vgin vrefo vrefz 0 vari_slope_routes
+
 * PAD AND ESD LOAD
 * The chip's pad and ESD are outside the IP; each input sees 250 fF to ground.
 CPADP inp 0 250f
