@@ -39,10 +39,10 @@ layout:
 # The datasheet's table and plots from the last signoff run; RUN names that run in them.
 RUN ?= the last local signoff run
 datasheet:
-	$(PYTHON) -m varislope.datasheet --run build/signoff/vari_slope --core build/signoff/vs_core --label "$(RUN)" --out doc
+	$(PYTHON) -m varislope.datasheet --run build/signoff/vari_slope $(foreach run,vs_core vs_input vs_buffer vs_bias vari_slope_macro,--block build/signoff/$(run)) --label "$(RUN)" --out doc
 
 picture: layout
-	$(KLAYOUT) -r layout/picture.py -rd gds=build/layout/vs_core.gds -rd png=doc/vs_core_layout.png
+	$(KLAYOUT) -r layout/picture.py -rd gds=build/layout/vari_slope.gds -rd png=doc/vari_slope_layout.png -rd width=400
 
 # Once, outside CI: the short benches at the corners that cross the locked ones.
 CROSSINGS := ss_low_cold_typical_passives,ff_low_hot,ss_cold_best_passives,ff_hot_worst_passives,ss_hot_best_passives,tt_low_hot

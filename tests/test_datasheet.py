@@ -209,12 +209,12 @@ def project(tmp_path, monkeypatch):
         bench(core, "rules", corner)
 
     (tmp_path / "doc").mkdir()
-    (tmp_path / "doc" / "vs_core_layout.png").write_bytes(datasheet.PNG_SIGNATURE + b"picture")
+    (tmp_path / "doc" / "vari_slope_layout.png").write_bytes(datasheet.PNG_SIGNATURE + b"picture")
     return tmp_path
 
 
 def arguments():
-    return ["--run", "build/demo", "--core", "build/core", "--label", "test run", "--out", "doc"]
+    return ["--run", "build/demo", "--block", "build/core", "--label", "test run", "--out", "doc"]
 
 
 def table(project):
@@ -381,3 +381,14 @@ def test_pending_rows_not_built_are_read_by_configuration(tmp_path):
     assert datasheet.not_built(path, "core") == {"rules"}
     with pytest.raises(DatasheetError, match="cannot read"):
         datasheet.not_built(tmp_path / "missing", "demo")
+
+
+def test_every_leaf_extracted_or_the_macro_is_named_as_such(tmp_path):
+    leaves = "".join(f"* {cell}, extracted by Magic\n.subckt {cell} a\n.ends\n"
+                     for cell in ("vs_input", "vs_core", "vs_buffer", "vs_bias"))
+    (tmp_path / "a.spice").write_text("* The cells of bench ac\n" + leaves)
+    assert datasheet.netlist_source(tmp_path / "a.spice") == "extracted blocks"
+    (tmp_path / "b.spice").write_text("* The cells of bench ac\n" + leaves.replace("* vs_bias, extracted by Magic", "* vs_bias"))
+    assert datasheet.netlist_source(tmp_path / "b.spice") == "extracted vs_buffer, vs_core, vs_input"
+    (tmp_path / "c.spice").write_text("* The cells of bench shape\n* vari_slope, extracted by Magic\n")
+    assert datasheet.netlist_source(tmp_path / "c.spice") == "extracted macro"

@@ -1,4 +1,4 @@
-"""Results table and plots of the datasheet, written from one signoff run folder and the core's."""
+"""Results table and plots of the datasheet, written from one signoff run folder and those of the drawn blocks."""
 
 import argparse
 import csv
@@ -18,7 +18,8 @@ CODES = range(16)
 GAIN_WINDOW_HZ = (1e5, 2e9)
 MODEL_WINDOW_HZ = (1e6, 1e9)
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
-LAYOUT_PICTURE = "vs_core_layout.png"
+LAYOUT_PICTURE = "vari_slope_layout.png"
+BLOCKS = ("vs_input", "vs_core", "vs_buffer", "vs_bias")   # the leaves of vari_slope
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 COMPARE_HEADER = ["frequency_hz", "model_db", "transistor_db"]
 EYE_HEADER = ["phase_ui", "volts"]
@@ -192,6 +193,10 @@ def netlist_source(path):
         return "schematic"
     if extracted == ["vs_core"]:
         return "extracted core"
+    if extracted == sorted(BLOCKS):
+        return "extracted blocks"
+    if extracted == ["vari_slope"]:
+        return "extracted macro"
     return "extracted " + ", ".join(extracted)
 
 
@@ -537,10 +542,13 @@ def results_text(table, corners, shape, label, command):
 
 def gather(args):
     corners, rows = load_config(args.config or f"signoff/{Path(args.run).name}.toml")
-    core_corners, core_rows = load_config(args.core_config or f"signoff/{Path(args.core).name}.toml")
     names = [corner["name"] for corner in corners]
-    if [corner["name"] for corner in core_corners] != names:
-        raise DatasheetError("the run and the core run have different corners")
+    blocks = []
+    for folder in args.block:
+        block_corners, block_rows = load_config(f"signoff/{Path(folder).name}.toml")
+        if [corner["name"] for corner in block_corners] != names:
+            raise DatasheetError(f"the run and the run of {folder} have different corners")
+        blocks.append((folder, block_rows, block_corners))
 
     picture = Path(args.out) / LAYOUT_PICTURE
     try:
@@ -549,9 +557,9 @@ def gather(args):
     except OSError as error:
         raise DatasheetError(f"cannot read {picture} (make picture): {error}") from error
 
-    table = (result_rows(args.run, rows, corners, args.label, not_built(args.pending, Path(args.run).name))
-             + result_rows(args.core, core_rows, core_corners, args.label,
-                           not_built(args.pending, Path(args.core).name)))
+    table = result_rows(args.run, rows, corners, args.label, not_built(args.pending, Path(args.run).name))
+    for folder, block_rows, block_corners in blocks:
+        table += result_rows(folder, block_rows, block_corners, args.label, not_built(args.pending, Path(folder).name))
     return {
         "corners": corners,
         "table": table,
@@ -587,11 +595,11 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m varislope.datasheet")
     parser.add_argument("--run", required=True, help="signoff run folder of the equalizer")
-    parser.add_argument("--core", required=True, help="signoff run folder of vs_core")
+    parser.add_argument("--block", action="append", required=True,
+                        help="signoff run folder of a drawn block or of the macro, its configuration signoff/<folder name>.toml; repeatable")
     parser.add_argument("--label", required=True, help="name of the run in the table and the plots")
     parser.add_argument("--out", required=True, help="folder of the results table and the plots")
     parser.add_argument("--config", help="configuration of --run (default signoff/<run folder name>.toml)")
-    parser.add_argument("--core-config", help="configuration of --core (default signoff/<core folder name>.toml)")
     parser.add_argument("--pending", default="signoff/pending", help="pending list that names the rows not built")
     args = parser.parse_args(argv)
     command = "python3 -m varislope.datasheet " + shlex.join(argv)

@@ -234,7 +234,7 @@ and 172.8 fF (0.17% of the smaller, the project row `z_balance`). Capacitance fr
 own nodes carries almost no common-mode current, so the plate costs 3 to 8 dB of HD2, which
 stays under -80 dBc (design failure notes).
 
-![vs_core layout](doc/vs_core_layout.png)
+![vari_slope layout](doc/vari_slope_layout.png)
 
 ## Model and eye
 
