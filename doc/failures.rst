@@ -482,3 +482,46 @@ ss_hot rose from 9.52 to 10.55 nV/rtHz on the schematic (10.43 on the extracted 
 too near the limit. The shape error fell at every corner on the schematic (0.44 dB at worst,
 from 0.52 dB), HD3 at 10 MHz held at -59.8 dBc at ss_cold, and HD3 at 1 MHz and code 0
 improved by about 2 dB.
+
+Macro supply straps next to capacitor plates
+--------------------------------------------
+
+The first macro drew its vss straps in TopMetal1 from the bias block's bottom band and from
+both ends of the input stage's substrate ring. The kit's DRC flagged TM1.b three times
+(``signoff run signoff/vari_slope_macro.toml --only drc``): each strap passed 0.18 um from the
+TopMetal1 plate of a cap_cmim, the bias block's capacitor column and the input stage's
+coupling capacitors, against 1.64 um. The bias strap now runs 1.5 um under the block, and the
+input stage's straps leave its ring in the two gaps between its capacitors, 75 um in from
+each side and mirrored about the centre line. DRC then passed.
+
+Best trim code on the drawn macro
+---------------------------------
+
+On the macro's extraction the best codes are 8, 3, 15 and 15 at tt, ss_cold, ss_hot and
+ff_hot, as on the extracted core: at equal passives ss_cold takes 11 units of the VDTA current
+(8 fixed and 3 of the trim) and ss_hot more than the 23 that code 15 gives. The window of codes 4
+to 11 spans a current ratio of 19/12 = 1.58, and the spread between ss_cold and ss_hot is more
+than 23/11 = 2.09, so no setting of a passive holds every corner inside it. The Nyquist gap is
+not the limit here: it reads 0.58 dB at worst (ss_cold) and 0.37 dB at ff_hot on 1.14 V on the
+macro's extraction. Three attempts, each run with ``signoff sim signoff/vari_slope.toml shape``
+at the four corners on a copy of commit 5e3e867 with the change, vs_input and vs_bias as
+schematics and the other blocks extracted, where the unchanged copy gave best codes 8, 3, 15
+and 15:
+
+1. The peaking capacitor from 65 to 70 um: best codes 5, 2, 15 and 15, the gap 0.56 dB at
+   ss_cold against 0.45 dB. A larger capacitor moves every best code down, as on the core.
+2. The DAC split as a fixed leg of 4 units and a trim step of 1.75 units (legs scaled in
+   width): 5, 2, 10 and 10. The hot corners sit near 24.5 units, and ss_cold falls out below.
+3. A fixed leg of 4 units and a step of 2 units: 6, 4, 11 and 10, inside the window, with the
+   VDTA current at tt's best code unchanged. Code 15 then gives 34 units against 23: the power
+   at tt and code 15 reads 8.25 mW against 8 mW (``power``), and at ss_hot and code 15 the Z
+   stack keeps 21.1 mV at 10 MHz and 12.8 mV at low frequency and the CMFB amplifiers
+   46.6 mV (``headroom --at code=15``), against 77.1, 57.3 and 63.1 mV unchanged and 50 mV
+   limits. It also departs from the trim law I_nom (0.5 + code/16) that the model and the
+   search logic take.
+
+Every setting that holds the window needs more than about 31.7 units at code 15, which leaves
+no power margin at tt, so the design keeps its DAC and capacitor. The shape error at the hot
+corners falls by less than 0.01 dB a code at code 15 (0.29 and 0.37 dB there), and every row
+holds at the codes that the search reaches. A trim current that rises with temperature would
+hold the window; it is listed in the pending list.
