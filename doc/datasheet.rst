@@ -19,8 +19,9 @@ trims the top of the shelf rather than setting its height: at tt it moves the bo
 (|run|), and each part is set to the code that fits the shelf best.
 
 The IP contains the input stage with its termination, the equalizing core ``vs_core``, the
-output followers for the slicer and the bias block. ``vs_core`` is drawn and simulated from its
-extraction. The other blocks are schematics with estimated wire loads.
+output followers for the slicer and the bias block, drawn and assembled into one macro of
+360.99 x 941.96 um. Every block is simulated from its extraction, with the routes between the
+blocks taken from the macro's extraction.
 
 Pins
 ----
@@ -109,9 +110,10 @@ Results
 -------
 
 The table gives each row's worst figure over the corners and trim codes that the row runs.
-The source column names what was simulated. "extracted core" means ``vs_core`` from its
-extraction with the other blocks as schematics, "schematic" means every block as a schematic,
-and "model" means the Verilog-A model. Rows marked "project row" are the project's own
+The source column names what was simulated. "extracted blocks" means the four blocks each
+from its own extraction, joined with the routes that the macro's extraction adds, "extracted
+macro" the whole drawn macro from one extraction, a block's name that block alone from its
+extraction, and "model" the Verilog-A model. Rows marked "project row" are the project's own
 additions to the specification, and a stretch row is reported but gates nothing. The locked
 rows of the power-up search logic have no figure yet, because the logic is not built, and are
 marked so. The run that made the table and every plot below is |run|.
@@ -196,21 +198,24 @@ were not run.
 Layout
 ------
 
-.. image:: vs_core_layout.png
-   :width: 100%
+.. image:: vari_slope_layout.png
+   :width: 40%
 
-The drawn ``vs_core``. The ladder's cmim units sit in an array with a ring of dummies over the
-rppd array of the ladder and sense resistors, and the transconductor and CMFB input pairs are
-common-centroid rows with dummies. The ladder's sections are chained with the largest in the
-middle and their bottom plates alternate, so the two Z nodes carry 172.5 and 172.8 fF of
-extracted capacitance and the second harmonic stays under -80 dBc.
+The drawn macro, 360.99 x 941.96 um inside its Metal5 supply rings (vdd inside, vss outside).
+The core's ladder array fills the top, with the core's transistors under it. The buffer and the
+bias block sit in the row below, and the input stage at the bottom, centred on the same line as
+the core's outputs, so that ``op``/``on`` and ``outp``/``outn`` run as mirrored pairs. The
+signal pins ``inp``, ``inn``, ``outp`` and ``outn`` end on the bottom edge in Metal4, and
+``ibias`` and ``trim0`` to ``trim3`` on the right edge in Metal4.
 
 Generating this datasheet
 -------------------------
 
 The results table ``datasheet_results.rst`` and the plots ``datasheet_*.png`` are written by
 ``python3 -m varislope.datasheet`` from one sign-off run of ``signoff/vari_slope.toml`` and one
-of ``signoff/vs_core.toml``. ``make datasheet RUN="<label>"`` runs it on
-``build/signoff/vari_slope`` and ``build/signoff/vs_core``. The generator stops with an error
+of each drawn block's configuration and of ``signoff/vari_slope_macro.toml``, all from the
+same CI run. ``make datasheet RUN="<label>"`` runs it on ``build/signoff/vari_slope`` and the
+folders of ``vs_core``, ``vs_input``, ``vs_buffer``, ``vs_bias`` and ``vari_slope_macro`` beside
+it. The generator stops with an error
 when a file that it needs is missing or cannot be read, so a partial run never gives a partial
 datasheet. The rest of this note is not generated.

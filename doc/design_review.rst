@@ -308,15 +308,22 @@ follows, and until then they name the planned fix and nothing more.
      - ``nyquist_gap`` at reaches 2 and 3, ff_hot on 1.14 V: 1.59 and 1.77 dB by a one-node
        model calibrated to reach 0.
      - serious
-     - Planned: reach 0 brought to 1.2 dB or less on the macro's extraction before the reaches
-       are added, and a reach-3 rise of 12.7 dB.
-     - planned: ``nyquist_gap`` at every reach, corner and the fast low-supply crossing
+     - Reach 0 is at 1.2 dB or less on the macro's extraction before the reaches are added:
+       0.58 dB at worst (ss_cold) and 0.37 dB at ff_hot on 1.14 V, with no extra current, in
+       the CI run named in the README. The output node was split by device on that extraction
+       (README, The drawn macro) and the peaking capacitor kept at 65 um. The best code leaves
+       the window of 4 to 11 at ss_cold and the hot corners, which is listed with three
+       attempts (design failure notes). Planned: a reach-3 rise of 12.7 dB.
+     - ``nyquist_gap`` and ``nyquist_gap_low_supply`` of ``signoff/vari_slope_macro.toml`` at
+       reach 0; planned: the same at every reach
    * - C2
      - The macro's routes sit on the output node, where the shape row cannot see them.
      - serious
-     - Planned: ``nyquist_gap`` and ``eye_ac`` on the macro's own extraction, and the top
-       level's wire file written from it by a committed script.
-     - planned: rows of ``signoff/vari_slope_macro.toml``
+     - ``nyquist_gap``, ``nyquist_gap_low_supply`` and ``eye_ac`` run on the macro's own
+       extraction, and ``cells/wires/vari_slope_wires.spice``, the top level's route file, is
+       written from it by ``python3 -m varislope.wires`` (``make wires``) and names its run.
+     - rows of ``signoff/vari_slope_macro.toml`` and every row of ``signoff/vari_slope.toml``,
+       in the CI run named in the README
    * - C3
      - Reach 3 with the HD3 stimulus at 1.14 V and 0 C swings the output by +-121 mV a side.
      - serious

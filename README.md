@@ -18,15 +18,19 @@ Results).
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv_nmos, sg13_lv_pmos,
 rppd, rhigh and cap_cmim. The ladder is written by a generator in the Python package
-`varislope`. The core, `vs_core` (the VDTA, its CMFB amplifiers `vs_cmfb` for the output pair
-and `vs_cmfbz` for the Z pair, the ladder and the sense resistors), is drawn by a KLayout script and simulated from its extraction. The input stage,
-buffer and bias stay schematics with junction areas and estimated wire loads.
+`varislope`. Each of the four blocks, the input stage `vs_input`, the core `vs_core` (the VDTA,
+its CMFB amplifiers `vs_cmfb` for the output pair and `vs_cmfbz` for the Z pair, the ladder and
+the sense resistors), the buffer `vs_buffer` and the bias block `vs_bias`, is drawn by its own
+KLayout script, and `layout/vari_slope.py` assembles them into one macro. Every row is
+simulated on the blocks' extractions with the routes between them taken from the macro's
+extraction, and the macro's own configuration judges the shape, the gap at 500 MHz and the eye
+on the extraction of the whole drawn macro.
 
 ## Block diagram
 
 ```
               +-----------+   op,on   +-----------------------------+   +-----------+
- inp  ------->| vs_input  |---------->| vs_core (drawn)             |-->| vs_buffer |--> outp
+ inp  ------->| vs_input  |---------->| vs_core                     |-->| vs_buffer |--> outp
  inn  ------->| 50 ohm,   |           |  vs_vdta: gmF -> Z -> gmS   |   | followers |--> outn
               | AC couple,|           |  vs_ladder across zp, zn    |   +-----------+
               | peaking   |           |  vs_cmfb, vs_cmfbz, R_L, R_z|
@@ -210,7 +214,75 @@ extracted core:
 
 ![Gain at tt against the ideal shelf](doc/gain_tt.png)
 
-## The drawn core
+## The drawn macro
+
+`layout/vari_slope.py` places the four block layouts and types the routes between them into
+`build/layout/vari_slope.gds`: 360.99 x 941.96 um, 0.340 mm2 inside the supply rings (the LVS
+figure of the macro's configuration). The core sits at the top, the buffer and the bias block
+in the row below it, and the input stage at the bottom, centred on the line between the core's
+outputs. `op`/`on` run from the input stage up to the core and across to the buffer, and
+`outp`/`outn` from the buffer down to the bottom edge, each pair mirrored, so its two routes
+have the same length and the same neighbours. The supplies ring the macro in Metal5, vdd inside
+and vss outside, and each block's supply reaches its ring through straps that cross the vdd
+ring in TopMetal1.
+
+![vari_slope layout](doc/vari_slope_layout.png)
+
+Pins, measured from the lower left corner of the macro's outline:
+
+| Pin | Layer | Edge | Position |
+|---|---|---|---|
+| `outp` | Metal4 | bottom | x = 50.88 um |
+| `inp` | Metal4 | bottom | x = 120.61 um |
+| `inn` | Metal4 | bottom | x = 195.21 um |
+| `outn` | Metal4 | bottom | x = 261.53 um |
+| `trim0`, `trim1`, `trim2`, `trim3`, `ibias` | Metal4 | right | y = 160.49, 161.49, 162.49, 163.49 and 164.49 um |
+| `vdd` | Metal5 | inner ring, 4 um wide | 3 um outside the blocks |
+| `vss` | Metal5 | outer ring, 4 um wide | 2 um outside the vdd ring |
+
+Each block is signed off on its own by its configuration: `signoff/vs_input.toml` runs the
+noise row on the input stage alone (`inputnoise`, 100 ohm source, its outputs loaded like the
+core's output node, its bias from bench currents), `signoff/vs_buffer.toml` the HD3 row on the
+followers alone (`bufferhd3`, 200 mVppd at 10 MHz, 50 fF a side) and `signoff/vs_bias.toml` the
+power row on the bias block alone (`biaspower`, code 15, its outputs sunk by diodes sized like
+the ones they feed). Each passes the kit's DRC and LVS and `layout/rules.py`.
+`signoff/vari_slope_macro.toml` runs DRC, LVS and extraction of the whole macro against
+`cells/vari_slope_macro.spice`, the four blocks joined as in `vari_slope`, and then the `shape`
+bench on that extraction for the locked `macro_shape` and the project's `nyquist_gap`,
+`nyquist_gap_low_supply` and `eye_ac`, with `layout_rules` on its GDS.
+
+`make wires` extracts the four blocks and the macro and writes
+`cells/wires/vari_slope_wires.spice` with `python3 -m varislope.wires`: for every coupling
+capacitor of the macro's extraction it takes away what the blocks' own extractions hold on the
+same pair of nets, and keeps the rest as the routes' share, as couplings between top-level
+signal nets and to vss otherwise. The file names the run that made it, and every bench of
+`signoff/vari_slope.toml` includes it, so the rows run on the four extractions with the routes.
+The routes add 12.5 and 11.7 fF to vss on `op` and `on`, 21.8 and 23.3 fF on `outp` and
+`outn`, and 15.7 fF between `vgin` and `vrefo`, where the two bias lines run side by side.
+
+The `nodeprobe` bench of the macro's configuration splits the core's output node by device at
+500 MHz: each element of the flat extraction on `op` or `on` gets a 0 V source in series, a
+differential ac current drives the node with the inputs quiet and the gyrator opened (zp and
+zn held to vss by 1 F), and each device's current over the node voltage gives its share of C
+and G. At ff_hot on 1.14 V and code 8, on the design of commit 9e38ef3, `op` carries
+555 fF and 2.11 mS:
+
+| Devices on `op` | C | G |
+|---|---|---|
+| input pair drains | 164.8 fF | 756 uS |
+| wiring, the core's own and the routes | 82.0 fF | 0 |
+| gmF gates | 78.7 fF | 0 |
+| fixed output loads | 75.5 fF | 704 uS |
+| follower gates | 67.8 fF | -11 uS |
+| gmS drains | 54.4 fF | 147 uS |
+| output CMFB loads | 31.2 fF | 26 uS |
+| sense resistor R_L | 1.1 fF | 491 uS |
+
+The pole of that node sits at 605 MHz there (524 MHz at ss_cold). The peaking capacitor stays
+at 65 um: on the macro's extraction the gap reads -0.15 to 0.58 dB over the corners, and a
+larger capacitor, which would lower it, moves every best code down (design failure notes).
+
+### The drawn core
 
 `layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 227 096 um2 (the LVS
 figure of the CI run above). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
@@ -233,8 +305,6 @@ neighbours. `layout/balance.py` sums every extracted capacitor on each Z node an
 and 172.8 fF (0.17% of the smaller, the project row `z_balance`). Capacitance from a Z node into the ladder's
 own nodes carries almost no common-mode current, so the plate costs 3 to 8 dB of HD2, which
 stays under -80 dBc (design failure notes).
-
-![vari_slope layout](doc/vari_slope_layout.png)
 
 ## Model and eye
 
@@ -301,14 +371,14 @@ and plots from one `signoff run` of both configurations.
 
 `signoff/pending` lists, a row each, what is not met and what is not built yet, and CI prints
 it. One row of the project is unmet, `hd3_lf` at codes 0 and 1, after three recorded attempts.
-The input stage, buffer and bias are not drawn yet, so their locked configurations and the
-drawn macro's stand in the list as not built. The locked rows of the power-up search logic
-(`search_bench`, `search_reset`, `search_slack_slow`, `search_slack_fast` and `search_route`)
-stand there too, with the eye monitor `vs_monitor`, the logic `vs_search` and its planted fault,
-since none of them is built yet. The best trim code at the hot corners sits at the end of the
-range, which no row judges. The design failures met so far are in `doc/failures.rst`,
-the design review findings with their fixes in `doc/design_review.rst`, and the crossing runs
-in `doc/crossings.rst`.
+The locked rows of the power-up search logic (`search_bench`, `search_reset`,
+`search_slack_slow`, `search_slack_fast` and `search_route`) stand there too, with the eye
+monitor `vs_monitor`, the logic `vs_search` and its planted fault, since none of them is built
+yet. The best trim codes, 8, 3, 15 and 15 at tt, ss_cold, ss_hot and ff_hot, leave the window
+of 4 to 11 that the trim should keep; no row judges it, and it stands in the list as
+`vari_slope_best_code_window` with three recorded attempts. The design failures met so far are
+in `doc/failures.rst`, the design review findings with their fixes in `doc/design_review.rst`,
+and the crossing runs in `doc/crossings.rst`.
 
 Three planted faults are built and caught in CI. The Z CMFB's sense and reference inputs
 exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
@@ -326,20 +396,23 @@ The project needs ngspice, OpenVAF, KLayout, Magic and netgen, the IHP SG13G2 ki
 Python 3.11 with numpy and klayout (and matplotlib for the plot), and `signoff`, the
 sign-off command installed on the build machine. `signoff` judges every row of each
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
-sign-off. Today `signoff/vs_core.toml` ends in SIGNOFF PASS and `signoff/vari_slope.toml` in
-SIGNOFF OPEN, because `hd3_lf` at codes 0 and 1 is still open and the search logic is not
-built.
+sign-off. Today `signoff/vs_core.toml`, `vs_input.toml`, `vs_buffer.toml`, `vs_bias.toml` and
+`vari_slope_macro.toml` end in SIGNOFF PASS and `signoff/vari_slope.toml` in SIGNOFF OPEN,
+because `hd3_lf` at codes 0 and 1 is still open and the search logic is not built.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
 
     make main
 
-The layout script writes `build/layout/vs_core.gds`, which is never committed, and the
-picture above:
+The layout scripts write `build/layout/vs_input.gds`, `vs_core.gds`, `vs_buffer.gds`,
+`vs_bias.gds` and the macro `vari_slope.gds`, which are never committed, and the picture
+above. After a layout change, `make wires` rewrites the routes file from the new extractions
+(`LAYOUT` names the commit in its header), outside CI:
 
     make layout
     make picture
+    make wires LAYOUT="commit <hash>"
 
 The test command builds the ladder, the layout and the models, runs the unit tests, then `signoff run`
 whole on each configuration in `signoff/`, and prints `signoff/pending`:
@@ -360,11 +433,11 @@ of CI.
 
 | Path | Contents |
 |---|---|
-| `cells/` | one subcircuit a file; `cells/wires/` holds the estimated wire loads of the blocks that stay schematic |
-| `layout/` | the layout script of `vs_core`, its picture script, the own rule script and the Z balance script |
+| `cells/` | one subcircuit a file; `cells/vari_slope_macro.spice` is the schematic that the drawn macro is matched to, and `cells/wires/vari_slope_wires.spice` holds the routes between the blocks, written by `make wires` |
+| `layout/` | the layout scripts of the four blocks and of the macro with their shared drawing primitives (`draw.py`), the picture script, the own rule script and the Z balance script |
 | `benches/` | the ngspice testbenches, one a row group, with the shared fixtures and the crossing corners |
 | `model/` | the Verilog-A model of the equalizer and the trace model |
-| `varislope/` | ladder generator, measurements, trim search, model fit, eye bench, crossing table, datasheet generator and plots |
+| `varislope/` | ladder generator, measurements, trim search, model fit, eye bench, output-node probe, route-load writer, crossing table, datasheet generator and plots |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
 | `doc/` | datasheet with its generated table and plots, design review table, design failure notes, crossings, the gain plot and the layout picture |
