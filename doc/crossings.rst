@@ -4,8 +4,10 @@ Crossings
 The locked corners pair slow transistors with the low supply, cold and worst-case passives,
 and fast transistors with the high supply, heat and best-case passives. The specification's
 ranges also allow the mixed cases, so we ran each block's shortest benches (``shape``,
-``cmfb``, ``dmloop``, ``startup``, ``hd3`` and ``headroom``) once at six crossings, on the
-extracted core with the other blocks as schematics:
+``cmfb``, ``dmloop``, ``startup``, ``hd3`` and ``headroom``) once at six crossings. The
+last run was on the extraction of every block, joined with the routes from the drawn macro's
+extraction; the earlier runs named below were on the extracted core with the other blocks as
+schematics:
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +49,8 @@ extracted core with the other blocks as schematics:
      - typical
 
 The corners are in ``benches/crossings.toml``, which includes the project's configuration, and
-``make crossings`` runs them. It takes about 6 minutes on 8 cores and is not part of CI. The
+``make crossings`` runs them. It took 12 minutes on 8 cores on every block's extraction and
+is not part of CI. The
 last two crossings were added with the fourth locked corner, ss_hot.
 
 What the crossings found
@@ -78,7 +81,13 @@ What the crossings found
   degeneration swings Z less, so ``z_headroom`` at ff_low_hot now reads 68.9 mV, where it read
   49.5 mV, and ``z_headroom_lf`` reads 55.7 mV there, the least over the crossings.
 
-The table below is the last run, made once the core had its present sizes. Every row is met
-at every crossing.
+- On the extraction of every block with the macro's routes, ``z_headroom_lf`` reads 55.5 mV
+  at ff_low_hot, the least over the crossings, ``z_headroom`` 59.9 mV at
+  ff_hot_worst_passives, and the Nyquist gap 0.62 dB at worst (ss_hot_best_passives), inside
+  the 1.2 dB that the drawn macro is held to.
+
+The table below is the last run, made on the drawn blocks of the commit it names. Its status
+column says "configured" where signoff ran the netlists that the configuration names, which
+are every block's extraction. Every row is met at every crossing.
 
 .. include:: crossings_table.rst
