@@ -525,3 +525,16 @@ no power margin at tt, so the design keeps its DAC and capacitor. The shape erro
 corners falls by less than 0.01 dB a code at code 15 (0.29 and 0.37 dB there), and every row
 holds at the codes that the search reaches. A trim current that rises with temperature would
 hold the window; it is listed in the pending list.
+
+Offset on the extraction of every block
+---------------------------------------
+
+With every block drawn, the 30-sample offset row read 3.47 mV in the CI run at commit
+dee36a2, over the 3.4 mV that the margin work keeps, where it read 3.11 mV with only the core
+extracted. The seeded draws follow the netlist's order, and the drawn input pair is now eight
+fingers a side, so the draws fell on other devices: 100 samples of the same netlist read
+3.01 mV (``signoff sim signoff/vari_slope.toml offset --corner tt --samples 100``). The drawn
+macro had gap margin left (0.58 dB at worst against 1.2 dB), so the followers went from
+40u x 0.5u back up to 56u x 0.5u, 20 fF more a side on the output node. The offset reads 3.33 mV
+over 30 samples and 2.84 mV over 100, and the gap on the macro's extraction 0.71 dB at worst
+(ss_cold) and 0.46 dB at ff_hot on 1.14 V, with the best codes unchanged.

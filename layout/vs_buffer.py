@@ -6,8 +6,8 @@ from draw import *  # noqa: E402,F401,F403
 
 # DEVICE SIZES
 MOS.update({
-    'XMP': ('nmos', 40, 0.5, 8),
-    'XMN': ('nmos', 40, 0.5, 8),
+    'XMP': ('nmos', 56, 0.5, 8),
+    'XMN': ('nmos', 56, 0.5, 8),
 })
 
 RES.update({

@@ -1,22 +1,22 @@
 * Routes between the blocks of vari_slope: what the macro's extraction adds to the
 * extraction of each block on its own, a coupling to a net outside this list taken to vss.
-* Written by python3 -m varislope.wires from signoff extract of the four blocks and of the macro, layout of commit fa9a669.
+* Written by python3 -m varislope.wires from signoff extract of the four blocks and of the macro, layout of the working tree on commit dee36a2 with followers of 56u x 0.5u.
 .subckt vari_slope_routes op on outp outn zp zn cmo cmz nbias nvdta vgin vrefo vrefz vss
 C1 cmo vss 3.42f
 C2 cmz vss 3.33f
-C3 nbias vss 12.00f
+C3 nbias vss 11.97f
 C4 nvdta vss 1.26f
-C5 on vss 11.66f
+C5 on vss 11.63f
 C6 op vss 12.48f
-C7 outn vss 23.33f
-C8 outp vss 21.78f
+C7 outn vss 23.20f
+C8 outp vss 21.64f
 C9 vgin vss 10.21f
 C10 vrefo vss 10.39f
 C11 vrefz vss 5.11f
 C12 zn vss 4.13f
 C13 zp vss 2.64f
 C14 nbias nvdta 3.54f
-C15 nbias on 0.42f
+C15 nbias on 0.44f
 C16 nbias op 0.10f
 C17 nbias outn 0.10f
 C18 nbias vgin 2.96f
