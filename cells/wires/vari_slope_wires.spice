@@ -1,6 +1,6 @@
 * Routes between the blocks of vari_slope: what the macro's extraction adds to the
 * extraction of each block on its own, a coupling to a net outside this list taken to vss.
-* Written by python3 -m varislope.wires from signoff extract of the four blocks and of the macro, layout of the working tree on commit dee36a2 with followers of 56u x 0.5u.
+* Written by python3 -m varislope.wires from signoff extract of the four blocks and of the macro, layout of commit cef2e77.
 .subckt vari_slope_routes op on outp outn zp zn cmo cmz nbias nvdta vgin vrefo vrefz vss
 C1 cmo vss 3.42f
 C2 cmz vss 3.33f
