@@ -84,9 +84,12 @@ What the crossings found
 - On the extraction of every block with the macro's routes, ``z_headroom_lf`` reads 55.5 mV
   at ff_low_hot, the least over the crossings, ``z_headroom`` 59.9 mV at
   ff_hot_worst_passives, and the Nyquist gap 0.62 dB at worst (ss_hot_best_passives), inside
-  the 1.2 dB that the drawn macro is held to.
+  the 1.2 dB that the drawn macro is held to. With the followers then widened for the offset
+  (56u x 0.5u, design failure notes) the run was made again: the gap reads 0.72 dB at worst
+  there, and the headroom figures are unchanged.
 
-The table below is the last run, made on the drawn blocks of the commit it names. Its status
+The table below is the last run, made on the drawn blocks of the commit it names; the
+uncommitted changes that it notes were to ``README.md`` alone. Its status
 column says "configured" where signoff ran the netlists that the configuration names, which
 are every block's extraction. Every row is met at every crossing.
 

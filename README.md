@@ -257,30 +257,33 @@ capacitor of the macro's extraction it takes away what the blocks' own extractio
 same pair of nets, and keeps the rest as the routes' share, as couplings between top-level
 signal nets and to vss otherwise. The file names the run that made it, and every bench of
 `signoff/vari_slope.toml` includes it, so the rows run on the four extractions with the routes.
-The routes add 12.5 and 11.7 fF to vss on `op` and `on`, 21.8 and 23.3 fF on `outp` and
+The routes add 12.5 and 11.6 fF to vss on `op` and `on`, 21.6 and 23.2 fF on `outp` and
 `outn`, and 15.7 fF between `vgin` and `vrefo`, where the two bias lines run side by side.
 
 The `nodeprobe` bench of the macro's configuration splits the core's output node by device at
 500 MHz: each element of the flat extraction on `op` or `on` gets a 0 V source in series, a
 differential ac current drives the node with the inputs quiet and the gyrator opened (zp and
 zn held to vss by 1 F), and each device's current over the node voltage gives its share of C
-and G. At ff_hot on 1.14 V and code 8, on the design of commit 9e38ef3, `op` carries
-555 fF and 2.11 mS:
+and G. At ff_hot on 1.14 V and code 8, on the design of commit cef2e77, `op` carries
+577 fF and 2.11 mS:
 
 | Devices on `op` | C | G |
 |---|---|---|
 | input pair drains | 164.8 fF | 756 uS |
-| wiring, the core's own and the routes | 82.0 fF | 0 |
+| follower gates | 88.2 fF | -13 uS |
+| wiring, the core's own and the routes | 83.1 fF | 0 |
 | gmF gates | 78.7 fF | 0 |
 | fixed output loads | 75.5 fF | 704 uS |
-| follower gates | 67.8 fF | -11 uS |
 | gmS drains | 54.4 fF | 147 uS |
 | output CMFB loads | 31.2 fF | 26 uS |
 | sense resistor R_L | 1.1 fF | 491 uS |
 
-The pole of that node sits at 605 MHz there (524 MHz at ss_cold). The peaking capacitor stays
-at 65 um: on the macro's extraction the gap reads -0.15 to 0.58 dB over the corners, and a
-larger capacitor, which would lower it, moves every best code down (design failure notes).
+The pole of that node sits at 581 MHz there (505 MHz at ss_cold, 561 fF and 1.78 mS). The
+input pair's drains are the largest share, and the followers went from 40u x 0.5u to
+56u x 0.5u, 20 fF more a side, to bring the offset down (design failure notes). The peaking
+capacitor stays at 65 um: on the macro's extraction the gap reads -0.04 to 0.71 dB over the
+corners, and a larger capacitor, which would lower it, moves every best code down (design
+failure notes).
 
 ### The drawn core
 
