@@ -12,7 +12,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m varislope.plot")
     parser.add_argument("trace", help="complex gain trace written by ngspice wrdata")
     parser.add_argument("--out", required=True, help="PNG to write")
-    parser.add_argument("--label", default="extracted core, tt")
+    parser.add_argument("--label", default="extracted blocks, tt")
     args = parser.parse_args(argv)
 
     try:

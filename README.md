@@ -12,8 +12,8 @@ whose admittance follows s^0.5, and the gyrator turns that into an impedance ris
 in parallel with R_L. A capacitor across the input pair's degeneration cancels the output
 node's pole, so the gain follows the shelf up to the link's Nyquist frequency of 500 MHz. A
 4-bit trim sets the VDTA current. It trims the boost rather than setting the shelf's height:
-at tt it moves the boost from 1 to 100 MHz from 9.19 dB at code 0 to 10.37 dB at code 15,
-against 10.2 dB for the ideal shelf, and at ss_hot from 8.38 to 9.80 dB (the run named under
+at tt it moves the boost from 1 to 100 MHz from 9.16 dB at code 0 to 10.36 dB at code 15,
+against 10.2 dB for the ideal shelf, and at ss_hot from 8.36 to 9.79 dB (the run named under
 Results).
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv_nmos, sg13_lv_pmos,
@@ -45,7 +45,7 @@ on the extraction of the whole drawn macro.
 | Port | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | line input, 100 ohm differential termination, AC coupled |
-| `outp`, `outn` | out | equalized output for the slicer, common mode 0.28 to 0.42 V over the corners, 50 fF load each |
+| `outp`, `outn` | out | equalized output for the slicer, common mode 0.31 to 0.45 V over the corners (operating points at codes 0 and 15 on the netlists of the CI run named under Results), 50 fF load each |
 | `ibias` | in | 50 uA sourced from vdd |
 | `trim0` to `trim3` | in | static trim code, 0 or vdd, `trim3` the most significant; code 8 is nominal |
 | `vdd`, `vss` | supply | 1.2 V, 1.14 to 1.26 V |
@@ -57,46 +57,55 @@ amplifier outputs, for the two common-mode loops).
 ## Results
 
 The figures are the worst over the corners and codes that each row runs, from the `.ci/run`
-at commit 8520d21 in a clean clone with an empty HOME. The commits after it change documents
-only. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot
-(1.14 V, 85 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In every row
-`vs_core` is its extraction (Magic, capacitance only) and the other blocks are schematics,
-which signoff prints as "met on the schematic" because not every block is drawn.
+at commit 2a7be14 in a clean clone with an empty HOME. The commits after it change documents
+and the gain plot's default label only. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot
+(1.14 V, 85 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In the rows
+of `signoff/vari_slope.toml` every block is its own extraction (Magic, capacitance only),
+joined with the routes of `cells/wires/vari_slope_wires.spice` ("extracted blocks"). The rows
+of `signoff/vari_slope_macro.toml` run on one extraction of the whole drawn macro ("extracted
+macro"), and each block's locked row on that block alone from its extraction.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.133 dB | tt | extracted core | 8520d21 | met |
-| shape, at the best code | at most 1.5 dB | 0.362 dB | ff_hot | extracted core | 8520d21 | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.437 dB | tt | extracted core | 8520d21 | met |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 10.43 nV/rtHz | ss_hot | extracted core | 8520d21 | met |
-| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -63.8 dBc | ff_hot | extracted core | 8520d21 | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 93.8 deg | ff_hot | extracted core | 8520d21 | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 79.9 deg | tt | extracted core | 8520d21 | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.8 deg | ss_cold | extracted core | 8520d21 | met |
-| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold | extracted core | 8520d21 | met |
-| offset, sigma of 30 samples | at most 4 mV | 3.11 mV | tt | extracted core | 8520d21 | met |
-| power, code 15 | at most 8 mW | 6.97 mW | tt | extracted core | 8520d21 | met |
-| model_boost | at most 0.5 dB | 0.100 dB | ss_hot | model against extracted core | 8520d21 | met |
-| eye, stretch | at least 50% | 90.1% | ff_hot | model | 8520d21 | met |
-| search_bench, search_reset, search_slack_slow, search_slack_fast, search_route | locked | none | | logic not built | 8520d21 | not built, listed |
-| cm_hold (project row) | at most 10 mV | 6.67 mV | ff_hot, code 0 | extracted core | 8520d21 | met |
-| cm_hold_mismatch (project row), 10 samples at tt and ss_hot | at most 10 mV | 5.84 mV | ss_hot, code 15 | extracted core | 8520d21 | met |
-| z_headroom (project row), 10 MHz, code 15 | at least 50 mV | 77.6 mV | ss_hot | extracted core | 8520d21 | met |
-| z_headroom_lf (project row), 300 kHz and 1 MHz, code 15 | at least 50 mV | 58.0 mV | ss_hot | extracted core | 8520d21 | met |
-| cmfb_headroom (project row), three tones, codes 0 and 15 | at least 50 mV | 60.6 mV | ss_hot, code 0 | extracted core | 8520d21 | met |
-| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -32.8 dBc | ss_cold, code 0 | extracted core | 8520d21 | missed, listed |
-| hd2 (project row), code 15 | at most -55 dBc | -82.8 dBc | ss_hot | extracted core | 8520d21 | met |
-| nyquist_gap (project row) | at most 1.5 dB | 0.68 dB | ss_cold | extracted core | 8520d21 | met |
-| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.45 dB | ff_hot | extracted core | 8520d21 | met |
-| eye_ac (project row) | at least 70% | 89.7% | ff_hot | extracted core | 8520d21 | met |
-| eye_ac15 (project row), PRBS15 | at least 70% | 84.5% | ff_hot | extracted core | 8520d21 | met |
-| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.324 dB | ss_cold | model against extracted core | 8520d21 | met |
-| model_boost_codes (project row), codes 0 and 15 | at most 0.5 dB | 0.100 dB | ss_hot | model against extracted core | 8520d21 | met |
-| model_fit_codes (project row), codes 0 and 15 | at most 1 dB | 0.344 dB | ss_cold | model against extracted core | 8520d21 | met |
-| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 1.94 MHz | tt | block fit on extracted core | 8520d21 | met |
-| core_pm_z, vs_core alone | at least 55 deg | 80.7 deg | ff_hot | extracted core | 8520d21 | met |
-| layout_rules (project row), LU.b and wide-metal spacing | 0 | 0 | all | drawn core | 8520d21 | met |
-| z_balance (project row), zp against zn | at most 2% | 0.17% | all | drawn core | 8520d21 | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.131 dB | tt | extracted blocks | 2a7be14 | met |
+| shape, at the best code | at most 1.5 dB | 0.368 dB | ff_hot | extracted blocks | 2a7be14 | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.435 dB | tt | extracted blocks | 2a7be14 | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 10.28 nV/rtHz | ss_hot | extracted blocks | 2a7be14 | met |
+| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -62.5 dBc | ff_hot | extracted blocks | 2a7be14 | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 93.6 deg | ff_hot, code 0 | extracted blocks | 2a7be14 | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 80.0 deg | tt, code 15 | extracted blocks | 2a7be14 | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.9 deg | ss_cold, code 15 | extracted blocks | 2a7be14 | met |
+| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold, code 15 | extracted blocks | 2a7be14 | met |
+| offset, sigma of 30 samples | at most 4 mV | 3.33 mV | tt | extracted blocks | 2a7be14 | met |
+| power, code 15 | at most 8 mW | 7.04 mW | tt | extracted blocks | 2a7be14 | met |
+| model_boost | at most 0.5 dB | 0.104 dB | ss_hot | model against extracted blocks | 2a7be14 | met |
+| eye, stretch | at least 50% | 90.0% | ff_hot | model | 2a7be14 | met |
+| search_bench, search_reset, search_slack_slow, search_slack_fast, search_route | locked | none |  | logic not built | 2a7be14 | not built, listed |
+| macro_shape (vari_slope_macro) | at most 1.5 dB | 0.368 dB | ff_hot | extracted macro | 2a7be14 | met |
+| input_noise (vs_input), 10 MHz, the input stage alone | at most 12 nV/rtHz | 3.85 nV/rtHz | ss_hot | extracted vs_input | 2a7be14 | met |
+| buffer_hd3 (vs_buffer), 200 mVppd, 10 MHz, the followers alone | at most -36 dBc | -81.9 dBc | ss_cold | extracted vs_buffer | 2a7be14 | met |
+| bias_power (vs_bias), code 15, the bias block alone | at most 8 mW | 0.398 mW | tt | extracted vs_bias | 2a7be14 | met |
+| cm_hold (project row) | at most 10 mV | 6.65 mV | ff_hot, code 15 | extracted blocks | 2a7be14 | met |
+| cm_hold_mismatch (project row), 10 samples at tt and ss_hot | at most 10 mV | 9.30 mV | tt, code 0 | extracted blocks | 2a7be14 | met |
+| z_headroom (project row), 10 MHz, code 15 | at least 50 mV | 77.5 mV | ss_hot | extracted blocks | 2a7be14 | met |
+| z_headroom_lf (project row), 300 kHz and 1 MHz, code 15 | at least 50 mV | 57.8 mV | ss_hot | extracted blocks | 2a7be14 | met |
+| cmfb_headroom (project row), three tones, codes 0 and 15 | at least 50 mV | 60.6 mV | ss_hot, code 0 | extracted blocks | 2a7be14 | met |
+| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -32.8 dBc | ss_cold, code 0 | extracted blocks | 2a7be14 | missed, listed |
+| hd2 (project row), code 15 | at most -55 dBc | -86.6 dBc | ss_hot | extracted blocks | 2a7be14 | met |
+| nyquist_gap (project row) | at most 1.5 dB | 0.71 dB | ss_cold | extracted blocks | 2a7be14 | met |
+| nyquist_gap (project row, vari_slope_macro) | at most 1.5 dB | 0.71 dB | ss_cold | extracted macro | 2a7be14 | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.46 dB | ff_hot | extracted blocks | 2a7be14 | met |
+| nyquist_gap_low_supply (project row, vari_slope_macro) | at most 1.5 dB | 0.46 dB | ff_hot | extracted macro | 2a7be14 | met |
+| eye_ac (project row) | at least 70% | 89.6% | ff_hot | extracted blocks | 2a7be14 | met |
+| eye_ac (project row, vari_slope_macro) | at least 70% | 89.6% | ff_hot | extracted macro | 2a7be14 | met |
+| eye_ac15 (project row), PRBS15 | at least 70% | 84.4% | ff_hot | extracted blocks | 2a7be14 | met |
+| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.371 dB | ss_cold | model against extracted blocks | 2a7be14 | met |
+| model_boost_codes (project row), codes 0 and 15 | at most 0.5 dB | 0.104 dB | ss_hot | model against extracted blocks | 2a7be14 | met |
+| model_fit_codes (project row), codes 0 and 15 | at most 1 dB | 0.391 dB | ss_cold | model against extracted blocks | 2a7be14 | met |
+| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 1.94 MHz | tt | block fit on extracted blocks | 2a7be14 | met |
+| core_pm_z (vs_core), vs_core alone | at least 55 deg | 80.7 deg | ff_hot, code 15 | extracted core | 2a7be14 | met |
+| layout_rules (project row), LU.b and wide-metal spacing, each block and the macro | 0 | 0 | all | drawn blocks and macro | 2a7be14 | met |
+| z_balance (project row) | at most 2% | 0.17% | all | drawn core | 2a7be14 | met |
 
 The best trim codes are 8 at tt, 3 at ss_cold and 15 at ss_hot and ff_hot. At the hot corners
 the shape error still falls with the code at code 15, by less than 0.01 dB a code, so the trim
@@ -108,8 +117,8 @@ transistors. The trace's 2 x 50 ohm source drives the circuit's own input impeda
 v(inp,inn)/v(sp,sn) of the same .ac. `eye_ac15` is the same eye for PRBS15 from a .ac of the
 best code that starts at 10 Hz, since PRBS7's lowest line (7.9 MHz) hides the input coupling
 corner near 69 kHz and the ladder's DC path. The model's transient eye, the specification's
-figure, reads 96.9%, 100.9%, 99.1% and 90.1% at tt, ss_cold, ss_hot and ff_hot, beside
-97.2%, 101.2%, 99.1% and 89.7% for `eye_ac` and 94.0%, 98.4%, 95.1% and 84.5% for
+figure, reads 96.8%, 100.9%, 99.1% and 90.0% at tt, ss_cold, ss_hot and ff_hot, beside
+97.2%, 101.2%, 99.0% and 89.6% for `eye_ac` and 93.9%, 98.3%, 95.1% and 84.4% for
 `eye_ac15`. An eye above 100% comes from the input impedance at the slow corners (109 ohm at
 1 MHz at ss_cold), which takes 2 x 109/209 = 1.043 times the share of the source that
 100 ohm would.
@@ -187,30 +196,32 @@ In the CI run the figures at code 15 are:
 
 | Corner | `margin_mv` | `margin_lf_mv` | `cmfb_margin_mv` |
 |---|---|---|---|
-| tt | 104.4 mV | 89.2 mV | 138.9 mV |
-| ss_cold | 99.5 mV | 87.0 mV | 102.6 mV |
-| ss_hot | 77.6 mV | 58.0 mV | 63.2 mV |
-| ff_hot | 83.2 mV | 81.1 mV | 143.9 mV |
+| tt | 104.2 mV | 88.9 mV | 138.9 mV |
+| ss_cold | 99.4 mV | 86.7 mV | 102.5 mV |
+| ss_hot | 77.5 mV | 57.8 mV | 63.2 mV |
+| ff_hot | 83.2 mV | 80.8 mV | 143.9 mV |
 
 The least over the CMFB amplifiers at code 0 is 60.6 mV (ss_hot). The crossing of ff
-transistors, 1.14 V and 85 C reads 68.9 mV at 10 MHz and 55.7 mV at low frequency (`make
-crossings`, doc/crossings.rst). Two devices outside the rows' groups are worth knowing. The
-fixed output loads leave saturation on the peaks of the 10 MHz swing at the hot corners, by
-30 mV at ss_hot and code 15 and by 9 mV at ff_hot and code 15, and the gmS pair keeps 32.9 mV at
-ff_hot and code 0 at 10 MHz, where the output swings most. HD3 at 10 MHz reads -63.8 dBc or better, and no row
-holds these devices.
+transistors, 1.14 V and 85 C reads 69.3 mV at 10 MHz and 55.5 mV at low frequency (`make
+crossings` at commit f294467, doc/crossings.rst). Two devices outside the rows' groups are
+worth knowing. The fixed output loads leave saturation on the peaks of the 10 MHz swing at the
+hot corners, by 30 mV at ss_hot and code 15 and by 9 mV at ff_hot and code 15, and the gmS pair
+keeps 32.6 mV at ff_hot and code 0 at 10 MHz, where the output swings most. HD3 at 10 MHz reads
+-62.5 dBc or better, and no row holds these devices.
 
 The mismatch set behind the design review's F2 (`signoff sim signoff/vari_slope.toml cmhold
 --corner ss_hot --at code=15 --samples 10`) runs in CI as part of `cm_hold_mismatch`. In the
-CI run the output common mode sits 2.9 mV under vrefo and Z 1.9 mV under vrefz without
-mismatch, and the ten samples hold the output within 0.4 to 5.8 mV and Z within 0.3 to 5.7 mV,
-where they read up to 13.9 mV before the repair. A vrefz from a replica of the stack was weighed
+CI run the larger of the two common-mode errors reads 3.0 mV at ss_hot and code 15 without
+mismatch, and the ten samples hold it within 1.9 to 9.3 mV, where they read up to 13.9 mV before
+the repair. Over both corners and codes the worst sample reads 9.30 mV, at tt and code 0,
+against 5.84 mV when only the core was drawn; the seeded draws follow the netlist's order
+(design failure notes). A vrefz from a replica of the stack was weighed
 and left out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leaves
 saturation.
 
 The gain at typical against the ideal shelf, drawn by `python3 -m varislope.plot` (the plot
 step of `make main`) from the best code's trace of the CI run's shape search at tt, on the
-extracted core:
+extracted blocks:
 
 ![Gain at tt against the ideal shelf](doc/gain_tt.png)
 
@@ -317,7 +328,8 @@ peaking zero and pole, the output node with R_L, C_out and a share of C_out behi
 resistance, the two transconductors gmF and gmS, the Z node with G_z and C_z, the CFE ladder
 from ddt() on internal nodes with the generator's element values, and the followers' gain and
 pole. The trim code is its instance parameter `code`. `varislope/fit.py` fits the parameters
-at each corner from simulations of the blocks alone on the extracted core at codes 0, 8 and 15.
+at each corner from simulations of the blocks alone on their extractions, with the routes, at
+codes 0, 8 and 15.
 The output node, the Z node with the ladder's two scales, and both transconductors move with
 the VDTA current I(code) = I_nom (0.5 + code/16), so the model takes each of their parameters
 from the parabola in sqrt(I/I_nom) through its three fits. The termination, the input stage and
@@ -344,10 +356,10 @@ a parabola in the code itself missed gmF by 0.6% (one-off fits on the extracted 
 
 | Corner | Best code | boost_err_db | fit_err_db | boost_err_codes_db | fit_err_codes_db | fz_mhz |
 |---|---|---|---|---|---|---|
-| tt | 8 | 0.074 | 0.284 | 0.083 | 0.339 | 1.94 |
-| ss_cold | 3 | 0.067 | 0.324 | 0.097 | 0.344 | 1.50 |
-| ss_hot | 15 | 0.100 | 0.233 | 0.100 | 0.316 | 1.76 |
-| ff_hot | 15 | 0.074 | 0.242 | 0.074 | 0.331 | 2.51 |
+| tt | 8 | 0.077 | 0.325 | 0.087 | 0.381 | 1.94 |
+| ss_cold | 3 | 0.070 | 0.371 | 0.101 | 0.391 | 1.50 |
+| ss_hot | 15 | 0.104 | 0.276 | 0.104 | 0.360 | 1.76 |
+| ff_hot | 15 | 0.077 | 0.277 | 0.077 | 0.367 | 2.51 |
 
 At ss_hot and code 0 the model's boost read 8.41 dB against 8.31 dB on the transistors at
 commit a29682f. Without the code the model had read 9.97 dB there (design review, F3). Run back to back on a shared
@@ -423,7 +435,10 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 8520d21 on 8 cores, `make check` took 808 s of wall time after the installs.
+at commit 2a7be14 on 8 cores, `make check` took 1168 s of wall time after the installs, of
+which the spec rows of `signoff/vari_slope.toml` took 834 s. The drawn macro costs little: in
+that run its configuration took 15 s for DRC, 7 s for LVS, 6 s for the extraction and 94 s
+for its rows on the extraction, and `signoff extract` of the macro alone takes about 7 s.
 
 `make hd3_300m` runs the bench of the largest input at 300 MHz once (see Results). `make check`
 does not call it.
