@@ -32,7 +32,7 @@ XMNV nvdta nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88
 * GATE BIAS REPLICA
 * vgin sits one input-pair Vgs above a fixed 0.3 V, so the input tails keep their Vds over the corners.
 XMPR vgin pbias vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u    ; 50 uA
-XMREP vgin vgin srep vss sg13_lv_nmos w=6.25u l=0.25u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u     ; half an input finger
+XMREP vgin vgin srep vss sg13_lv_nmos w=6.25u l=0.25u ng=1 as=2.125p ad=2.125p ps=13.18u pd=13.18u     ; 8 uA/um, near the input pair's 8.8
 XRREP srep vss vss rppd w=1u l=23u       ; 6 kohm
 XCGIN vgin vss cap_cmim w=30u l=30u
 

@@ -187,12 +187,12 @@ Largest input at 300 MHz
 
 With no channel the gain from the pins is higher at 300 MHz than at 10 MHz, where the results
 table's HD3 row drives 200 mVppd, so the largest input for -36 dBc of third harmonic is given
-at 300 MHz as well, at ss_cold and code 15 on the extracted core: 155 mVppd across the pins. It is not
+at 300 MHz as well, at ss_cold and code 15 on the extracted blocks: 158 mVppd across the pins. It is not
 part of |run|. It comes from one run of ``make hd3_300m`` (``signoff sim benches/datasheet.toml
 hd3_300m --corner ss_cold --at code=15``), which steps a 300 MHz sine from 50 to 400 mVppd
 across the pins and interpolates the third harmonic on log amplitude where it first rises
-above -36 dBc. It read -39.5 dBc at 125 mVppd, -36.5 dBc at 150 mVppd and -31.9 dBc at
-200 mVppd, with the code of commit f0c7f16, whose circuit is that of |run|. The other corners
+above -36 dBc. It read -39.9 dBc at 125 mVppd, -36.9 dBc at 150 mVppd and -32.2 dBc at
+200 mVppd, with the code of commit d96d239, whose circuit is that of |run|. The other corners
 were not run.
 
 Layout

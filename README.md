@@ -58,7 +58,7 @@ amplifier outputs, for the two common-mode loops).
 
 The figures are the worst over the corners and codes that each row runs, from the `.ci/run`
 at commit 2a7be14 in a clean clone with an empty HOME. The commits after it change documents
-and the gain plot's default label only. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot
+the gain plot's default label and one comment in `cells/vs_bias.spice` only. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot
 (1.14 V, 85 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In the rows
 of `signoff/vari_slope.toml` every block is its own extraction (Magic, capacitance only),
 joined with the routes of `cells/wires/vari_slope_wires.spice` ("extracted blocks"). The rows
@@ -142,13 +142,14 @@ above the lowest code that holds.
 
 The largest input at 300 MHz is a datasheet figure that no row reads. With no channel the gain
 from the pins is higher at 300 MHz than at 10 MHz, so `make hd3_300m` runs the `hd3_300m` bench
-of `benches/datasheet.toml` once on the extracted core at ss_cold and code 15. It steps a
+of `benches/datasheet.toml` once on the extracted blocks at ss_cold and code 15. It steps a
 300 MHz sine from 50 to 400 mVppd across the pins and prints the pin swing where HD3 first
 rises above -36 dBc, interpolated on log amplitude.
-At commit f0c7f16, the design of the CI run, it reads 155 mVppd at ss_cold and code 15 (HD3
--39.5 dBc at 125 mVppd, -36.5 at 150 and -31.9 at 200), against 161 mVppd at commit c7b0925
-before the gmS degeneration was lightened. Each step runs 100 ns and measures the last 12
-periods, and the run took 14 minutes on one thread.
+At commit d96d239, whose circuit is that of the CI run, it reads 158 mVppd at ss_cold and code
+15 (HD3 -39.9 dBc at 125 mVppd, -36.9 at 150 and -32.2 at 200), against 155 mVppd at commit
+f0c7f16 with only the core drawn and 161 mVppd at commit c7b0925 before the gmS degeneration
+was lightened. Each step runs 100 ns and measures the last 12 periods, and the run took
+15 minutes on one thread.
 
 The datasheet, `doc/datasheet.rst`, gives the same table with the gain, shape, noise, model and
 eye plots of that run.
