@@ -57,9 +57,10 @@ amplifier outputs, for the two common-mode loops).
 ## Results
 
 The figures are the worst over the corners and codes that each row runs, from the `.ci/run`
-at commit 2a7be14 in a clean clone with an empty HOME. The commits after it change documents
-the gain plot's default label and one comment in `cells/vs_bias.spice` only. The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot
-(1.14 V, 85 C, worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In the rows
+at commit 2a7be14 in a clean clone with an empty HOME. The commits after it change documents,
+the gain plot's default label and one comment in `cells/vs_bias.spice` only. The corners are
+tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot (1.14 V, 85 C,
+worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In the rows
 of `signoff/vari_slope.toml` every block is its own extraction (Magic, capacitance only),
 joined with the routes of `cells/wires/vari_slope_wires.spice` ("extracted blocks"). The rows
 of `signoff/vari_slope_macro.toml` run on one extraction of the whole drawn macro ("extracted
