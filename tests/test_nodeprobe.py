@@ -58,3 +58,10 @@ def test_a_netlist_without_the_macro_or_the_node_fails():
         nodeprobe.split(NETLIST.replace(" on ", " ox ").replace("X4 on", "X4 ox"))
     with pytest.raises(nodeprobe.ProbeError):
         nodeprobe.split(NETLIST.replace("X5 op", "Q5 op"))
+
+
+def test_a_terminal_on_a_continuation_line_is_probed_and_comments_are_not_nodes():
+    text, senses = nodeprobe.split(NETLIST.replace("X4 on gp sp vss sg13_lv_nmos w=1u l=0.13u",
+                                                   "X4 ox gp\n+ on vss sg13_lv_nmos w=1u ; on\n+ l=0.13u"))
+    assert [fields[0] for _, fields in senses["on"]] == ["X4", "C2"]
+    assert "X4 ox gp on_prb0 vss sg13_lv_nmos w=1u l=0.13u" in text

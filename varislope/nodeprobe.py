@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from varislope import measure, search
+from varislope import measure, search, wires
 
 TOP = "vari_slope"
 NODES = ("op", "on")
@@ -47,10 +47,11 @@ def nodes_of(fields):
 def split(text, nodes=NODES):
     """The netlist with a sense source in series with every terminal on a probed node.
 
+    Continuation lines are joined and comments dropped first, so every terminal is seen.
     Returns the new text and, per node, a list of (sense source, element line fields).
     """
     out, senses, inside, found = [], {node: [] for node in nodes}, False, False
-    for line in text.splitlines():
+    for line in wires.lines(text):
         fields = line.split()
         keyword = fields[0].lower() if fields else ""
         if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == TOP:
@@ -59,7 +60,7 @@ def split(text, nodes=NODES):
             continue
         if inside and keyword.startswith(".ends"):
             inside = False
-        if not inside or not fields or keyword[0] in "*+.":
+        if not inside or keyword[0] == ".":
             out.append(line)
             continue
         first, end = nodes_of(fields)
@@ -167,7 +168,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m varislope.nodeprobe", file=sys.stderr)
         return 2
-    return search.command("nodeprobe", work, errors=(ProbeError,))
+    return search.command("nodeprobe", work, errors=(ProbeError, wires.WireError))
 
 
 if __name__ == "__main__":

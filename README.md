@@ -58,7 +58,8 @@ amplifier outputs, for the two common-mode loops).
 
 The figures are the worst over the corners and codes that each row runs, from the `.ci/run`
 at commit 2a7be14 in a clean clone with an empty HOME. The commits after it change documents,
-the gain plot's default label and one comment in `cells/vs_bias.spice` only. The corners are
+the gain plot's default label, one comment in `cells/vs_bias.spice`, and the netlist reading of
+the `nodeprobe` bench (no row reads it), whose unit tests were run outside that CI run. The corners are
 tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot (1.14 V, 85 C,
 worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In the rows
 of `signoff/vari_slope.toml` every block is its own extraction (Magic, capacitance only),
