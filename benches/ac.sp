@@ -1,5 +1,6 @@
 vari-slope ac gain at one trim code
 .param code=8
+.param reach=0
 .include ../cells/vari_slope.spice
 .include fixture.spice
 VSP sp cm dc 0 ac 0.5

@@ -10,7 +10,7 @@ VT1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VT3 trim3 0 {vdd*floor(code/8)}
 
-XDUT ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
+XDUT ibias trim0 trim1 trim2 trim3 0 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
 
 * LOADS
 * Each output drives the gates that it drives in the equalizer, at the same sizes: nbias the

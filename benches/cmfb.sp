@@ -1,9 +1,10 @@
 vari-slope common-mode loops broken by Tian probes
 .param code=0
+.param reach=0
 .param vout=0 iout=0 vz=0 iz=0
 .include ../cells/vari_slope.spice
 .include leaves.spice
-XCORE op on zp zn zp zn cmo cmoa cmz cmza nvdta nbias vrefo vrefz vdd 0 vs_core
+XCORE op on zp zn zp zn cmo cmoa cmz cmza nvdta nbias vrefo vrefz reach0 reach1 pd vdd 0 vs_core
 
 * PROBES, AMPLIFIER OUTPUT SIDE FIRST
 VPO cmoa cmo dc 0 ac {vout}

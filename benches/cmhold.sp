@@ -1,5 +1,6 @@
 vari-slope common modes held by both CMFB loops
 .param code=0
+.param reach=0
 .include ../cells/vari_slope.spice
 .include fixture.spice
 VSP sp cm dc 0

@@ -1,9 +1,10 @@
 vari-slope differential gyrator loop broken at the gmS gates
 .param code=0
+.param reach=0
 .param vprobe=0 iprobe=0
 .include ../cells/vari_slope.spice
 .include leaves.spice
-XCORE op on zp zn zgp zgn cmo cmo cmz cmz nvdta nbias vrefo vrefz vdd 0 vs_core
+XCORE op on zp zn zgp zgn cmo cmo cmz cmz nvdta nbias vrefo vrefz reach0 reach1 pd vdd 0 vs_core
 
 * ANTISYMMETRIC PROBES, Z SIDE FIRST
 VDP zp zgp dc 0 ac {vprobe}

@@ -8,8 +8,13 @@ VT1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VT3 trim3 0 {vdd*floor(code/8)}
 
+* MODE PINS
+VR0 reach0 0 {vdd*(reach-2*floor(reach/2))}
+VR1 reach1 0 {vdd*floor(reach/2)}
+VPD pd 0 0
+
 * DEVICE AND SLICER LOAD
-XDUT inp inn outp outn ibias trim0 trim1 trim2 trim3 vdd 0 vari_slope
+XDUT inp inn outp outn ibias trim0 trim1 trim2 trim3 reach0 reach1 pd vdd 0 vari_slope
 CLP outp 0 50f
 CLN outn 0 50f
 

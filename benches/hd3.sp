@@ -1,5 +1,6 @@
 vari-slope third harmonic at 200 mVppd on the pins
 .param code=15
+.param reach=0
 .param emf=0.1
 .include ../cells/vari_slope.spice
 .include fixture.spice

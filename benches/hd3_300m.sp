@@ -4,6 +4,7 @@ vari-slope largest input at 300 MHz for -36 dBc of third harmonic
 * point and runs 100 ns, of which python3 -m varislope.post hd3_300m measures the last 12 periods.
 * The steps must equal HD3_300M_STEPS_MVPP in varislope/post.py.
 .param code=15
+.param reach=0
 .param emf=0.0125
 .include ../cells/vari_slope.spice
 .include fixture.spice

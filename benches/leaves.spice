@@ -8,8 +8,13 @@ VT1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VT3 trim3 0 {vdd*floor(code/8)}
 
+* MODE PINS
+VR0 reach0 0 {vdd*(reach-2*floor(reach/2))}
+VR1 reach1 0 {vdd*floor(reach/2)}
+VPD pd 0 0
+
 * LEAF CELLS AS IN VARI_SLOPE, CORE PORTS LEFT TO THE DECK
-XBIAS ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
+XBIAS ibias trim0 trim1 trim2 trim3 pd nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
 XIN inp inn op on vgin nbias 0 vs_input
 XBUF op on outp outn vdd 0 vs_buffer
 CLP outp 0 50f

@@ -1,5 +1,6 @@
 vari-slope idle power
 .param code=15
+.param reach=0
 .include ../cells/vari_slope.spice
 .include fixture.spice
 VSP sp cm dc 0

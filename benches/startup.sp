@@ -1,9 +1,10 @@
 vari-slope start-up from zero and from the CMFB controls at the rail
 .param code=0
+.param reach=0
 .param rail=0
 .include ../cells/vari_slope.spice
 .include leaves.spice
-XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz vdd 0 vs_core
+XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz reach0 reach1 pd vdd 0 vs_core
 
 * RAIL HOLD
 * Bench PMOS switches pull cmo and cmz to vdd through the supply ramp and let go at 2 us.

@@ -1,4 +1,4 @@
-.subckt vs_bias ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd vss
+.subckt vs_bias ibias trim0 trim1 trim2 trim3 pd nbias nvdta vgin vrefo vrefz vdd vss
 
 * REFERENCE
 * Every NMOS current cell is one 1u x 2u finger, so the DAC legs stay binary without narrow devices.
@@ -38,10 +38,23 @@ XCGIN vgin vss cap_cmim w=30u l=30u
 
 * COMMON-MODE REFERENCES
 * The bars are bent by the PCell and carry its stripe length and bends, 50, 12 and 122.7 um in all.
-XRD1 vdd vrefz vss rhigh w=0.5u l=24.66u b=1    ; vrefz at 0.73 vdd
+XMDIV dtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; divider off in power-down
+XRD1 dtop vrefz vss rhigh w=0.5u l=24.44u b=1    ; vrefz at 0.73 vdd, 0.22 um short for the switch
 XRD2 vrefz vrefo vss rhigh w=0.5u l=5.66u b=1
 XRD3 vrefo vss vss rhigh w=0.5u l=30.165u b=3  ; vrefo at 2/3 vdd
 XCRO vrefo vss cap_cmim w=20u l=20u
 XCRZ vrefz vss cap_cmim w=20u l=20u
+
+* POWER-DOWN
+* Every diode and mirror gate goes to its off rail, and vgin to vss, so the input pair and the
+* followers carry no current.
+XIPN pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIPP pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPIB ibias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPNB nbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPNV nvdta pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPGI vgin pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPPB pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPPD pdac pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends vs_bias

@@ -1,4 +1,4 @@
-.subckt vs_vdta outp outn outcm zp zn zgp zgn cmz cmo nvdta nbias vdd vss
+.subckt vs_vdta outp outn outcm zp zn zgp zgn cmz cmo nvdta nbias pdb vdd vss
 
 * GMF PAIR
 * The gate on outp drives zp.
@@ -58,5 +58,12 @@ XMCZD dz cmz vdd vdd sg13_lv_pmos w=102u l=0.5u ng=17 as=20.28p ad=20.28p ps=114
 XRCZ dz cmz vss rppd w=1u l=6u          ; 1.6 kohm, the slope of the diode VSG with current
 XMCZC cmz outcm scz vss sg13_lv_nmos w=10.6u l=0.5u ng=2 as=3.604p ad=2.014p ps=22.56u pd=11.36u  ; gmF current density, so scz follows sfp
 XMCZT scz nvdta vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u  ; 1 tail unit
+
+* POWER-DOWN
+* The load and CMFB gates go to vdd, so the loads carry no current while the core is off.
+XPLO ploadout pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPLZ ploadz pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCO cmo pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCZ cmz pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends vs_vdta

@@ -179,7 +179,7 @@ DEVICES = [("xvdta.xmlzp", "pmos", "xvdta.xmlzp")]
 def env(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vs_core a b\n.ends\n")
-    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.14"}
+    return {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.14", "reach": 0}
 
 
 def tran(env, hz):

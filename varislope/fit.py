@@ -422,7 +422,7 @@ VT3 trim3 0 {{vdd*floor(code/8)}}
 * BLOCKS, JOINED AS IN VARI_SLOPE
 XBIAS ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
 XIN inp inn op on vgin nbias 0 vs_input
-XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz vdd 0 vs_core
+XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz reach0 reach1 pd vdd 0 vs_core
 XBUF op on outp outn vdd 0 vs_buffer
 .include {ROOT / 'cells' / 'wires' / 'vari_slope_wires.spice'}
 XROUTES op on outp outn zp zn cmo cmz nbias nvdta vgin vrefo vrefz 0 vari_slope_routes

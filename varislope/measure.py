@@ -7,6 +7,18 @@ import numpy as np
 FZ_HZ = 2.5e6
 FP_HZ = 250e6
 
+# The shelf of each reach, (fz, fp), from the reach table of the architecture. G_z grows by 1,
+# 1.48, 2.25 and 2.73 times, so fz follows its square and the rise 1 + T0 falls as 1/G_z.
+REACH_SHELVES = {0: (2.5e6, 250e6), 1: (5.5e6, 275e6), 2: (12.7e6, 320e6), 3: (18.6e6, 345e6)}
+
+
+def reach_shelf(reach):
+    """The (fz, fp) of a reach setting, 0 to 3."""
+    try:
+        return REACH_SHELVES[int(reach)]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"no reach {reach!r}; the reaches are 0 to 3") from None
+
 
 class MeasureError(ValueError):
     """Raised where the data cannot give the figure."""
@@ -169,10 +181,10 @@ BIT_RATE = 1e9
 PACKAGE_POLE_HZ = 1e9
 
 
-def nyquist_gap_db(frequency, gain_db, f_nyquist=BIT_RATE / 2, f_low=1e6, f_high=100e6):
+def nyquist_gap_db(frequency, gain_db, f_nyquist=BIT_RATE / 2, f_low=1e6, f_high=100e6, fz=FZ_HZ, fp=FP_HZ):
     """How far the gain lies below the shelf at the Nyquist frequency, the flat gain taken out."""
-    flat = flat_gain_db(frequency, gain_db, f_low, f_high)
-    return float(shelf_db(f_nyquist) + flat - gain_at_db(frequency, gain_db, f_nyquist))
+    flat = flat_gain_db(frequency, gain_db, f_low, f_high, fz, fp)
+    return float(shelf_db(f_nyquist, fz, fp) + flat - gain_at_db(frequency, gain_db, f_nyquist))
 
 
 def trace(frequency, fz=FZ_HZ, fp=FP_HZ, package=PACKAGE_POLE_HZ):
@@ -298,20 +310,22 @@ def linear_eye_pct(bits, response, samples_per_bit=32, search_bits=EYE_SEARCH_BI
     return 100 * best / 2
 
 
-def eye_ac_pct(frequency, gain, pin_ratio, flat_db, order=7, samples_per_bit=32, bit_rate=BIT_RATE):
+def eye_ac_pct(frequency, gain, pin_ratio, flat_db, order=7, samples_per_bit=32, bit_rate=BIT_RATE,
+               fz=FZ_HZ, fp=FP_HZ):
     """Linear PRBS eye through the trace and a measured circuit, against the channel-free eye.
 
     gain is v(outp,outn)/v(inp,inn) and pin_ratio v(inp,inn)/v(sp,sn) from one .ac, so the
     trace drives the circuit's own input impedance (see delivered). The response is divided by
     the flat gain flat_db, the one that the shape error removes from the pin gain. order picks
-    PRBS7 or PRBS15 at bit_rate; the data must cover the pattern's lowest line.
+    PRBS7 or PRBS15 at bit_rate; the data must cover the pattern's lowest line. fz and fp give
+    the shelf whose inverse the trace is.
     """
     if not np.isfinite(flat_db):
         raise MeasureError("flat gain is not finite")
     bits = prbs(order)
     points = bits.size * samples_per_bit
     harmonics = np.arange(1, points // 2 + 1) * bit_rate / bits.size
-    response = trace(harmonics) * delivered(frequency, gain, pin_ratio, harmonics) / 10 ** (flat_db / 20)
+    response = trace(harmonics, fz, fp) * delivered(frequency, gain, pin_ratio, harmonics) / 10 ** (flat_db / 20)
     return linear_eye_pct(bits, response, samples_per_bit)
 
 

@@ -29,7 +29,25 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {' '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    values = {name: os.environ[name] for name in names}
+    values["reach"] = reach_setting(os.environ.get("SIGNOFF_REACH", "0"))
+    return values
+
+
+def reach_setting(text):
+    """The reach of a run, 0 where a row does not set it; signoff gives it as a number such as 3.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"reach {text!r} is not a number") from None
+    if not value.is_integer():
+        raise BenchError(f"reach {text!r} is not a whole number")
+    reach = int(value)
+    try:
+        measure.reach_shelf(reach)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    return reach
 
 
 def write_spiceinit(folder, pdk_root):
@@ -64,6 +82,7 @@ def deck(env, title, control, code, sources=QUIET_SOURCES):
 {top_level(env['SIGNOFF_NETLIST'], root)}
 .param vdd={env['SIGNOFF_VDD']}
 .param code={code}
+.param reach={env['reach']}
 .include {root / 'benches' / 'fixture.spice'}
 {sources}
 
@@ -91,7 +110,7 @@ def run(folder, name, text, outputs):
 
 
 def sweep_codes(env, folder):
-    """Shape error from 1 to 100 MHz at every code, with the gain traces kept per code.
+    """Shape error from 1 to 100 MHz against the reach's shelf at every code, with the gain traces.
 
     Each code writes its pin gain v(outp,outn)/v(inp,inn) to gain_CODE.txt and, from the same
     .ac, the share of the source at the pins v(inp,inn)/v(sp,sn) to pins_CODE.txt. The traces
@@ -108,7 +127,8 @@ def sweep_codes(env, folder):
     traces = {}
     for code in CODES:
         traces[code] = pin_traces(folder, f"gain_{code}.txt", f"pins_{code}.txt")
-    errors = {code: measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)))
+    fz, fp = measure.reach_shelf(env["reach"])
+    errors = {code: measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)), fz=fz, fp=fp)
               for code, (frequency, (gain, _)) in traces.items()}
     return traces, errors
 
@@ -136,10 +156,11 @@ def low_sweep(env, folder, code):
     return pin_traces(folder, "low_gain.txt", "low_pins.txt")
 
 
-def linear_eye(frequency, gain, pins, order):
-    """The linear PRBS eye of one .ac, divided by the flat gain of its own pin gain."""
-    flat = measure.flat_gain_db(frequency, 20 * np.log10(np.abs(gain)))
-    return measure.eye_ac_pct(frequency, gain, pins, flat, order=order)
+def linear_eye(frequency, gain, pins, order, fz=measure.FZ_HZ, fp=measure.FP_HZ):
+    """The linear PRBS eye of one .ac behind the inverse of the shelf (fz, fp), divided by the
+    flat gain of its own pin gain against that shelf."""
+    flat = measure.flat_gain_db(frequency, 20 * np.log10(np.abs(gain)), fz=fz, fp=fp)
+    return measure.eye_ac_pct(frequency, gain, pins, flat, order=order, fz=fz, fp=fp)
 
 
 def shape(env, folder):
@@ -147,15 +168,17 @@ def shape(env, folder):
     code = measure.best_code(errors)
     frequency, (gain, pins) = traces[code]
     gain_db = 20 * np.log10(np.abs(gain))
+    fz, fp = measure.reach_shelf(env["reach"])
     low_frequency, (low_gain, low_pins) = low_sweep(env, folder, code)
     return {
         "err_db": errors[code],
-        "err200_db": measure.shape_error_db(frequency, gain_db, f_high=200e6),
+        "err200_db": measure.shape_error_db(frequency, gain_db, f_high=200e6, fz=fz, fp=fp),
         "boost_db": measure.boost_db(frequency, gain_db),
         "code": code,
-        "gap500_db": measure.nyquist_gap_db(frequency, gain_db),
-        "eye_ac_pct": linear_eye(frequency, gain, pins, 7),
-        "eye_ac15_pct": linear_eye(low_frequency, low_gain, low_pins, 15),
+        "reach": env["reach"],
+        "gap500_db": measure.nyquist_gap_db(frequency, gain_db, fz=fz, fp=fp),
+        "eye_ac_pct": linear_eye(frequency, gain, pins, 7, fz, fp),
+        "eye_ac15_pct": linear_eye(low_frequency, low_gain, low_pins, 15, fz, fp),
     }
 
 
