@@ -418,9 +418,12 @@ VT0 trim0 0 {{vdd*(code-2*floor(code/2))}}
 VT1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 VT2 trim2 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 VT3 trim3 0 {{vdd*floor(code/8)}}
+VR0 reach0 0 0
+VR1 reach1 0 0
+VPD pd 0 0
 
 * BLOCKS, JOINED AS IN VARI_SLOPE
-XBIAS ibias trim0 trim1 trim2 trim3 nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
+XBIAS ibias trim0 trim1 trim2 trim3 pd nbias nvdta vgin vrefo vrefz vdd 0 vs_bias
 XIN inp inn op on vgin nbias 0 vs_input
 XCORE op on zp zn zp zn cmo cmo cmz cmz nvdta nbias vrefo vrefz reach0 reach1 pd vdd 0 vs_core
 XBUF op on outp outn vdd 0 vs_buffer
