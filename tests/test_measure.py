@@ -553,3 +553,32 @@ def test_read_complex_pairs_real_and_imaginary_parts(tmp_path):
     assert list(frequency) == [1e6, 1e7]
     assert first[1] == 5 + 6j
     assert second[0] == 3 + 4j
+
+
+# REACH
+def test_reach_shelves_follow_the_table_of_g_z():
+    ratios = {0: 1.0, 1: 1.48, 2: 2.25, 3: 2.73}
+    fz0, fp0 = measure.reach_shelf(0)
+    for reach, ratio in ratios.items():
+        fz, fp = measure.reach_shelf(reach)
+        assert fz / fz0 == pytest.approx(ratio ** 2, rel=0.01)
+        assert 20 * np.log10(np.sqrt(fp / fz)) == pytest.approx(20 * np.log10(1 + 9 / ratio), abs=0.1)  # 1 + T0
+
+
+@pytest.mark.parametrize("reach", [-1, 4, "x", None, 1.5])
+def test_an_unknown_reach_fails(reach):
+    with pytest.raises(measure.MeasureError):
+        measure.reach_shelf(reach)
+
+
+def test_a_reach_shelf_is_judged_against_its_own_shelf():
+    fz, fp = measure.reach_shelf(3)
+    gain = measure.shelf(WIDE, fz, fp)
+    gain_db = 20 * np.log10(np.abs(gain))
+    assert measure.shape_error_db(WIDE, gain_db, fz=fz, fp=fp) == pytest.approx(0, abs=1e-6)
+    assert measure.nyquist_gap_db(WIDE, gain_db, fz=fz, fp=fp) == pytest.approx(0, abs=1e-3)
+    assert measure.shape_error_db(WIDE, gain_db) > 2
+    # Behind the inverse of its own shelf only the package pole is left, as at reach 0.
+    assert measure.eye_ac_pct(WIDE, gain, IDEAL, 0.0, fz=fz, fp=fp) == pytest.approx(
+        100 * (1 - 2 * math.exp(-2 * math.pi)), abs=0.05)
+    assert measure.eye_ac_pct(WIDE, gain, IDEAL, 0.0) < 80

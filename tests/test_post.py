@@ -279,3 +279,72 @@ def test_inputnoise_with_a_garbled_or_short_file_fails(tmp_path):
     (tmp_path / "noise.txt").write_text("\n".join(lines[:10]) + "\n")
     with pytest.raises(measure.MeasureError):
         post.inputnoise(tmp_path)
+
+
+# MODES
+BASE = [0.8, 0.8, 0.75, 0.75, 0.7, 0.7, 5e-3, 0.45, 0.47, 0.3, 0.3]
+REFERENCES = (1, 3, 5)          # vrefo, vrefz and vgin hold through the sequence
+
+
+def modes_files(folder, reach_taus=(1e-6, 0.5e-6), wake_taus=(3e-6, 4e-6), pd_currents=(4e-6, 6e-6),
+                pd_fall=(16.5e-6, 52.5e-6)):
+    time = np.round(np.arange(0, 84.5e-6 + 5e-9, 10e-9), 12)
+    traces = [np.full_like(time, value) for value in BASE]
+    reach = ((time >= 0.5e-6) & (time < 6.5e-6)) * 1.2
+    pd = np.zeros_like(time)
+    for start, tau in zip((0.5e-6, 6.5e-6), reach_taus):
+        after = time >= start
+        traces[0][after] += 0.05 * np.exp(-(time[after] - start) / tau)
+    for (rise, fall), tau, current in zip(((12.5e-6, pd_fall[0]), (48.5e-6, pd_fall[1])), wake_taus, pd_currents):
+        held = (time >= rise) & (time < fall)
+        pd[held] = 1.2
+        for index, value in enumerate(BASE):
+            if index in REFERENCES:
+                continue
+            traces[index][held] = current if index == 6 else 0.0
+            after = time >= fall
+            traces[index][after] = value * (1 - np.exp(-(time[after] - fall) / tau))
+    (folder / "op.txt").write_text(" ".join(f"1.2 {value}" for value in (5e-3, 0.45, 0.47, 0.3, 0.3)))
+    write_real(folder / "modes.txt", time, *traces, reach, reach, pd)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_modes_takes_the_slower_of_each_pair(tmp_path, order):
+    modes_files(tmp_path, reach_taus=(1e-6, 0.5e-6)[::order], wake_taus=(3e-6, 4e-6)[::order],
+                pd_currents=(4e-6, 6e-6)[::order])
+    figures = post.modes(tmp_path)
+    assert figures["reach_settle_us"] == pytest.approx(np.log(5), rel=0.02)
+    assert figures["reach_step_mv"] == pytest.approx(50, rel=0.01)
+    assert figures["wake_us"] == pytest.approx(4 * np.log(80), rel=0.02)
+    assert figures["pd_current_ua"] == pytest.approx(6, rel=1e-3)
+    assert figures["cycles"] == 2
+
+
+def test_modes_wake_that_outlasts_its_window_fails(tmp_path):
+    modes_files(tmp_path, wake_taus=(3e-6, 40e-6))
+    with pytest.raises(measure.MeasureError, match="never settled"):
+        post.modes(tmp_path)
+
+
+def test_modes_with_pd_left_high_fails(tmp_path):
+    modes_files(tmp_path, pd_fall=(16.5e-6, 90e-6))
+    with pytest.raises(measure.MeasureError, match="pairs"):
+        post.modes(tmp_path)
+
+
+def test_modes_without_its_files_or_with_a_garbled_one_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        post.modes(tmp_path)
+    modes_files(tmp_path)
+    lines = (tmp_path / "modes.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (tmp_path / "modes.txt").write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        post.modes(tmp_path)
+
+
+@pytest.mark.parametrize("rising, expected", [(True, [(1.0, 1), (3.0, 0)]), (False, [])])
+def test_edges_of_a_logic_pin(rising, expected):
+    time = np.arange(0.0, 5.0, 0.5)
+    pin = np.where((time >= 1.0) & (time < 3.0), 1.2, 0.0) if rising else np.zeros_like(time)
+    assert post.edges(time, pin) == expected

@@ -36,3 +36,22 @@ def test_netlist_without_subcircuits_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         search.top_level(tmp_path / "absent.spice", ROOT)
+
+
+@pytest.mark.parametrize("text, reach", [("0", 0), ("3.0", 3), ("2", 2)])
+def test_reach_setting_reads_signoff_numbers(text, reach):
+    assert search.reach_setting(text) == reach
+
+
+@pytest.mark.parametrize("text", ["1.5", "4", "-1", "three", ""])
+def test_a_reach_outside_the_table_or_garbled_fails(text):
+    with pytest.raises(search.BenchError):
+        search.reach_setting(text)
+
+
+def test_the_deck_sets_the_reach(tmp_path):
+    netlist = write(tmp_path, ".subckt vs_core outp outn\n.ends\n")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2", "reach": 2}
+    lines = search.deck(env, "title", "op", 8).splitlines()
+    assert ".param reach=2" in lines
+    assert lines.index(".param reach=2") < next(index for index, line in enumerate(lines) if "fixture.spice" in line)

@@ -14,10 +14,9 @@ REACH_SHELVES = {0: (2.5e6, 250e6), 1: (5.5e6, 275e6), 2: (12.7e6, 320e6), 3: (1
 
 def reach_shelf(reach):
     """The (fz, fp) of a reach setting, 0 to 3."""
-    try:
-        return REACH_SHELVES[int(reach)]
-    except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"no reach {reach!r}; the reaches are 0 to 3") from None
+    if isinstance(reach, bool) or reach not in REACH_SHELVES:
+        raise MeasureError(f"no reach {reach!r}; the reaches are 0 to 3")
+    return REACH_SHELVES[reach]
 
 
 class MeasureError(ValueError):

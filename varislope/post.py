@@ -109,25 +109,86 @@ def power(folder):
     return {"power_mw": 1e3 * average}
 
 
+def startup_bands(label, traces, operating):
+    """The start-up criteria: (name, values, target, tolerance) for measure.settle_time.
+
+    traces are the output CM, vrefo, Z CM, vrefz, gate CM, vgin, supply current, nbias, nvdta
+    and both input tail sources; operating holds the last five at the operating point.
+    """
+    outcm, vrefo, zcm, vrefz, gatecm, vgin, current, bias, vdta, source_p, source_n = traces
+    supply, nbias, nvdta, tail_p, tail_n = operating
+    return [
+        (f"{label} output CM", outcm - vrefo, 0.0, 0.010),
+        (f"{label} Z CM", zcm - vrefz, 0.0, 0.010),
+        (f"{label} gate CM", gatecm - vgin, 0.0, 0.010),
+        (f"{label} supply current", current, supply, 0.10 * abs(supply)),
+        (f"{label} nbias", bias, nbias, 0.010),
+        (f"{label} nvdta", vdta, nvdta, 0.010),
+        (f"{label} input tail p", source_p, tail_p, 0.010),
+        (f"{label} input tail n", source_n, tail_n, 0.010),
+    ]
+
+
 def startup(folder):
     operating = measure.read_columns(folder / "op.txt", 10, minimum=1)[0, 1::2]
-    supply, nbias, nvdta, tail_p, tail_n = operating
     latest = 0.0
     for run in ("zero", "rail"):
         time, traces = measure.read_real(folder / f"{run}.txt", 11)
-        outcm, vrefo, zcm, vrefz, gatecm, vgin, current, bias, vdta, source_p, source_n = traces
-        bands = [
-            (f"{run} output CM", outcm - vrefo, 0.0, 0.010),
-            (f"{run} Z CM", zcm - vrefz, 0.0, 0.010),
-            (f"{run} gate CM", gatecm - vgin, 0.0, 0.010),
-            (f"{run} supply current", current, supply, 0.10 * abs(supply)),
-            (f"{run} nbias", bias, nbias, 0.010),
-            (f"{run} nvdta", vdta, nvdta, 0.010),
-            (f"{run} input tail p", source_p, tail_p, 0.010),
-            (f"{run} input tail n", source_n, tail_n, 0.010),
-        ]
-        latest = max(latest, measure.settle_time(time, bands))
+        latest = max(latest, measure.settle_time(time, startup_bands(run, traces, operating)))
     return {"settle_us": 1e6 * latest}
+
+
+PD_AVERAGE_S = 1e-6            # the supply current in power-down is averaged over its last microsecond
+
+
+def edges(time, pin):
+    """Times at which a logic pin crosses half its swing, each with its new level (0 or 1)."""
+    pin = np.asarray(pin, dtype=float)
+    high = pin.max()
+    if high <= 0:
+        return []
+    level = (pin > high / 2).astype(int)
+    changes = np.nonzero(np.diff(level))[0] + 1
+    return [(float(time[index]), int(level[index])) for index in changes]
+
+
+def modes(folder):
+    """Return to the start-up criteria after each reach change and each power-down exit.
+
+    The events are read off the pins' own waveforms: a reach change is any edge of reach0 or
+    reach1, and power-down spans pd's rising edge to its falling edge. Each window runs from
+    its event to the next event or the end of the run.
+    """
+    operating = measure.read_columns(folder / "op.txt", 10, minimum=1)[0, 1::2]
+    time, columns = measure.read_real(folder / "modes.txt", 14)
+    traces, (reach0, reach1, pd) = columns[:11], columns[11:]
+    reach_events = sorted(edges(time, reach0) + edges(time, reach1))
+    pd_events = edges(time, pd)
+    if len(reach_events) < 2:
+        raise measure.MeasureError("the reach pins never change and change back")
+    if len(pd_events) < 2 or [level for _, level in pd_events] != [1, 0] * (len(pd_events) // 2):
+        raise measure.MeasureError("pd does not rise and fall in pairs")
+    boundaries = sorted({start for start, _ in reach_events + pd_events}) + [np.inf]
+
+    def settle(start, label):
+        window = (time >= start) & (time < boundaries[boundaries.index(start) + 1])
+        return measure.settle_time(time[window], startup_bands(label, [trace[window] for trace in traces],
+                                                               operating))
+
+    reach_settle = max(settle(start, f"reach change at {1e6 * start:.2f} us") for start, _ in reach_events)
+    reach_windows = (time >= reach_events[0][0]) & (time < boundaries[boundaries.index(reach_events[-1][0]) + 1])
+    outcm, vrefo, zcm, vrefz = traces[:4]
+    reach_step = max(np.abs(outcm - vrefo)[reach_windows].max(), np.abs(zcm - vrefz)[reach_windows].max())
+    wakes, currents = [], []
+    for (rise, _), (fall, _) in zip(pd_events[0::2], pd_events[1::2]):
+        held = (time >= fall - PD_AVERAGE_S) & (time < fall)
+        if fall - PD_AVERAGE_S < rise or np.count_nonzero(held) < 10:
+            raise measure.MeasureError(f"power-down from {1e6 * rise:.2f} us is too short to average")
+        current = traces[6][held]
+        currents.append(np.trapezoid(current, time[held]) / (time[held][-1] - time[held][0]))
+        wakes.append(settle(fall, f"wake at {1e6 * fall:.2f} us"))
+    return {"reach_settle_us": 1e6 * reach_settle, "reach_step_mv": 1e3 * reach_step, "wake_us": 1e6 * max(wakes),
+            "pd_current_ua": 1e6 * max(currents), "cycles": len(wakes)}
 
 
 def cmhold(folder):
@@ -170,7 +231,7 @@ def inputnoise(folder):
 
 def main(argv):
     benches = {"ac": ac, "hd3": hd3, "hd3_300m": hd3_300m, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
-               "startup": startup, "cmhold": cmhold, "hd3lf": hd3lf, "bufferhd3": bufferhd3,
+               "startup": startup, "modes": modes, "cmhold": cmhold, "hd3lf": hd3lf, "bufferhd3": bufferhd3,
                "inputnoise": inputnoise}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
