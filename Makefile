@@ -54,8 +54,9 @@ crossings: ladder layout
 	$(CROSSING_RUN) > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; [ $$status -le 1 ]
 	$(PYTHON) -m varislope.crossings build/crossings --command "$(CROSSING_RUN)" --out doc/crossings_table.rst
 
-# Once, outside CI: the largest input at 300 MHz for -36 dBc of third harmonic, at ss_cold and
-# code 15, for the datasheet. No row reads the bench; signoff sim exits with 2 when it cannot run.
+# Once, outside CI: the largest input at 300 MHz for -36 dBc of third harmonic, at ss_cold,
+# code 15 and every reach, for the datasheet. No row reads the bench; signoff sim exits with 2
+# when it cannot run.
 HD3_300M_RUN := signoff sim benches/datasheet.toml hd3_300m --corner ss_cold --at code=15 --at reach=0,1,2,3 --out build/hd3_300m
 
 hd3_300m: layout
