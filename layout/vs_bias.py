@@ -30,17 +30,26 @@ MOS.update({
     'XMPR': ('pmos', 32, 1.0, 8),
     'XMPD': ('pmos', 32, 2.0, 8),
     'XMPV': ('pmos', 32, 2.0, 8),
+    'XMDIV': ('pmos', 4, 0.13, 1),
+    'XIPN': ('nmos', 0.5, 0.13, 1),
+    'XIPP': ('pmos', 1, 0.13, 1),
+    'XPIB': ('nmos', 1, 0.13, 1),
+    'XPNB': ('nmos', 1, 0.13, 1),
+    'XPNV': ('nmos', 1, 0.13, 1),
+    'XPGI': ('nmos', 1, 0.13, 1),
+    'XPPB': ('pmos', 1, 0.13, 1),
+    'XPPD': ('pmos', 1, 0.13, 1),
 })
 RES.update({'XRREP': (1, 23)})
 
 # The divider bars are bent by the PCell, and the schematic gives each the PCell's stripe
 # length and bends, so that LVS and the model read the same bar. The model adds about 0.68 um
-# a bend, so the bars keep lengths of 50, 12 and 122.7 um.
+# a bend, so the bars keep lengths of 49.6, 12 and 122.7 um.
 RHIGH_WIDTH = 0.5
 RHIGH = {   # stripe length (um) and bends
     'XRD3': (30.165, 3),
     'XRD2': (5.66, 1),
-    'XRD1': (24.66, 1),
+    'XRD1': (24.44, 1),
 }
 
 DRAINS = {'XMREF': 'ibias', 'XMFEED': 'pbias', 'XMFIX': 'dfix', 'XMB0': 'd0', 'XMB1': 'd1',
@@ -137,6 +146,23 @@ def channel(block, links, y, order):
     return tracks
 
 
+def tap(block, strip, level):
+    """Stretch a Metal1 strip to a Metal2 line at height level and drop a Via1 there."""
+    if level > strip.y2 - 0.2:
+        block.box('m1', strip.x1, strip.y2 - 0.1, strip.x2, level + 0.2)
+    elif level < strip.y1 + 0.2:
+        block.box('m1', strip.x1, level - 0.2, strip.x2, strip.y1 + 0.1)
+    block.box('m1', strip.cx - 0.13, level - 0.2, strip.cx + 0.13, level + 0.2)
+    block.box('v1', strip.cx - 0.095, level - 0.095, strip.cx + 0.095, level + 0.095)
+
+
+def gate_link(block, gate, side):
+    """Gate pad with a Via1 and a Metal2 stub, for a column line to stretch."""
+    pad = gate_pad(block, gate, side)
+    block.box('v1', pad.cx - 0.095, pad.cy - 0.095, pad.cx + 0.095, pad.cy + 0.095)
+    return block.hline('m2', pad.cx - 0.2, pad.cx + 0.2, pad.cy, 0.4)
+
+
 def channel_height(count):
     return 0.7 + count * TRACK_PITCH
 
@@ -157,7 +183,9 @@ RIGHT_NETS = ['pbias', 'pdac', 'dfix', 'd3', 'd2', 'd1', 'd0', 'nbias', 'nvdta',
 # the diodes. Well ring on top: the nvdta mirror, then the pbias mirror. Routing columns of
 # Metal3 run left and right of the rows, and the rhigh divider stands at the right of the
 # substrate part under the lines of its taps. The capacitors stand in a column outside the
-# rings.
+# rings. The power-down devices fill the free ends of the rows: the pull-downs beside the
+# trim switches and beside XRREP, the pull-ups and the pdb inverter right of the well rows,
+# and the divider switch above the divider.
 area_x1 = TIE_WIDTH
 left_xs = column_x(area_x1 + TIE_SPACE, len(LEFT_NETS), 'right')
 x_dummy = left_xs[-1] + LINE / 2 + 1.0
@@ -167,6 +195,8 @@ rows_x2 = x_col0 + 16 * UNIT_PITCH + 2.68 + UNIT_GAP + dummy_width
 right_xs = column_x(rows_x2 + 1.0, len(RIGHT_NETS), 'right')
 lines = Lines(block, dict(zip(LEFT_NETS, left_xs)))
 lines.xs.update(zip(RIGHT_NETS, right_xs))
+# pd runs up in the gap before the divider, so the block keeps its width
+lines.xs['pd'] = snap(right_xs[-1] + TRACK)
 
 # SWITCHES
 y = TIE_WIDTH + TIE_SPACE + BAR_ZONE
@@ -193,6 +223,22 @@ for mos, gate, source in switches:
     else:
         block.via(pad.cx, pad.cy, 'm1', 'm3')
         trim_pins[gate] = block.vline('m3', pad.cx, 0.0, pad.cy + 0.2, 0.4)
+
+# IBIAS PULL-DOWN AND PD PIN
+# XPIB follows the trim switches with its gate pad on top, so pd enters from the bottom edge
+# like a trim pin. Its strips drop below the row: the source onto the ring, the drain to an
+# ibias track under the switches' gate pads.
+pull = Mos(block, 'XPIB', x, y)
+drain, source = pull.strips
+block.box('m1', source.x1, TIE_WIDTH - 0.2, source.x2, source.y1 + 0.1)
+y_ibias = snap(TIE_WIDTH + 0.8)
+tap(block, drain, y_ibias)
+lines.connect('ibias', block.hline('m2', drain.cx - 0.2, drain.cx + 0.2, y_ibias, 0.4))
+pad = gate_pad(block, pull.gates[0], 'top')
+block.via(pad.cx, pad.cy, 'm1', 'm3')
+pd_pin = block.vline('m3', pad.cx, 0.0, pad.cy + 0.2, 0.4)
+lines.connect('pd', block.hline('m2', pad.cx - 0.2, pad.cx + 0.2, pad.cy, 0.4))
+
 y = switch_top + channel_height(len(order)) + 0.6 + BAR_ZONE
 
 # CENTROID ROWS
@@ -237,7 +283,7 @@ for r in range(3):
 tie_y = y - BAR_ZONE + 0.6
 
 # RHIGH DIVIDER
-# Three bars with both heads at the bottom, chained vss, XRD3, vrefo, XRD2, vrefz, XRD1, vdd.
+# Three bars with both heads at the bottom, chained vss, XRD3, vrefo, XRD2, vrefz, XRD1, dtop.
 x = right_xs[-1] + LINE / 2 + 1.5
 y_bars = TIE_WIDTH + TIE_SPACE + 0.8
 heads = {}
@@ -254,9 +300,9 @@ for net, left, right in (('vrefo', heads['XRD3'][1], heads['XRD2'][0]),
     bridge = block.box('m1', left.cx, min(left.y1, right.y1), right.cx, max(left.y2, right.y2))
     divider_xs[net] = bridge.cx
     block.via(bridge.cx, bridge.cy, 'm1', 'm3')
-vdd_head = heads['XRD1'][1]
-divider_xs['vdd'] = vdd_head.cx
-block.via(vdd_head.cx, vdd_head.cy, 'm1', 'm3')
+top_head = heads['XRD1'][1]
+divider_xs['dtop'] = top_head.cx
+block.via(top_head.cx, top_head.cy, 'm1', 'm3')
 vss_head = heads['XRD3'][0]
 block.box('m1', vss_head.x1, TIE_WIDTH - 0.2, vss_head.x2, vss_head.y2)
 divider_y = vss_head.cy
@@ -270,15 +316,18 @@ diodes = place(block, [('D', 'XMNB', 4, 1), ('D', 'XMNV', 24, 6), ('D', 'XMREP',
                x_col0, y, 1.6)
 nb, nv, rep = diodes
 bar = gate_bar(block, nb.gates, 'bottom', nb.drains())
-lines.connect('nbias', gate_track(block, [bar]))
+nbias_track = gate_track(block, [bar])
+lines.connect('nbias', nbias_track)
 bar = gate_bar(block, nv.gates, 'top', nv.drains())
-lines.connect('nvdta', gate_track(block, [bar]))
+nvdta_track = gate_track(block, [bar])
+lines.connect('nvdta', nvdta_track)
 pad = gate_pad(block, rep.gates[0], 'top')
 drain = rep.drains()[0]
 block.box('m1', pad.x1, pad.y1, drain.x2, pad.y2)
 block.box('m1', drain.x1, drain.y2 - 0.1, drain.x2, pad.y2)
 block.box('v1', pad.cx - 0.095, pad.cy - 0.095, pad.cx + 0.095, pad.cy + 0.095)
-lines.connect('vgin', block.hline('m2', pad.cx - 0.2, pad.cx + 0.2, pad.cy, 0.4))
+vgin_track = block.hline('m2', pad.cx - 0.2, pad.cx + 0.2, pad.cy, 0.4)
+lines.connect('vgin', vgin_track)
 level = snap(nb.active.y1 + 1.0)
 vss_diodes = strap(block, nb.sources() + nv.sources(), level)
 level_rep = snap(rep.active.y1 + 2.0)
@@ -293,9 +342,41 @@ block.hline('m2', srep.x1, left_head.cx + 0.2, level_rep, 0.5)
 block.box('m1', right_head.x1, tie_y + 0.1, right_head.x2, right_head.cy)
 if resistor.outline.x2 > right_xs[0] - 1.0:
     raise ValueError('XRREP runs into the right column')
+
+# PULL-DOWNS
+# Beside XRREP, with their gate pads down on a pd track 0.5 um over the nbias track. The
+# drains rise to the nvdta and vgin tracks that pass over them and to a second nbias track,
+# and the sources to the ring. XIPN stands under XIPP in the well, and its drain carries pdb
+# up to it in Metal3.
+x_inverter = snap(rows_x2 - 6.0)
+x = resistor.outline.x2 + 2.0
+y = snap(nbias_track.y2 + 0.5 + 0.66)
+pulls = []
+for name in ('XPNB', 'XPNV', 'XPGI'):
+    pulls.append(Mos(block, name, x, y))
+    x = pulls[-1].active.x2 + 2.0
+if x > x_inverter:
+    raise ValueError('the pull-downs run into XIPN')
+inverter_n = Mos(block, 'XIPN', x_inverter, y)
+pulls.append(inverter_n)
+stubs = [gate_link(block, mos.gates[0], 'bottom') for mos in pulls]
+lines.connect('pd', block.hline('m2', stubs[0].x1, stubs[-1].x2, stubs[0].cy, 0.4))
+level = snap((nvdta_track.y2 + vgin_track.y1) / 2)
+tap(block, pulls[0].strips[0], level)
+lines.connect('nbias', block.hline('m2', pulls[0].strips[0].cx - 0.2,
+                                   pulls[0].strips[0].cx + 0.2, level, 0.4))
+tap(block, pulls[1].strips[0], nvdta_track.cy)
+tap(block, pulls[2].strips[0], vgin_track.cy)
+x_pdb = inverter_n.strips[0].cx
+block.via(x_pdb, inverter_n.active.cy, 'm1', 'm3')
+lines.xs['pdb'] = x_pdb
+lines.reach('pdb', inverter_n.active.cy)
 diode_top = max(max(m.active.y2 for m in diodes) + BAR_ZONE, resistor.outline.y2)
 sub_area = Box(area_x1, TIE_WIDTH, area_x2, diode_top + TIE_SPACE)
 sub_ring = tie_ring(block, sub_area, 'ptap1', rows=[tie_y])
+for mos in pulls:
+    source = mos.strips[1]
+    block.box('m1', source.x1, source.y2 - 0.1, source.x2, sub_area.y2 + 0.5)
 to_ring(block, vss_diodes, sub_area, ('left',))
 for track in vss_tracks:
     to_ring(block, track, sub_area, ('left',))
@@ -323,30 +404,66 @@ well_ring = tie_ring(block, well_area, 'ntap1')
 tie_dummies_to_ring(block, mirror, 'bottom', well_area)
 diode_drains = sum((m.drains() for m in mirror if m.role == 'A'), [])
 bar = gate_bar(block, sum((m.gates for m in active(mirror)), []), 'top', diode_drains)
-lines.connect('pdac', gate_track(block, [bar]))
+pdac_track = gate_track(block, [bar])
+lines.connect('pdac', pdac_track)
 levels = bus_levels(mirror, 2)
-to_ring(block, strap(block, sum((m.sources() for m in mirror), []), levels[0]), well_area)
+vdd_low = to_ring(block, strap(block, sum((m.sources() for m in mirror), []), levels[0]),
+                  well_area)
 lines.connect('nvdta', strap(block, sum((m.drains() for m in mirror if m.role == 'B'), []),
                              levels[1]))
 
 tie_dummies_to_ring(block, feeds, 'bottom', well_area)
 diode_drains = sum((m.drains() for m in feeds if m.role == 'B'), [])
 bar = gate_bar(block, sum((m.gates for m in active(feeds)), []), 'top', diode_drains)
-lines.connect('pbias', gate_track(block, [bar]))
+pbias_track = gate_track(block, [bar])
+lines.connect('pbias', pbias_track)
 levels = bus_levels(feeds, 3)
 lines.connect('nbias', strap(block, sum((m.drains() for m in feeds if m.role == 'N'), []),
                              levels[0]))
-to_ring(block, strap(block, sum((m.sources() for m in active(feeds)), []), levels[1]), well_area)
+vdd_high = to_ring(block, strap(block, sum((m.sources() for m in active(feeds)), []), levels[1]),
+                   well_area)
 lines.connect('vgin', strap(block, sum((m.drains() for m in feeds if m.role == 'R'), []),
                             levels[2]))
 
+# PULL-UPS
+# XPPD sits on the lower vdd strap under the pdac track, XPPB and XIPP over the pbias track.
+# XIPP's drain lands on the pdb line that rises from XIPN.
+x_pull_up = snap(x_inverter - 3.0)
+pull_up = Mos(block, 'XPPD', x_pull_up, snap(vdd_low.cy - 0.4))
+tap(block, pull_up.strips[0], pdac_track.cy)
+tap(block, pull_up.strips[1], vdd_low.cy)
+lines.connect('pdb', gate_link(block, pull_up.gates[0], 'bottom'))
+y = snap(pbias_track.y2 + 1.0)
+pull_up = Mos(block, 'XPPB', x_pull_up, y)
+tap(block, pull_up.strips[0], pbias_track.cy)
+tap(block, pull_up.strips[1], vdd_high.cy)
+lines.connect('pdb', gate_link(block, pull_up.gates[0], 'top'))
+inverter_p = Mos(block, 'XIPP', x_inverter, y)
+if abs(inverter_p.strips[0].cx - x_pdb) > 0.001:
+    raise ValueError('XIPP and XIPN drains are not aligned')
+block.via(x_pdb, inverter_p.active.cy, 'm1', 'm3')
+lines.reach('pdb', inverter_p.active.cy)
+source = inverter_p.strips[1]
+block.box('m1', source.x1, source.y2 - 0.1, source.x2, well_area.y2 + 0.5)
+lines.connect('pd', gate_link(block, inverter_p.gates[0], 'bottom'))
+
+# DIVIDER SWITCH
+# XMDIV stands over the divider's top head, its source on the lower vdd strap and its drain
+# on the dtop line.
+switch = Mos(block, 'XMDIV', divider_xs['dtop'] - 0.66, snap(vdd_low.cy - 0.9))
+if abs(switch.strips[1].cx - divider_xs['dtop']) > 0.001:
+    raise ValueError('XMDIV drain is off the dtop line')
+tap(block, switch.strips[0], vdd_low.cy)
+y_dtop = snap(switch.active.y2 - 1.0)
+block.via(divider_xs['dtop'], y_dtop, 'm1', 'm3')
+block.vline('m3', divider_xs['dtop'], divider_y - 0.2, y_dtop + 0.2, LINE)
+lines.connect('pd', gate_link(block, switch.gates[0], 'top'))
+
 # SUPPLY TAPS
-# vdd comes down from the bottom band of the well ring to XMSF's gate and to the divider.
+# vdd comes down from the bottom band of the well ring to XMSF's gate.
 y_well = well_ring.y1 + TIE_WIDTH / 2
-for x_tap in (lines.xs['vddsw'], divider_xs['vdd']):
-    block.via(x_tap, y_well, 'm1', 'm3')
+block.via(lines.xs['vddsw'], y_well, 'm1', 'm3')
 lines.reach('vddsw', y_well)
-block.vline('m3', divider_xs['vdd'], divider_y - 0.2, y_well + 0.2, LINE)
 top_edge = well_ring.y2
 
 # CAPACITORS
@@ -398,6 +515,7 @@ for net in ('nbias', 'nvdta', 'vgin'):
 for net in ('vrefo', 'vrefz'):
     block.label(net, 'm3', divider_xs[net], top_edge - 0.5)
 block.label('ibias', 'm3', lines.xs['ibias'], 0.5)
+block.label('pd', 'm3', pd_pin.cx, 0.5)
 for net, line in trim_pins.items():
     block.label(net, 'm3', line.cx, 0.5)
 block.label('vdd', 'm1', well_ring.cx, well_ring.y2 - TIE_WIDTH / 2)
