@@ -37,7 +37,7 @@ XRREP srep vss vss rppd w=1u l=23u       ; 6 kohm
 XCGIN vgin vss cap_cmim w=30u l=30u
 
 * COMMON-MODE REFERENCES
-* The bars are bent by the PCell and carry its stripe length and bends, 50, 12 and 122.7 um in all.
+* The bars are bent by the PCell and carry its stripe length and bends, 49.6, 12 and 122.7 um in all.
 XMDIV dtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; divider off in power-down
 XRD1 dtop vrefz vss rhigh w=0.5u l=24.44u b=1    ; vrefz at 0.73 vdd, 0.22 um short for the switch
 XRD2 vrefz vrefo vss rhigh w=0.5u l=5.66u b=1
