@@ -89,3 +89,22 @@ def test_core_bench_bias_matches_vs_bias():
     for name in ("XMNB", "XMNV", "XRD1", "XRD2", "XRD3", "XCRO", "XCRZ"):
         sizes = lambda words: [word for word in words if "=" in word]
         assert sizes(bench[name]) == sizes(bias[name]), name
+
+
+def sizes(path, names):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        body = line.split(";")[0].split()
+        if body and body[0] in names:
+            found[body[0]] = (body[-1] if "=" not in body[-1] else [w for w in body if "=" not in w][-1],
+                              {word.split("=")[0]: word.split("=")[1] for word in body if "=" in word})
+    return found
+
+
+def test_the_reach_switch_bench_copies_the_core():
+    names = ("XSAP", "XSBP", "XRAP", "XRBP", "XRZP")
+    bench = sizes(CELLS.parent / "benches" / "reachswitch.sp", names)
+    core = sizes(CELLS / "vs_core.spice", names)
+    assert set(bench) == set(names)
+    for name in names:
+        assert bench[name] == core[name], name

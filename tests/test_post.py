@@ -348,3 +348,52 @@ def test_edges_of_a_logic_pin(rising, expected):
     time = np.arange(0.0, 5.0, 0.5)
     pin = np.where((time >= 1.0) & (time < 3.0), 1.2, 0.0) if rising else np.zeros_like(time)
     assert post.edges(time, pin) == expected
+
+
+# REACH SWITCHES
+SWITCHES_TT = {"switch_a": 754.18, "segment_a": 6282.3, "switch_b": 315.28, "segment_b": 2387.4}
+
+
+def test_a_reach_shelf_moves_with_its_g_z():
+    fz, fp = post.reach_shelf_moved(2, -0.05)
+    nominal_fz, nominal_fp = post.reach_shelf_moved(2, 0.0)
+    assert fz / nominal_fz == pytest.approx(0.95 ** 2)
+    # T0 = 9 / 2.25 = 4 grows to 4 / 0.95, and sqrt(fp) = (1 + T0) sqrt(fz).
+    assert fp / nominal_fp == pytest.approx(0.95 ** 2 * ((1 + 4 / 0.95) / 5) ** 2)
+    assert (nominal_fz, nominal_fp) == pytest.approx((12.7e6, 12.7e6 * 25))
+
+
+def test_switches_at_their_tt_share_cost_nothing():
+    assert post.switch_cost_db(SWITCHES_TT) == pytest.approx(0, abs=1e-9)
+    scaled = {name: 1.1 * value for name, value in SWITCHES_TT.items()}      # rppd and switch alike
+    assert post.switch_cost_db(scaled) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [("switch_a", "switch_b"), ("switch_b", "switch_a")])
+def test_switch_cost_takes_the_worst_reach_in_either_order(first, second):
+    one = dict(SWITCHES_TT, **{first: 2 * SWITCHES_TT[first]})
+    both = dict(one, **{second: 2 * SWITCHES_TT[second]})
+    assert 0.05 < post.switch_cost_db(one) < post.switch_cost_db(both) < 0.3
+    # segment b carries the larger share of G_z, so its switch costs more
+    assert post.switch_cost_db(dict(SWITCHES_TT, switch_b=2 * SWITCHES_TT["switch_b"])) > \
+        post.switch_cost_db(dict(SWITCHES_TT, switch_a=2 * SWITCHES_TT["switch_a"]))
+
+
+def test_reachswitch_reads_its_print_and_fails_on_a_missing_or_doubled_line(tmp_path):
+    lines = [f"{name} = {value:e}" for name, value in dict(SWITCHES_TT, sense=4437.6).items()]
+    (tmp_path / "run.log").write_text("Doing analysis\n" + "\n".join(lines) + "\n")
+    figures = post.reachswitch(tmp_path)
+    assert figures["cost_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["switch_b_pct"] == pytest.approx(100 * 315.28 / (315.28 + 2387.4))
+    (tmp_path / "run.log").write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(measure.MeasureError, match="switch_a"):
+        post.reachswitch(tmp_path)
+    (tmp_path / "run.log").write_text("\n".join(lines + lines[:1]) + "\n")
+    with pytest.raises(measure.MeasureError, match="twice"):
+        post.reachswitch(tmp_path)
+    (tmp_path / "run.log").write_text("\n".join(lines).replace("7.5418", "x7.5") + "\n")
+    with pytest.raises(measure.MeasureError):
+        post.reachswitch(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.reachswitch(tmp_path)

@@ -191,6 +191,80 @@ def modes(folder):
             "pd_current_ua": 1e6 * max(currents), "cycles": len(wakes)}
 
 
+# The switches' share of their rppd segments at tt, from the reachswitch bench at tt (switch_a
+# over segment_a and switch_b over segment_b at commit f1c1761). The segments were sized with
+# that share counted in, so only the share's spread over the corners moves the shelf.
+SWITCH_SHARE_TT = {"a": 754.18 / 6282.3, "b": 315.28 / 2387.4}
+SEGMENT_SHARE = {"a": 0.48, "b": 1.25}            # of G_z at reach 0, from the reach table
+REACH_SEGMENTS = {1: ("a",), 2: ("b",), 3: ("a", "b")}
+T0_REACH_0 = 9.0
+
+
+def reach_shelf_moved(reach, shift):
+    """The (fz, fp) of a reach whose G_z is (1 + shift) times its nominal value.
+
+    fz follows G_z squared and T0 falls as 1/G_z, with sqrt(fp) = (1 + T0) sqrt(fz).
+    """
+    fz, _ = measure.reach_shelf(reach)
+    ratio = 1 + sum(SEGMENT_SHARE[name] for name in REACH_SEGMENTS[reach])
+    moved_fz = fz * (1 + shift) ** 2
+    t0 = T0_REACH_0 / (ratio * (1 + shift))
+    return moved_fz, moved_fz * (1 + t0) ** 2
+
+
+def switch_cost_db(resistances):
+    """Largest shape error over reaches 1 to 3 that the switches' spread from tt costs.
+
+    resistances holds switch_a, switch_b, segment_a and segment_b in ohm at one corner. Each
+    segment's conductance is compared with that of the same segment whose switch kept its tt
+    share of the rppd, and the reach's G_z moves by the difference.
+    """
+    errors = {}
+    for name in ("a", "b"):
+        switch, segment = resistances[f"switch_{name}"], resistances[f"segment_{name}"]
+        if switch <= 0 or segment <= 0:
+            raise measure.MeasureError(f"segment {name}: resistances must be positive")
+        errors[name] = segment * (1 + SWITCH_SHARE_TT[name]) / (segment + switch) - 1
+    frequency = np.logspace(5, 9, 401)
+    worst = 0.0
+    for reach, names in REACH_SEGMENTS.items():
+        ratio = 1 + sum(SEGMENT_SHARE[name] for name in names)
+        shift = sum(SEGMENT_SHARE[name] * errors[name] for name in names) / ratio
+        moved = 20 * np.log10(np.abs(measure.shelf(frequency, *reach_shelf_moved(reach, shift))))
+        fz, fp = reach_shelf_moved(reach, 0.0)
+        worst = max(worst, measure.shape_error_db(frequency, moved, fz=fz, fp=fp))
+    return worst
+
+
+def reachswitch(folder):
+    names = ("switch_a", "switch_b", "segment_a", "segment_b", "sense")
+    resistances = read_printed(folder / "run.log", names)
+    return {"cost_db": switch_cost_db(resistances),
+            "switch_a_pct": 100 * resistances["switch_a"] / (resistances["switch_a"] + resistances["segment_a"]),
+            "switch_b_pct": 100 * resistances["switch_b"] / (resistances["switch_b"] + resistances["segment_b"])}
+
+
+def read_printed(path, names):
+    """Values that an ngspice print wrote as 'name = value', each exactly once."""
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    values = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() in names:
+            name = fields[0].strip()
+            if name in values:
+                raise measure.MeasureError(f"{path}: {name} printed twice")
+            try:
+                values[name] = float(fields[1])
+            except ValueError:
+                raise measure.MeasureError(f"{path}: {name} is not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 def cmhold(folder):
     outcm, vrefo, zcm, vrefz, cmo, cmz = measure.read_columns(folder / "cm.txt", 12, minimum=1)[0, 1::2]
     _, deviation = measure.worst_deviation([("output", outcm, vrefo), ("Z", zcm, vrefz)])
@@ -231,7 +305,7 @@ def inputnoise(folder):
 
 def main(argv):
     benches = {"ac": ac, "hd3": hd3, "hd3_300m": hd3_300m, "cmfb": cmfb, "corecmfb": corecmfb, "dmloop": dmloop, "offset": offset, "power": power,
-               "startup": startup, "modes": modes, "cmhold": cmhold, "hd3lf": hd3lf, "bufferhd3": bufferhd3,
+               "startup": startup, "modes": modes, "reachswitch": reachswitch, "cmhold": cmhold, "hd3lf": hd3lf, "bufferhd3": bufferhd3,
                "inputnoise": inputnoise}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m varislope.post {{{','.join(benches)}}}", file=sys.stderr)
