@@ -97,7 +97,7 @@ ROW_TOP = -9.5
 
 buffer.place(AXIS - (buffer.ports['inp'][1] + buffer.ports['inn'][1]) / 2, ROW_TOP - buffer.own.y2)
 bias.place(core.x('outn') + 6.0 - bias.own.x1, ROW_TOP - bias.own.y2)
-Y_BIAS_PINS = [snap(bias.outline.y1 - 1.5 - i * 1.0) for i in range(5)]
+Y_BIAS_PINS = [snap(bias.outline.y1 - 1.5 - i * 1.0) for i in range(6)]
 Y_OUT = snap(Y_BIAS_PINS[-1] - 1.5)
 Y_JOG = snap(Y_OUT - 1.7)
 stage_top = snap(Y_JOG - 1.5)
@@ -262,7 +262,7 @@ for net in ('outp', 'outn'):
 if x_out['outn'] < stage.outline.x2 + 2.0:
     raise ValueError('the outn route runs into the input stage')
 
-for net, y_line in zip(('ibias', 'trim3', 'trim2', 'trim1', 'trim0'), Y_BIAS_PINS):
+for net, y_line in zip(('ibias', 'trim3', 'trim2', 'trim1', 'trim0', 'pd'), Y_BIAS_PINS):
     x_pin = bias.x(net)
     wire(bias.layer(net), x_pin, bias.y(net), x_pin, y_line)
     down(x_pin, y_line, bias.layer(net), 'm4')

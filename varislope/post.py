@@ -191,9 +191,10 @@ def modes(folder):
             "pd_current_ua": 1e6 * max(currents), "cycles": len(wakes)}
 
 
-# The switches' share of their rppd segments at tt, from the reachswitch bench at tt (switch_a
-# over segment_a and switch_b over segment_b at commit f1c1761). The segments were sized with
-# that share counted in, so only the share's spread over the corners moves the shelf.
+# The switches' share of their rppd segments at tt: switch_a over segment_a and switch_b over
+# segment_b from `signoff sim signoff/vari_slope.toml reachswitch --corner tt`, on the sizes that
+# cells/vs_core.spice has held since commit c6a0907. The segments were sized with that share
+# counted in, so only the share's spread over the corners moves the shelf.
 SWITCH_SHARE_TT = {"a": 754.18 / 6282.3, "b": 315.28 / 2387.4}
 SEGMENT_SHARE = {"a": 0.48, "b": 1.25}            # of G_z at reach 0, from the reach table
 REACH_SEGMENTS = {1: ("a",), 2: ("b",), 3: ("a", "b")}
