@@ -34,10 +34,11 @@ on the extraction of the whole drawn macro.
  inn  ------->| 50 ohm,   |           |  vs_vdta: gmF -> Z -> gmS   |   | followers |--> outn
               | AC couple,|           |  vs_ladder across zp, zn    |   +-----------+
               | peaking   |           |  vs_cmfb, vs_cmfbz, R_L, R_z|
-              | input pair|           +-----------------------------+
-              +-----------+                 ^  nbias, nvdta, vrefo, vrefz
-                    ^  vgin, nbias          |
- ibias, trim0..3 -->+------- vs_bias -------+
+              | input pair|           |  reach segments, pd devices |<-- reach0, reach1, pd
+              +-----------+           +-----------------------------+
+                    ^  vgin, nbias          ^  nbias, nvdta, vrefo, vrefz
+                    |                       |
+ ibias, trim0..3, pd ------- vs_bias -------+
 ```
 
 ## Ports
@@ -48,6 +49,8 @@ on the extraction of the whole drawn macro.
 | `outp`, `outn` | out | equalized output for the slicer, common mode 0.31 to 0.45 V over the corners (operating points at codes 0 and 15 on the netlists of the CI run named under Results), 50 fF load each |
 | `ibias` | in | 50 uA sourced from vdd |
 | `trim0` to `trim3` | in | static trim code, 0 or vdd, `trim3` the most significant; code 8 is nominal |
+| `reach0`, `reach1` | in | static reach, 0 or vdd, `reach1` the more significant; reach 0 (both at vss) is the specification's shelf |
+| `pd` | in | power-down at vdd; `ibias` is expected to be off with it |
 | `vdd`, `vss` | supply | 1.2 V, 1.14 to 1.26 V |
 
 `vs_core` also brings out its loop-break ports, joined in `vari_slope` and opened by the
