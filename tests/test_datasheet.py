@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -77,6 +79,13 @@ name = "cm_hold"
 figure = "cmhold.cm_err_mv"
 max = 10
 unit = "mV"
+
+[[spec]]
+name = "shape_reach"
+figure = "shape.err_db"
+max = 1.5
+unit = "dB"
+at = { reach = 3 }
 """
 
 CORE_LIMITS = LIMITS.split("[[spec]]")[0] + """
@@ -119,6 +128,9 @@ eye,ff_hot,55,%,schematic
 cm_hold,tt,3,mV,schematic
 cm_hold,ss_cold,12,mV,schematic
 cm_hold,ff_hot,7,mV,schematic
+shape_reach,tt reach=3,0.4,dB,schematic
+shape_reach,ss_cold reach=3,0.6,dB,schematic
+shape_reach,ff_hot reach=3,0.3,dB,schematic
 """
 
 CORE_VALUES = """row,where,value,unit,netlist
@@ -147,12 +159,15 @@ def bench(run, name, folder, cells=EXTRACTED):
     return path
 
 
-def shape_folder(path, best):
+def shape_folder(path, best, reach=0, eye=96.0, traces=True):
+    """A shape search whose code best fits the reach's shelf exactly, with 0.5 of flat gain."""
+    fz, fp = measure.reach_shelf(reach)
     frequency = np.logspace(5, 10, 126)
-    for code in datasheet.CODES:
-        gain = 0.5 * measure.shelf(frequency, fp=250e6 * 1.5 ** (code - best))
+    for code in datasheet.CODES if traces else ():
+        gain = 0.5 * measure.shelf(frequency, fz=fz, fp=fp * 1.5 ** (code - best))
         write_rows(path / f"gain_{code}.txt", zip(frequency, gain.real, gain.imag))
-    (path / "command.log").write_text(f"err_db = 0.01\nboost_db = 9.5\ncode = {best}\n")
+    (path / "command.log").write_text(f"err_db = 0.01\nboost_db = 9.5\ncode = {best}\nreach = {reach}\n"
+                                      f"gap500_db = -0.5\neye_ac_pct = {eye}\n")
 
 
 def noise_folder(path):
@@ -193,6 +208,7 @@ def project(tmp_path, monkeypatch):
     (run / "spec" / "values.csv").write_text(VALUES)
     for corner in CORNERS:
         shape_folder(bench(run, "shape", corner), BEST[corner])
+        shape_folder(bench(run, "shape", f"{corner}_reach_3"), BEST[corner] - 4, reach=3)
         noise_folder(bench(run, "noise", corner))
         model_folder(bench(run, "model", corner))
         eye_folder(bench(run, "eye", corner))
@@ -234,6 +250,7 @@ def test_known_table(project):
     assert (entries["eye"]["where"], entries["eye"]["status"]) == ("tt", "missed (stretch)")
     assert entries["offset"]["where"] == "tt code=8, sigma of 30 samples"
     assert entries["model_boost"]["where"] == "ss_cold"
+    assert (entries["shape_reach"]["where"], entries["shape_reach"]["figure"]) == ("ss_cold reach=3", "0.6 dB")
     assert {entry["run"] for entry in entries.values()} == {"test run"}
 
 
@@ -302,7 +319,8 @@ def test_missing_corner_folder_fails(project, capsys):
 
 
 @pytest.mark.parametrize("name", ["model/ss_cold/compare.txt", "eye/tt/eye_fold.txt", "eye/ff_hot/command.log",
-                                  "shape/tt/gain_7.txt", "values.csv"])
+                                  "shape/tt/gain_7.txt", "values.csv", "shape/tt_reach_3/command.log",
+                                  "shape/tt_reach_3/gain_2.txt"])
 def test_missing_file_fails(project, name, capsys):
     (project / "build" / "demo" / "spec" / name).unlink()
     assert datasheet.main(arguments()) == 1
@@ -347,7 +365,12 @@ def test_datasheet_files_are_written(project, capsys):
     assert ".. |run| replace:: test run" in text
     assert "   * - tt\n     - tt, 1.2 V, 27 C, typical passives\n     - 9\n" in text
     assert "   * - layout_rules (project row)" in text
-    assert "wrote doc/datasheet_eye.png" in capsys.readouterr().out
+    modes = (project / "doc" / "datasheet_modes.rst").read_text()
+    assert "   * - 3\n     - 18.6 MHz, 345 MHz\n     - ss_cold\n     - 1\n     - 0.6 dB\n     - not run\n" in modes
+    assert "eye_ac at reach 0, 3 is the shape bench's own figure, which no row judges." in modes
+    assert "   * - ff_hot\n     - not run\n     - not run\n     - not run\n" in modes
+    output = capsys.readouterr().out
+    assert "wrote doc/datasheet_eye.png" in output and "wrote doc/datasheet_modes.rst" in output
 
 
 # ROWS NOT BUILT
@@ -392,3 +415,327 @@ def test_every_leaf_extracted_or_the_macro_is_named_as_such(tmp_path):
     assert datasheet.netlist_source(tmp_path / "b.spice") == "extracted vs_buffer, vs_core, vs_input"
     (tmp_path / "c.spice").write_text("* The cells of bench shape\n* vari_slope, extracted by Magic\n")
     assert datasheet.netlist_source(tmp_path / "c.spice") == "extracted macro"
+
+
+# REACH AND POWER-DOWN MODES
+
+MODE_CORNERS = ("tt", "ff_hot")
+REACH_CODES = {"tt": (10, 7, 5, 4), "ff_hot": (12, 9, 7, 6)}
+REACH_EYES = {"tt": (96.5, 97.1, 97.2, 97.3), "ff_hot": (95.5, 96.1, 96.2, 96.3)}
+
+MODES_CONFIG = LIMITS.split("[[corner]]\nname = \"ss_cold\"")[0] + """[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.26
+temp = 85
+res = "bcs"
+
+[[spec]]
+name = "shape"
+figure = "shape.err_db"
+max = 1.5
+unit = "dB"
+
+[[spec]]
+name = "shape_reach"
+figure = "shape.err_db"
+max = 1.5
+unit = "dB"
+at = { reach = [1, 2, 3] }
+
+[[spec]]
+name = "nyquist_gap"
+figure = "shape.gap500_db"
+max = 1.5
+unit = "dB"
+at = { reach = [0, 1, 2, 3] }
+
+[[spec]]
+name = "nyquist_gap_low_supply"
+figure = "shape.gap500_db"
+max = 1.5
+unit = "dB"
+at = { vdd = 1.14, reach = [0, 1, 2, 3] }
+corners = ["ff_hot"]
+
+[[spec]]
+name = "eye_ac"
+figure = "shape.eye_ac_pct"
+min = 70
+unit = "%"
+
+[[spec]]
+name = "hd3"
+figure = "hd3.hd3_dbc"
+max = -36
+unit = "dBc"
+at = { code = 15 }
+
+[[spec]]
+name = "hd3_reach"
+figure = "hd3.hd3_dbc"
+max = -36
+unit = "dBc"
+at = { code = 15, reach = [1, 2, 3] }
+
+[[spec]]
+name = "pd_current"
+figure = "modes.pd_current_ua"
+max = 10
+unit = "uA"
+at = { code = [0, 15] }
+corners = ["ff_hot"]
+
+[[spec]]
+name = "wake"
+figure = "modes.wake_us"
+max = 30
+unit = "us"
+at = { code = [0, 15] }
+
+[[spec]]
+name = "mode_settle"
+figure = "modes.reach_settle_us"
+max = 5
+unit = "us"
+at = { code = [0, 15] }
+"""
+
+MODES_VALUES = """row,where,value,unit,netlist
+shape,tt,0.2,dB,schematic
+shape,ff_hot,0.3,dB,schematic
+shape_reach,tt reach=1,0.21,dB,schematic
+shape_reach,tt reach=2,0.22,dB,schematic
+shape_reach,tt reach=3,0.23,dB,schematic
+shape_reach,ff_hot reach=1,0.31,dB,schematic
+shape_reach,ff_hot reach=2,0.32,dB,schematic
+shape_reach,ff_hot reach=3,0.33,dB,schematic
+nyquist_gap,tt reach=0,-0.9,dB,schematic
+nyquist_gap,tt reach=1,-0.7,dB,schematic
+nyquist_gap,tt reach=2,-0.6,dB,schematic
+nyquist_gap,tt reach=3,-0.5,dB,schematic
+nyquist_gap,ff_hot reach=0,0.4,dB,schematic
+nyquist_gap,ff_hot reach=1,0.5,dB,schematic
+nyquist_gap,ff_hot reach=2,0.6,dB,schematic
+nyquist_gap,ff_hot reach=3,0.7,dB,schematic
+nyquist_gap_low_supply,ff_hot reach=0 vdd=1.14,1.1,dB,schematic
+nyquist_gap_low_supply,ff_hot reach=1 vdd=1.14,1.2,dB,schematic
+nyquist_gap_low_supply,ff_hot reach=2 vdd=1.14,1.3,dB,schematic
+nyquist_gap_low_supply,ff_hot reach=3 vdd=1.14,1.4,dB,schematic
+eye_ac,tt,96.5,%,schematic
+eye_ac,ff_hot,95.5,%,schematic
+hd3,tt code=15,-60,dBc,schematic
+hd3,ff_hot code=15,-55,dBc,schematic
+hd3_reach,tt code=15 reach=1,-58,dBc,schematic
+hd3_reach,tt code=15 reach=2,-56,dBc,schematic
+hd3_reach,tt code=15 reach=3,-54,dBc,schematic
+hd3_reach,ff_hot code=15 reach=1,-52,dBc,schematic
+hd3_reach,ff_hot code=15 reach=2,-50,dBc,schematic
+hd3_reach,ff_hot code=15 reach=3,-48,dBc,schematic
+pd_current,ff_hot code=0,0.5,uA,schematic
+pd_current,ff_hot code=15,2.5,uA,schematic
+wake,tt code=0,12,us,schematic
+wake,tt code=15,20,us,schematic
+wake,ff_hot code=0,9,us,schematic
+wake,ff_hot code=15,8,us,schematic
+mode_settle,tt code=0,1.5,us,schematic
+mode_settle,tt code=15,0.5,us,schematic
+mode_settle,ff_hot code=0,2,us,schematic
+mode_settle,ff_hot code=15,3,us,schematic
+"""
+
+
+@pytest.fixture
+def modes_run(tmp_path):
+    (tmp_path / "modes.toml").write_text(MODES_CONFIG)
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text(MODES_VALUES)
+    for corner in MODE_CORNERS:
+        codes, eyes = REACH_CODES[corner], REACH_EYES[corner]
+        shape_folder(bench(run, "shape", corner), codes[0], eye=eyes[0], traces=corner == "tt")
+        for reach in datasheet.REACHES:
+            shape_folder(bench(run, "shape", f"{corner}_reach_{reach}"), codes[reach], reach, eyes[reach],
+                         traces=corner == "tt")
+    return tmp_path
+
+
+def modes_of(folder, config=None):
+    corners, rows = datasheet.load_config(config or folder / "modes.toml")
+    return datasheet.modes_table(folder / "run", rows, corners)
+
+
+def figures(modes, reach, corner):
+    entry = modes["reaches"][reach, corner]
+    return ({heading: entry[heading] and entry[heading][:2] for heading, _, _ in datasheet.REACH_ENTRIES},
+            entry["search"]["code"])
+
+
+def edit_values(folder, old, new=""):
+    path = folder / "run" / "spec" / "values.csv"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+
+
+def test_modes_known_table(modes_run):
+    modes = modes_of(modes_run)
+    assert figures(modes, 0, "tt") == ({"Shape error": (0.2, "dB"), "Nyquist gap": (-0.9, "dB"),
+                                        "eye_ac": (96.5, "%"), "HD3, code 15": (-60, "dBc")}, 10)
+    assert figures(modes, 1, "tt") == ({"Shape error": (0.21, "dB"), "Nyquist gap": (-0.7, "dB"),
+                                        "eye_ac": (97.1, "%"), "HD3, code 15": (-58, "dBc")}, 7)
+    assert figures(modes, 3, "ff_hot") == ({"Shape error": (0.33, "dB"), "Nyquist gap": (0.7, "dB"),
+                                            "eye_ac": (96.3, "%"), "HD3, code 15": (-48, "dBc")}, 6)
+    assert modes["reaches"][0, "ff_hot"]["Nyquist gap"] == (0.4, "dB", "ff_hot reach=0")
+    assert modes["reaches"][2, "tt"]["eye_ac"][2] == "log" and modes["reaches"][0, "tt"]["eye_ac"][2] == "tt"
+    assert modes["corners"]["tt"] == {"Power-down current": None, "Wake": (20, "us", "tt code=15"),
+                                      "Reach settling": (1.5, "us", "tt code=0")}
+    assert modes["corners"]["ff_hot"] == {"Power-down current": (2.5, "uA", "ff_hot code=15"),
+                                          "Wake": (9, "us", "ff_hot code=0"), "Reach settling": (3, "us", "ff_hot code=15")}
+
+
+def test_modes_text(modes_run):
+    corners, _ = datasheet.load_config(modes_run / "modes.toml")
+    text = datasheet.modes_text(modes_of(modes_run), corners, "python3 -m varislope.datasheet --out doc")
+    assert "   * - 1\n     - 5.5 MHz, 275 MHz\n     - tt\n     - 7\n     - 0.21 dB\n     - -0.7 dB\n" \
+           "     - 97.1 %\n     - -58 dBc\n" in text
+    assert "   * - tt\n     - not run\n     - 20 us\n     - 1.5 us\n" in text
+    assert "eye_ac at reach 1, 2, 3 is the shape bench's own figure, which no row judges." in text
+    assert ".. |run|" not in text
+
+
+@pytest.mark.parametrize("first, second, worst_code", [(12, 20, "15"), (20, 12, "0")])
+def test_modes_worst_over_codes_in_either_order(modes_run, first, second, worst_code):
+    edit_values(modes_run, "wake,tt code=0,12,us,schematic\nwake,tt code=15,20,us,schematic\n",
+                f"wake,tt code=15,{second},us,schematic\nwake,tt code=0,{first},us,schematic\n")
+    assert modes_of(modes_run)["corners"]["tt"]["Wake"] == (20, "us", f"tt code={worst_code}")
+
+
+def test_modes_worst_of_a_lower_limit_is_the_least(modes_run):
+    edit_values(modes_run, "eye_ac,tt,96.5,%,schematic\n",
+                "eye_ac,tt reach=0,80.5,%,schematic\neye_ac,tt,96.5,%,schematic\n")
+    assert modes_of(modes_run)["reaches"][0, "tt"]["eye_ac"] == (80.5, "%", "tt reach=0")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("nyquist_gap,ff_hot reach=2,0.6,dB,schematic\n", "shape.gap500_db has no value at ff_hot reach=2"),
+    ("shape_reach,tt reach=3,0.23,dB,schematic\n", "shape.err_db has no value at tt reach=3"),
+    ("hd3_reach,ff_hot code=15 reach=1,-52,dBc,schematic\n", "hd3.hd3_dbc has no value at ff_hot code=15 reach=1"),
+    ("pd_current,ff_hot code=0,0.5,uA,schematic\npd_current,ff_hot code=15,2.5,uA,schematic\n",
+     "modes.pd_current_ua has no value at ff_hot"),
+    ("wake,ff_hot code=0,9,us,schematic\nwake,ff_hot code=15,8,us,schematic\n", "modes.wake_us has no value at ff_hot"),
+])
+def test_a_missing_reach_or_corner_fails(modes_run, line, message):
+    edit_values(modes_run, line)
+    with pytest.raises(DatasheetError, match=message):
+        modes_of(modes_run)
+
+
+def test_a_row_not_in_the_configuration_is_not_run(modes_run):
+    blocks = MODES_CONFIG.split("[[spec]]")
+    (modes_run / "modes.toml").write_text("[[spec]]".join(block for block in blocks if 'name = "hd3_reach"' not in block))
+    edit_values(modes_run, "".join(line + "\n" for line in MODES_VALUES.splitlines() if line.startswith("hd3_reach")))
+    modes = modes_of(modes_run)
+    assert modes["reaches"][2, "tt"]["HD3, code 15"] is None
+    assert modes["reaches"][0, "tt"]["HD3, code 15"] == (-60, "dBc", "tt code=15")
+
+
+@pytest.mark.parametrize("name", ["shape/tt_reach_2/command.log", "shape/ff_hot/command.log"])
+def test_a_missing_shape_log_fails(modes_run, name):
+    (modes_run / "run" / "spec" / name).unlink()
+    with pytest.raises(DatasheetError, match="command.log"):
+        modes_of(modes_run)
+
+
+def test_a_missing_shape_folder_fails(modes_run):
+    folder = modes_run / "run" / "spec" / "shape" / "ff_hot_reach_1"
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+    with pytest.raises(DatasheetError, match="no run of bench shape at ff_hot reach=1"):
+        modes_of(modes_run)
+
+
+def test_shape_runs_of_one_point_that_disagree_fail(modes_run):
+    log = modes_run / "run" / "spec" / "shape" / "tt_reach_0" / "command.log"
+    log.write_text(log.read_text().replace("code = 10", "code = 11"))
+    with pytest.raises(DatasheetError, match="kept different codes"):
+        modes_of(modes_run)
+
+
+def test_a_log_of_another_reach_fails(modes_run):
+    log = modes_run / "run" / "spec" / "shape" / "ff_hot_reach_2" / "command.log"
+    log.write_text(log.read_text().replace("reach = 2", "reach = 1"))
+    with pytest.raises(DatasheetError, match="reach 1, its place says 2"):
+        modes_of(modes_run)
+
+
+def test_places_as_signoff_sim_writes_them(modes_run):
+    text = (modes_run / "run" / "spec" / "values.csv").read_text()
+    text = re.sub(r"(reach|code)=(\d+)", r"\1=\2.0", text)
+    (modes_run / "run" / "spec" / "values.csv").write_text(text)
+    shape = modes_run / "run" / "spec" / "shape"
+    for reach in datasheet.REACHES:
+        for corner in MODE_CORNERS:
+            (shape / f"{corner}_reach_{reach}").rename(shape / f"{corner}_reach_{reach}.0")
+    modes = modes_of(modes_run)
+    assert figures(modes, 2, "ff_hot")[1] == 7 and modes["corners"]["ff_hot"]["Wake"] == (9, "us", "ff_hot code=0.0")
+
+
+def test_garbled_place_fails():
+    corners = ["tt", "ff_hot"]
+    assert datasheet.point_of("tt code=15 reach=1.0", corners, "hd3") == ("tt", {"code": 15.0, "reach": 1.0})
+    assert datasheet.point_of("tt code=8, sigma of 30 samples", corners, "offset") == ("tt", {"code": 8.0})
+    assert datasheet.point_of("ff_hot code=0 sample 120001", corners, "cm_hold") == ("ff_hot", {"code": 0.0})
+    with pytest.raises(DatasheetError, match="cannot read the conditions"):
+        datasheet.point_of("tt code", corners, "hd3")
+
+
+# REACH PLOT
+
+def test_reach_plot_from_gain_files(modes_run, tmp_path):
+    curves = datasheet.reach_curves(modes_run / "run", modes_of(modes_run))
+    assert {reach: curve["code"] for reach, curve in curves.items()} == dict(enumerate(REACH_CODES["tt"]))
+    assert curves[3]["fz"] == 18.6e6
+    for curve in curves.values():
+        assert curve["flat_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    path = tmp_path / "reach.png"
+    datasheet.plot_reach(plt, curves, "test run", path, "python3 -m varislope.datasheet")
+    plt.close("all")
+    assert path.read_bytes()[:8] == datasheet.PNG_SIGNATURE
+
+
+def test_reach_plot_code_that_the_traces_contradict_fails(modes_run):
+    log = modes_run / "run" / "spec" / "shape" / "tt_reach_3" / "command.log"
+    log.write_text(log.read_text().replace("code = 4", "code = 5"))
+    with pytest.raises(DatasheetError, match="kept code 5, the traces give 4"):
+        datasheet.reach_curves(modes_run / "run", modes_of(modes_run))
+
+
+def test_reach_plot_missing_gain_file_fails(modes_run):
+    (modes_run / "run" / "spec" / "shape" / "tt_reach_1" / "gain_3.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="gain_3.txt"):
+        datasheet.reach_curves(modes_run / "run", modes_of(modes_run))
+
+
+# ROWS OVER REACHES
+
+NYQUIST = {"name": "nyquist_gap", "max": 1.5, "unit": "dB", "at": {"reach": [0, 1, 2, 3]}}
+GAPS = [(f"{corner} reach={reach}", 0.1 * reach + (0.5 if corner == "ss_cold" and reach == 2 else 0), "dB")
+        for corner in CORNERS for reach in range(4)]
+
+
+@pytest.mark.parametrize("records", [GAPS, GAPS[::-1]])
+def test_a_row_over_reaches_takes_its_worst_over_every_reach_and_corner(records):
+    corners = [{"name": name, "process": name[:2]} for name in CORNERS]
+    assert datasheet.judge(NYQUIST, records, corners) == ("ss_cold reach=2", pytest.approx(0.7), "met")
+
+
+def test_a_row_missing_one_reach_fails():
+    corners = [{"name": name, "process": name[:2]} for name in CORNERS]
+    records = [record for record in GAPS if record[0] != "tt reach=1"]
+    with pytest.raises(DatasheetError, match="row nyquist_gap has no value at tt reach=1"):
+        datasheet.judge(NYQUIST, records, corners)

@@ -1,7 +1,8 @@
-"""Results table and plots of the datasheet, written from one signoff run folder and those of the drawn blocks."""
+"""Results and mode tables and plots of the datasheet, written from one signoff run folder and those of the drawn blocks."""
 
 import argparse
 import csv
+import itertools
 import math
 import re
 import shlex
@@ -39,6 +40,7 @@ PLOTS = {
     "noise": "datasheet_noise.png",
     "model": "datasheet_model.png",
     "eye": "datasheet_eye.png",
+    "reach": "datasheet_reach.png",
 }
 
 
@@ -247,6 +249,46 @@ def corner_of(where, corner_names, row):
     return corner
 
 
+def number_or_text(value):
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return str(value)
+
+
+def point_of(where, corner_names, row):
+    """Corner and conditions of a value's place as signoff writes it ("tt code=15 reach=1").
+
+    A mismatch figure ends in " sample N" or in ", sigma of N samples", which are no conditions.
+    """
+    corner = corner_of(where, corner_names, row)
+    words = where.partition(",")[0].split()[1:]
+    conditions = {}
+    while words:
+        name, equals, value = words.pop(0).partition("=")
+        if equals and name and value:
+            conditions[name.lower()] = number_or_text(value)
+        elif name == "sample" and words:
+            words.pop(0)
+        else:
+            raise DatasheetError(f"row {row}: cannot read the conditions of {where}")
+    return corner, conditions
+
+
+def row_points(row, corners):
+    """Corner and conditions of every point that a row runs: each combination of its at values."""
+    at = {name.lower(): values if isinstance(values, list) else [values]
+          for name, values in sorted(row.get("at", {}).items())}
+    combinations = [dict(zip(at, values)) for values in itertools.product(*at.values())]
+    return [(corner, {name: number_or_text(value) for name, value in combination.items()})
+            for corner in row_corners(row, corners) for combination in combinations]
+
+
+def point_text(corner, conditions):
+    return " ".join([corner] + [f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}"
+                                for name, value in conditions.items()])
+
+
 def row_corners(row, corners):
     """The corners that a row runs at. Mismatch samples run at the typical corners only."""
     if "corners" in row:
@@ -257,7 +299,7 @@ def row_corners(row, corners):
 
 
 def judge(row, records, corners):
-    """Worst record of a row over its corners, and whether the row holds there."""
+    """Worst record of a row over its corners and conditions, and whether the row holds there."""
     name = row["name"]
     corner_names = [corner["name"] for corner in corners]
     if not records:
@@ -266,9 +308,11 @@ def judge(row, records, corners):
         if unit != row.get("unit", unit):
             raise DatasheetError(f"row {name} at {where}: unit {unit}, the row is in {row['unit']}")
 
-    wanted = row_corners(row, corners)
-    found = {corner_of(where, corner_names, name) for where, _, _ in records}
-    missing = [corner for corner in wanted if corner not in found]
+    # Every point must have its value, so a reach or code that failed to run is never judged
+    # from the others.
+    found = [point_of(where, corner_names, name) for where, _, _ in records]
+    missing = [point_text(corner, conditions) for corner, conditions in row_points(row, corners)
+               if not any(corner == place and conditions.items() <= held.items() for place, held in found)]
     if missing:
         raise DatasheetError(f"row {name} has no value at {', '.join(missing)}")
 
@@ -319,6 +363,154 @@ def result_rows(run, rows, corners, label, unbuilt=()):
                          source=bench_source(run, row["figure"].partition(".")[0]), status=status)
         table.append(entry)
     return table
+
+
+# REACH AND POWER-DOWN MODES
+
+REACHES = sorted(measure.REACH_SHELVES)
+REACH_CORNER = "tt"                     # the corner of the reach plot
+FREE_CONDITIONS = {"code"}              # a mode entry takes its worst over these
+DEFAULT_CONDITIONS = {"reach": 0.0}     # what a run that does not set the pin holds
+
+# Heading, figure and fixed conditions of each entry of the reach table and of the corner table
+REACH_ENTRIES = (
+    ("Shape error", "shape.err_db", {}),
+    ("Nyquist gap", "shape.gap500_db", {}),
+    ("eye_ac", "shape.eye_ac_pct", {}),
+    ("HD3, code 15", "hd3.hd3_dbc", {"code": 15.0}),
+)
+CORNER_ENTRIES = (
+    ("Power-down current", "modes.pd_current_ua", {}),
+    ("Wake", "modes.wake_us", {}),
+    ("Reach settling", "modes.reach_settle_us", {}),
+)
+
+
+def at_point(place, held, corner, wanted):
+    """Whether a value's place is one corner at the wanted conditions, with any trim code.
+
+    A supply or temperature off the corner's own, as in a crossing row, is another place.
+    """
+    if place != corner or not set(held) <= set(wanted) | FREE_CONDITIONS:
+        return False
+    return all(held.get(name, DEFAULT_CONDITIONS.get(name)) == value for name, value in wanted.items())
+
+
+def mode_rows(rows, figure):
+    return [row for row in rows if row["figure"] == figure and "samples" not in row]
+
+
+def mode_value(rows, values, corners, figure, corner, wanted):
+    """Worst value of the rows of one figure at one corner and conditions, over the trim codes.
+
+    Returns (value, unit, where), or None where no row of the configuration runs there and the
+    run holds no value either.
+    """
+    corner_names = [entry["name"] for entry in corners]
+    chosen = mode_rows(rows, figure)
+    expected = any(at_point(place, held, corner, wanted)
+                   for row in chosen for place, held in row_points(row, corners))
+    records = []
+    for order, row in enumerate(chosen):
+        for where, value, unit in values.get(row["name"], []):
+            if at_point(*point_of(where, corner_names, row["name"]), corner, wanted):
+                records.append((margin(row, value), order, where, value, unit))
+    if not records:
+        if expected:
+            raise DatasheetError(f"{figure} has no value at {point_text(corner, wanted)}")
+        return None
+    if len({record[4] for record in records}) != 1:
+        raise DatasheetError(f"{figure} at {point_text(corner, wanted)} comes in more than one unit")
+    _, _, where, value, unit = min(records)
+    return value, unit, where
+
+
+def shape_folders(run, rows, values, corners, corner, reach):
+    """The shape bench's run folders at one corner and reach, from the places of its rows' values."""
+    corner_names = [entry["name"] for entry in corners]
+    places = set()
+    for row in rows:
+        if row["figure"].partition(".")[0] != "shape" or "samples" in row:
+            continue
+        for where, _, _ in values.get(row["name"], []):
+            if at_point(*point_of(where, corner_names, row["name"]), corner, {"reach": float(reach)}):
+                places.add(where)
+    folders = []
+    for where in sorted(places):
+        folder = Path(run) / "spec" / "shape" / re.sub(r"[^\w.+-]", "_", where)
+        if not folder.is_dir():
+            raise DatasheetError(f"{folder}: no run of bench shape at {where}")
+        folders.append(folder)
+    return folders
+
+
+def shape_run(run, rows, values, corners, corner, reach):
+    """Best code and eye_ac of the shape search at one corner and reach, or None where it did not run.
+
+    Where two runs hold the same point (a row with no reach and one at reach 0) they must agree.
+    """
+    folders = shape_folders(run, rows, values, corners, corner, reach)
+    if not folders:
+        return None
+    logs = [read_log(folder / "command.log", ["code", "reach", "eye_ac_pct"]) for folder in folders]
+    for folder, log in zip(folders, logs):
+        if log["reach"] != reach:
+            raise DatasheetError(f"{folder}/command.log: reach {log['reach']:g}, its place says {reach}")
+        if log["code"] not in CODES:
+            raise DatasheetError(f"{folder}/command.log: code {log['code']:g} is no trim code")
+    if len({log["code"] for log in logs}) != 1:
+        raise DatasheetError(f"the shape runs at {corner} reach {reach} kept different codes: "
+                             + ", ".join(f"{log['code']:g} in {folder}" for folder, log in zip(folders, logs)))
+    return {"folder": folders[0], "code": int(logs[0]["code"]), "eye_ac_pct": logs[0]["eye_ac_pct"]}
+
+
+def modes_table(run, rows, corners):
+    """The entries of the reach table, by (reach, corner), and of the corner table, by corner.
+
+    Where no row holds eye_ac at a reach, the entry is the shape bench's own figure from the
+    run's log, and says so.
+    """
+    values = read_values(run)
+    names = [corner["name"] for corner in corners]
+    reaches = {}
+    for reach in REACHES:
+        for corner in names:
+            entry = {heading: mode_value(rows, values, corners, figure, corner, dict(wanted, reach=float(reach)))
+                     for heading, figure, wanted in REACH_ENTRIES}
+            search = shape_run(run, rows, values, corners, corner, reach)
+            if search and entry["eye_ac"] is None:
+                entry["eye_ac"] = (search["eye_ac_pct"], "%", "log")
+            entry["search"] = search
+            reaches[reach, corner] = entry
+    by_corner = {corner: {heading: mode_value(rows, values, corners, figure, corner, wanted)
+                          for heading, figure, wanted in CORNER_ENTRIES} for corner in names}
+    return {"reaches": reaches, "corners": by_corner}
+
+
+def reach_curves(run, modes):
+    """Gain at each reach's best code at the typical corner, checked against its search."""
+    curves = {}
+    for reach in REACHES:
+        search = modes["reaches"].get((reach, REACH_CORNER), {}).get("search")
+        if not search:
+            continue
+        folder, code = search["folder"], search["code"]
+        fz, fp = measure.reach_shelf(reach)
+        traces, errors = {}, {}
+        for each in CODES:
+            frequency, (gain,) = measure.read_complex(folder / f"gain_{each}.txt", 1)
+            traces[each] = (frequency, gain)
+            errors[each] = measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)), fz=fz, fp=fp)
+        if measure.best_code(errors) != code:
+            raise DatasheetError(f"{folder}: the search kept code {code}, the traces give {measure.best_code(errors)}")
+        frequency, gain = traces[code]
+        if frequency[0] > GAIN_WINDOW_HZ[0] * (1 + 1e-9) or frequency[-1] < GAIN_WINDOW_HZ[1] * (1 - 1e-9):
+            raise DatasheetError(f"{folder}/gain_{code}.txt does not cover 100 kHz to 2 GHz")
+        flat = measure.flat_gain_db(frequency, 20 * np.log10(np.abs(gain)), fz=fz, fp=fp)
+        curves[reach] = {"code": code, "fz": fz, "fp": fp, "flat_db": flat, "frequency": frequency, "gain": gain}
+    if not curves:
+        raise DatasheetError(f"no shape run at {REACH_CORNER} for the reach plot")
+    return curves
 
 
 # CURVES
@@ -427,6 +619,26 @@ def plot_gain(plt, shape, label, path, command):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower right", fontsize="small", ncol=2)
     save(figure, path, command, "vari-slope gain at each corner")
+
+
+def plot_reach(plt, reach, label, path, command):
+    figure, ((axis,),) = new_figure(plt)
+    for color, (setting, curve) in zip(COLORS, reach.items()):
+        frequency, gain = curve["frequency"], curve["gain"]
+        inside = (frequency >= GAIN_WINDOW_HZ[0] * (1 - 1e-9)) & (frequency <= GAIN_WINDOW_HZ[1] * (1 + 1e-9))
+        gain_db = 20 * np.log10(np.abs(gain))
+        axis.semilogx(frequency[inside], gain_db[inside], color=color, label=f"reach {setting}, code {curve['code']}")
+        axis.semilogx(frequency[inside], measure.shelf_db(frequency[inside], curve["fz"], curve["fp"]) + curve["flat_db"], "--",
+                      color=color, linewidth=0.9, label=f"reach {setting}, shelf plus flat gain")
+    axis.axvspan(1e6, 100e6, color="0.92", zorder=0)
+    axis.axvline(500e6, color="0.6", linewidth=0.8)
+    axis.set_xlim(*GAIN_WINDOW_HZ)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain V(outp,outn)/V(inp,inn) (dB)")
+    axis.set_title(f"Gain at each reach's best trim code, {REACH_CORNER}, {label}")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="lower right", fontsize="small", ncol=2)
+    save(figure, path, command, f"vari-slope gain at each reach, {REACH_CORNER}")
 
 
 def plot_shape_codes(plt, shape, limit, label, path, command):
@@ -538,6 +750,43 @@ def results_text(table, corners, shape, label, command):
     return "\n".join(text)
 
 
+def entry_text(entry):
+    if entry is None:
+        return "not run"
+    value, unit, _ = entry
+    return f"{value:.4g} {unit}".strip()
+
+
+def modes_text(modes, corners, command):
+    names = [corner["name"] for corner in corners]
+    headings = [heading for heading, _, _ in REACH_ENTRIES]
+    lines = []
+    for reach in REACHES:
+        fz, fp = measure.reach_shelf(reach)
+        for corner in names:
+            entry = modes["reaches"][reach, corner]
+            code = str(entry["search"]["code"]) if entry["search"] else "not run"
+            lines.append([str(reach), f"{fz / 1e6:g} MHz, {fp / 1e6:g} MHz", corner, code]
+                         + [entry_text(entry[heading]) for heading in headings])
+    corner_lines = [[corner] + [entry_text(modes["corners"][corner][heading]) for heading, _, _ in CORNER_ENTRIES]
+                    for corner in names]
+    logged = sorted({reach for (reach, _), entry in modes["reaches"].items()
+                     if entry["eye_ac"] and entry["eye_ac"][2] == "log"})
+
+    text = [
+        "..",
+        f"   Generated by {command}",
+        "   Do not edit. The generator rewrites this file and the datasheet plots.",
+        "",
+    ]
+    text += list_table("Reach settings", ["Reach", "Shelf fz, fp", "Corner", "Best code"] + headings, lines)
+    if logged:
+        text += [f"eye_ac at reach {', '.join(map(str, logged))} is the shape bench's own figure, which no row judges.", ""]
+    text += list_table("Power-down and mode changes", ["Corner"] + [heading for heading, _, _ in CORNER_ENTRIES],
+                       corner_lines)
+    return "\n".join(text)
+
+
 # MAIN
 
 def gather(args):
@@ -560,9 +809,12 @@ def gather(args):
     table = result_rows(args.run, rows, corners, args.label, not_built(args.pending, Path(args.run).name))
     for folder, block_rows, block_corners in blocks:
         table += result_rows(folder, block_rows, block_corners, args.label, not_built(args.pending, Path(folder).name))
+    modes = modes_table(args.run, rows, corners)
     return {
         "corners": corners,
         "table": table,
+        "modes": modes,
+        "reach": reach_curves(args.run, modes),
         "shape_limit": row_with_figure(rows, "shape.err_db")["max"],
         "noise_limit": row_with_figure(rows, "noise.in_nv")["max"],
         "shape": shape_curves(args.run, names),
@@ -584,11 +836,14 @@ def write(data, args, command):
     plot_noise(plt, data["noise"], data["noise_limit"], args.label, paths["noise"], command)
     plot_model(plt, data["model"], args.label, paths["model"], command)
     plot_eye(plt, data["eye"], args.label, paths["eye"], command)
+    plot_reach(plt, data["reach"], args.label, paths["reach"], command)
     plt.close("all")
 
     results = out / "datasheet_results.rst"
     results.write_text(results_text(data["table"], data["corners"], data["shape"], args.label, command) + "\n")
-    return [results] + list(paths.values())
+    modes = out / "datasheet_modes.rst"
+    modes.write_text(modes_text(data["modes"], data["corners"], command) + "\n")
+    return [results, modes] + list(paths.values())
 
 
 def main(argv=None):
