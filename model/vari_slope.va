@@ -57,6 +57,15 @@ module vari_slope_model(inp, inn, outp, outn);
     (* type="instance" *) parameter real c_z_8 = 0.482e-12 from [0:inf);
     (* type="instance" *) parameter real c_z_15 = 0.478e-12 from [0:inf);
 
+    // REACH
+    // Each reach pin switches an rppd segment beside R_z. The segment is passive and the trim
+    // current does not move it, so its conductance, fitted at code 8, is added to G_z at every
+    // code rather than scaling the trimmed G_z, whose gds part does move with the current.
+    (* type="instance" *) parameter integer reach = 0 from [0:3];          // reach0 + 2 reach1
+    (* type="instance" *) parameter real g_reach_1 = 0.15e-3 from [0:inf);  // S per side, added at reach 1
+    (* type="instance" *) parameter real g_reach_2 = 0.39e-3 from [0:inf);  // S per side, added at reach 2
+    (* type="instance" *) parameter real g_reach_3 = 0.54e-3 from [0:inf);  // S per side, added at reach 3
+
     // LADDER
     // The floating ladder between zp and zn as the generator sizes it. Each side sees half of
     // every resistance and twice every capacitance. k_y scales its admittance and k_t its time
@@ -118,6 +127,14 @@ module vari_slope_model(inp, inn, outp, outn);
         c_z = w_0 * c_z_0 + w_8 * c_z_8 + w_15 * c_z_15;
         k_y = w_0 * k_y_0 + w_8 * k_y_8 + w_15 * k_y_15;
         k_t = w_0 * k_t_0 + w_8 * k_t_8 + w_15 * k_t_15;
+
+        // REACH LAW
+        if (reach == 1)
+            g_z = g_z + g_reach_1;
+        else if (reach == 2)
+            g_z = g_z + g_reach_2;
+        else if (reach == 3)
+            g_z = g_z + g_reach_3;
 
         // TERMINATION
         I(inp, inn) <+ V(inp, inn) / r_term + c_in * ddt(V(inp, inn));

@@ -6,6 +6,9 @@ operating point is the one of the whole circuit. The model carries the code and 
 trimmed parameters between those three fits. The whole circuit's own gain is used only up to
 30 MHz, as a check of the low band, and the 100 MHz boost and the response above it are
 predictions of the fitted blocks.
+
+The shorter reaches are fitted from the Z node alone, at code 8 with the rest of the model held,
+and the whole circuit is run once a reach at the best code to check the model there.
 """
 
 import math
@@ -42,6 +45,16 @@ NOMINAL_CODE = 8
 END_CODES = (0, 15)
 TRIMMED = ("r_l", "c_out", "r_x", "c_x", "gmf", "gms", "g_z", "c_z", "k_y", "k_t")
 FIXED = tuple(name for name in PARAMETERS if name not in TRIMMED)
+
+# REACH
+# A reach pin adds a passive segment beside R_z, which the trim current does not move, so each
+# reach is fitted once, at the nominal code, as a conductance added to G_z at every code.
+REACHES = tuple(sorted(measure.REACH_SHELVES))
+SHORTER_REACHES = tuple(reach for reach in REACHES if reach)
+REACH_CODE = NOMINAL_CODE
+HELD_AT_REACH = ("c_z", "k_y", "k_t")
+GAIN_SWEEP = "ac dec 40 100k 100g"     # the code sweep's, so that the model shares its axis
+SAME_GAIN_DB = 0.01                    # block deck against the code sweep at reach 0
 
 
 class FitError(ValueError):
@@ -110,6 +123,37 @@ def at_code(fits, code):
     for name in TRIMMED:
         parameters[name] = sum(weight * fits[fit_code][name] for weight, fit_code in zip(weights, FIT_CODES))
     return {name: parameters[name] for name in PARAMETERS}
+
+
+def reach_index(reach):
+    if isinstance(reach, bool) or not isinstance(reach, (int, np.integer)) or reach not in REACHES:
+        raise FitError(f"reach {reach!r} is not an integer from 0 to 3")
+    return int(reach)
+
+
+def added_conductances(fits, reach_g_z):
+    """The conductance that each shorter reach adds to G_z, from G_z fitted there and at reach 0."""
+    missing = [reach for reach in SHORTER_REACHES if reach not in reach_g_z]
+    if missing:
+        raise FitError(f"no G_z fitted at reach {', '.join(map(str, missing))}")
+    base = fits[REACH_CODE]["g_z"]
+    added = {}
+    for reach in SHORTER_REACHES:
+        added[reach] = reach_g_z[reach] - base
+        if not math.isfinite(added[reach]) or added[reach] <= 0:
+            raise FitError(f"reach {reach} adds {added[reach]:g} S to G_z, no positive conductance")
+    return added
+
+
+def at_setting(fits, added, code, reach):
+    """Every model parameter at one trim code and reach."""
+    parameters = at_code(fits, code)
+    reach = reach_index(reach)
+    if reach:
+        if reach not in added:
+            raise FitError(f"no conductance fitted for reach {reach}")
+        parameters["g_z"] += added[reach]
+    return parameters
 
 
 def trim_law(fits):
@@ -262,6 +306,23 @@ def fit_z_node(frequency, admittance, values):
     return dict(zip(names, result))
 
 
+def fit_reach_z(frequency, admittance, values, held):
+    """G_z at one reach, with C_z and the ladder's scales held from the fit at reach 0.
+
+    G_z enters the admittance linearly, so the least squares of the relative residual give it in
+    closed form: the mean of the conductance left once the held terms are taken out, weighted by
+    1 / |Y|^2.
+    """
+    frequency, data = window(frequency, admittance, 100e3, Z_HIGH_HZ)
+    s = 2j * np.pi * frequency
+    rest = z_admittance(dict({name: held[name] for name in HELD_AT_REACH}, g_z=0.0), values, s)
+    weights = 1 / np.abs(data) ** 2
+    g_z = float(np.sum(weights * (data - rest).real) / np.sum(weights))
+    if not math.isfinite(g_z) or g_z <= 0:
+        raise FitError(f"fitted G_z = {g_z:g} S is not a positive number")
+    return g_z
+
+
 def fit_constant(frequency, data, name):
     """A transconductance that is flat where the gyrator acts."""
     frequency, data = window(frequency, data, FIT_LOW_HZ, GYRATOR_HIGH_HZ)
@@ -333,6 +394,21 @@ def block_files(code):
     return [f"{stem}_{code}.txt" for stem in BLOCK_FILES]
 
 
+def reach_z_file(reach):
+    return f"znode_{REACH_CODE}_reach{reach}.txt"
+
+
+def reach_gain_file(reach):
+    return f"gain_reach{reach}.txt"
+
+
+def deck_files(gains=True, codes=FIT_CODES):
+    """Every file that the block deck writes, with or without the whole circuit's gain at each reach."""
+    names = [name for code in codes for name in block_files(code)]
+    names += [reach_z_file(reach) for reach in SHORTER_REACHES]
+    return names + ([reach_gain_file(reach) for reach in REACHES] if gains else [])
+
+
 def read_blocks(folder, code):
     """Half-circuit block results at one trim code from the block deck's files.
 
@@ -371,6 +447,42 @@ def read_blocks(folder, code):
     )
 
 
+def read_reach_z(folder, reach):
+    """Frequency and the Z node's admittance per side at one reach, from the block deck's file."""
+    try:
+        frequency, (voltage,) = measure.read_complex(Path(folder) / reach_z_file(reach), 1, minimum=20)
+    except measure.MeasureError as error:
+        raise FitError(f"reach {reach}: {error}") from error
+    return frequency, 2 / voltage
+
+
+def fit_reaches(folder, values, fits):
+    """G_z at REACH_CODE for every reach, reach 0 from the fit of that code."""
+    held = fits[REACH_CODE]
+    reach_g_z = {0: held["g_z"]}
+    for reach in SHORTER_REACHES:
+        frequency, admittance = read_reach_z(folder, reach)
+        try:
+            reach_g_z[reach] = fit_reach_z(frequency, admittance, values, held)
+        except FitError as error:
+            raise FitError(f"reach {reach}: {error}") from error
+    return reach_g_z
+
+
+def read_reach_gains(folder):
+    """The whole circuit's pin gain at every reach from the block deck, reach to (frequency, gain)."""
+    gains = {}
+    for reach in REACHES:
+        try:
+            frequency, (out, pins) = measure.read_complex(Path(folder) / reach_gain_file(reach), 2, minimum=20)
+        except measure.MeasureError as error:
+            raise FitError(f"reach {reach}: {error}") from error
+        if np.any(pins == 0):
+            raise FitError(f"reach {reach}: the pin voltage is zero")
+        gains[reach] = (frequency, out / pins)
+    return gains
+
+
 def fit_codes(folder, values, codes=FIT_CODES):
     fits = {}
     for code in codes:
@@ -381,7 +493,38 @@ def fit_codes(folder, values, codes=FIT_CODES):
     return fits
 
 
-def block_control(codes):
+def switched(switches):
+    return [f"alter {name} = {value:g}" for name, value in {**OPEN, **switches}.items()]
+
+
+def reach_pins(reach, vdd):
+    return [f"alter vr0 dc = {vdd * (reach % 2):g}", f"alter vr1 dc = {vdd * (reach // 2):g}"]
+
+
+def reach_z_runs(vdd):
+    _, switches, _, vectors = next(run for run in BLOCK_RUNS if run[2] == "znode")
+    lines = []
+    for reach in SHORTER_REACHES:
+        lines += [f"* Z node at reach {reach}, output shorted"] + reach_pins(reach, vdd) + switched(switches)
+        lines += [SWEEP, f"wrdata {reach_z_file(reach)} {vectors}"]
+    return lines + reach_pins(0, vdd)
+
+
+def reach_gain_runs(vdd):
+    lines = []
+    for reach in REACHES:
+        lines += [f"* whole circuit at reach {reach}"] + reach_pins(reach, vdd)
+        lines += switched({"vsp acmag": 0.5, "vsn acmag": 0.5})
+        lines += [GAIN_SWEEP, f"wrdata {reach_gain_file(reach)} v(outp,outn) v(inp,inn)"]
+    return lines + reach_pins(0, vdd)
+
+
+def block_control(codes, gain_code, vdd):
+    """The block runs at each code, then the reach runs at REACH_CODE and, unless it is None, at gain_code.
+
+    The reach runs follow the last run of their code, so every run of reach 0 sees the deck as
+    it stood before the reaches were added. Only a gain code outside codes costs another reset.
+    """
     lines = []
     for index, code in enumerate(codes):
         lines += [f"* code {code}"]
@@ -389,18 +532,25 @@ def block_control(codes):
             lines += [f"alterparam code={code}", "reset"]
         for comment, switches, stem, vectors in BLOCK_RUNS:
             lines.append(f"* {comment}")
-            lines += [f"alter {name} = {value:g}" for name, value in {**OPEN, **switches}.items()]
+            lines += switched(switches)
             lines += [SWEEP, f"wrdata {stem}_{code}.txt {vectors}"]
+        if code == REACH_CODE:
+            lines += reach_z_runs(vdd)
+        if code == gain_code:
+            lines += reach_gain_runs(vdd)
+    if gain_code is not None and gain_code not in codes:
+        lines += [f"* code {gain_code}", f"alterparam code={gain_code}", "reset"] + reach_gain_runs(vdd)
     return "\n".join(lines)
 
 
-def block_deck(env, codes=FIT_CODES):
+def block_deck(env, gain_code=None, codes=FIT_CODES):
     """The whole circuit with its differential ports brought out through large coupling capacitors.
 
     A port pair is shorted by its capacitor in series with a 1 mohm resistor, opened by 1 Tohm,
     or driven by the ac voltage of its meter source. Current sources inject a differential test
     current. Each run switches these and keeps the circuit's operating point. The whole
-    circuit's own gain is not run here, since the code sweep has it at every code.
+    circuit's own gain at reach 0 is the code sweep's. The Z node is run at every reach, and
+    where gain_code is given, the whole circuit's gain at every reach at that code.
 
     The runs of one code switch the ports with alter, because a reset of the extracted netlist
     costs about as long as the run itself. Only the code moves by alterparam and a reset.
@@ -454,7 +604,7 @@ CMZ yz zn 1u
 IZ zn zp dc 0 ac 0
 
 .control
-{block_control(codes)}
+{block_control(codes, gain_code, float(env['SIGNOFF_VDD']))}
 .endc
 .end
 """
@@ -462,21 +612,39 @@ IZ zn zp dc 0 ac 0
 
 # COMPILED MODEL
 
-def instance(fits, values, code):
-    """The model's instance parameters at one trim code, as written on its N line."""
+def instance(fits, values, code, added=None, reach=0):
+    """The model's instance parameters at one trim code, as written on its N line.
+
+    Without the added conductances the line leaves the reach at its default, 0.
+    """
     at_code(fits, code)
     items = [(name, fits[NOMINAL_CODE][name]) for name in FIXED]
     items += [(f"{name}_{fit_code}", fits[fit_code][name]) for name in TRIMMED for fit_code in FIT_CODES]
     items += [(name, values[name]) for name in LADDER]
-    return f"code={code} " + " ".join(f"{name}={value:.6g}" for name, value in items)
+    text = f"code={code} " + " ".join(f"{name}={value:.6g}" for name, value in items)
+    if added is None:
+        if reach_index(reach):
+            raise FitError(f"reach {reach} needs the conductances added at each reach")
+        return text
+    at_setting(fits, added, code, reach)
+    return text + f" reach={reach} " + " ".join(f"g_reach_{other}={added[other]:.6g}" for other in SHORTER_REACHES)
+
+
+def label(key):
+    """The name suffix and title of a model instance, keyed by its code or by (reach, code)."""
+    if isinstance(key, tuple):
+        reach, code = key
+        return f"{code}_reach{reach}", f"CODE {code} REACH {reach}"
+    return f"{key}", f"CODE {key}"
 
 
 def model_deck(texts):
-    """One model instance for each code in texts, a map from code to instance parameters."""
-    netlist, control = [], ["ac dec 40 100k 100g"]
-    for code, text in texts.items():
+    """One model instance for each key in texts, a map from a code or (reach, code) to instance parameters."""
+    netlist, control = [], [GAIN_SWEEP]
+    for key, text in texts.items():
+        code, title = label(key)
         netlist += [
-            f"* CODE {code}",
+            f"* {title}",
             f"NEQ{code} inp{code} inn{code} outp{code} outn{code} equalizer {text}",
             f"CLP{code} outp{code} 0 50f",
             f"CLN{code} outn{code} 0 50f",
@@ -503,8 +671,8 @@ def model_deck(texts):
 """
 
 
-def model_file(code):
-    return f"model_gain_{code}.txt"
+def model_file(key):
+    return f"model_gain_{label(key)[0]}.txt"
 
 
 def load_models(folder, names):
@@ -530,6 +698,10 @@ class CornerModel:
     gains: dict                   # code -> transistors' gain
     models: dict                  # code -> compiled model's gain, same axis
     pin_ratio: np.ndarray = None  # transistors, v(inp,inn)/v(sp,sn) from the same .ac as gain
+    reach_g_z: dict = None        # reach -> G_z fitted at REACH_CODE
+    added: dict = None            # shorter reach -> conductance added to G_z
+    reach_gains: dict = None      # shorter reach -> transistors' gain at the best code
+    reach_models: dict = None     # (shorter reach, code) -> compiled model's gain
 
     @property
     def parameters(self):
@@ -551,14 +723,43 @@ class CornerModel:
     def flat_db(self):
         return measure.flat_gain_db(self.frequency, 20 * np.log10(np.abs(self.model)))
 
+    def reach_instance(self, reach, code):
+        return instance(self.fits, self.values, code, self.added, reach)
+
 
 def same_axis(frequency, other):
     return frequency.shape == other.shape and np.allclose(frequency, other)
 
 
-def corner_model(env, folder):
-    """Best code, fits at codes 0, 8 and 15, and the compiled model's gain at every code."""
+def transistor_reaches(folder, frequency, sweep_gain):
+    """The block deck's gain at each shorter reach, once its gain at reach 0 matches the code sweep's."""
+    reach_gains = {}
+    for reach, (reach_frequency, gain) in read_reach_gains(folder).items():
+        if not same_axis(frequency, reach_frequency):
+            raise FitError(f"the block deck's gain at reach {reach} differs in axis from the code sweep")
+        reach_gains[reach] = gain
+    same = largest_difference_db(frequency, reach_gains.pop(0), sweep_gain, COMPARE_LOW_HZ, COMPARE_HIGH_HZ)
+    if same > SAME_GAIN_DB:
+        raise FitError(f"the block deck's gain at reach 0 differs from the code sweep's by {same:.3g} dB")
+    return reach_gains
+
+
+def read_models(folder, keys, frequency):
+    models = {}
+    for key in keys:
+        model_frequency, (model,) = measure.read_complex(Path(folder) / model_file(key), 1)
+        if not same_axis(frequency, model_frequency):
+            raise FitError("the model's sweep differs from the transistors'")
+        models[key] = model
+    return models
+
+
+def corner_model(env, folder, reach_gains=True):
+    """Best code, fits at codes 0, 8 and 15 and at every reach, and the compiled model's gain
+    at every code and reach; with reach_gains, the transistors' gain at every reach at the best code."""
     folder = Path(folder)
+    if env.get("reach", 0) != 0:
+        raise FitError(f"the model is fitted at every reach from reach 0, not from reach {env['reach']}")
     traces, errors = search.sweep_codes(env, folder)
     code = measure.best_code(errors)
     frequency, (_, pin_ratio) = traces[code]
@@ -568,22 +769,24 @@ def corner_model(env, folder):
             raise FitError(f"the code sweep's axis at code {other} differs from code {code}'s")
         gains[other] = gain
 
-    outputs = [name for fit_code in FIT_CODES for name in block_files(fit_code)]
-    search.run(folder, "blocks", block_deck(env), outputs)
+    search.run(folder, "blocks", block_deck(env, code if reach_gains else None), deck_files(reach_gains))
     values = ladder_values()
     fits = fit_codes(folder, values)
     trim_law(fits)
+    reach_g_z = fit_reaches(folder, values, fits)
+    added = added_conductances(fits, reach_g_z)
+    transistors = transistor_reaches(folder, frequency, gains[code]) if reach_gains else None
 
     load_models(folder, ["vari_slope"])
     texts = {other: instance(fits, values, other) for other in search.CODES}
     search.run(folder, "model", model_deck(texts), [model_file(other) for other in texts])
-    models = {}
-    for other in texts:
-        model_frequency, (model,) = measure.read_complex(folder / model_file(other), 1)
-        if not same_axis(frequency, model_frequency):
-            raise FitError("the model's sweep differs from the transistors'")
-        models[other] = model
-    return CornerModel(code, fits, values, frequency, gains, models, pin_ratio)
+    models = read_models(folder, texts, frequency)
+    reach_texts = {(reach, other): instance(fits, values, other, added, reach)
+                   for reach in SHORTER_REACHES for other in search.CODES}
+    search.run(folder, "model_reach", model_deck(reach_texts), [model_file(key) for key in reach_texts])
+    reach_models = read_models(folder, reach_texts, frequency)
+    return CornerModel(code, fits, values, frequency, gains, models, pin_ratio, reach_g_z, added, transistors,
+                       reach_models)
 
 
 # FIGURES
@@ -621,6 +824,26 @@ def worst(per_code, name, codes):
     return max(per_code[code][name] for code in codes)
 
 
+def worst_reach(per_reach):
+    """The largest of a figure over the shorter reaches."""
+    missing = [reach for reach in SHORTER_REACHES if reach not in per_reach]
+    if missing:
+        raise FitError(f"no comparison at reach {', '.join(map(str, missing))}")
+    return max(per_reach[reach] for reach in SHORTER_REACHES)
+
+
+def per_reach_errors(corner):
+    """Largest gain difference of the model from the transistors at each shorter reach, best code."""
+    errors = {}
+    for reach in SHORTER_REACHES:
+        model = (corner.reach_models or {}).get((reach, corner.code))
+        gain = (corner.reach_gains or {}).get(reach)
+        if model is None or gain is None:
+            raise FitError(f"no gain at reach {reach} and code {corner.code}")
+        errors[reach] = largest_difference_db(corner.frequency, model, gain, COMPARE_LOW_HZ, COMPARE_HIGH_HZ)
+    return errors
+
+
 def per_code_figures(corner):
     return {code: compare(corner.frequency, corner.models[code], corner.gains.get(code))
             for code in corner.models if code in corner.gains}
@@ -648,7 +871,18 @@ def figures(corner):
         "boost_db": best["boost_model_db"],
         "c_f_n": 1e9 * c_f_of(corner.values, parameters["k_y"], parameters["k_t"]),
         "fz_mhz": zero_hz(parameters, corner.values) / 1e6,
+        **reach_figures(corner),
     }
+
+
+def reach_figures(corner):
+    if not corner.reach_g_z or any(reach not in corner.reach_g_z for reach in REACHES):
+        raise FitError("G_z is not fitted at every reach")
+    errors = per_reach_errors(corner)
+    figures = {f"gz_ratio_r{reach}": corner.reach_g_z[reach] / corner.reach_g_z[0] for reach in SHORTER_REACHES}
+    figures.update({f"fit_err_r{reach}_db": errors[reach] for reach in SHORTER_REACHES})
+    figures["fit_err_reach_db"] = worst_reach(errors)
+    return figures
 
 
 def write_records(folder, corner):
@@ -672,6 +906,13 @@ def write_records(folder, corner):
     np.savetxt(folder / "codes.txt", np.array(rows), fmt=["%d", "%.4f", "%.4f", "%.4f", "%.4f"],
                header="code boost_model_db boost_transistor_db boost_err_db fit_err_db "
                       "(written by python3 -m varislope.fit)")
+
+    errors = per_reach_errors(corner)
+    rows = [[reach, corner.reach_g_z[reach], corner.reach_g_z[reach] - corner.reach_g_z[0],
+             corner.reach_g_z[reach] / corner.reach_g_z[0], errors.get(reach, math.nan)] for reach in REACHES]
+    np.savetxt(folder / "reaches.txt", np.array(rows), fmt=["%d", "%.6g", "%.6g", "%.4f", "%.4f"],
+               header=f"reach g_z_s added_s gz_ratio fit_err_db, G_z at code {REACH_CODE}, fit_err_db at code "
+                      f"{corner.code}, nan at reach 0 (written by python3 -m varislope.fit)")
 
 
 def bench(env, folder):
