@@ -229,22 +229,112 @@ def test_a_fold_of_mismatched_arrays_fails():
         eye.fold(time, source[:-3], result)
 
 
+# REACHES
+
+def test_the_worst_eye_over_the_reaches_is_picked_in_either_order():
+    codes = {1: 6, 2: 4, 3: 3}
+    for ratios, worst in (({0: 96.0, 1: 91.0, 2: 95.0, 3: 97.0}, 91.0),
+                          ({0: 88.0, 1: 97.0, 2: 95.0, 3: 96.0}, 88.0),
+                          ({0: 96.0, 1: 97.0, 2: 95.0, 3: 82.5}, 82.5)):
+        figures = eye.reach_figures(ratios, codes)
+        assert figures["ratio_reach_pct"] == worst
+        assert [figures[f"ratio_r{reach}_pct"] for reach in (1, 2, 3)] == [ratios[1], ratios[2], ratios[3]]
+        assert [figures[f"code_r{reach}"] for reach in (1, 2, 3)] == [6, 4, 3]
+    assert "ratio_r0_pct" not in figures
+
+
+@pytest.mark.parametrize("reach", [0, 1, 2, 3])
+def test_a_missing_reach_eye_fails(reach):
+    ratios = {0: 96.0, 1: 91.0, 2: 95.0, 3: 97.0}
+    del ratios[reach]
+    with pytest.raises(MeasureError, match=f"reach {reach}"):
+        eye.reach_figures(ratios, {1: 6, 2: 4, 3: 3})
+
+
+def test_a_missing_reach_code_fails():
+    with pytest.raises(MeasureError, match="reach 2"):
+        eye.reach_figures({0: 96.0, 1: 91.0, 2: 95.0, 3: 97.0}, {1: 6, 3: 3})
+
+
+def test_the_model_code_is_the_one_that_fits_the_reach_shelf_in_either_order():
+    frequency = np.logspace(5, 11, 241)
+    shelves = {reach: 3 * measure.shelf(frequency, *measure.reach_shelf(reach)) for reach in (0, 3)}
+    for near, far in ((5, 11), (11, 5)):
+        gains = {code: shelves[0] * (1 + 0.02 * code) for code in range(16)}
+        gains[near] = shelves[3]
+        gains[far] = shelves[3] * (1 + 0.3j * frequency / (frequency + 30e6))
+        assert eye.model_code(frequency, gains, 3) == near
+        assert eye.model_code(frequency, gains, 0) not in (near, far)
+
+
+def test_each_reach_runs_behind_the_inverse_of_its_shelf():
+    links = [(f"{reach}", f"code={reach + 2} reach={reach}", eye.trace_parameters(reach)) for reach in (1, 2, 3)]
+    text = eye.deck(links, 1, 2, "title", "eye_reach.txt")
+    for reach in (1, 2, 3):
+        fz, fp = measure.reach_shelf(reach)
+        trace = next(line for line in text.splitlines() if line.startswith(f"NTRACE{reach} "))
+        fields = dict(field.split("=") for field in trace.split() if "=" in field)
+        assert float(fields["f_zero"]) == pytest.approx(fp) and float(fields["f_pole"]) == pytest.approx(fz)
+        assert trace.split()[1:5] == [f"tp{reach}", f"tn{reach}", f"rp{reach}", f"rn{reach}"]
+        model = next(line for line in text.splitlines() if line.startswith(f"NEQ{reach} "))
+        assert model.split()[1:5] == [f"rp{reach}", f"rn{reach}", f"outp{reach}", f"outn{reach}"]
+        assert model.endswith(f"code={reach + 2} reach={reach}")
+    assert "wrdata eye_reach.txt out1 out2 out3 ref" in text
+    assert text.count("\nVSP ") == 1 and text.count("\nRREF ") == 1
+
+
+def test_the_deck_of_reach_zero_keeps_its_single_trace():
+    text = eye.deck([("", "code=10", "")], 1, 2, "title")
+    assert "NTRACE tp tn rp rn channel\n" in text
+    assert "NEQ rp rn outp outn eq code=10\n" in text
+    assert "wrdata eye.txt out ref" in text and "REACH" not in text
+
+
+def write_reach_waves(path, columns):
+    time = np.arange(40) * 1e-11
+    table = []
+    for column in columns:
+        table += [time, column(time)]
+    np.savetxt(path, np.column_stack(table), fmt="%.9e")
+    return time
+
+
+def test_reach_waves_are_read_in_reach_order(tmp_path):
+    time = write_reach_waves(tmp_path / "eye_reach.txt", [np.sin, np.cos, lambda t: 2 * t, lambda t: -t])
+    read_time, waves, reference = eye.read_reach_waves(tmp_path / "eye_reach.txt", (1, 2, 3))
+    assert np.allclose(read_time, time)
+    assert np.allclose(waves[2], np.cos(time)) and np.allclose(waves[3], 2 * time)
+    assert np.allclose(reference, -time)
+
+
+def test_a_reach_wave_file_short_of_a_reach_fails(tmp_path):
+    write_reach_waves(tmp_path / "eye_reach.txt", [np.sin, np.cos, lambda t: -t])
+    with pytest.raises(MeasureError, match="columns"):
+        eye.read_reach_waves(tmp_path / "eye_reach.txt", (1, 2, 3))
+
+
+def test_a_garbled_reach_wave_file_fails(tmp_path):
+    path = tmp_path / "eye_reach.txt"
+    write_reach_waves(path, [np.sin, np.cos, lambda t: 2 * t, lambda t: -t])
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        eye.read_reach_waves(path, (1, 2, 3))
+    with pytest.raises(MeasureError):
+        eye.read_reach_waves(tmp_path / "missing.txt", (1, 2, 3))
+
+
 # TRACE MODEL
 
-def test_the_compiled_trace_follows_the_half_order_trace(tmp_path):
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not installed"
-    osdi = tmp_path / "trace.osdi"
-    subprocess.run(["openvaf", "model/trace.va", "-o", str(osdi)], check=True, capture_output=True)
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
-    (tmp_path / "trace.sp").write_text("""half-order trace into 100 ohm
+TRACE_DECK = """half-order trace into 100 ohm
 .model channel vs_trace
 VCM cm 0 0.6
 VSP sp cm dc 0 ac 0.5
 VSN cm sn dc 0 ac 0.5
 RSP sp inp 50
 RSN sn inn 50
-NTRACE inp inn outp outn channel
+NTRACE inp inn outp outn channel{parameters}
 RL outp outn 100
 .control
 ac dec 20 100k 5g
@@ -252,12 +342,36 @@ let gain = v(outp,outn)/v(inp,inn)
 wrdata trace_gain.txt gain
 .endc
 .end
-""")
-    subprocess.run(["ngspice", "-b", "trace.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
-    frequency, (gain,) = measure.read_complex(tmp_path / "trace_gain.txt", 1)
+"""
+
+
+def compiled_trace(folder, parameters=""):
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    osdi = folder / "trace.osdi"
+    subprocess.run(["openvaf", "model/trace.va", "-o", str(osdi)], check=True, capture_output=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    (folder / "trace.sp").write_text(TRACE_DECK.format(parameters=parameters))
+    subprocess.run(["ngspice", "-b", "trace.sp"], cwd=folder, check=True, capture_output=True, timeout=120)
+    return measure.read_complex(folder / "trace_gain.txt", 1)
+
+
+def test_the_compiled_trace_follows_the_half_order_trace(tmp_path):
+    frequency, (gain,) = compiled_trace(tmp_path)
     error_db = 20 * np.log10(np.abs(gain / measure.trace(frequency)))
     assert frequency[0] == pytest.approx(100e3) and frequency[-1] == pytest.approx(5e9)
     assert np.max(np.abs(error_db)) < 0.2
     # About 16 dB of shelf loss and 1 dB of package pole at the Nyquist frequency.
     loss = 20 * np.log10(np.abs(measure.complex_at(frequency, gain, np.array([500e6]))[0]))
     assert -18 < loss < -16.8
+
+
+def test_the_compiled_trace_of_reach_three_follows_the_inverse_of_its_shelf(tmp_path):
+    frequency, (gain,) = compiled_trace(tmp_path, eye.trace_parameters(3))
+    fz, fp = measure.reach_shelf(3)
+    error_db = 20 * np.log10(np.abs(gain / measure.trace(frequency, fz=fz, fp=fp)))
+    assert np.max(np.abs(error_db)) < 0.2
+    # At 500 MHz the reach-3 shelf has risen about 9.2 dB of its 12.7, and the package pole adds
+    # 1 dB, against 17.4 dB of loss behind the specification's trace.
+    loss = 20 * np.log10(np.abs(measure.complex_at(frequency, gain, np.array([500e6]))[0]))
+    assert -10.8 < loss < -9.7

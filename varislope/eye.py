@@ -1,5 +1,10 @@
-"""PRBS7 eye of the Verilog-A model behind the half-order trace, from a transient."""
+"""PRBS7 eye of the Verilog-A model behind the half-order trace, from a transient.
 
+Each reach runs behind the inverse of its own shelf. Reach 0 takes the transistors' best code,
+and the shorter reaches take the code whose model gain best fits their shelf.
+"""
+
+import functools
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from varislope import measure, search
-from varislope.fit import FitError, corner_model, load_models
+from varislope.fit import REACHES, SHORTER_REACHES, FitError, corner_model, load_models
 from varislope.measure import MeasureError
 
 
@@ -230,14 +235,68 @@ def write_fold(path, phase, volts, flat_db, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# REACHES
+
+def model_code(frequency, gains, reach):
+    """The code whose gain, a map from code to gain, has the least shape error against the reach's shelf."""
+    fz, fp = measure.reach_shelf(reach)
+    errors = {code: measure.shape_error_db(frequency, 20 * np.log10(np.abs(gain)), fz=fz, fp=fp)
+              for code, gain in gains.items()}
+    return measure.best_code(errors)
+
+
+def trace_parameters(reach):
+    """The trace's instance parameters at a shorter reach: its shelf with the corners exchanged."""
+    fz, fp = measure.reach_shelf(reach)
+    return f" f_zero={fp:.6g} f_pole={fz:.6g}"
+
+
+def reach_figures(ratios, codes):
+    """The eye ratio and code of each shorter reach, and the worst ratio over every reach."""
+    missing = {reach for reach in REACHES if reach not in ratios}
+    missing |= {reach for reach in SHORTER_REACHES if reach not in codes}
+    if missing:
+        raise MeasureError(f"no eye at reach {', '.join(map(str, sorted(missing)))}")
+    figures = {f"ratio_r{reach}_pct": ratios[reach] for reach in SHORTER_REACHES}
+    figures.update({f"code_r{reach}": codes[reach] for reach in SHORTER_REACHES})
+    figures["ratio_reach_pct"] = min(ratios[reach] for reach in REACHES)
+    return figures
+
+
+def read_reach_waves(path, reaches):
+    """Time, the waveform of each reach and the reference from the reach deck's file."""
+    time, traces = measure.read_real(path, len(reaches) + 1)
+    return time, dict(zip(reaches, traces)), traces[-1]
+
+
 # BENCH
 
-def deck(instance, settle_periods, kept_periods, title):
+def deck(links, settle_periods, kept_periods, title, output="eye.txt"):
+    """The source and the reference, and one trace and model for each link (suffix, instance, trace).
+
+    Every link hangs on the one ideal source, so each sees the same pattern.
+    """
     bits = pattern(settle_periods + kept_periods)
     source = pwl_text(pwl_points(bits, SWING / 4, -SWING / 4))
     stop = bits.size * BIT_PERIOD
     start = settle_periods * measure.prbs().size * BIT_PERIOD
     step = BIT_PERIOD / SAMPLES_PER_BIT
+    circuits = []
+    for suffix, instance, trace in links:
+        heading = f"* REACH {suffix}\n" if suffix else ""
+        circuits.append(f"""{heading}RSP{suffix} sp tp{suffix} 50
+RSN{suffix} sn tn{suffix} 50
+NTRACE{suffix} tp{suffix} tn{suffix} rp{suffix} rn{suffix} channel{trace}
+CPADP{suffix} rp{suffix} 0 {PAD}
+CPADN{suffix} rn{suffix} 0 {PAD}
+NEQ{suffix} rp{suffix} rn{suffix} outp{suffix} outn{suffix} eq {instance}
+CLP{suffix} outp{suffix} 0 {LOAD}
+CLN{suffix} outn{suffix} 0 {LOAD}
+""")
+    nodes = " ".join(f"outp{suffix} outn{suffix}" for suffix, _, _ in links) + " refp refn"
+    differences = "\n".join(f"let out{suffix} = v(outp{suffix}) - v(outn{suffix})" for suffix, _, _ in links)
+    outputs = " ".join(f"out{suffix}" for suffix, _, _ in links) + " ref"
+    body = "\n".join(circuits)
     return f"""{title}
 .model channel vs_trace
 .model eq vari_slope_model
@@ -249,27 +308,19 @@ VSP sp cm {source}
 ESN cm sn sp cm 1
 
 * TRACE AND MODEL
-RSP sp tp 50
-RSN sn tn 50
-NTRACE tp tn rp rn channel
-CPADP rp 0 {PAD}
-CPADN rn 0 {PAD}
-NEQ rp rn outp outn eq {instance}
-CLP outp 0 {LOAD}
-CLN outn 0 {LOAD}
-
+{body}
 * REFERENCE
 RRP sp refp 50
 RRN sn refn 50
 RREF refp refn 100
 
 .control
-save outp outn refp refn
+save {nodes}
 tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}
-linearize outp outn refp refn
-let out = v(outp) - v(outn)
+linearize {nodes}
+{differences}
 let ref = v(refp) - v(refn)
-wrdata eye.txt out ref
+wrdata {output} {outputs}
 .endc
 .end
 """
@@ -279,7 +330,7 @@ def bench(env, folder, corner_model, settle_periods=SETTLE_PERIODS, kept_periods
     model = corner_model(env, folder)
     load_models(folder, ["trace"])
     title = f"vari-slope PRBS7 eye through the trace, model at code {model.code}"
-    search.run(folder, "eye", deck(model.instance, settle_periods, kept_periods, title), ["eye.txt"])
+    search.run(folder, "eye", deck([("", model.instance, "")], settle_periods, kept_periods, title), ["eye.txt"])
 
     time, (out, reference) = measure.read_real(folder / "eye.txt", 2)
     length = measure.prbs().size
@@ -296,6 +347,28 @@ def bench(env, folder, corner_model, settle_periods=SETTLE_PERIODS, kept_periods
                                          measure.flat_gain_db(model.frequency, gain_db)),
         "code": model.code,
     }
+
+    # SHORTER REACHES
+    # The three share one transient, which takes about 1.7 times as long as one alone.
+    codes = {reach: model_code(model.frequency, {code: model.reach_models[(reach, code)] for code in search.CODES},
+                               reach)
+             for reach in SHORTER_REACHES}
+    links = [(f"{reach}", model.reach_instance(reach, codes[reach]), trace_parameters(reach))
+             for reach in SHORTER_REACHES]
+    title = "vari-slope PRBS7 eye of the shorter reaches, each behind the inverse of its shelf"
+    search.run(folder, "eye_reach", deck(links, settle_periods, kept_periods, title, "eye_reach.txt"),
+               ["eye_reach.txt"])
+    time, waves, reference = read_reach_waves(folder / "eye_reach.txt", SHORTER_REACHES)
+    ratios = {0: result.ratio_pct}
+    for reach in SHORTER_REACHES:
+        fz, fp = measure.reach_shelf(reach)
+        gain_db = 20 * np.log10(np.abs(model.reach_models[(reach, codes[reach])]))
+        flat_db = measure.flat_gain_db(model.frequency, gain_db, fz=fz, fp=fp)
+        try:
+            ratios[reach] = eye(time, waves[reach], reference, BIT_PERIOD, length, kept_periods, flat_db).ratio_pct
+        except MeasureError as error:
+            raise MeasureError(f"reach {reach}: {error}") from error
+    figures.update(reach_figures(ratios, codes))
     return figures
 
 
@@ -303,7 +376,9 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m varislope.eye", file=sys.stderr)
         return 2
-    return search.command("eye", lambda env, folder: bench(env, folder, corner_model), (FitError,))
+    # The eye needs no transistor gain at the shorter reaches.
+    model = functools.partial(corner_model, reach_gains=False)
+    return search.command("eye", lambda env, folder: bench(env, folder, model), (FitError,))
 
 
 if __name__ == "__main__":
