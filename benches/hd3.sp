@@ -17,5 +17,6 @@ reset
 tran 0.25n 3u 0 0.5n
 linearize
 wrdata hd3.txt v(outp,outn) v(inp,inn)
+wrdata node.txt v(xdut.op,xdut.on)
 .endc
 .end

@@ -54,6 +54,7 @@ def hd3_file(folder, second, third, periods=12):
     output = 0.3 * (np.sin(angle) + second * np.cos(2 * angle + 0.4) + third * np.sin(3 * angle + 0.2))
     pins = 0.1 * np.sin(angle)
     write_real(folder / "hd3.txt", time, output, pins)
+    write_real(folder / "node.txt", time, 0.18 * np.sin(angle + 0.3))
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -63,6 +64,7 @@ def test_hd3_reads_a_planted_second_harmonic(tmp_path, sign):
     assert figures["hd2_dbc"] == pytest.approx(-50, abs=0.05)
     assert figures["hd3_dbc"] == pytest.approx(-40, abs=0.05)
     assert figures["pins_mvpp"] == pytest.approx(200, abs=0.1)
+    assert figures["node_mvpp"] == pytest.approx(360, abs=0.5)
 
 
 def test_hd3_keeps_the_second_and_third_harmonics_apart(tmp_path):
@@ -397,3 +399,17 @@ def test_reachswitch_reads_its_print_and_fails_on_a_missing_or_doubled_line(tmp_
     (tmp_path / "run.log").unlink()
     with pytest.raises(measure.MeasureError):
         post.reachswitch(tmp_path)
+
+
+def test_hd3_without_its_output_node_trace_fails(tmp_path):
+    hd3_file(tmp_path, 0.0, 0.0)
+    (tmp_path / "node.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.hd3(tmp_path)
+
+
+def test_swing_of_a_short_trace_fails(tmp_path):
+    time = np.arange(401) / (400 * 10e6)
+    write_real(tmp_path / "node.txt", time, np.sin(2 * np.pi * 10e6 * time))
+    with pytest.raises(measure.MeasureError, match="shorter"):
+        post.swing_mvpp(tmp_path / "node.txt", 10e6)

@@ -45,7 +45,18 @@ def harmonics(path, fundamental):
 
 
 def hd3(folder):
-    return harmonics(folder / "hd3.txt", 10e6)
+    figures = harmonics(folder / "hd3.txt", 10e6)
+    figures["node_mvpp"] = swing_mvpp(folder / "node.txt", 10e6)
+    return figures
+
+
+def swing_mvpp(path, fundamental, periods=10):
+    """Peak-to-peak of a trace over its last periods, in mV."""
+    time, (trace,) = measure.read_real(path, 1)
+    inside = time >= time[-1] - periods / fundamental - 1e-12
+    if time[-1] - time[0] < periods / fundamental:
+        raise measure.MeasureError(f"{path}: shorter than {periods} periods")
+    return 1e3 * (trace[inside].max() - trace[inside].min())
 
 
 HD3_300M_HZ = 300e6
