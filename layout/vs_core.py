@@ -38,6 +38,25 @@ MOS.update({
     'XMCZD': ('pmos', 102, 0.5, 17),
     'XMCZC': ('nmos', 10.6, 0.5, 2),
     'XMCZT': ('nmos', 24, 1.0, 6),
+    'XPLO': ('pmos', 1, 0.13, 1),
+    'XPLZ': ('pmos', 1, 0.13, 1),
+    'XPCO': ('pmos', 1, 0.13, 1),
+    'XPCZ': ('pmos', 1, 0.13, 1),
+    # vs_core; the switches in fingers of 2.5 and 3 um, low enough for the resistor array
+    'XSAP': ('pmos', 5, 0.13, 2),
+    'XSAN': ('pmos', 5, 0.13, 2),
+    'XSBP': ('pmos', 12, 0.13, 4),
+    'XSBN': ('pmos', 12, 0.13, 4),
+    'XIAN': ('nmos', 0.5, 0.13, 1),
+    'XIAP': ('pmos', 1, 0.13, 1),
+    'XIBN': ('nmos', 0.5, 0.13, 1),
+    'XIBP': ('pmos', 1, 0.13, 1),
+    'XIPN': ('nmos', 0.5, 0.13, 1),
+    'XIPP': ('pmos', 1, 0.13, 1),
+    'XPOP': ('nmos', 1, 0.13, 1),
+    'XPON': ('nmos', 1, 0.13, 1),
+    'XPZP': ('nmos', 1, 0.13, 1),
+    'XPZN': ('nmos', 1, 0.13, 1),
     # vs_cmfb
     'XM1': ('nmos', 4, 2.0, 1),
     'XM2': ('nmos', 4, 2.0, 1),
@@ -73,6 +92,10 @@ RES.update({
     'XRLN': (1, 8.4),
     'XRZP': (1, 17),
     'XRZN': (1, 17),
+    'XRAP': (1, 24.18),
+    'XRAN': (1, 24.18),
+    'XRBP': (1, 9.02),
+    'XRBN': (1, 9.02),
 })
 
 # LADDER SIZES
@@ -133,6 +156,45 @@ LADDER_RES, LADDER_CHAIN, LADDER_SECTIONS, CAP_SIDE = read_ladder()
 SECTIONS = [count for count, _ in LADDER_SECTIONS]
 LADDER_NODES = sorted({net for _, plates in LADDER_SECTIONS for net in plates} | {'zp', 'zn'})
 RES.update(LADDER_RES)
+
+
+# SINGLE GATES
+# The mode inverters and the power-down pulls have one gate of 0.13 um, too short for a gate
+# bar, so each gate ends in a poly pad with one contact.
+def gate_pad(block, mos, side, reach=0.0, stretch=0.0):
+    """Metal1 pad over the contact beyond one end of a single gate, widened sideways by reach
+    (negative to the left) and away from the device by stretch."""
+    gate = mos.gates[0]
+    if side == 'top':
+        edge, sign = gate.y2 - 0.18, 1
+    else:
+        edge, sign = gate.y1 + 0.18, -1
+    centre = snap(edge + sign * 0.46)
+    block.box('poly', gate.cx - 0.2, edge + sign * 0.1, gate.cx + 0.2, edge + sign * 0.76)
+    block.box('cont', gate.cx - 0.08, centre - 0.08, gate.cx + 0.08, centre + 0.08)
+    pad = block.box('m1', gate.cx - 0.2 + min(reach, 0.0), centre - 0.2, gate.cx + 0.2 + max(reach, 0.0),
+                    centre + 0.2)
+    if stretch:
+        pad = block.box('m1', gate.cx - 0.2, min(centre, centre + sign * stretch) - 0.2, gate.cx + 0.2,
+                        max(centre, centre + sign * stretch) + 0.2)
+    return pad
+
+
+def strip_via(block, strip, y):
+    """Via1 on a source or drain strip at height y."""
+    block.box('m1', strip.cx - 0.13, y - 0.2, strip.cx + 0.13, y + 0.2)
+    block.box('v1', strip.cx - 0.095, y - 0.095, strip.cx + 0.095, y + 0.095)
+
+
+def strip_jog(block, strip, y_from, x_to, y_to):
+    """Metal1 from a strip sideways at height y_from to x_to, then along x_to to height y_to."""
+    block.box('m1', min(strip.x1, x_to - 0.15), y_from - 0.15, max(strip.x2, x_to + 0.15), y_from + 0.15)
+    block.box('m1', x_to - 0.15, min(y_from, y_to) - 0.15, x_to + 0.15, max(y_from, y_to) + 0.15)
+
+
+def single(block, name, x, y_centre):
+    """One finger with its active area centred at height y_centre, left edge at x."""
+    return Mos(block, name, x, y_centre - MOS[name][1] / 2)
 
 
 # OUTPUT STAGE
@@ -202,6 +264,27 @@ def build_out():
                     strips += m.drains() if pick == 'drain' else m.sources()
             lines.connect(nets[pick + '_' + role.lower()], strap(block, strips, level))
 
+    # POWER-DOWN PULL-DOWNS
+    # Beside the quads, the p side mirrored on the n side at the same heights: the drain at the
+    # height of the zn or outp strap, on that strap or on a stub to its own column line, the
+    # source up to the dummies' ties, the gate pad on top and taken up to the pd line in Metal4.
+    y_z = bus_levels(gmf, 4)[3]
+    y_out = bus_levels(gms, 4)[3]
+    x_left = rows_x1 + 1.0
+    pd_gates = []
+    for y_pull, y_tie, names, nets in ((y_z, gmf[0].active.y2 + 0.46, ('XPZP', 'XPZN'), ('zp', 'zn')),
+                                       (y_out, gms[0].active.y2 + 0.46, ('XPOP', 'XPON'), ('outp', 'outn'))):
+        left = single(block, names[0], x_left, y_pull)
+        right = single(block, names[1], 2 * centre - x_left - left.active.width, y_pull)
+        for mos, net, drain, source, inward in ((left, nets[0], left.strips[0], left.strips[1], 1),
+                                                 (right, nets[1], right.strips[1], right.strips[0], -1)):
+            strip_via(block, drain, y_pull)
+            lines.connect(net, block.hline('m2', drain.cx - 0.25, drain.cx + 0.25, y_pull, LINE))
+            strip_jog(block, source, mos.active.y2 - 0.15, source.cx + inward * 0.7, y_tie)
+            pad = gate_pad(block, mos, 'top')
+            block.via(pad.cx, pad.cy, 'm1', 'm4')
+            pd_gates.append((pad.cx, pad.cy))
+
     # TAILS
     # rows in pairs with their gate bars facing under one nvdta track, the tracks joined
     # just outside the ring
@@ -252,6 +335,19 @@ def build_out():
     lines.connect('ploadout', strap(block, rod.drains(), levels[0]))
     to_ring(block, strap(block, rod.sources(), levels[1]), well_area)
 
+    # PLOADOUT PULL-UP
+    # Under the ploadout track right of the loads, the source up to the upper row's vdd strap,
+    # the gate pad brought down between the track and the lower row's outn strap
+    pull = single(block, 'XPLO', rows_x2 - 4.0, track.cy)
+    strip_via(block, pull.strips[0], track.cy)
+    y_vdd = bus_levels(loads[3], 3)[1]
+    block.box('m1', pull.strips[1].x1, pull.active.y2 - 0.1, pull.strips[1].x2, y_vdd)
+    strip_via(block, pull.strips[1], y_vdd)
+    y_gate = snap((bus_levels(loads[2], 3)[2] + LINE / 2 + track.y1) / 2)
+    pad = gate_pad(block, pull, 'bottom', stretch=pull.active.y1 - 0.46 - y_gate)
+    block.via(pad.cx, y_gate, 'm1', 'm4')
+    pdb_gates = [(pad.cx, y_gate)]
+
     # RESISTOR ARRAY
     # The sense pairs sit side by side with their midpoints between them, under the ladder's
     # bars, which are turned so that consecutive bars meet on one side.
@@ -300,6 +396,65 @@ def build_out():
             side.connect('zp', block.hline('m2', side_xs['zp'], outer_left.cx, outer_left.cy, 0.4))
             side.connect('zn', block.hline('m2', outer_right.cx, side_xs['zn'], outer_right.cy, 0.4))
         y = max(bar_left.outline.y2, bar_right.outline.y2) + 0.8
+
+    # REACH SEGMENTS
+    # Two rows above R_z, mirrored about the centre. XRA starts on the side line of zp or zn
+    # and XRB on the column line, so both end a little short of the centre, where their
+    # switches share a well island. The switches' sources meet on one zmid strap, dropped to
+    # the R_z bridge below, so rap and rbp stay a few um long.
+    inner = {}
+    pitch = res_geometry('XRAP', 1)[1] + 0.8
+    for names, y_bar, left_line, right_line in ((('XRAP', 'XRAN'), y, side, side),
+                                                (('XRBP', 'XRBN'), y + pitch, lines, lines)):
+        bar_left = Res(block, names[0], left_line.xs['zp'] - res_geometry(names[0], 1)[2][0][0], y_bar, 1)
+        bar_right = Res(block, names[1], right_line.xs['zn'] - res_geometry(names[1], 1)[2][1][0], y_bar, 1)
+        for head in bar_left.heads + bar_right.heads:
+            head_via(head)
+        outer_left, inner[names[0]] = bar_left.heads
+        inner[names[1]], outer_right = bar_right.heads
+        for head, line, net in ((outer_left, left_line, 'zp'), (outer_right, right_line, 'zn')):
+            block.via(head.cx, head.cy, 'm2', 'm3')
+            line.reach(net, head.cy)
+        band_top = bar_left.outline.y2
+    y_rap, y_rbp = inner['XRAP'].cy, inner['XRBP'].cy
+
+    # SWITCHES
+    # XSB outside XSA on each side. rap crosses XSB's strips to XSA, below the zmid and rbp
+    # straps.
+    y_switch = y_rap - 0.4
+    sb_left = Mos(block, 'XSBP', inner['XRAP'].cx + 1.6, y_switch)
+    sa_left = Mos(block, 'XSAP', sb_left.active.x2 + UNIT_GAP, y_switch)
+    sa_right = Mos(block, 'XSAN', 2 * centre - sa_left.active.x2, y_switch)
+    sb_right = Mos(block, 'XSBN', 2 * centre - sb_left.active.x2, y_switch)
+    for mos, head, x_end in ((sa_left, inner['XRAP'], 'x1'), (sa_right, inner['XRAN'], 'x2'),
+                             (sb_left, inner['XRBP'], 'x1'), (sb_right, inner['XRBN'], 'x2')):
+        strap(block, mos.drains(), head.cy, **{x_end: head.cx})
+    y_mid = snap((y_rap + y_rbp) / 2)
+    strap(block, sum((m.sources() for m in (sb_left, sa_left, sa_right, sb_right)), []), y_mid)
+    block.via(exits['zmid'].cx, y_mid, 'm2', 'm3')
+    block.vline('m3', exits['zmid'].cx, exits['zmid'].cy, y_mid, LINE)
+    for names, side_name, net in ((('XSAP', 'XSAN'), 'bottom', 'swa'), (('XSBP', 'XSBN'), 'top', 'swb')):
+        pair = [m for m in (sa_left, sa_right, sb_left, sb_right) if m.name in names]
+        track = gate_track(block, [gate_bar(block, m.gates, side_name) for m in pair])
+        pads = block.via(track.x1 + 0.2, track.cy, 'm2', 'm4')
+        block.pin(net, 'm4', pads['m4'])
+
+    # ISLAND WELL
+    # One ntap across the centre, fed from the well ring below by two Metal3 lines either side
+    # of the zmid drop
+    x_vdd = [snap(centre - 1.6), snap(centre + 1.6)]
+    tap_width = x_vdd[1] - x_vdd[0] + 1.0
+    block.insert(pcell('ntap1', w=size(tap_width), l=size(1.0)), centre - tap_width / 2, y_switch)
+    for x in x_vdd:
+        block.via(x, y_switch + 0.5, 'm1', 'm3')
+        block.via(x, well_ring.y2 - 0.5, 'm1', 'm3')
+        block.vline('m3', x, well_ring.y2 - 0.5, y_switch + 0.5, LINE)
+    island = Box(sb_left.active.x1 - 0.4, y_switch - 0.4, sb_right.active.x2 + 0.4,
+                 max(m.active.y2 for m in (sa_left, sb_left)) + 0.4)
+    block.box('nwell', island.x1, island.y1, island.x2, island.y2)
+    y = max(band_top, island.y2) + 0.8
+
+    # LADDER BARS
     for name, left_net, right_net in chain:
         bar = Res(block, name, centre - res_length(name) / 2, y, 1)
         for head, net in zip(bar.heads, (left_net, right_net)):
@@ -325,6 +480,16 @@ def build_out():
                                          y_exit, LINE))
     block.pin('outmid', 'm4', block.hline('m4', edge_left, edge_right, exits['outmid'].cy, LINE))
     block.pin('zmid', 'm4', block.hline('m4', exits['zmid'].cx, edge_right, exits['zmid'].cy, LINE))
+
+    # POWER-DOWN LINES
+    # Metal4 over the top tie row of the tails for pd and over the well's tie row for pdb, where
+    # they pass over no signal strap
+    for net, y_line, gates, x_end in (('pd', tie_rows[-1] + TIE_WIDTH / 2, pd_gates, None),
+                                      ('pdb', well_tie_y + TIE_WIDTH / 2, pdb_gates, edge_right)):
+        x_end = max(x for x, _ in gates) + LINE / 2 if x_end is None else x_end
+        block.pin(net, 'm4', block.hline('m4', edge_left, x_end, y_line, LINE))
+        for x, y_gate in gates:
+            block.vline('m4', x, min(y_line, y_gate) - LINE / 2, max(y_line, y_gate) + LINE / 2, LINE)
     lines.draw()
     side.draw()
     supply_pins(block, well_ring, sub_ring)
@@ -451,6 +616,27 @@ def build_z():
         track = load_pair(block, pair, well_area, lines, 'zp', 'zn')
         lines.connect('ploadz', track, track.cy)
 
+    # POWER-DOWN PULL-UPS
+    # Between the diodes and the cmz pair, below the lowest strap of zp and zn, so neither the
+    # pulls nor pdb meet a Z line. Each drain reaches its own column line on a stub, each
+    # source goes up to the cmz pair's dummy ties, and pdb runs in Metal4 along the gate pads.
+    y_pull = snap(rzd.active.y2 + 1.85)
+    x_pulls = (rows_x1 + 3.0, cz[-1].active.x2 + 2.0)
+    if x_pulls[1] + 1.0 > czd.active.x1:
+        raise ValueError('no room for XPCZ between the cmz pair and XMCZD')
+    gates = []
+    for name, x, net in (('XPLZ', x_pulls[0], 'ploadz'), ('XPCZ', x_pulls[1], 'cmz')):
+        pull = Mos(block, name, x, y_pull)
+        drain = pull.strips[0] if net == 'ploadz' else pull.strips[1]
+        source = pull.strips[1] if net == 'ploadz' else pull.strips[0]
+        strip_via(block, drain, pull.active.cy)
+        lines.connect(net, block.hline('m2', drain.cx - 0.25, drain.cx + 0.25, pull.active.cy, LINE))
+        block.box('m1', source.x1, pull.active.y2 - 0.1, source.x2, cz[0].active.y1 - 0.46)
+        pad = gate_pad(block, pull, 'bottom')
+        block.via(pad.cx, pad.cy, 'm1', 'm4')
+        gates.append(pad)
+    block.pin('pdb', 'm4', block.hline('m4', edge_left, gates[-1].cx + LINE / 2, gates[-1].cy, LINE))
+
     # EXITS
     top = well_ring.y2 + 1.0
     for net in ('zp', 'zn'):
@@ -460,6 +646,61 @@ def build_z():
     lines.draw()
     supply_pins(block, well_ring, sub_ring)
     block.outline = Box(edge_left, 0, edge_right, top)
+    return block
+
+
+# MODE INVERTERS
+MODE_PITCH = 2.4
+
+
+def build_modes():
+    """The inverters from pd, reach0 and reach1, each an NMOS in a substrate ring under its PMOS
+    in a well ring, and XPCO in the PMOS row after the pd inverter. Inputs and outputs are
+    Metal2 lines at the left and the right of each column."""
+    block = Block('vs_core_modes')
+    columns = [('pd', 'XIPN', 'XIPP', 'pdb'), (None, None, 'XPCO', None),
+               ('reach0', 'XIAN', 'XIAP', 'swa'), ('reach1', 'XIBN', 'XIBP', 'swb')]
+    xs = [index * MODE_PITCH for index in range(len(columns))]
+    area_x1 = xs[0] - 0.8 - TIE_SPACE
+    area_x2 = xs[-1] + 0.86 + TIE_SPACE
+
+    # SUBSTRATE PART
+    y_n = TIE_WIDTH + TIE_SPACE
+    sub_area = Box(area_x1, TIE_WIDTH, area_x2, y_n + MOS['XIPN'][1] + 0.66 + TIE_SPACE)
+    sub_ring = tie_ring(block, sub_area, 'ptap1')
+    well_y1 = sub_ring.y2 + 2.5 + TIE_WIDTH
+    y_p = well_y1 + TIE_SPACE + 0.66
+    well_area = Box(area_x1, well_y1, area_x2, y_p + MOS['XIPP'][1] + TIE_SPACE)
+    well_ring = tie_ring(block, well_area, 'ntap1')
+    y_gap = snap((sub_ring.y2 + well_ring.y1) / 2)
+    y_top = well_ring.y2 + 0.8
+
+    outputs = {}
+    for x, (net_in, name_n, name_p, net_out) in zip(xs, columns):
+        pmos = Mos(block, name_p, x, y_p)
+        block.box('m1', pmos.strips[0].x1, pmos.active.y1, pmos.strips[0].x2, well_ring.y2 - 0.5)
+        pad_p = gate_pad(block, pmos, 'bottom', -1.0)
+        if name_n is None:
+            # XPCO, gated by pdb, drain under the cmo line
+            block.pin('cmo', 'm1', pmos.strips[1])
+            block.box('v1', x - 0.495, pad_p.cy - 0.095, x - 0.305, pad_p.cy + 0.095)
+            block.hline('m2', outputs['pdb'].x1, x - 0.2, pad_p.cy, 0.4)
+            continue
+        nmos = Mos(block, name_n, x, y_n)
+        block.box('m1', nmos.strips[0].x1, sub_ring.y1 + 0.5, nmos.strips[0].x2, nmos.active.y2)
+        pad_n = gate_pad(block, nmos, 'top', -1.0)
+        for pad in (pad_n, pad_p):
+            block.box('v1', x - 0.495, pad.cy - 0.095, x - 0.305, pad.cy + 0.095)
+        block.pin(net_in, 'm2', block.vline('m2', x - 0.4, pad_n.cy - 0.2, pad_p.cy + 0.2, 0.3))
+        for mos in (nmos, pmos):
+            strip_via(block, mos.strips[1], mos.active.cy)
+        outputs[net_out] = block.vline('m2', nmos.strips[1].cx, nmos.active.cy - 0.2, y_top + 0.2, 0.3)
+        block.pin(net_out, 'm2', outputs[net_out])
+
+    block.pin('vss', 'm1', Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, sub_ring.y1 + TIE_WIDTH))
+    block.pin('vdd', 'm1', Box(well_ring.x1, well_ring.y2 - TIE_WIDTH, well_ring.x2, well_ring.y2))
+    block.gap = y_gap
+    block.outline = Box(sub_ring.x1, sub_ring.y1, sub_ring.x2, y_top)
     return block
 
 
@@ -925,6 +1166,57 @@ for item in placed.values():
         TOP.via(x_tap, ring.cy, 'm1', 'm5')
         TOP.vline('m5', x_tap, ring.cy, y_rail, 1.0)
 
+# MODES
+# The mode inverters sit over the O amplifier, left of its vdd strap, with XPCO right under the
+# cmo line. Their pins come up in Metal5 from the core's lower edge. pd goes on in Metal4 to
+# the pull-downs, pdb over the output stage's well and down the lane to the Z block, and swa
+# and swb up in Metal5 and across in Metal4 to the switches.
+modes_block = build_modes()
+x_strap = cmfbo.pin('vdd').x2 - 0.5
+y_xpco = modes_block.pins['cmo'][0][1].cy
+modes = Placed(modes_block, x_strap - 1.5 - modes_block.outline.width, gates.cy - y_xpco)
+drain = modes.pin('cmo')
+TOP.via(drain.cx, gates.cy, 'm1', 'm4')
+vdd_band = modes.pin('vdd')
+TOP.box('m1', vdd_band.x2 - 0.5, vdd_band.y1 + 0.08, x_strap + 0.5, vdd_band.y2 - 0.08)
+TOP.via(x_strap, vdd_band.cy, 'm1', 'm5')
+vss_band = modes.pin('vss')
+x_ground = snap(vss_band.x1 + 0.5)
+TOP.via(x_ground, vss_band.cy, 'm1', 'm4')
+wire('m4', x_ground, vss_band.cy, x_ground, 0.5)
+TOP.via(x_ground, 0.5, 'm1', 'm4')
+
+y_gap = snap(modes.dy + modes_block.gap)
+for net in ('pd', 'reach0', 'reach1'):
+    x = modes.pin(net).cx
+    TOP.vline('m5', x, 0.0, y_gap + 0.25, LINE)
+    TOP.via(x, y_gap, 'm2', 'm5')
+pd_line = out_p.pin('pd')
+x = modes.pin('pd').cx
+TOP.via(x, pd_line.cy, 'm4', 'm5')
+wire('m4', x, pd_line.cy, pd_line.x1 + 0.5, pd_line.cy)
+
+pdb_line = out_p.pin('pdb')
+line = modes.pin('pdb')
+TOP.vline('m2', line.cx, line.y2 - 0.2, pdb_line.cy + 0.2, 0.3)
+TOP.via(line.cx, pdb_line.cy, 'm2', 'm4')
+wire('m4', line.cx, pdb_line.cy, pdb_line.x1 + 0.5, pdb_line.cy)
+pdb_z = z_p.pin('pdb')
+x_pdb = lane(out_p, z_p, 1)
+wire('m4', pdb_line.x2 - 0.5, pdb_line.cy, x_pdb, pdb_line.cy)
+wire('m4', x_pdb, pdb_line.cy, x_pdb, pdb_z.cy)
+wire('m4', x_pdb, pdb_z.cy, pdb_z.x1 + 0.5, pdb_z.cy)
+
+y_up = snap(pdb_line.cy + 2.3)
+for net in ('swa', 'swb'):
+    line = modes.pin(net)
+    gate = out_p.pin(net)
+    TOP.vline('m2', line.cx, line.y2 - 0.2, y_up + 0.2, 0.3)
+    TOP.via(line.cx, y_up, 'm2', 'm5')
+    wire('m5', line.cx, y_up, line.cx, gate.cy)
+    TOP.via(line.cx, gate.cy, 'm4', 'm5')
+    wire('m4', line.cx, gate.cy, gate.cx, gate.cy)
+
 # PORTS
 labels = [
     ('outp', out_p.pin('outp'), 'm3'), ('outn', out_p.pin('outn'), 'm3'),
@@ -938,6 +1230,8 @@ for net, item, layer in labels:
     TOP.label(net, layer, item.cx, item.cy)
 for net in ('zp', 'zn'):
     TOP.label(net, 'm3', min(drops[net]), bus_y[net])
+for net in ('reach0', 'reach1', 'pd'):
+    TOP.label(net, 'm5', modes.pin(net).cx, 0.5)
 TOP.label('nvdta', 'm4', snap((x_nvdta + x_nvdta_z) / 2), Y_NVDTA)
 TOP.label('nbias', 'm4', snap((x_nbias_o + x_nbias) / 2), Y_NBIAS)
 TOP.label('vdd', 'm5', circuits_x2 - 2.0, y_rail)
