@@ -91,9 +91,10 @@ AXIS = snap((core.x('outp') + core.x('outn')) / 2)
 # The core's output lines run in Metal3 from y 61.7 up; Metal4 and Metal5 are free above them
 # up to the gate lines at y 121.
 Y_DROP = 64.0
-CHANNEL = {'nbias': -2.0, 'nvdta': -3.0, 'vgin': -4.0, 'vrefo': -5.0, 'vrefz': -6.0}
-Y_TAP = -7.5
-ROW_TOP = -9.5
+CHANNEL = {'reach0': -2.0, 'reach1': -3.0, 'pd': -4.0, 'nbias': -5.0, 'nvdta': -6.0, 'vgin': -7.0, 'vrefo': -8.0,
+           'vrefz': -9.0}
+Y_TAP = -10.5
+ROW_TOP = -12.5
 
 buffer.place(AXIS - (buffer.ports['inp'][1] + buffer.ports['inn'][1]) / 2, ROW_TOP - buffer.own.y2)
 bias.place(core.x('outn') + 6.0 - bias.own.x1, ROW_TOP - bias.own.y2)
@@ -124,7 +125,7 @@ for side, buffer_pin in (('outp', 'inp'), ('outn', 'inn')):
 # Z AND COMMON-MODE JOINS
 # The core's loop-break ports are joined here. zp and zn step down from their Metal3 buses in
 # Metal4, cross the gate lines in Metal5 and land on zgp and zgn; the Metal5 supply rail at
-# y 153 to 155 is passed in Metal4.
+# y 157.5 to 159.5 is passed in Metal4.
 for x_join, bus, gate in ((103.0, 'zp', 'zgp'), (180.0, 'zn', 'zgn')):
     y_bus, y_gate = core.y(bus), core.y(gate)
     down(x_join, y_bus, 'm3', 'm4')
@@ -141,12 +142,14 @@ wire('m5', core.x('cmz'), 30.0, core.x('cmza'), 30.0)
 down(core.x('cmza'), 30.0, 'm5', 'm3')
 
 # BIAS LINES
-# Metal4 lines in the channel. The core's bias inputs are reached by Metal5 drops, the bias
-# block's pins and the input stage's by Metal3.
-CORE_DROPS = {'nbias': AXIS, 'nvdta': core.x('nvdta'), 'vrefo': core.x('vrefo'), 'vrefz': core.x('vrefz')}
+# Metal4 lines in the channel. The core's bias and mode inputs are reached by Metal5 drops, the
+# bias block's pins and the input stage's by Metal3.
+CORE_DROPS = {'nbias': AXIS, 'nvdta': core.x('nvdta'), 'vrefo': core.x('vrefo'), 'vrefz': core.x('vrefz'),
+              'reach0': core.x('reach0'), 'reach1': core.x('reach1'), 'pd': core.x('pd')}
+MODE_NETS = ('reach0', 'reach1', 'pd')
 STAGE_NETS = ('vgin', 'nbias')
 for net, y_line in CHANNEL.items():
-    xs = [bias.x(net)]
+    xs = [] if net in MODE_NETS else [bias.x(net)]
     if net in CORE_DROPS:
         x = CORE_DROPS[net]
         xs.append(x)
@@ -160,9 +163,10 @@ for net, y_line in CHANNEL.items():
         down(x, y_line, 'm4', 'm3')
         wire('m3', x, y_line, x, stage.y(net))
         down(x, stage.y(net), 'm3', stage.layer(net))
-    x = bias.x(net)
-    down(x, y_line, 'm4', bias.layer(net))
-    wire(bias.layer(net), x, y_line, x, bias.y(net))
+    if net not in MODE_NETS:
+        x = bias.x(net)
+        down(x, y_line, 'm4', bias.layer(net))
+        wire(bias.layer(net), x, y_line, x, bias.y(net))
     wire('m4', min(xs), y_line, max(xs), y_line)
 
 # SUPPLY RINGS
@@ -206,7 +210,7 @@ def vss_bridge(x, y, x_ring=None, y_ring=None):
 
 
 # Core: the Metal5 vdd rail runs out to the right, the Metal5 vss line on the left is bridged.
-TOP.hline('m5', 319.0, X_VDD_RIGHT, 154.0, 2.0)
+TOP.hline('m5', 319.0, X_VDD_RIGHT, 158.5, 2.0)
 for y in (60.0, 140.0):
     vss_bridge(-5.53, y, x_ring=X_VSS_LEFT)
 
@@ -268,6 +272,18 @@ for net, y_line in zip(('ibias', 'trim3', 'trim2', 'trim1', 'trim0', 'pd'), Y_BI
     down(x_pin, y_line, bias.layer(net), 'm4')
     wire('m4', x_pin, y_line, vss_outer.x2 - 0.25, y_line)
     ports.append((net, vss_outer.x2 - 0.25, y_line))
+
+# The reach pins leave along the channel. pd's channel line drops in Metal3 beside the bias
+# block onto the bias block's pd line, which carries the port.
+for net in ('reach0', 'reach1'):
+    wire('m4', core.x(net), CHANNEL[net], vss_outer.x2 - 0.25, CHANNEL[net])
+    ports.append((net, vss_outer.x2 - 0.25, CHANNEL[net]))
+x_pd = snap(bias.outline.x2 + 1.5)
+y_pd = Y_BIAS_PINS[5]
+wire('m4', core.x('pd'), CHANNEL['pd'], x_pd, CHANNEL['pd'])
+down(x_pd, CHANNEL['pd'], 'm4', 'm3')
+wire('m3', x_pd, CHANNEL['pd'], x_pd, y_pd)
+down(x_pd, y_pd, 'm3', 'm4')
 
 for net, x, y in ports:
     TOP.label(net, 'm4', x, y)
