@@ -233,8 +233,8 @@ The drawn core was read at corners beyond the first three, slow and typical tran
 85 C on 1.14 V among them, and a transient PRBS7 eye was run on the transistors apart from the
 project's benches. D findings come from that reading. The plan for drawing every block and for
 the reach and power-down modes was then reviewed by one reviewer who had no part in it, and C
-findings come from that review. The C rows are covered by the macro and mode work that
-follows, and until then they name the planned fix and nothing more.
+findings come from that review. Every C row is now covered by the drawn macro and the reach
+and power-down modes, and names the rows that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +294,9 @@ follows, and until then they name the planned fix and nothing more.
        README; the 0.8 dB first given here was a misread), so it does not set the shelf's
        height.
      - moderate
-     - The README and the datasheet say what the trim moves. The reach control is planned as
-       a mode.
-     - reading; reach rows later
+     - The README and the datasheet say what the trim moves. The pins ``reach0`` and
+       ``reach1`` move the shelf's corner and rise together (20, 17, 14 and 12.7 dB).
+     - reading; ``shape_reach``, ``nyquist_gap`` at every reach, ``eye_reach``
    * - D8
      - The eye above 100% at ss_cold was put down to gain over the shelf, and the output
        common mode was given as about 0.35 V.
@@ -308,14 +308,12 @@ follows, and until then they name the planned fix and nothing more.
      - ``nyquist_gap`` at reaches 2 and 3, ff_hot on 1.14 V: 1.59 and 1.77 dB by a one-node
        model calibrated to reach 0.
      - serious
-     - Reach 0 is at 1.2 dB or less on the macro's extraction before the reaches are added:
-       0.58 dB at worst (ss_cold) and 0.37 dB at ff_hot on 1.14 V, with no extra current, in
-       the CI run named in the README. The output node was split by device on that extraction
-       (README, The drawn macro) and the peaking capacitor kept at 65 um. The best code leaves
-       the window of 4 to 11 at ss_cold and the hot corners, which is listed with three
-       attempts (design failure notes). Planned: a reach-3 rise of 12.7 dB.
-     - ``nyquist_gap`` and ``nyquist_gap_low_supply`` of ``signoff/vari_slope_macro.toml`` at
-       reach 0; planned: the same at every reach
+     - Reach 0 was brought to 1.2 dB or less on the macro's extraction before the reaches
+       were added, with no extra current, and the reach-3 rise is 12.7 dB (binary segments).
+       On the extracted blocks the gap shrinks as the reach rises, because the peaking
+       capacitor's zero holds the top of the shelf while the reach moves only its corner.
+     - ``nyquist_gap`` and ``nyquist_gap_low_supply`` at reaches 0 to 3 in
+       ``signoff/vari_slope.toml``, and at reach 0 on the macro's own extraction
    * - C2
      - The macro's routes sit on the output node, where the shape row cannot see them.
      - serious
@@ -327,19 +325,24 @@ follows, and until then they name the planned fix and nothing more.
    * - C3
      - Reach 3 with the HD3 stimulus at 1.14 V and 0 C swings the output by +-121 mV a side.
      - serious
-     - Planned: HD3 and swing as rows at every reach, and a switched input degeneration
-       segment where they fail.
-     - planned: ``hd3_reach``
+     - HD3 and the output node's swing are rows at every reach. Both hold with margin, because
+       the gain at 10 MHz rises less than the estimate, so the input degeneration is not
+       switched. A short trace delivers more than 200 mVppd, so the largest input at 300 MHz
+       is printed at every reach for the datasheet.
+     - ``hd3_reach``, ``swing_reach``; ``make hd3_300m`` at every reach
    * - C4
      - A reach switch under 5% of its segment hangs about 0.2 pF on each Z node.
      - moderate
-     - Planned: the switch's nominal on-resistance counted in its segment, up to 15% at tt.
-     - planned: ``shape_reach``, ``cmfb_pm_z`` at reach 3
+     - The switch's nominal on-resistance is counted in its segment, 11 to 12% at tt, and the
+       switches sit at the zmid end. The spread of the switch over the corners beyond that of
+       the rppd is turned into a shelf error at each reach by a bench of its own.
+     - ``reach_switch``, ``shape_reach``, ``cmfb_pm_z_reach`` at reach 3, extraction of the core
    * - C5
      - Two pins cannot select four arbitrary values, and PMOS switches are on at a low gate.
      - moderate
-     - Planned: binary segments, each driven through an inverter in the core.
-     - planned: LVS of the core; ``shape_reach``
+     - Binary segments, each switched through an inverter in the core, so a pin at vss leaves
+       its segment off.
+     - LVS of the core; ``shape_reach``; ``mode_settle``
 
 Fourth round: the headroom repair at low frequency and under mismatch, and the eye monitor
 ------------------------------------------------------------------------------------------

@@ -538,3 +538,26 @@ macro had gap margin left (0.58 dB at worst against 1.2 dB), so the followers we
 40u x 0.5u back up to 56u x 0.5u, 20 fF more a side on the output node. The offset reads 3.33 mV
 over 30 samples and 2.84 mV over 100, and the gap on the macro's extraction 0.71 dB at worst
 (ss_cold) and 0.46 dB at ff_hot on 1.14 V, with the best codes unchanged.
+
+Power-down fault that no row sees
+---------------------------------
+
+The planted fault leaves the power-down pull-down on outn (XPON) out of the core's schematic
+and layout. On the faulted extraction the modes bench read 3.75 uA from vdd with pd high at
+ff_hot and code 15, the same as the design's own figure, so ``pd_current`` does not catch it
+(``signoff sim signoff/vari_slope.toml modes --corner ff_hot --at code=15`` at commit e856383
+with the patch applied). The output sense resistors R_L run from outn through outmid to outp,
+so XPOP holds both nodes at vss through 4.4 kohm. With both output pull-downs left out the
+figure was 3.87 uA, because the input and gmS tails discharge the output pair within 0.2 us
+of pd rising, before their own gates fall. A row that caught the fault would need the pair's
+second path removed, and the design keeps it, so the fault stays in the configuration and is
+listed in the pending list as not caught.
+
+Subcircuit parameters with a unit suffix
+----------------------------------------
+
+The first try at the reach segments wrote their lengths as ``l={seg_a_l}u`` inside vs_core.
+ngspice read the braces and dropped the suffix, so each segment came out metres long and the
+reach pins moved the gain by 0.07 dB. The sizes are now plain numbers. ``shape_reach`` judges
+each reach against its own shelf, so a segment that does nothing reads as several dB of shape
+error there.
