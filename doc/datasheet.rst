@@ -20,7 +20,7 @@ trims the top of the shelf rather than setting its height: at tt it moves the bo
 
 The IP contains the input stage with its termination, the equalizing core ``vs_core``, the
 output followers for the slicer and the bias block, drawn and assembled into one macro of
-360.99 x 941.96 um. Every block is simulated from its extraction, with the routes between the
+360.99 x 950.46 um. Every block is simulated from its extraction, with the routes between the
 blocks taken from the macro's extraction.
 
 Pins
@@ -44,6 +44,12 @@ Pins
    * - ``trim0`` to ``trim3``
      - input
      - static trim code, 0 or ``vdd``, ``trim3`` the most significant bit
+   * - ``reach0``, ``reach1``
+     - input
+     - static reach, 0 or ``vdd``, ``reach1`` the more significant bit; reach 0 is the shelf of the results table
+   * - ``pd``
+     - input
+     - power-down at ``vdd``, with ``ibias`` off
    * - ``vdd``
      - supply
      - 1.2 V
@@ -201,12 +207,12 @@ Layout
 .. image:: vari_slope_layout.png
    :width: 40%
 
-The drawn macro, 360.99 x 941.96 um inside its Metal5 supply rings (vdd inside, vss outside).
+The drawn macro, 360.99 x 950.46 um inside its Metal5 supply rings (vdd inside, vss outside).
 The core's ladder array fills the top, with the core's transistors under it. The buffer and the
 bias block sit in the row below, and the input stage at the bottom, centred on the same line as
 the core's outputs, so that ``op``/``on`` and ``outp``/``outn`` run as mirrored pairs. The
 signal pins ``inp``, ``inn``, ``outp`` and ``outn`` end on the bottom edge in Metal4, and
-``ibias`` and ``trim0`` to ``trim3`` on the right edge in Metal4.
+``ibias``, ``trim0`` to ``trim3``, ``pd``, ``reach0`` and ``reach1`` on the right edge in Metal4.
 
 Generating this datasheet
 -------------------------

@@ -234,7 +234,7 @@ extracted blocks:
 ## The drawn macro
 
 `layout/vari_slope.py` places the four block layouts and types the routes between them into
-`build/layout/vari_slope.gds`: 360.99 x 941.96 um, 0.340 mm2 inside the supply rings (the LVS
+`build/layout/vari_slope.gds`: 360.99 x 950.46 um, 0.343 mm2 inside the supply rings (the LVS
 figure of the macro's configuration). The core sits at the top, the buffer and the bias block
 in the row below it, and the input stage at the bottom, centred on the line between the core's
 outputs. `op`/`on` run from the input stage up to the core and across to the buffer, and
@@ -253,7 +253,8 @@ Pins, measured from the lower left corner of the macro's outline:
 | `inp` | Metal4 | bottom | x = 120.61 um |
 | `inn` | Metal4 | bottom | x = 195.21 um |
 | `outn` | Metal4 | bottom | x = 261.53 um |
-| `trim0`, `trim1`, `trim2`, `trim3`, `ibias` | Metal4 | right | y = 160.49, 161.49, 162.49, 163.49 and 164.49 um |
+| `pd`, `trim0`, `trim1`, `trim2`, `trim3`, `ibias` | Metal4 | right | y = 160.49, 161.49, 162.49, 163.49, 164.49 and 165.49 um |
+| `reach1`, `reach0` | Metal4 | right | y = 252.08 and 253.08 um |
 | `vdd` | Metal5 | inner ring, 4 um wide | 3 um outside the blocks |
 | `vss` | Metal5 | outer ring, 4 um wide | 2 um outside the vdd ring |
 
@@ -274,8 +275,9 @@ capacitor of the macro's extraction it takes away what the blocks' own extractio
 same pair of nets, and keeps the rest as the routes' share, as couplings between top-level
 signal nets and to vss otherwise. The file names the run that made it, and every bench of
 `signoff/vari_slope.toml` includes it, so the rows run on the four extractions with the routes.
-The routes add 12.5 and 11.6 fF to vss on `op` and `on`, 21.6 and 23.2 fF on `outp` and
-`outn`, and 15.7 fF between `vgin` and `vrefo`, where the two bias lines run side by side.
+The routes add 13.0 and 12.1 fF to vss on `op` and `on`, 21.7 and 23.2 fF on `outp` and
+`outn`, and 15.7 fF between `vgin` and `vrefo`, where the two bias lines run side by side
+(the routes file of the layout of commit 671a69b).
 
 The `nodeprobe` bench of the macro's configuration splits the core's output node by device at
 500 MHz: each element of the flat extraction on `op` or `on` gets a 0 V source in series, a
@@ -304,7 +306,7 @@ failure notes).
 
 ### The drawn core
 
-`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 227 096 um2 (the LVS
+`layout/vs_core.py` draws `vs_core` on the kit's SG13_dev PCells in 228 604 um2 (the LVS
 figure of the CI run above). The ladder's 84 cmim units sit in a 9 by 14 array with a ring of
 dummies, over one rppd array of the ladder and sense resistors. gmF, gmS and both CMFB input
 quads are common-centroid rows with dummies, the PMOS load pairs are interdigitated, and the
