@@ -541,3 +541,21 @@ class Lines:
     def draw(self):
         for net, (low, high) in self.spans.items():
             self.block.vline('m3', self.xs[net], low - 0.2, high + 0.2, LINE)
+
+
+def gate_pad(block, gate, side, reach=0.0, stretch=0.0):
+    """Metal1 pad over a poly pad with one contact beyond one end of a short gate, widened
+    sideways by reach (negative to the left) and away from the device by stretch."""
+    if side == 'top':
+        edge, sign = gate.y2 - 0.18, 1
+    else:
+        edge, sign = gate.y1 + 0.18, -1
+    centre = snap(edge + sign * 0.46)
+    block.box('poly', gate.cx - 0.2, edge + sign * 0.1, gate.cx + 0.2, edge + sign * 0.76)
+    block.box('cont', gate.cx - 0.08, centre - 0.08, gate.cx + 0.08, centre + 0.08)
+    pad = block.box('m1', gate.cx - 0.2 + min(reach, 0.0), centre - 0.2, gate.cx + 0.2 + max(reach, 0.0),
+                    centre + 0.2)
+    if stretch:
+        pad = block.box('m1', gate.cx - 0.2, min(centre, centre + sign * stretch) - 0.2, gate.cx + 0.2,
+                        max(centre, centre + sign * stretch) + 0.2)
+    return pad

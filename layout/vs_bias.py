@@ -116,18 +116,6 @@ def rhigh(block, name, x, y):
     return heads, Box(placed.left, placed.bottom, placed.right, placed.top)
 
 
-def gate_pad(block, gate, side):
-    """Poly pad with one contact and a Metal1 pad beyond the end of a short gate."""
-    if side == 'top':
-        edge, sign = gate.y2 - 0.18, 1
-    else:
-        edge, sign = gate.y1 + 0.18, -1
-    centre = snap(edge + sign * 0.46)
-    block.box('poly', gate.cx - 0.2, edge + sign * 0.1, gate.cx + 0.2, edge + sign * 0.76)
-    block.box('cont', gate.cx - 0.08, centre - 0.08, gate.cx + 0.08, centre + 0.08)
-    return block.box('m1', gate.cx - 0.2, centre - 0.2, gate.cx + 0.2, centre + 0.2)
-
-
 def channel(block, links, y, order):
     """Metal2 tracks above a row, one for each net in order, bottom up. links pairs a Metal1
     strip with its net; every strip is stretched up to its own track. Returns the tracks."""

@@ -160,24 +160,7 @@ RES.update(LADDER_RES)
 
 # SINGLE GATES
 # The mode inverters and the power-down pulls have one gate of 0.13 um, too short for a gate
-# bar, so each gate ends in a poly pad with one contact.
-def gate_pad(block, mos, side, reach=0.0, stretch=0.0):
-    """Metal1 pad over the contact beyond one end of a single gate, widened sideways by reach
-    (negative to the left) and away from the device by stretch."""
-    gate = mos.gates[0]
-    if side == 'top':
-        edge, sign = gate.y2 - 0.18, 1
-    else:
-        edge, sign = gate.y1 + 0.18, -1
-    centre = snap(edge + sign * 0.46)
-    block.box('poly', gate.cx - 0.2, edge + sign * 0.1, gate.cx + 0.2, edge + sign * 0.76)
-    block.box('cont', gate.cx - 0.08, centre - 0.08, gate.cx + 0.08, centre + 0.08)
-    pad = block.box('m1', gate.cx - 0.2 + min(reach, 0.0), centre - 0.2, gate.cx + 0.2 + max(reach, 0.0),
-                    centre + 0.2)
-    if stretch:
-        pad = block.box('m1', gate.cx - 0.2, min(centre, centre + sign * stretch) - 0.2, gate.cx + 0.2,
-                        max(centre, centre + sign * stretch) + 0.2)
-    return pad
+# bar, so each gate ends in a poly pad with one contact (draw.gate_pad).
 
 
 def strip_via(block, strip, y):
@@ -281,7 +264,7 @@ def build_out():
             strip_via(block, drain, y_pull)
             lines.connect(net, block.hline('m2', drain.cx - 0.25, drain.cx + 0.25, y_pull, LINE))
             strip_jog(block, source, mos.active.y2 - 0.15, source.cx + inward * 0.7, y_tie)
-            pad = gate_pad(block, mos, 'top')
+            pad = gate_pad(block, mos.gates[0], 'top')
             block.via(pad.cx, pad.cy, 'm1', 'm4')
             pd_gates.append((pad.cx, pad.cy))
 
@@ -344,7 +327,7 @@ def build_out():
     block.box('m1', pull.strips[1].x1, pull.active.y2 - 0.1, pull.strips[1].x2, y_vdd)
     strip_via(block, pull.strips[1], y_vdd)
     y_gate = snap((bus_levels(loads[2], 3)[2] + LINE / 2 + track.y1) / 2)
-    pad = gate_pad(block, pull, 'bottom', stretch=pull.active.y1 - 0.46 - y_gate)
+    pad = gate_pad(block, pull.gates[0], 'bottom', stretch=pull.active.y1 - 0.46 - y_gate)
     block.via(pad.cx, y_gate, 'm1', 'm4')
     pdb_gates = [(pad.cx, y_gate)]
 
@@ -632,7 +615,7 @@ def build_z():
         strip_via(block, drain, pull.active.cy)
         lines.connect(net, block.hline('m2', drain.cx - 0.25, drain.cx + 0.25, pull.active.cy, LINE))
         block.box('m1', source.x1, pull.active.y2 - 0.1, source.x2, cz[0].active.y1 - 0.46)
-        pad = gate_pad(block, pull, 'bottom')
+        pad = gate_pad(block, pull.gates[0], 'bottom')
         block.via(pad.cx, pad.cy, 'm1', 'm4')
         gates.append(pad)
     block.pin('pdb', 'm4', block.hline('m4', edge_left, gates[-1].cx + LINE / 2, gates[-1].cy, LINE))
@@ -679,7 +662,7 @@ def build_modes():
     for x, (net_in, name_n, name_p, net_out) in zip(xs, columns):
         pmos = Mos(block, name_p, x, y_p)
         block.box('m1', pmos.strips[0].x1, pmos.active.y1, pmos.strips[0].x2, well_ring.y2 - 0.5)
-        pad_p = gate_pad(block, pmos, 'bottom', -1.0)
+        pad_p = gate_pad(block, pmos.gates[0], 'bottom', -1.0)
         if name_n is None:
             # XPCO, gated by pdb, drain under the cmo line
             block.pin('cmo', 'm1', pmos.strips[1])
@@ -688,7 +671,7 @@ def build_modes():
             continue
         nmos = Mos(block, name_n, x, y_n)
         block.box('m1', nmos.strips[0].x1, sub_ring.y1 + 0.5, nmos.strips[0].x2, nmos.active.y2)
-        pad_n = gate_pad(block, nmos, 'top', -1.0)
+        pad_n = gate_pad(block, nmos.gates[0], 'top', -1.0)
         for pad in (pad_n, pad_p):
             block.box('v1', x - 0.495, pad.cy - 0.095, x - 0.305, pad.cy + 0.095)
         block.pin(net_in, 'm2', block.vline('m2', x - 0.4, pad_n.cy - 0.2, pad_p.cy + 0.2, 0.3))
