@@ -188,6 +188,28 @@ divided out, so the channel-free eye is 100 mV high. Each panel's title
 gives the eye height against the channel-free eye, the eye width, and the linear eye of the
 transistors' own .ac gain at the same corner. The eye bench of |run| wrote the folded traces.
 
+Reach and power-down modes
+--------------------------
+
+Two static pins, ``reach0`` and ``reach1``, switch rppd segments in parallel with the Z node's
+sense resistors, so the shelf's zero and its rise move together while the top of the shelf
+stays near 250 to 350 MHz. Reach 0, with both pins at ``vss``, is the shelf of the results
+table. Each other reach is held to its own shelf, with the fz and fp of the table below. The
+trim search runs again at every reach and corner, so each line is at the code that fits that
+reach's shelf best. HD3 is given at code 15 for 200 mVppd at 10 MHz on the pins, because the
+flat gain rises as the rise falls. With ``pd`` at ``vdd`` the IP draws only leakage, which is
+given at ff_hot, where it is largest. The wake time runs from ``pd`` falling until the
+start-up criteria hold again, and the reach settling time from a reach change with the
+equalizer running, each the slower of codes 0 and 15.
+
+.. include:: datasheet_modes.rst
+
+.. image:: datasheet_reach.png
+   :width: 100%
+
+The gain from the pins at tt at each reach's best trim code, with that reach's ideal shelf
+shifted by its own flat gain (dashed), from the shape search of |run|.
+
 Largest input at 300 MHz
 ------------------------
 
