@@ -215,12 +215,38 @@ Largest input at 300 MHz
 
 With no channel the gain from the pins is higher at 300 MHz than at 10 MHz, where the results
 table's HD3 row drives 200 mVppd, so the largest input for -36 dBc of third harmonic is given
-at 300 MHz as well, at ss_cold and code 15 on the extracted blocks: 158 mVppd across the pins. It is not
-part of |run|. It comes from one run of ``make hd3_300m`` (``signoff sim benches/datasheet.toml
-hd3_300m --corner ss_cold --at code=15``), which steps a 300 MHz sine from 50 to 400 mVppd
-across the pins and interpolates the third harmonic on log amplitude where it first rises
-above -36 dBc. It read -39.9 dBc at 125 mVppd, -36.9 dBc at 150 mVppd and -32.2 dBc at
-200 mVppd, with the code of commit d96d239, whose circuit is that of |run|. The other corners
+at 300 MHz as well, at ss_cold and code 15 on the extracted blocks. It is not part of |run|.
+It comes from one run of ``make hd3_300m`` (``signoff sim benches/datasheet.toml hd3_300m
+--corner ss_cold --at code=15 --at reach=0,1,2,3``), which steps a 300 MHz sine from 50 to
+400 mVppd across the pins and interpolates the third harmonic on log amplitude where it first
+rises above -36 dBc, with the code of commit e41743d, whose circuit is that of |run|.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reach
+     - Largest input at 300 MHz
+     - HD3 at 150 mVppd
+     - HD3 at 200 mVppd
+   * - 0
+     - 158.4 mVppd
+     - -36.9 dBc
+     - -32.2 dBc
+   * - 1
+     - 159.0 mVppd
+     - -37.0 dBc
+     - -32.3 dBc
+   * - 2
+     - 159.9 mVppd
+     - -37.0 dBc
+     - -32.4 dBc
+   * - 3
+     - 160.4 mVppd
+     - -37.1 dBc
+     - -32.4 dBc
+
+The top of the shelf sets the gain at 300 MHz and hardly moves with the reach, so a short
+trace, which delivers more of the launched swing, has no more room there. The other corners
 were not run.
 
 Layout

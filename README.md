@@ -149,12 +149,13 @@ The largest input at 300 MHz is a datasheet figure that no row reads. With no ch
 from the pins is higher at 300 MHz than at 10 MHz, so `make hd3_300m` runs the `hd3_300m` bench
 of `benches/datasheet.toml` once on the extracted blocks at ss_cold and code 15. It steps a
 300 MHz sine from 50 to 400 mVppd across the pins and prints the pin swing where HD3 first
-rises above -36 dBc, interpolated on log amplitude.
-At commit d96d239, whose circuit is that of the CI run, it reads 158 mVppd at ss_cold and code
-15 (HD3 -39.9 dBc at 125 mVppd, -36.9 at 150 and -32.2 at 200), against 155 mVppd at commit
-f0c7f16 with only the core drawn and 161 mVppd at commit c7b0925 before the gmS degeneration
-was lightened. Each step runs 100 ns and measures the last 12 periods, and the run took
-15 minutes on one thread.
+rises above -36 dBc, interpolated on log amplitude, at every reach. At commit e41743d, whose
+circuit is that of the CI run, it reads 158.4, 159.0, 159.9 and 160.4 mVppd at reaches 0 to 3
+(at reach 0, HD3 -39.8 dBc at 125 mVppd, -36.9 at 150 and -32.2 at 200). The gain at
+300 MHz is set by the top of the shelf, which the reach hardly moves, so a short trace,
+which delivers more of the launched swing, has no more room at 300 MHz than the long one.
+Each step runs 100 ns and measures the last 12 periods, and the run took 16 minutes of wall
+time, one thread for each reach.
 
 The datasheet, `doc/datasheet.rst`, gives the same table with the gain, shape, noise, model and
 eye plots of that run.
