@@ -449,8 +449,15 @@ which the spec rows of `signoff/vari_slope.toml` took 834 s. The drawn macro cos
 that run its configuration took 15 s for DRC, 7 s for LVS, 6 s for the extraction and 94 s
 for its rows on the extraction, and `signoff extract` of the macro alone takes about 7 s.
 
-`make hd3_300m` runs the bench of the largest input at 300 MHz once (see Results). `make check`
-does not call it.
+The reach and power-down pins are static. Tie `reach0` and `reach1` to vss for the
+specification's shelf, or to vdd for a shorter trace (see Reach and power-down modes), and set
+the trim again at the new reach, since the best code moves with it. Drive `pd` to vdd and
+switch `ibias` off to power down, and allow the wake time before the first data. A bench
+selects the reach with `.param reach=N` before it includes `benches/fixture.spice`, and rows
+take it from `at = { reach = [...] }`.
+
+`make hd3_300m` runs the bench of the largest input at 300 MHz once at every reach (see
+Results). `make check` does not call it.
 
 `make crossings` runs the short benches at six corners that cross the locked ones and
 writes the table in `doc/crossings_table.rst`. It took 10 minutes on 8 cores and is not part
