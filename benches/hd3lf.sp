@@ -15,7 +15,7 @@ let emf = 0.05/pins
 alterparam emf = $&emf
 reset
 * 10 us lets the input coupling settle, 10 more are measured.
-tran 2n 20u 0 2n
+tran 4n 20u 0 4n
 linearize
 wrdata hd3lf.txt v(outp,outn) v(inp,inn)
 .endc

@@ -169,8 +169,7 @@ def shape(env, folder):
     frequency, (gain, pins) = traces[code]
     gain_db = 20 * np.log10(np.abs(gain))
     fz, fp = measure.reach_shelf(env["reach"])
-    low_frequency, (low_gain, low_pins) = low_sweep(env, folder, code)
-    return {
+    figures = {
         "err_db": errors[code],
         "err200_db": measure.shape_error_db(frequency, gain_db, f_high=200e6, fz=fz, fp=fp),
         "boost_db": measure.boost_db(frequency, gain_db),
@@ -178,8 +177,12 @@ def shape(env, folder):
         "reach": env["reach"],
         "gap500_db": measure.nyquist_gap_db(frequency, gain_db, fz=fz, fp=fp),
         "eye_ac_pct": linear_eye(frequency, gain, pins, 7, fz, fp),
-        "eye_ac15_pct": linear_eye(low_frequency, low_gain, low_pins, 15, fz, fp),
     }
+    # The PRBS15 eye is judged at reach 0 only, so the other reaches skip its long sweep.
+    if env["reach"] == 0:
+        low_frequency, (low_gain, low_pins) = low_sweep(env, folder, code)
+        figures["eye_ac15_pct"] = linear_eye(low_frequency, low_gain, low_pins, 15, fz, fp)
+    return figures
 
 
 def noise(env, folder):
