@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes a preprocessed module under a fixed name in the temporary
+# folder, so builds that run side by side (the planted faults) each keep their own.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: ladder model main test signoff check layout picture crossings datasheet hd3_300m wires
 
@@ -29,7 +31,7 @@ check: ladder layout model test signoff
 	@cat signoff/pending
 
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout build/tmp
 	$(KLAYOUT) -r layout/vs_core.py -rd out=build/layout/vs_core.gds
 	$(KLAYOUT) -r layout/vs_buffer.py -rd out=build/layout/vs_buffer.gds
 	$(KLAYOUT) -r layout/vs_bias.py -rd out=build/layout/vs_bias.gds

@@ -561,3 +561,14 @@ ngspice read the braces and dropped the suffix, so each segment came out metres 
 reach pins moved the gain by 0.07 dB. The sizes are now plain numbers. ``shape_reach`` judges
 each reach against its own shelf, so a segment that does nothing reads as several dB of shape
 error there.
+
+Layout builds that ran side by side
+-----------------------------------
+
+The first CI run on a new machine failed two of the three planted faults in their builds, not
+in their rows. The kit's PCell library writes its preprocessed via module to the temporary
+folder under a fixed name and removes it after loading, so the three fault builds, which run
+``make layout`` at the same time, deleted each other's file (``FileNotFoundError`` for
+``via_stack_code_pre.py`` and then "no PCell rppd", in the fault's build log of the CI run at
+commit adb634f). Every KLayout call in the Makefile now sets ``TMPDIR`` to the checkout's own
+``build/tmp``, so each build keeps its file.
