@@ -15,7 +15,7 @@ differential VDTA in a gyrator loop is loaded at its Z node by a 7th-order CFE l
 and cap_cmim, whose admittance follows s^0.5, and the gyrator turns it into an impedance that
 rises as s^0.5 in parallel with the load resistor. A 4-bit trim sets the VDTA current. It
 trims the top of the shelf rather than setting its height: at tt it moves the boost from 1 to
-100 MHz from 9.16 dB at code 0 to 10.36 dB at code 15, against 10.2 dB for the ideal shelf
+100 MHz from 9.17 dB at code 0 to 10.36 dB at code 15, against 10.2 dB for the ideal shelf
 (|run|), and each part is set to the code that fits the shelf best.
 
 The IP contains the input stage with its termination, the equalizing core ``vs_core``, the
@@ -37,7 +37,7 @@ Pins
      - line input, 100 ohm differential termination, AC coupled
    * - ``outp``, ``outn``
      - output
-     - equalized output to the slicer, common mode 0.31 to 0.45 V over the corners (operating points at codes 0 and 15 on the netlists of |run|)
+     - equalized output to the slicer, common mode 0.31 to 0.45 V over the corners (operating points at codes 0 and 15 on the netlists of the CI run at commit 2a7be14, before the mode devices were added)
    * - ``ibias``
      - input
      - bias current, 50 uA sourced from ``vdd``

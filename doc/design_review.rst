@@ -310,8 +310,11 @@ and power-down modes, and names the rows that cover it.
      - serious
      - Reach 0 was brought to 1.2 dB or less on the macro's extraction before the reaches
        were added, with no extra current, and the reach-3 rise is 12.7 dB (binary segments).
-       On the extracted blocks the gap shrinks as the reach rises, because the peaking
-       capacitor's zero holds the top of the shelf while the reach moves only its corner.
+       On the extracted blocks at ff_hot on 1.14 V the gap falls as the reach rises (0.48,
+       0.25, -0.01 and -0.15 dB at reaches 0 to 3), because the peaking capacitor's zero
+       holds the top of the shelf while the reach moves its corner. At ss_cold it reads
+       0.72, 0.92, 0.84 and 0.68 dB, since the best code there moves down with the reach
+       (the CI run at commit 6f2979e).
      - ``nyquist_gap`` and ``nyquist_gap_low_supply`` at reaches 0 to 3 in
        ``signoff/vari_slope.toml``, and at reach 0 on the macro's own extraction
    * - C2

@@ -417,6 +417,17 @@ def test_every_leaf_extracted_or_the_macro_is_named_as_such(tmp_path):
     assert datasheet.netlist_source(tmp_path / "c.spice") == "extracted macro"
 
 
+def test_a_bench_of_kit_devices_alone_is_named_as_such(tmp_path):
+    (tmp_path / "a.spice").write_text("* The cells of bench reachswitch\n")
+    assert datasheet.netlist_source(tmp_path / "a.spice") == "kit devices"
+    (tmp_path / "b.spice").write_text("* The cells of bench reachswitch\n.subckt x a\n.ends\n")
+    with pytest.raises(DatasheetError, match="names no cell"):
+        datasheet.netlist_source(tmp_path / "b.spice")
+    (tmp_path / "c.spice").write_text("")
+    with pytest.raises(DatasheetError, match="names no cell"):
+        datasheet.netlist_source(tmp_path / "c.spice")
+
+
 # REACH AND POWER-DOWN MODES
 
 MODE_CORNERS = ("tt", "ff_hot")

@@ -189,6 +189,10 @@ def netlist_source(path):
         raise DatasheetError(f"cannot read {path}: {error}") from error
     headers = re.findall(r"^\* (\w+)(, extracted by Magic)?\s*$", text, flags=re.MULTILINE)
     if not headers:
+        # A bench of the kit's devices alone, such as the reach switches at .op, gets the
+        # heading and nothing else.
+        if re.fullmatch(r"\* The cells of bench \w+\s*", text):
+            return "kit devices"
         raise DatasheetError(f"{path}: names no cell")
     extracted = sorted(cell for cell, mark in headers if mark)
     if not extracted:

@@ -12,9 +12,12 @@ whose admittance follows s^0.5, and the gyrator turns that into an impedance ris
 in parallel with R_L. A capacitor across the input pair's degeneration cancels the output
 node's pole, so the gain follows the shelf up to the link's Nyquist frequency of 500 MHz. A
 4-bit trim sets the VDTA current. It trims the boost rather than setting the shelf's height:
-at tt it moves the boost from 1 to 100 MHz from 9.16 dB at code 0 to 10.36 dB at code 15,
+at tt it moves the boost from 1 to 100 MHz from 9.17 dB at code 0 to 10.36 dB at code 15,
 against 10.2 dB for the ideal shelf, and at ss_hot from 8.36 to 9.79 dB (the run named under
 Results).
+Two static reach pins switch conductance in parallel with the Z node's sense resistors, which
+moves the shelf's corner and its rise together for a shorter trace (20, 17, 14 and 12.7 dB
+of rise), and a `pd` pin powers the IP down to leakage.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv_nmos, sg13_lv_pmos,
 rppd, rhigh and cap_cmim. The ladder is written by a generator in the Python package
@@ -46,7 +49,7 @@ on the extraction of the whole drawn macro.
 | Port | Direction | Function |
 |---|---|---|
 | `inp`, `inn` | in | line input, 100 ohm differential termination, AC coupled |
-| `outp`, `outn` | out | equalized output for the slicer, common mode 0.31 to 0.45 V over the corners (operating points at codes 0 and 15 on the netlists of the CI run named under Results), 50 fF load each |
+| `outp`, `outn` | out | equalized output for the slicer, common mode 0.31 to 0.45 V over the corners (operating points at codes 0 and 15 on the netlists of the CI run at commit 2a7be14, before the mode devices were added), 50 fF load each |
 | `ibias` | in | 50 uA sourced from vdd |
 | `trim0` to `trim3` | in | static trim code, 0 or vdd, `trim3` the most significant; code 8 is nominal |
 | `reach0`, `reach1` | in | static reach, 0 or vdd, `reach1` the more significant; reach 0 (both at vss) is the specification's shelf |
@@ -60,9 +63,9 @@ amplifier outputs, for the two common-mode loops).
 ## Results
 
 The figures are the worst over the corners and codes that each row runs, from the `.ci/run`
-at commit 2a7be14 in a clean clone with an empty HOME. The commits after it change documents,
-the gain plot's default label, one comment in `cells/vs_bias.spice`, and the netlist reading of
-the `nodeprobe` bench (no row reads it), whose unit tests were run outside that CI run. The corners are
+at commit 6f2979e in a clean clone with an empty HOME. The commits after it change documents
+and the datasheet generator's naming of a bench that simulates kit devices alone (its unit
+tests were run outside that CI run). The corners are
 tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C, worst-case passives), ss_hot (1.14 V, 85 C,
 worst-case passives) and ff_hot (1.26 V, 85 C, best-case passives). In the rows
 of `signoff/vari_slope.toml` every block is its own extraction (Magic, capacitance only),
@@ -72,45 +75,58 @@ macro"), and each block's locked row on that block alone from its extraction.
 
 | Row | Limit | Figure | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.131 dB | tt | extracted blocks | 2a7be14 | met |
-| shape, at the best code | at most 1.5 dB | 0.368 dB | ff_hot | extracted blocks | 2a7be14 | met |
-| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.435 dB | tt | extracted blocks | 2a7be14 | met |
-| noise at 10 MHz, pins | at most 12 nV/rtHz | 10.28 nV/rtHz | ss_hot | extracted blocks | 2a7be14 | met |
-| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -62.5 dBc | ff_hot | extracted blocks | 2a7be14 | met |
-| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 93.6 deg | ff_hot, code 0 | extracted blocks | 2a7be14 | met |
-| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 80.0 deg | tt, code 15 | extracted blocks | 2a7be14 | met |
-| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.9 deg | ss_cold, code 15 | extracted blocks | 2a7be14 | met |
-| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold, code 15 | extracted blocks | 2a7be14 | met |
-| offset, sigma of 30 samples | at most 4 mV | 3.33 mV | tt | extracted blocks | 2a7be14 | met |
-| power, code 15 | at most 8 mW | 7.04 mW | tt | extracted blocks | 2a7be14 | met |
-| model_boost | at most 0.5 dB | 0.104 dB | ss_hot | model against extracted blocks | 2a7be14 | met |
-| eye, stretch | at least 50% | 90.0% | ff_hot | model | 2a7be14 | met |
-| search_bench, search_reset, search_slack_slow, search_slack_fast, search_route | locked | none |  | logic not built | 2a7be14 | not built, listed |
-| macro_shape (vari_slope_macro) | at most 1.5 dB | 0.368 dB | ff_hot | extracted macro | 2a7be14 | met |
-| input_noise (vs_input), 10 MHz, the input stage alone | at most 12 nV/rtHz | 3.85 nV/rtHz | ss_hot | extracted vs_input | 2a7be14 | met |
-| buffer_hd3 (vs_buffer), 200 mVppd, 10 MHz, the followers alone | at most -36 dBc | -81.9 dBc | ss_cold | extracted vs_buffer | 2a7be14 | met |
-| bias_power (vs_bias), code 15, the bias block alone | at most 8 mW | 0.398 mW | tt | extracted vs_bias | 2a7be14 | met |
-| cm_hold (project row) | at most 10 mV | 6.65 mV | ff_hot, code 15 | extracted blocks | 2a7be14 | met |
-| cm_hold_mismatch (project row), 10 samples at tt and ss_hot | at most 10 mV | 9.30 mV | tt, code 0 | extracted blocks | 2a7be14 | met |
-| z_headroom (project row), 10 MHz, code 15 | at least 50 mV | 77.5 mV | ss_hot | extracted blocks | 2a7be14 | met |
-| z_headroom_lf (project row), 300 kHz and 1 MHz, code 15 | at least 50 mV | 57.8 mV | ss_hot | extracted blocks | 2a7be14 | met |
-| cmfb_headroom (project row), three tones, codes 0 and 15 | at least 50 mV | 60.6 mV | ss_hot, code 0 | extracted blocks | 2a7be14 | met |
-| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -32.8 dBc | ss_cold, code 0 | extracted blocks | 2a7be14 | missed, listed |
-| hd2 (project row), code 15 | at most -55 dBc | -86.6 dBc | ss_hot | extracted blocks | 2a7be14 | met |
-| nyquist_gap (project row) | at most 1.5 dB | 0.71 dB | ss_cold | extracted blocks | 2a7be14 | met |
-| nyquist_gap (project row, vari_slope_macro) | at most 1.5 dB | 0.71 dB | ss_cold | extracted macro | 2a7be14 | met |
-| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.46 dB | ff_hot | extracted blocks | 2a7be14 | met |
-| nyquist_gap_low_supply (project row, vari_slope_macro) | at most 1.5 dB | 0.46 dB | ff_hot | extracted macro | 2a7be14 | met |
-| eye_ac (project row) | at least 70% | 89.6% | ff_hot | extracted blocks | 2a7be14 | met |
-| eye_ac (project row, vari_slope_macro) | at least 70% | 89.6% | ff_hot | extracted macro | 2a7be14 | met |
-| eye_ac15 (project row), PRBS15 | at least 70% | 84.4% | ff_hot | extracted blocks | 2a7be14 | met |
-| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.371 dB | ss_cold | model against extracted blocks | 2a7be14 | met |
-| model_boost_codes (project row), codes 0 and 15 | at most 0.5 dB | 0.104 dB | ss_hot | model against extracted blocks | 2a7be14 | met |
-| model_fit_codes (project row), codes 0 and 15 | at most 1 dB | 0.391 dB | ss_cold | model against extracted blocks | 2a7be14 | met |
-| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 1.94 MHz | tt | block fit on extracted blocks | 2a7be14 | met |
-| core_pm_z (vs_core), vs_core alone | at least 55 deg | 80.7 deg | ff_hot, code 15 | extracted core | 2a7be14 | met |
-| layout_rules (project row), LU.b and wide-metal spacing, each block and the macro | 0 | 0 | all | drawn blocks and macro | 2a7be14 | met |
-| z_balance (project row) | at most 2% | 0.17% | all | drawn core | 2a7be14 | met |
+| shape_tt, 1 to 100 MHz, code 8 | at most 1.5 dB | 0.132 dB | tt, code 8 | extracted blocks | 6f2979e | met |
+| shape, at the best code | at most 1.5 dB | 0.365 dB | ff_hot | extracted blocks | 6f2979e | met |
+| shape_200m, 1 to 200 MHz, stretch | at most 1.0 dB | 0.434 dB | tt | extracted blocks | 6f2979e | met |
+| noise at 10 MHz, pins | at most 12 nV/rtHz | 10.3 nV/rtHz | ss_hot | extracted blocks | 6f2979e | met |
+| hd3, 200 mVppd, 10 MHz, code 15 | at most -36 dBc | -62.2 dBc | ff_hot, code 15 | extracted blocks | 6f2979e | met |
+| cmfb_pm_out, codes 0 and 15 | at least 55 deg | 93.6 deg | ff_hot, code 0 | extracted blocks | 6f2979e | met |
+| cmfb_pm_z, codes 0 and 15 | at least 55 deg | 79.5 deg | tt, code 15 | extracted blocks | 6f2979e | met |
+| dm_loop_pm, codes 0 and 15 | at least 55 deg | 130.9 deg | ss_cold, code 15 | extracted blocks | 6f2979e | met |
+| startup, codes 0 and 15, from both rails | at most 30 us | 13.8 us | ss_cold, code 15 | extracted blocks | 6f2979e | met |
+| offset, sigma of 30 samples | at most 4 mV | 2.79 mV | tt, code 8 | extracted blocks | 6f2979e | met |
+| power, code 15 | at most 8 mW | 7.05 mW | tt, code 15 | extracted blocks | 6f2979e | met |
+| model_boost | at most 0.5 dB | 0.104 dB | ss_hot | model against extracted blocks | 6f2979e | met |
+| eye, stretch | at least 50% | 90.0% | ff_hot | model | 6f2979e | met |
+| search_bench, search_reset, search_slack_slow, search_slack_fast, search_route | locked | none |  | logic not built | 6f2979e | not built, listed |
+| macro_shape (vari_slope_macro) | at most 1.5 dB | 0.365 dB | ff_hot | extracted macro | 6f2979e | met |
+| input_noise (vs_input), 10 MHz, the input stage alone | at most 12 nV/rtHz | 3.85 nV/rtHz | ss_hot | extracted vs_input | 6f2979e | met |
+| buffer_hd3 (vs_buffer), 200 mVppd, 10 MHz, the followers alone | at most -36 dBc | -81.9 dBc | ss_cold | extracted vs_buffer | 6f2979e | met |
+| bias_power (vs_bias), code 15, the bias block alone | at most 8 mW | 0.398 mW | tt, code 15 | extracted vs_bias | 6f2979e | met |
+| cm_hold (project row) | at most 10 mV | 6.55 mV | ff_hot, code 15 | extracted blocks | 6f2979e | met |
+| cm_hold_mismatch (project row), 10 samples at tt and ss_hot | at most 10 mV | 6.27 mV | ss_hot, code 15 | extracted blocks | 6f2979e | met |
+| z_headroom (project row), 10 MHz, code 15 | at least 50 mV | 76.6 mV | ss_hot, code 15 | extracted blocks | 6f2979e | met |
+| z_headroom_lf (project row), 300 kHz and 1 MHz, code 15 | at least 50 mV | 56.8 mV | ss_hot, code 15 | extracted blocks | 6f2979e | met |
+| cmfb_headroom (project row), three tones, codes 0 and 15 | at least 50 mV | 61.4 mV | ss_hot, code 0 | extracted blocks | 6f2979e | met |
+| hd3_lf (project row), 1 MHz, codes 0 and 15 | at most -36 dBc | -32.8 dBc | ss_cold, code 0 | extracted blocks | 6f2979e | missed, listed |
+| hd2 (project row), code 15 | at most -55 dBc | -86.4 dBc | ss_hot, code 15 | extracted blocks | 6f2979e | met |
+| nyquist_gap (project row) | at most 1.5 dB | 0.724 dB | ss_cold | extracted blocks | 6f2979e | met |
+| nyquist_gap (project row, vari_slope_macro) | at most 1.5 dB | 0.723 dB | ss_cold | extracted macro | 6f2979e | met |
+| nyquist_gap_low_supply (project row), ff_hot at 1.14 V | at most 1.5 dB | 0.477 dB | ff_hot, at 1.14 V | extracted blocks | 6f2979e | met |
+| shape_reach (project row), reaches 1 to 3, best code | at most 1.5 dB | 0.311 dB | ff_hot, reach 1 | extracted blocks | 6f2979e | met |
+| nyquist_gap_reach (project row), reaches 1 to 3 | at most 1.5 dB | 0.917 dB | ss_cold, reach 1 | extracted blocks | 6f2979e | met |
+| nyquist_gap_low_supply_reach (project row), reaches 1 to 3, ff_hot at 1.14 V | at most 1.5 dB | 0.253 dB | ff_hot, reach 1, at 1.14 V | extracted blocks | 6f2979e | met |
+| hd3_reach (project row), reaches 1 to 3, code 15 | at most -36 dBc | -54.9 dBc | ff_hot, code 15, reach 3 | extracted blocks | 6f2979e | met |
+| swing (project row), output node for the HD3 stimulus, code 15 | at most 400 mVppd | 286.4 mVppd | ss_cold, code 15 | extracted blocks | 6f2979e | met |
+| swing_reach (project row), reaches 1 to 3, code 15 | at most 400 mVppd | 347.3 mVppd | ss_cold, code 15, reach 3 | extracted blocks | 6f2979e | met |
+| cmfb_pm_z_reach (project row), reach 3, codes 0 and 15 | at least 55 deg | 81.9 deg | ff_hot, code 0, reach 3 | extracted blocks | 6f2979e | met |
+| reach_switch (project row), spread of the reach switches | at most 0.1 dB | 0.0546 dB | ss_cold | kit devices, .op | 6f2979e | met |
+| pd_current (project row), pd high, codes 0 and 15 | at most 10 uA | 3.75 uA | ff_hot, code 15 | extracted blocks | 6f2979e | met |
+| wake (project row), codes 0 and 15 | at most 30 us | 15.4 us | ss_cold, code 0 | extracted blocks | 6f2979e | met |
+| mode_settle (project row), reach 0 to 3 and back, codes 0 and 15 | at most 5 us | 0 us | every corner | extracted blocks | 6f2979e | met |
+| nyquist_gap_low_supply (project row, vari_slope_macro) | at most 1.5 dB | 0.476 dB | ff_hot, at 1.14 V | extracted macro | 6f2979e | met |
+| eye_ac (project row) | at least 70% | 89.7% | ff_hot | extracted blocks | 6f2979e | met |
+| eye_ac (project row, vari_slope_macro) | at least 70% | 89.7% | ff_hot | extracted macro | 6f2979e | met |
+| eye_ac15 (project row), PRBS15 | at least 70% | 84.5% | ff_hot | extracted blocks | 6f2979e | met |
+| model_fit (project row), 1 MHz to 1 GHz | at most 1 dB | 0.371 dB | ss_cold | model against extracted blocks | 6f2979e | met |
+| model_boost_codes (project row), codes 0 and 15 | at most 0.5 dB | 0.104 dB | ss_hot | model against extracted blocks | 6f2979e | met |
+| model_fit_codes (project row), codes 0 and 15 | at most 1 dB | 0.391 dB | ss_cold | model against extracted blocks | 6f2979e | met |
+| model_fit_reach (project row), reaches 1 to 3 | at most 1 dB | 0.369 dB | ss_cold | model against extracted blocks | 6f2979e | met |
+| eye_reach (project row), every reach behind its own trace | at least 80% | 90.0% | ff_hot | model | 6f2979e | met |
+| zero_tt (project row), fitted shelf zero | 1.875 to 3.125 MHz | 1.94 MHz | tt | block fit on extracted blocks | 6f2979e | met |
+| core_pm_z (vs_core), vs_core alone | at least 55 deg | 80.3 deg | ff_hot, code 15 | extracted core | 6f2979e | met |
+| layout_rules (project row), LU.b and wide-metal spacing, each block and the macro | 0 | 0 | all | drawn blocks and macro | 6f2979e | met |
+| z_balance (project row) | at most 2% | 0.540% | tt | drawn core | 6f2979e | met |
 
 The best trim codes are 8 at tt, 3 at ss_cold and 15 at ss_hot and ff_hot. At the hot corners
 the shape error still falls with the code at code 15, by less than 0.01 dB a code, so the trim
@@ -123,7 +139,7 @@ v(inp,inn)/v(sp,sn) of the same .ac. `eye_ac15` is the same eye for PRBS15 from 
 best code that starts at 10 Hz, since PRBS7's lowest line (7.9 MHz) hides the input coupling
 corner near 69 kHz and the ladder's DC path. The model's transient eye, the specification's
 figure, reads 96.8%, 100.9%, 99.1% and 90.0% at tt, ss_cold, ss_hot and ff_hot, beside
-97.2%, 101.2%, 99.0% and 89.6% for `eye_ac` and 93.9%, 98.3%, 95.1% and 84.4% for
+97.2%, 101.2%, 99.0% and 89.7% for `eye_ac` and 93.9%, 98.4%, 95.1% and 84.5% for
 `eye_ac15`. An eye above 100% comes from the input impedance at the slow corners (109 ohm at
 1 MHz at ss_cold), which takes 2 x 109/209 = 1.043 times the share of the source that
 100 ohm would.
@@ -203,26 +219,27 @@ In the CI run the figures at code 15 are:
 
 | Corner | `margin_mv` | `margin_lf_mv` | `cmfb_margin_mv` |
 |---|---|---|---|
-| tt | 104.2 mV | 88.9 mV | 138.9 mV |
-| ss_cold | 99.4 mV | 86.7 mV | 102.5 mV |
-| ss_hot | 77.5 mV | 57.8 mV | 63.2 mV |
-| ff_hot | 83.2 mV | 80.8 mV | 143.9 mV |
+| tt | 103.1 mV | 87.7 mV | 137.7 mV |
+| ss_cold | 100.5 mV | 85.5 mV | 103.5 mV |
+| ss_hot | 76.6 mV | 56.8 mV | 64.0 mV |
+| ff_hot | 83.1 mV | 79.8 mV | 142.9 mV |
 
-The least over the CMFB amplifiers at code 0 is 60.6 mV (ss_hot). The crossing of ff
+The least over the CMFB amplifiers at code 0 is 61.4 mV (ss_hot). The crossing of ff
 transistors, 1.14 V and 85 C reads 69.3 mV at 10 MHz and 55.5 mV at low frequency (`make
 crossings` at commit f294467, doc/crossings.rst). Two devices outside the rows' groups are
 worth knowing. The fixed output loads leave saturation on the peaks of the 10 MHz swing at the
-hot corners, by 30 mV at ss_hot and code 15 and by 9 mV at ff_hot and code 15, and the gmS pair
-keeps 32.6 mV at ff_hot and code 0 at 10 MHz, where the output swings most. HD3 at 10 MHz reads
--62.5 dBc or better, and no row holds these devices.
+hot corners, by 31 mV at ss_hot and code 15 and by 10 mV at ff_hot and code 15, and the gmS pair
+keeps 32.5 mV at ff_hot and code 0 at 10 MHz, where the output swings most. HD3 at 10 MHz reads
+-62.2 dBc or better, and no row holds these devices (the bench's `headroom.txt` lists every
+device).
 
 The mismatch set behind the design review's F2 (`signoff sim signoff/vari_slope.toml cmhold
 --corner ss_hot --at code=15 --samples 10`) runs in CI as part of `cm_hold_mismatch`. In the
 CI run the larger of the two common-mode errors reads 3.0 mV at ss_hot and code 15 without
-mismatch, and the ten samples hold it within 1.9 to 9.3 mV, where they read up to 13.9 mV before
-the repair. Over both corners and codes the worst sample reads 9.30 mV, at tt and code 0,
-against 5.84 mV when only the core was drawn; the seeded draws follow the netlist's order
-(design failure notes). A vrefz from a replica of the stack was weighed
+mismatch, and the ten samples hold it within 1.6 to 6.3 mV, where they read up to 13.9 mV before
+the repair. Over both corners and codes the worst sample reads 6.27 mV, at ss_hot and code 15,
+against 9.30 mV before the reach and power-down devices were added, because the seeded draws
+follow the netlist's order (design failure notes). A vrefz from a replica of the stack was weighed
 and left out, because at ff_hot it would put Z about 145 mV lower, where gmF itself leaves
 saturation.
 
@@ -301,7 +318,7 @@ and G. At ff_hot on 1.14 V and code 8, on the design of commit cef2e77, `op` car
 The pole of that node sits at 581 MHz there (505 MHz at ss_cold, 561 fF and 1.78 mS). The
 input pair's drains are the largest share, and the followers went from 40u x 0.5u to
 56u x 0.5u, 20 fF more a side, to bring the offset down (design failure notes). The peaking
-capacitor stays at 65 um: on the macro's extraction the gap reads -0.04 to 0.71 dB over the
+capacitor stays at 65 um: on the macro's extraction the gap reads -0.02 to 0.72 dB over the
 corners, and a larger capacitor, which would lower it, moves every best code down (design
 failure notes).
 
@@ -324,10 +341,95 @@ with each section's bottom plates on its zp side, the bottom plates turned part 
 differential signal into common mode, and the second harmonic on the extracted core read
 -47.7 dBc at ss_cold, code 15. zn still carries the top plate of the last section, and an 11 by
 11 um Metal4 plate on zp under the lower left dummy matches what that plate couples to its
-neighbours. `layout/balance.py` sums every extracted capacitor on each Z node and reads 172.5
-and 172.8 fF (0.17% of the smaller, the project row `z_balance`). Capacitance from a Z node into the ladder's
+neighbours. `layout/balance.py` sums every extracted capacitor on each Z node and reads 175.7
+and 174.8 fF (0.54% of the smaller, the project row `z_balance`), with the reach segments and
+the power-down devices drawn. Capacitance from a Z node into the ladder's
 own nodes carries almost no common-mode current, so the plate costs 3 to 8 dB of HD2, which
 stays under -80 dBc (design failure notes).
+
+## Reach and power-down modes
+
+The reach pins set how much of the shelf the equalizer applies. The shelf's zero follows G_z²
+and its rise 1 + T0 falls as 1/G_z, while the top of the shelf stays near 250 to 350 MHz, so
+conductance switched in parallel with R_z gives a shorter trace less rise, starting higher.
+`reach0` adds XRAP/XRAN and `reach1` adds XRBP/XRBN, one rppd segment a side beside R_z, each
+in series with a PMOS switch at its `zmid` end, where the swing is smallest. Each switch is
+driven through an inverter in the core, so a pin at vss leaves its segment off, and reach 0
+is the specification's shelf. R_z carries only the differential current, so the segments
+leave the Z common-mode loop alone except for their capacitance.
+
+| reach1, reach0 | Reach | G_z / G_z0, table | G_z / G_z0, fitted at tt | Rise | fz | fp |
+|---|---|---|---|---|---|---|
+| 0, 0 | 0 | 1 | 1 | 20 dB | 2.5 MHz | 250 MHz |
+| 0, 1 | 1 | 1.48 | 1.479 | 17 dB | 5.5 MHz | 275 MHz |
+| 1, 0 | 2 | 2.25 | 2.247 | 14 dB | 12.7 MHz | 320 MHz |
+| 1, 1 | 3 | 2.73 | 2.727 | 12.7 dB | 18.6 MHz | 345 MHz |
+
+The segments were sized against G_z0 = 0.297 mS a side, the fitted Z-node conductance at tt
+and code 8, with each switch's on-resistance counted in its segment: 6.28 kohm of rppd and
+754 ohm of switch (5u x 0.13u) for reach0, 2.39 kohm and 315 ohm (12u x 0.13u) for reach1,
+11 and 12% of the segment at tt. At ss_cold the switches have little overdrive and reach 14 and
+15%, at ff_hot 9%. The `reachswitch` bench reads both switches and segments at .op at each
+corner and turns the switches' spread beyond that of the rppd into a shift of each reach's
+G_z, and so of its shelf: the row `reach_switch` reads 0.055 dB of shape error at worst
+(ss_cold), against 0.1 dB. The model bench fits G_z at every reach from the Z node alone; the
+fitted ratios are in the table.
+
+The extracted core carries the segments as two rppd rows beside R_z, mirrored about the
+array's centre, and the four switches in one small well at the centre, beside `zmid`. Against
+the core drawn before them, the extraction adds 0.6 and 1.0 fF on `outp` and `outn` and 3.2
+and 2.0 fF on `zp` and `zn`, the pd devices and the switch gate lines included (every
+capacitor on the net summed, as `layout/balance.py` does, at commit ff841b7 against c6a0907).
+`z_balance` reads 0.54%.
+
+At every reach the trim search runs again, and each reach is judged against its own shelf at
+its own best code (the run named under Results):
+
+| Reach | Corner | Best code | Shape error | Gap at 500 MHz | Model eye, its code |
+|---|---|---|---|---|---|
+| 1 | tt | 5 | 0.13 dB | 0.22 dB | 97.2%, code 5 |
+| 1 | ss_cold | 1 | 0.12 dB | 0.92 dB | 101.3%, code 1 |
+| 1 | ss_hot | 15 | 0.14 dB | 0.13 dB | 101.0%, code 11 |
+| 1 | ff_hot | 15 | 0.31 dB | -0.08 dB | 90.9%, code 15 |
+| 2 | tt | 4 | 0.13 dB | 0.15 dB | 97.3%, code 3 |
+| 2 | ss_cold | 0 | 0.12 dB | 0.84 dB | 101.4%, code 0 |
+| 2 | ss_hot | 7 | 0.12 dB | 0.57 dB | 101.5%, code 6 |
+| 2 | ff_hot | 15 | 0.26 dB | -0.29 dB | 91.6%, code 15 |
+| 3 | tt | 3 | 0.13 dB | 0.18 dB | 97.1%, code 2 |
+| 3 | ss_cold | 0 | 0.16 dB | 0.68 dB | 101.2%, code 0 |
+| 3 | ss_hot | 5 | 0.13 dB | 0.66 dB | 101.5%, code 4 |
+| 3 | ff_hot | 15 | 0.24 dB | -0.41 dB | 91.9%, code 15 |
+
+The flat gain rises as the rise falls. At tt and code 8 the gain at reach 3 is 5.8 dB higher
+at 100 kHz and 1.8 dB higher at 10 MHz than at reach 0 (the gain files of the run named under
+Results), so the output node swings more for the HD3 stimulus: 347 mVppd at ss_cold and reach 3 against
+400 mVppd for +-100 mV a side, and HD3 stays at -54.9 dBc or better. The input degeneration is
+therefore not switched with the reach. The model's eye is taken behind the inverse of each
+reach's shelf at the code whose model gain fits that shelf best. The best code reaches the
+ends of the trim at ss_cold (code 0 at reaches 2 and 3) and at ff_hot (15 at every reach),
+as at reach 0 at the hot corners.
+
+With `pd` at vdd the bias block pulls `ibias`, `nbias`, `nvdta` and `vgin` to vss and
+`pbias` and the DAC mirror's gate to vdd, and opens the reference divider. The core pulls its
+PMOS load gates and both CMFB controls to vdd and `op`, `on`, `zp` and `zn` to vss, so the
+input pair, the followers and every mirror carry no current. The `modes` bench runs the
+equalizer from its operating point, switches the reach from 0 to 3 and back, then takes `pd`
+high and low twice with `ibias` following it, at codes 0 and 15 and every corner:
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| `pd_current`, supply current with `pd` high | at most 10 uA | 3.75 uA | ff_hot, code 15 |
+| `wake`, from `pd` falling to the start-up criteria | at most 30 us | 15.4 us | ss_cold, code 0 |
+| `mode_settle`, from a reach change to the start-up criteria | at most 5 us | 0 us | every corner |
+
+A reach change moves the output and Z common modes by 6.6 mV at most (ff_hot, code 15), inside
+the start-up criteria's 10 mV, so `mode_settle` reads 0. The supply current with `pd` high is
+0.09 uA at tt and 3.75 uA at ff_hot, all of it leakage.
+
+The planted fault of the power-down leaves the pull-down on `outn` out of the schematic and
+the layout. It is not caught: the output sense resistors R_L join `outn` to `outp`, so the
+remaining pull-down holds both nodes, and `pd_current` reads the same with the fault. It runs
+in CI and stands in `signoff/pending` as not caught (design failure notes).
 
 ## Model and eye
 
@@ -365,10 +467,10 @@ a parabola in the code itself missed gmF by 0.6% (one-off fits on the extracted 
 
 | Corner | Best code | boost_err_db | fit_err_db | boost_err_codes_db | fit_err_codes_db | fz_mhz |
 |---|---|---|---|---|---|---|
-| tt | 8 | 0.077 | 0.325 | 0.087 | 0.381 | 1.94 |
+| tt | 8 | 0.077 | 0.326 | 0.087 | 0.380 | 1.94 |
 | ss_cold | 3 | 0.070 | 0.371 | 0.101 | 0.391 | 1.50 |
-| ss_hot | 15 | 0.104 | 0.276 | 0.104 | 0.360 | 1.76 |
-| ff_hot | 15 | 0.077 | 0.277 | 0.077 | 0.367 | 2.51 |
+| ss_hot | 15 | 0.104 | 0.277 | 0.104 | 0.359 | 1.76 |
+| ff_hot | 15 | 0.077 | 0.278 | 0.077 | 0.366 | 2.51 |
 
 At ss_hot and code 0 the model's boost read 8.41 dB against 8.31 dB on the transistors at
 commit a29682f. Without the code the model had read 9.97 dB there (design review, F3). Run back to back on a shared
@@ -400,11 +502,13 @@ The locked rows of the power-up search logic (`search_bench`, `search_reset`,
 monitor `vs_monitor`, the logic `vs_search` and its planted fault, since none of them is built
 yet. The best trim codes, 8, 3, 15 and 15 at tt, ss_cold, ss_hot and ff_hot, leave the window
 of 4 to 11 that the trim should keep; no row judges it, and it stands in the list as
-`vari_slope_best_code_window` with three recorded attempts. The design failures met so far are
+`vari_slope_best_code_window` with three recorded attempts. The planted power-down fault is
+not caught and stands there as `vari_slope:faults:pd_pulldown` (see Reach and power-down
+modes). The design failures met so far are
 in `doc/failures.rst`, the design review findings with their fixes in `doc/design_review.rst`,
 and the crossing runs in `doc/crossings.rst`.
 
-Three planted faults are built and caught in CI. The Z CMFB's sense and reference inputs
+Four planted faults are built in CI, and three of them are caught. The Z CMFB's sense and reference inputs
 exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
 `cmfb_pm_z`. Every ladder capacitor drawn at half its value by a wrong cmim density in the
 generator (`tests/faults/ladder_scale.patch`, rebuilt with `make ladder layout model`) moves
@@ -412,7 +516,8 @@ the fitted C_F from 85.0 to 61.1 nS s^0.5 and the shelf zero from 1.94 to 3.62 M
 (in the CI run above), and fails `zero_tt`. A substrate ring pulled 18 um outwards
 (`tests/faults/substrate_ties.patch`) fails `layout_rules` with 16 violations. The shape rows cannot see the
 ladder fault, since a shelf moved along the frequency axis keeps its slope (see the design
-failure notes).
+failure notes). The power-down pull-down on `outn` left out of the schematic and the layout
+(`tests/faults/pd_pulldown.patch`) leaves `pd_current` unchanged and is listed as not caught.
 
 ## Using it
 
@@ -422,7 +527,8 @@ sign-off command installed on the build machine. `signoff` judges every row of e
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
 sign-off. Today `signoff/vs_core.toml`, `vs_input.toml`, `vs_buffer.toml`, `vs_bias.toml` and
 `vari_slope_macro.toml` end in SIGNOFF PASS and `signoff/vari_slope.toml` in SIGNOFF OPEN,
-because `hd3_lf` at codes 0 and 1 is still open and the search logic is not built.
+because `hd3_lf` at codes 0 and 1 is still open, the search logic is not built and the planted
+power-down fault is not caught.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
@@ -444,10 +550,10 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
     make check
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
-at commit 2a7be14 on 8 cores, `make check` took 1168 s of wall time after the installs, of
-which the spec rows of `signoff/vari_slope.toml` took 834 s. The drawn macro costs little: in
-that run its configuration took 15 s for DRC, 7 s for LVS, 6 s for the extraction and 94 s
-for its rows on the extraction, and `signoff extract` of the macro alone takes about 7 s.
+at commit 6f2979e on 8 cores, `make check` took 1303 s of wall time after the installs, of
+which the spec rows of `signoff/vari_slope.toml` took 1024 s and its planted faults 130 s. The
+drawn macro costs little: in that run its configuration took 14 s for DRC, 6 s for LVS, 6 s
+for the extraction and 72 s for its rows on the extraction.
 
 The reach and power-down pins are static. Tie `reach0` and `reach1` to vss for the
 specification's shelf, or to vdd for a shorter trace (see Reach and power-down modes), and set
