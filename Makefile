@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: ladder model main test signoff check layout picture crossings datasheet hd3_300m wires
+.PHONY: ladder model main test lint signoff check layout picture crossings datasheet hd3_300m wires
 
 ladder:
 	$(PYTHON) -m varislope.ladder --out cells/vs_ladder.spice
@@ -21,10 +21,15 @@ main: ladder
 test:
 	$(PYTHON) -m pytest -q
 
+# The search logic: Verilator's lint, then a synthesis that must leave no latch.
+lint:
+	verilator --lint-only -Wall rtl/vs_search.sv
+	yosys -q -p 'read_slang rtl/vs_search.sv; synth -top vs_search; check -assert; select -assert-none t:$$dlatch* t:$$_DLATCH*'
+
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: ladder layout model test signoff
+check: lint ladder layout model test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
