@@ -5,7 +5,7 @@ MAIN_RUN := build/signoff/vari_slope.sim.shape/spec/shape/tt
 # folder, so builds that run side by side (the planted faults) each keep their own.
 KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: ladder model main test signoff check layout picture crossings datasheet hd3_300m wires
+.PHONY: ladder model main test lint signoff check layout picture crossings datasheet hd3_300m wires
 
 ladder:
 	$(PYTHON) -m varislope.ladder --out cells/vs_ladder.spice
@@ -23,10 +23,15 @@ main: ladder
 test:
 	$(PYTHON) -m pytest -q
 
+# The search logic: Verilator's lint, then a synthesis that must leave no latch.
+lint:
+	verilator --lint-only -Wall rtl/vs_search.sv
+	yosys -q -p 'read_slang rtl/vs_search.sv; synth -top vs_search; check -assert; select -assert-none t:$$dlatch* t:$$_DLATCH*'
+
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-check: ladder layout model test signoff
+check: lint ladder layout model test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
