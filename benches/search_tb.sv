@@ -290,6 +290,13 @@ module search_tb;
     #(period_ps);
     expect_pins("cal low after a search");
 
+    // The loss benches need the first search alone.
+    if ($test$plusargs("single")) begin
+      $fdisplay(log_file, "end %0d", failures);
+      $fclose(log_file);
+      $finish;
+    end
+
     full_search;
     cal = 1'b0;
     #(period_ps);

@@ -572,3 +572,29 @@ folder under a fixed name and removes it after loading, so the three fault build
 ``via_stack_code_pre.py`` and then "no PCell rppd", in the fault's build log of the CI run at
 commit adb634f). Every KLayout call in the Makefile now sets ``TMPDIR`` to the checkout's own
 ``build/tmp``, so each build keeps its file.
+
+Search that keeps the wrong code
+--------------------------------
+
+The power-up search closed on the model fitted at tt lost 21.3 points of eye height over peak
+against the best of the 64 settings behind the specification's trace at 400 mVppd launch, and
+11.4 points at 800 mVppd, mean of five seeds (``signoff sim signoff/vari_slope.toml
+searchloss --corner tt``, before the first CI run of the search). The limit is 5 points. We
+made three attempts:
+
+- The algorithm as specified, with the 30th percentile of |v| and the peak as the largest
+  code with four hits, gave the figures above, 29.7 points on the worst seed. At 400 mVppd the
+  peak sits near 100 codes of the 160 mV range, so one code is 1% of the figure, about as much
+  as the figure differs between neighbouring codes.
+- The same algorithm fed with exact quantiles of the model's waveforms, with no noise, no
+  offset and no quantization (a one-off script that is not committed), still lost 13.7 to
+  17.7 points on every trace. Its figure is largest at codes 5 to 10, while the eye height over
+  the peak is largest at codes 0 and 1 of the same reach, where the weaker boost of the top of
+  the shelf lowers the peak more than it closes the eye. Noise and offset are not the cause.
+- The percentile step moved to the 70th percentile (15% of the samples hitting), in a copy of
+  the logic run through the same bench at tt, lost at most 6.2 points behind the
+  specification's trace, but 14.8 points behind the inverse reach-1 shelf at 400 mVppd.
+
+The logic keeps the 30th percentile of the architecture, and ``search_loss`` is listed in the
+pending list with these figures. A figure that tracks the eye height over the whole grid needs
+the architecture's figure of merit chosen again.

@@ -363,6 +363,19 @@ def test_closed_loop_with_comparator_offset(waves, tmp_path, offset_uv, seed):
     assert result.choice == BEST
 
 
+def test_single_search_stops_after_its_first_search(waves, tmp_path):
+    result = searchlogic.run_search(waves, seed=11, samples=SAMPLES, hold=HOLD, folder=tmp_path, single=True)
+    assert result.failures == []
+    assert result.choice == BEST
+    assert result.choices == [BEST]
+
+
+def test_full_sequence_read_as_single_fails(closed_loop):
+    folder, _ = closed_loop
+    failures, _ = searchlogic.check_log(searchlogic.read_log(folder / "search.log"), SAMPLES, HOLD, single=True)
+    assert any("searches to done" in failure for failure in failures)
+
+
 def rerun(closed_loop, tmp_path, change):
     folder, _ = closed_loop
     lines = (folder / "search.log").read_text().splitlines()

@@ -303,13 +303,14 @@ def check_search(search, samples, hold):
     return failures, result
 
 
-def check_log(log, samples, hold):
+def check_log(log, samples, hold, single=False):
     failures = [f"bench: {text}" for text in log.failures]
     full = [search for search in log.searches if search.done is not None]
     aborted = [search for search in log.searches if search.done is None]
-    if len(full) != FULL_SEARCHES or len(aborted) != ABORTED_SEARCHES:
+    expected = (1, 0) if single else (FULL_SEARCHES, ABORTED_SEARCHES)
+    if (len(full), len(aborted)) != expected:
         failures.append(f"{len(full)} searches to done and {len(aborted)} stopped, "
-                        f"the bench drives {FULL_SEARCHES} and {ABORTED_SEARCHES}")
+                        f"the bench drives {expected[0]} and {expected[1]}")
     results = []
     for search in log.searches:
         found, result = check_search(search, samples, hold)
@@ -357,8 +358,11 @@ def write_memory(waves, path):
 
 
 def run_search(waves, period_ps=10000.0, shares=(0.07, 0.11), seed=1, offset_uv=0, samples=1024, hold=1024,
-               folder=ROOT / "build" / "searchlogic", rtl=RTL):
-    """Run the search bench on waves (volts, setting = reach * 16 + code) and check it."""
+               folder=ROOT / "build" / "searchlogic", rtl=RTL, single=False):
+    """Run the search bench on waves (volts, setting = reach * 16 + code) and check it.
+
+    With single, the bench stops after its first search to done and the pass-through after it.
+    """
     if samples < 8 or samples % 2:
         raise LogicError(f"samples {samples}: an even count of at least 8")
     if hold < 2:
@@ -374,9 +378,9 @@ def run_search(waves, period_ps=10000.0, shares=(0.07, 0.11), seed=1, offset_uv=
     start = time.monotonic()
     simulate(["vvp", "-n", str(program), f"+waves={folder / 'waves.hex'}", f"+log={log}",
               f"+period={period_ps:.6f}", f"+share0={shares[0]:.6f}", f"+share1={shares[1]:.6f}",
-              f"+seed={int(seed)}", f"+offset={int(offset_uv)}"], folder)
+              f"+seed={int(seed)}", f"+offset={int(offset_uv)}"] + (["+single"] if single else []), folder)
     seconds = time.monotonic() - start
-    failures, results = check_log(read_log(log), samples, hold)
+    failures, results = check_log(read_log(log), samples, hold, single)
     full = [(search, result) for search, result in results if search.done is not None]
     choices = [search.done[:2] for search, _ in full]
     first = full[0] if full else None
