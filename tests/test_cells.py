@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
-HAND_WRITTEN = ["vs_input", "vs_vdta", "vs_cmfb", "vs_cmfbz", "vs_core", "vs_buffer", "vs_bias", "vari_slope"]
+HAND_WRITTEN = ["vs_input", "vs_vdta", "vs_cmfb", "vs_cmfbz", "vs_core", "vs_buffer", "vs_bias", "vari_slope", "vs_ring"]
 OUTER, INNER = 0.34, 0.38
 
 

@@ -25,9 +25,14 @@ CODES = tuple(search.CODES)
 PAD = "250f"
 LOAD = "50f"
 
-# Ring periods by corner from the ring bench (no dither), the dither steps as shares of it.
-RING_PERIOD_PS = {"tt": 10000, "ss_cold": 10000, "ss_hot": 10000, "ff_hot": 10000}
-DITHER_STEPS = (0.07, 0.11)
+# The ring by corner, from the ringfreq bench on the schematic at commit 1d7947e: its period
+# with no dither leg on, and each leg's step as a share of that period.
+RING = {
+    "tt": (9050, (0.0753, 0.1132)),
+    "ss_cold": (9653, (0.0666, 0.0999)),
+    "ss_hot": (8850, (0.0696, 0.1044)),
+    "ff_hot": (9615, (0.0794, 0.1193)),
+}
 
 
 # WAVEFORMS
@@ -193,9 +198,9 @@ def corner_waves(env, folder, traces):
 
 
 def ring(corner):
-    if corner not in RING_PERIOD_PS:
+    if corner not in RING:
         raise MeasureError(f"no ring period for corner {corner!r}")
-    return RING_PERIOD_PS[corner], DITHER_STEPS
+    return RING[corner]
 
 
 def search_time_ms(cycles, period_ps, shares):
