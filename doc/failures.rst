@@ -598,3 +598,38 @@ made three attempts:
 The logic keeps the 30th percentile of the architecture, and ``search_loss`` is listed in the
 pending list with these figures. A figure that tracks the eye height over the whole grid needs
 the architecture's figure of merit chosen again.
+
+Ring dither that followed the corner
+------------------------------------
+
+The first ring dithered its falling edges alone with narrow NMOS legs in each stage (0.25u
+and 0.4u beside 1.4u), and the two steps came out 5.4 and 9.6% of the period at ss_cold
+against 9.5 and 13.4% at ff_hot, since the narrow legs did not carry their width's share of
+the current. Legs of whole units on both sides, with their switches on the source side, still
+scaled the period by 0.74 of the ideal at ss_cold against 0.97 at ff_hot, because part of each
+stage's delay does not follow the starving current. The dither now adds units to the PMOS
+diode of the starving bias, which moves every starving current at once, with the switches on
+the drain side, where their drop does not degenerate the added units: 6.7 to 7.9% and 10.0
+to 11.9% over the corners (``signoff run signoff/vs_ring.toml`` at commit 1d7947e).
+
+Search logic in Icarus
+----------------------
+
+``before`` is a keyword of SystemVerilog and stopped Icarus from parsing the search bench, so
+the variable was renamed. The registers missed a ``pd`` edge applied at time 0, so both logic
+benches now hold every input unknown for 1 ps first.
+
+Eye monitor comparator and threshold DAC
+----------------------------------------
+
+The first comparator kicked back 8.9 mV on the buffer outputs with 220 mV across them, because
+the lower gate inverts first when the tail opens. Dummy gates on a delayed copy of the clock
+gate's output and a tail that opens in two steps cancel it (3.6 mV at worst). The SR latch
+loaded the comparator's outputs unevenly with its state, so decisions near the trip point
+alternated with about 1 mV of memory; inverters in front of the latch removed it. The input
+devices were shrunk to 9u x 0.18u to bring the input capacitance from 33 fF to 27.6 fF with
+the route. The DAC's swap of the reference pair first settled to 1.4 LSB within half a period,
+because the array's drain capacitance sat on the load resistors. Cascodes a fixed drop below
+vdd, with capacitors holding the common mode, bring it to 0.05 to 0.34 LSB, which still misses
+the 0.1 LSB row at ss_cold and ss_hot (signoff run of signoff/vs_monitor.toml at commit
+565ee9d).
