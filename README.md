@@ -493,14 +493,63 @@ other (95.41%).
 The datasheet is `doc/datasheet.rst`. `make datasheet RUN="<label>"` writes its results table
 and plots from one `signoff run` of both configurations.
 
+## Power-up search
+
+`rtl/vs_search.sv` is the search logic of the architecture's section Eye monitor and power-up
+search, in one clock domain, the ring's. Its ports are those of that section: the monitor's
+`en`, `th[7:0]`, `range`, `sign` and `dither[1:0]`, the settings `trim[3:0]` and `reach[1:0]`
+for `vs_bias` and `vs_core`, `done`, and the pins it passes through while `cal` is low. `en` is
+the gate cal AND NOT done AND NOT pd, and the clear that `cal` low or `pd` high applies to every
+register is released through two flops on the ring's clock, so a search starts two edges after
+`cal` rises. Each setting is held for `HOLD` cycles, then its peak is searched on the 320 mV
+range, again on the 160 mV range where it reads under 120, and its 30th percentile follows on
+the range kept. A decision is read two edges after its threshold and sign were driven, and the
+first two decisions after a threshold change are dropped. `SAMPLES` and `HOLD` are 1024, and
+only simulations override them. `make lint` runs Verilator's lint and a Yosys synthesis that
+must leave no latch (1,233 cells, 128 of them flops).
+
+The `reset` bench runs the logic in Icarus with every input unknown while `pd` is high, then
+through a search after release, and counts the outputs that are ever unknown (`search_reset`,
+0). The `search` bench fits the model at tt, takes its .ac at the 2032 harmonics of one PRBS7
+period at every one of the 64 settings behind each trace (the specification's and the inverse
+of each shorter reach's shelf, each with the 1 GHz pole), and forms each setting's periodic
+output at 400 and 800 mVppd launch. `benches/search_tb.sv` runs the logic against a sampler of
+that output at the ring's dithered instants with 0.4 mV rms of noise and the comparator offset
+at 0 and +-15 mV, with a clock that stops while `en` is low. Its first case drives the whole
+sequence (pd, cal to done, cal low, cal high again, pd and then cal dropped during a search),
+and a Python reference of the same algorithm replays every decision that the logic counted.
+The `searchloss` bench runs the same loop with five noise seeds and judges each choice by the
+eye height at the best phase over the peak of the same setting, against the best setting of
+the grid.
+
+From the CI run at commit 7722017 (`search_bench` 0 failures over the eight cases at tt, `search_checks` 0 at every corner), the loss against the best setting, mean of five seeds:
+
+| Corner | Trace | 400 mVppd, mean | 800 mVppd, mean | Worst seed | Cycles | Time, both legs on |
+|---|---|---|---|---|---|---|
+| tt | specification's | 14.8 points | 10.4 points | 25.4 | 513482 | 5.52 ms |
+|  | inverse reach 1 | 18.2 points | 16.1 points | | | |
+|  | inverse reach 2 | 4.8 points | 10.8 points | | | |
+|  | inverse reach 3 | 6.0 points | 7.6 points | | | |
+| ss_cold | specification's | 17.7 points | 20.9 points | 24.2 | 513482 | 5.78 ms |
+| ss_hot | specification's | 13.2 points | 4.9 points | 18.5 | 513482 | 5.34 ms |
+| ff_hot | specification's | 10.3 points | 2.5 points | 27.6 | 513482 | 5.92 ms |
+
+The search loses far more than the 5 points that `search_loss` allows, and the row is listed
+with three recorded attempts (design failure notes). The logic works as specified, since the
+reference agrees with every decision, but the 30th percentile over the peak is largest at
+codes 5 to 10, where the eye height over the peak is largest at codes 0 and 1 of the same
+reach. One full search takes about 9 s of Icarus at the product's counts.
+
 ## Open items
 
 `signoff/pending` lists, a row each, what is not met and what is not built yet, and CI prints
 it. One row of the project is unmet, `hd3_lf` at codes 0 and 1, after three recorded attempts.
-The locked rows of the power-up search logic (`search_bench`, `search_reset`,
-`search_slack_slow`, `search_slack_fast` and `search_route`) stand there too, with the eye
-monitor `vs_monitor`, the logic `vs_search` and its planted fault, since none of them is built
-yet. The best trim codes, 8, 3, 15 and 15 at tt, ss_cold, ss_hot and ff_hot, leave the window
+`search_loss` is unmet after three recorded attempts (see Power-up search). The locked rows
+of the search logic's flow (`search_slack_slow`, `search_slack_fast` and `search_route`) stand
+there too, since the logic has not been through the stock OpenROAD flow, with `vs_search` for
+its place in the macro and `vs_monitor`, whose comparator and threshold DAC are not in the
+project yet. The ring's rows in `signoff/vs_ring.toml` are met on its schematic and listed
+until it is drawn. The best trim codes, 8, 3, 15 and 15 at tt, ss_cold, ss_hot and ff_hot, leave the window
 of 4 to 11 that the trim should keep; no row judges it, and it stands in the list as
 `vari_slope_best_code_window` with three recorded attempts. The planted power-down fault is
 not caught and stands there as `vari_slope:faults:pd_pulldown` (see Reach and power-down
@@ -508,7 +557,9 @@ modes). The design failures met so far are
 in `doc/failures.rst`, the design review findings with their fixes in `doc/design_review.rst`,
 and the crossing runs in `doc/crossings.rst`.
 
-Four planted faults are built in CI, and three of them are caught. The Z CMFB's sense and reference inputs
+Five planted faults are built in CI, and four of them are caught. The search logic's
+cross-multiplication with its two products exchanged (`tests/faults/search_operands.patch`)
+keeps the worst setting of each sweep and fails `search_bench`. The Z CMFB's sense and reference inputs
 exchanged in the schematic and the layout script (`tests/faults/z_cmfb_polarity.patch`) fails
 `cmfb_pm_z`. Every ladder capacitor drawn at half its value by a wrong cmim density in the
 generator (`tests/faults/ladder_scale.patch`, rebuilt with `make ladder layout model`) moves
@@ -527,8 +578,11 @@ sign-off command installed on the build machine. `signoff` judges every row of e
 configuration in `signoff/` at every corner, and only its verdict SIGNOFF PASS is a
 sign-off. Today `signoff/vs_core.toml`, `vs_input.toml`, `vs_buffer.toml`, `vs_bias.toml` and
 `vari_slope_macro.toml` end in SIGNOFF PASS and `signoff/vari_slope.toml` in SIGNOFF OPEN,
-because `hd3_lf` at codes 0 and 1 is still open, the search logic is not built and the planted
-power-down fault is not caught.
+because `hd3_lf` at codes 0 and 1 and `search_loss` are still open, the search logic's flow is
+not built and the planted power-down fault is not caught. `signoff/vs_ring.toml` and
+`vs_monitor.toml` end in SIGNOFF OPEN until the monitor is drawn, and `vs_monitor.toml` also
+misses its swap-settling row at ss_cold and ss_hot. `make lint` runs Verilator's lint and a
+synthesis of the search logic, and `make check` calls it first.
 
 The main job generates the ladder, simulates the equalizer at typical over all 16 codes,
 prints its shape error, boost and best code, and writes the gain plot:
@@ -551,7 +605,11 @@ whole on each configuration in `signoff/`, and prints `signoff/pending`:
 
 `.ci/run` installs what it needs and runs `make check`. In a clean clone with an empty HOME,
 at commit 6f2979e on 8 cores, `make check` took 1303 s of wall time after the installs, of
-which the spec rows of `signoff/vari_slope.toml` took 1024 s and its planted faults 130 s. The
+which the spec rows of `signoff/vari_slope.toml` took 1024 s and its planted faults 130 s.
+The run at commit 7722017, with the search benches and the ring added, took 2675 s, over the
+30 minutes that CI aims at, with its spec rows at 1739 s and its faults at 173 s. A simulation
+of the comparator and DAC ran on the same machine during most of it, so that figure is high,
+and the search benches in Icarus (about 9 s a search) carry most of the rest. The
 drawn macro costs little: in that run its configuration took 14 s for DRC, 6 s for LVS, 6 s
 for the extraction and 72 s for its rows on the extraction.
 
@@ -575,9 +633,10 @@ of CI.
 |---|---|
 | `cells/` | one subcircuit a file; `cells/vari_slope_macro.spice` is the schematic that the drawn macro is matched to, and `cells/wires/vari_slope_wires.spice` holds the routes between the blocks, written by `make wires` |
 | `layout/` | the layout scripts of the four blocks and of the macro with their shared drawing primitives (`draw.py`), the picture script, the own rule script and the Z balance script |
-| `benches/` | the ngspice testbenches, one a row group, with the shared fixtures and the crossing corners |
+| `benches/` | the ngspice testbenches, one a row group, with the shared fixtures and the crossing corners, and the Icarus testbenches of the search logic |
 | `model/` | the Verilog-A model of the equalizer and the trace model |
-| `varislope/` | ladder generator, measurements, trim search, model fit, eye bench, output-node probe, route-load writer, crossing table, datasheet generator and plots |
+| `rtl/` | the power-up search logic `vs_search` in SystemVerilog |
+| `varislope/` | ladder generator, measurements, trim search, model fit, eye bench, output-node probe, route-load writer, crossing table, datasheet generator and plots, the monitor's and ring's measurements, the search logic's reference and Icarus runner, and the search benches on the model |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
 | `doc/` | datasheet with its generated table and plots, design review table, design failure notes, crossings, the gain plot and the layout picture |
