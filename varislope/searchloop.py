@@ -7,23 +7,19 @@ runs in Icarus against a sampler that reads those waveforms at the ring's dither
 
 import os
 import sys
-from dataclasses import dataclass
 
 import numpy as np
 
 from varislope import measure, search, searchlogic
+from varislope.eye import BIT_PERIOD, EDGE_10_90, LOAD, PAD
 from varislope.fit import REACHES, FitError, corner_model, instance, load_models
 from varislope.measure import MeasureError
 
-BIT_PERIOD = 1 / measure.BIT_RATE
 POINTS_PER_BIT = 32
-EDGE_10_90 = 60e-12            # s, linear edges as in the eye bench
 LAUNCHES = (0.4, 0.8)          # V peak to peak, differential source EMF
 OFFSETS = (0.0, 15e-3, -15e-3) # V, comparator offset referred to the input
 NOISE_SEEDS = (11, 23, 37, 41, 53)
 CODES = tuple(search.CODES)
-PAD = "250f"
-LOAD = "50f"
 
 # The ring by corner, from the ringfreq bench on the schematic at commit 1d7947e: its period
 # with no dither leg on, and each leg's step as a share of that period.
@@ -171,14 +167,6 @@ def chain_responses(model, folder, traces):
 
 def setting_index(reach, code):
     return reach * len(CODES) + code
-
-
-@dataclass
-class Case:
-    trace: int
-    launch: float      # V peak to peak
-    offset: float      # V
-    seed: int
 
 
 def grid_figures(waves):
